@@ -1,0 +1,1 @@
+"""idle-keeper: a generator of domino standard cells for SKY130 (sky130A)."""

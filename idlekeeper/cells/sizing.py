@@ -1,0 +1,53 @@
+"""Sizing: device widths and finger counts from a drive strength.
+
+Both the schematic (cells/topology.py) and the layout (layout/static.py) take
+their sizes from here; neither reads the other.
+"""
+import math
+from dataclasses import dataclass
+
+from ..tech.rules import W_MIN
+from ..template.row import N_W_MAX, P_W_MAX
+
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+L = 0.15
+
+UNIT_WN = 0.65   # x1 inverter, as the kit's inv_1
+UNIT_WP = 1.00
+MAX_DRIVE = 24   # beyond this a cell belongs in a different template
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One static CMOS stage: nf fingers of (wn, wp) per finger, all gates shared."""
+    nf: int
+    wn: float
+    wp: float
+
+
+def _per_finger(total, nf):
+    return max(W_MIN, math.ceil(total / nf * 100 - 1e-9) / 100)
+
+
+def check_drive(drive):
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1 or drive > MAX_DRIVE:
+        raise ValueError(f"drive: must be an integer 1..{MAX_DRIVE}, got {drive!r}")
+
+
+def inverter_stage(drive):
+    check_drive(drive)
+    wn, wp = UNIT_WN * drive, UNIT_WP * drive
+    nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX - 1e-9))
+    return Stage(nf, _per_finger(wn, nf), _per_finger(wp, nf))
+
+
+def buffer_stages(drive):
+    """Two stages, the first about a third of the second (fan-out ~3)."""
+    check_drive(drive)
+    return (inverter_stage(max(1, round(drive / 3))), inverter_stage(drive))
+
+
+def tie_stage():
+    return Stage(1, W_MIN, W_MIN)
