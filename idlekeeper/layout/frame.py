@@ -23,6 +23,5 @@ def draw_frame(cell, sites, implants=True):
         cell.add("nsdm", 0, 0, W, T.MID)
         cell.add("psdm", 0, T.MID, W, H)
         cell.add("hvtp", 0, T.MID, W, H)
-    cell.add("areaid.sc", 0, 0, W, H)
     cell.add("prBoundary", 0, 0, W, H)
     return W

@@ -9,13 +9,16 @@ OUT_BAR_Y = T.CHANNEL_TRACKS[2]
 
 
 def _plan(stages):
-    """Column ranges per stage; a stage shares its first column with the
-    previous stage when that one ended on a source column."""
+    """Column ranges per stage.  A stage shares its first column with the
+    previous stage when that one ended on a source column and both have the
+    same finger widths (a width step beside a gate breaks poly.4 or poly.7);
+    otherwise it starts two columns on (difftap.3)."""
     spans, col = [], 0
     for k, st in enumerate(stages):
         if k:
             prev0, prev1 = spans[-1]
-            col = prev1 if (prev1 - prev0) % 2 == 0 else prev1 + 2
+            same = (stages[k - 1].wn, stages[k - 1].wp) == (st.wn, st.wp)
+            col = prev1 if (prev1 - prev0) % 2 == 0 and same else prev1 + 2
         spans.append((col, col + st.nf))
     return spans
 
@@ -46,13 +49,10 @@ def inverter_chain(cell, stages, inp, out):
             cell.add("li1", xd - H, track - H, pad_x, track + H)
         ds = []
         for c in range(c0, c1 + 1):
-            # a shared first column keeps to the narrower island of the two stages
-            nyc = ny if c != c0 or k == 0 else (ny[0], min(ny[1], mos.n_rows(stages[k - 1].wn)[1]))
-            pyc = py if c != c0 or k == 0 else (max(py[0], mos.p_rows(stages[k - 1].wp)[0]), py[1])
             x = col_x(c)
             is_drain = (c - c0) % 2 == 1
-            (nlo, nhi), nm = mos.column_contacts(cell, c, *nyc, +1, is_drain)
-            (plo, phi), pm = mos.column_contacts(cell, c, *pyc, -1, is_drain)
+            (nlo, nhi), nm = mos.column_contacts(cell, c, *ny, +1, is_drain)
+            (plo, phi), pm = mos.column_contacts(cell, c, *py, -1, is_drain)
             if is_drain:
                 cell.add("li1", x - H, nlo, x + H, nhi)
                 cell.add("li1", x - H, plo, x + H, phi)
@@ -108,17 +108,22 @@ def tie(cell, st, high):
 
 
 def tap(cell):
-    """One site: n-tap under VPWR, p-tap over VGND, implants swapped around them."""
+    """One site: p-tap over VGND, n-tap under VPWR.  Each sits in an implant
+    island of the opposite kind that keeps 0.38 (nsd.1/psd.1) from the row
+    edge, so no two taps in neighbouring rows can meet corner to corner."""
     W = draw_frame(cell, 1, implants=False)
     x = W / 2
-    ptap = (0.14, 1.0)                     # y range of the p-tap diffusion
-    ntap = (T.HEIGHT - 1.0, T.HEIGHT - 0.14)
-    split_lo, split_hi = 1.3, T.HEIGHT - 1.3
-    cell.add("psdm", 0, 0, W, split_lo)
-    cell.add("nsdm", 0, split_lo, W, T.MID)
-    cell.add("psdm", 0, T.MID, W, split_hi)
+    edge, island = 0.38, 1.12                # implant strip at the rail, island height
+    enc = 0.125                              # nsd.5b / psd.5b
+    ptap = (edge + enc, edge + island - enc)
+    ntap = (T.HEIGHT - edge - island + enc, T.HEIGHT - edge - enc)
+    cell.add("nsdm", 0, 0, W, edge)
+    cell.add("psdm", 0, edge, W, edge + island)
+    cell.add("nsdm", 0, edge + island, W, T.MID)
+    cell.add("psdm", 0, T.MID, W, T.HEIGHT - edge - island)
+    cell.add("nsdm", 0, T.HEIGHT - edge - island, W, T.HEIGHT - edge)
+    cell.add("psdm", 0, T.HEIGHT - edge, W, T.HEIGHT)
     cell.add("hvtp", 0, T.MID, W, T.HEIGHT)
-    cell.add("nsdm", 0, split_hi, W, T.HEIGHT)
     for y0, y1 in (ptap, ntap):
         cell.add("tap", x - H, y0, x + H, y1)
         ys = mos.contact_centres(y0 + 0.06, y1 - 0.06)   # licon.7: 0.12 at the tap ends

@@ -1,0 +1,57 @@
+"""Build cells and their views into an output folder.
+
+Every request is validated before anything is written, and each file is
+written to a temporary name and renamed, so bad input leaves nothing behind.
+"""
+import os
+
+from .cells import catalog
+from .geom.check import assert_clean
+from .geom.gds import write_gds
+from .geom.mag import write_mag
+from .views import cdl, datasheet, lef, verilog
+
+
+def _write(path, text):
+    tmp = path + ".part"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def build_all_specs(specs):
+    """Validate and build in memory: [(family, drive)] -> [Built]."""
+    builts = [catalog.build(f, d) for f, d in specs]
+    for b in builts:
+        assert_clean(b.layout)
+    return builts
+
+
+def write_cell(b, out):
+    d = os.path.join(out, "cells", b.layout.name)
+    os.makedirs(d, exist_ok=True)
+    base = os.path.join(d, b.layout.name)
+    write_gds(b.layout, base + ".gds")
+    write_mag(b.layout, base + ".mag")
+    cdl.write_cdl([b.circuit], base + ".cdl")
+    _write(base + ".lef", lef.library_lef([b]))
+    _write(base + ".v", verilog.library_verilog([b]))
+    _write(base + ".md", datasheet.datasheet(b))
+    return d
+
+
+def write_library(builts, out):
+    d = os.path.join(out, "lib")
+    os.makedirs(d, exist_ok=True)
+    _write(os.path.join(d, "idlekeeper.lef"), lef.library_lef(builts))
+    _write(os.path.join(d, "idlekeeper.v"), verilog.library_verilog(builts))
+    cdl.write_cdl([b.circuit for b in builts], os.path.join(d, "idlekeeper.cdl"))
+
+
+def build(specs, out, library=True):
+    builts = build_all_specs(specs)
+    for b in builts:
+        write_cell(b, out)
+    if library:
+        write_library(builts, out)
+    return builts

@@ -1,0 +1,178 @@
+"""The sign-off of a build: every check on every cell, tool processes run in
+parallel batches.  Writes <out>/signoff/report.json and report.txt."""
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from ..build import build_all_specs
+from ..cells import catalog
+from ..geom.gds import write_gds
+from . import arrays, klayout_drc, magic, netgen, simulate, xor
+from .lefcheck import check_lef_pins
+from .tools import HD_GDS, MAGICRC, run
+
+NO_DEVICES = ("tap", "fill")
+
+
+def _cell_paths(out, name):
+    d = os.path.abspath(os.path.join(out, "cells", name))
+    return d, os.path.join(d, name)
+
+
+def _mag_to_gds(builts, out, work):
+    """Magic reads each .mag we wrote and writes GDS (for the fidelity XOR)."""
+    lines = []
+    for b in builts:
+        d, base = _cell_paths(out, b.layout.name)
+        lines += [f"cd {{{d}}}", f"load {b.layout.name}", f"gds write {{{base}.frommag.gds}}"]
+    lines.append("quit -noprompt")
+    script = os.path.join(work, "frommag.tcl")
+    with open(script, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return magic.magic(script, work, os.path.join(work, "frommag.log"))
+
+
+def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
+    t0 = time.time()
+    jobs = jobs or os.cpu_count() or 2
+    work = os.path.abspath(os.path.join(out, "signoff"))
+    os.makedirs(work, exist_ok=True)
+    builts = build_all_specs(specs or catalog.standard_set())
+    names = [b.layout.name for b in builts]
+    for n in names:
+        if not os.path.exists(_cell_paths(out, n)[1] + ".gds"):
+            raise ValueError(f"out: {out} has no build of {n}; run the build first")
+    tap = next(b.layout for b in builts if b.family.kind == "tap")
+
+    # test layouts
+    tapped = {}
+    for b in builts:
+        t = arrays.tapped(b.layout, tap)
+        p = os.path.join(work, t.name + ".gds")
+        write_gds(t, p)
+        tapped[b.layout.name] = (t, p)
+    abut = arrays.abutment_array([b.layout for b in builts], tap)
+    abut_gds = os.path.join(work, "ik_abutment.gds")
+    write_gds(abut, abut_gds)
+    coll = arrays.tapped_collection([t for t, _ in tapped.values()])
+    coll_gds = os.path.join(work, "ik_tapped_all.gds")
+    write_gds(coll, coll_gds)
+
+    # Magic batches: extraction + tapped DRC per chunk; abutment DRC and .mag writes alone
+    chunks = [names[i::jobs] for i in range(min(jobs, len(names)))]
+    report = {"cells": {n: {} for n in names}, "arrays": {}}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = []
+        for i, ch in enumerate(chunks):
+            cells = [(n, _cell_paths(out, n)[0], _cell_paths(out, n)[1] + ".gds") for n in ch]
+            drc = [(tapped[n][0].name, tapped[n][1]) for n in ch]
+            futs.append(pool.submit(magic.run_batch, f"batch{i}", work, cells, drc))
+        f_abut = pool.submit(magic.run_batch, "abutment", work, (), [("ik_abutment", abut_gds)])
+        f_mag = pool.submit(_mag_to_gds, builts, out, work)
+        f_kl_t = pool.submit(klayout_drc.klayout_drc, coll_gds, "ik_tapped_all", os.path.join(work, "klayout_tapped.lyrdb"))
+        f_kl_a = pool.submit(klayout_drc.klayout_drc, abut_gds, "ik_abutment", os.path.join(work, "klayout_abutment.lyrdb"))
+        mres = [f.result() for f in futs]
+        shorted = {}
+        for r in mres:
+            shorted.update(r["shorted"])
+            for n in names:
+                t = tapped[n][0].name
+                if t in r["drc"]:
+                    report["cells"][n]["magic_drc"] = r["drc"][t]
+                    report["cells"][n]["magic_drc_why"] = r["drc_why"].get(t, [])
+        ra = f_abut.result()
+        report["arrays"]["abutment_cells"] = len(abut.insts)
+        report["arrays"]["magic_drc_abutment"] = ra["drc"].get("ik_abutment", -1)
+        report["arrays"]["magic_drc_abutment_why"] = ra["drc_why"].get("ik_abutment", [])
+
+        # LVS for cells with devices; a stated connectivity check for the rest
+        lvs_futs = {}
+        for b in builts:
+            n = b.layout.name
+            d, base = _cell_paths(out, n)
+            if b.family.kind in NO_DEVICES:
+                continue
+            lvs_futs[n] = pool.submit(netgen.lvs, base + ".lvs.spice", base + ".cdl", n, base + ".lvs.txt")
+        # logic after extraction, one ngspice per corner
+        logic = [b for b in builts if b.family.kind in ("logic", "tie")]
+        pex = {b.layout.name: _cell_paths(out, b.layout.name)[1] + ".pex.spice" for b in logic}
+        lib_v = os.path.join(out, "lib", "idlekeeper.v")
+        expect = simulate.oracle(logic, lib_v, os.path.join(work, "oracle"))
+        sim_futs = {c: pool.submit(simulate.run_corner, logic, pex, c, os.path.join(work, "spice")) for c in corners}
+        for n, f in lvs_futs.items():
+            ok, final = f.result()
+            report["cells"][n]["lvs"] = final
+        for b in builts:
+            if b.family.kind in NO_DEVICES:
+                report["cells"][b.layout.name]["lvs"] = _no_device_check(b, out, shorted.get(b.layout.name, []))
+        for c, f in sim_futs.items():
+            res = simulate.compare(logic, expect, f.result(), c)
+            for n, (bad, count) in res.items():
+                report["cells"][n][f"sim_{c}"] = {"vectors": count, "failures": bad}
+        f_mag.result()
+        report["arrays"]["klayout_tapped"] = f_kl_t.result()
+        report["arrays"]["klayout_abutment"] = f_kl_a.result()
+
+    # XOR and LEF checks (python)
+    for b in builts:
+        n = b.layout.name
+        d, base = _cell_paths(out, n)
+        report["cells"][n]["mag_xor"] = xor.mag_fidelity(base + ".gds", base + ".frommag.gds", base + ".magrt.gds", n)
+        report["cells"][n]["lef_pins"] = check_lef_pins(open(base + ".lef").read(), base + ".gds", n)
+    equal, compared = xor.kit_equal({n: _cell_paths(out, n)[1] + ".gds" for n in names}, HD_GDS)
+    report["arrays"]["kit_equal"] = equal
+    report["arrays"]["kit_compared"] = compared
+    report["seconds"] = round(time.time() - t0, 1)
+    ok = verdict(report)
+    report["pass"] = ok
+    with open(os.path.join(work, "report.json"), "w") as f:
+        json.dump(report, f, indent=1, default=list)
+    with open(os.path.join(work, "report.txt"), "w") as f:
+        f.write(summary(report))
+    print(summary(report))
+    return ok
+
+
+def _no_device_check(b, out, shorted):
+    """TAP: VPWR-VPB and VGND-VNB joined by the taps, no devices.  FILL: four
+    separate supply nets, no devices.  Read from Magic's extraction."""
+    base = _cell_paths(out, b.layout.name)[1]
+    text = open(base + ".lvs.spice").read()
+    devices = [l for l in text.splitlines() if l[:1] in ("X", "M")]
+    pairs = {frozenset(p) for p in shorted}
+    if devices:
+        return f"unexpected devices: {len(devices)}"
+    if b.family.kind == "tap":
+        want = {frozenset(("VPB", "VPWR")), frozenset(("VNB", "VGND"))}
+        return "Connectivity match: taps join VPWR-VPB and VGND-VNB" if pairs == want else f"taps wrong: shorted {sorted(map(sorted, pairs))}"
+    return "Connectivity match: no devices, four separate supplies" if not pairs else f"shorted supplies {sorted(map(sorted, pairs))}"
+
+
+def verdict(r):
+    for n, c in r["cells"].items():
+        if c.get("magic_drc") != 0 or c.get("lef_pins") or c.get("mag_xor"):
+            return False
+        if not (c.get("lvs", "").endswith("Circuits match uniquely.") or c.get("lvs", "").startswith("Connectivity match")):
+            return False
+        for k, v in c.items():
+            if k.startswith("sim_") and v["failures"]:
+                return False
+    a = r["arrays"]
+    return (a["magic_drc_abutment"] == 0 and not a["klayout_tapped"] and not a["klayout_abutment"]
+            and not a["kit_equal"] and a["kit_compared"] > 0)
+
+
+def summary(r):
+    lines = [f"idle-keeper sign-off: {'PASS' if r.get('pass') else 'FAIL'} ({len(r['cells'])} cells, {r['seconds']} s)", "",
+             f"{'cell':<14} {'magicDRC':>8} {'LVS':<40} {'sim':<20} {'mag XOR':<8} LEF"]
+    for n, c in r["cells"].items():
+        sims = " ".join(f"{k[4:]}:{v['vectors'] - len(v['failures'])}/{v['vectors']}" for k, v in c.items() if k.startswith("sim_"))
+        lines.append(f"{n:<14} {c.get('magic_drc', '?'):>8} {c.get('lvs', '?')[:40]:<40} {sims or '-':<20} "
+                     f"{'ok' if not c.get('mag_xor') else c['mag_xor']!s:<8} {'ok' if not c.get('lef_pins') else c['lef_pins']}")
+    a = r["arrays"]
+    lines += ["", f"abutment array: {a['abutment_cells']} placements, Magic DRC {a['magic_drc_abutment']}",
+              f"KLayout sky130A_mr.drc (feol, beol, offgrid): tapped cells {sum(a['klayout_tapped'].values())} "
+              f"{a['klayout_tapped'] or ''}, abutment array {sum(a['klayout_abutment'].values())} {a['klayout_abutment'] or ''}",
+              f"kit XOR (diff, poly, li1, met1): {a['kit_compared']} same-width comparisons, {len(a['kit_equal'])} equal"]
+    return "\n".join(lines) + "\n"

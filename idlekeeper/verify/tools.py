@@ -1,0 +1,28 @@
+"""Where the kit and the tools are, and a quiet subprocess runner."""
+import os
+import subprocess
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ.get("PDK", "sky130A")
+TECH = os.path.join(PDK_ROOT, PDK, "libs.tech")
+MAGICRC = os.path.join(TECH, "magic", f"{PDK}.magicrc")
+NETGEN_SETUP = os.path.join(TECH, "netgen", f"{PDK}_setup.tcl")
+KLAYOUT_DECK = os.path.join(TECH, "klayout", "drc", f"{PDK}_mr.drc")
+SPICE_LIB = os.path.join(TECH, "combined", "sky130.lib.spice")
+SPINIT = os.path.join(TECH, "combined", "spinit")
+HD = os.path.join(PDK_ROOT, PDK, "libs.ref", "sky130_fd_sc_hd")
+HD_GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
+
+
+def run(cmd, cwd=None, log=None, timeout=1800):
+    """Run a command; return (rc, output).  Output also goes to `log` if given."""
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       stdin=subprocess.DEVNULL, text=True, timeout=timeout)
+    if log:
+        with open(log, "w") as f:
+            f.write(p.stdout)
+    return p.returncode, p.stdout
+
+
+def magic(script_path, cwd, log):
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script_path], cwd=cwd, log=log)
