@@ -9,7 +9,7 @@ from .cells import catalog
 from .geom.check import assert_clean
 from .geom.gds import write_gds
 from .geom.mag import write_mag
-from .views import cdl, datasheet, lef, verilog
+from .views import cdl, datasheet, lef, picture, verilog
 
 
 def _write(path, text):
@@ -33,6 +33,7 @@ def write_cell(b, out):
     base = os.path.join(d, b.layout.name)
     write_gds(b.layout, base + ".gds")
     write_mag(b.layout, base + ".mag")
+    picture.render(base + ".gds", base + ".png", 500, 600)
     cdl.write_cdl([b.circuit], base + ".cdl")
     _write(base + ".lef", lef.library_lef([b]))
     _write(base + ".v", verilog.library_verilog([b]))
@@ -55,3 +56,19 @@ def build(specs, out, library=True):
     if library:
         write_library(builts, out)
     return builts
+
+
+def template_picture(png, gds):
+    """Two abutted rows (R0 and MX) of TAP, INV x2, BUF x1, TIEHI, FILL x2, TAP."""
+    from .geom.shapes import Cell
+    from .template import row as T
+    parts = [catalog.build(f, d).layout for f, d in
+             [("TAP", 1), ("INV", 2), ("BUF", 1), ("TIEHI", 1), ("FILL", 2), ("TAP", 1)]]
+    top = Cell("ik_template_rows")
+    for r, orient in enumerate(("R0", "MX")):
+        x = 0.0
+        for c in parts:
+            top.place(c, x, T.HEIGHT * (2 if orient == "MX" else 0), orient)
+            x = round(x + c.width / 1000, 3)
+    write_gds(top, gds)
+    picture.render(gds, png, 900, 760)

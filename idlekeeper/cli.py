@@ -18,6 +18,9 @@ def main(argv=None):
     v.add_argument("--out", default="build")
     v.add_argument("--jobs", type=int, default=0)
     v.add_argument("--corners", default="tt,ss")
+    t = sub.add_parser("template-picture", help="PNG of two abutted rows (docs/template.png)")
+    t.add_argument("png")
+    t.add_argument("--out", default="build")
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -31,6 +34,11 @@ def main(argv=None):
                 ap.error("build: give --cell (with --drive) or --all")
             builts = build(specs, a.out, library=a.all)
             print(f"built {len(builts)} cells into {a.out} in {time.time() - t0:.1f} s")
+        elif a.cmd == "template-picture":
+            import os
+            from .build import template_picture
+            os.makedirs(a.out, exist_ok=True)
+            template_picture(a.png, os.path.join(a.out, "template_rows.gds"))
         else:
             from .verify.signoff import signoff
             ok = signoff(a.out, jobs=a.jobs or None, corners=a.corners.split(","))

@@ -35,6 +35,9 @@ def _mag_to_gds(builts, out, work):
 
 def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     t0 = time.time()
+    for c in corners:
+        if c not in simulate.CORNERS:
+            raise ValueError(f"corner: unknown corner {c!r}; known: {', '.join(simulate.CORNERS)}")
     jobs = jobs or os.cpu_count() or 2
     work = os.path.abspath(os.path.join(out, "signoff"))
     os.makedirs(work, exist_ok=True)

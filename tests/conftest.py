@@ -1,0 +1,26 @@
+import json
+import os
+
+import pytest
+
+from idlekeeper.cells import catalog
+
+OUT = os.environ.get("IK_OUT", "build")
+JOBS = int(os.environ.get("IK_JOBS", os.cpu_count() or 2))
+CELLS = [catalog.cell_name(catalog.family(f), d) for f, d in catalog.standard_set()]
+
+
+@pytest.fixture(scope="session")
+def build_dir():
+    from idlekeeper.build import build
+    if not os.path.exists(os.path.join(OUT, "lib", "idlekeeper.lef")):
+        build(catalog.standard_set(), OUT)
+    return OUT
+
+
+@pytest.fixture(scope="session")
+def report(build_dir):
+    from idlekeeper.verify.signoff import signoff
+    signoff(build_dir, jobs=JOBS)
+    with open(os.path.join(build_dir, "signoff", "report.json")) as f:
+        return json.load(f)

@@ -1,0 +1,74 @@
+# idle-keeper
+
+A Python generator of domino standard cells for SKY130 (sky130A): our own geometry
+core, a 16-track 5.44 um template, and every view a block flow needs, signed off with
+Magic, the kit's KLayout deck, netgen and ngspice.
+
+On a fresh machine of this kind (tools on PATH, `$PDK_ROOT`/`$PDK=sky130A` set):
+
+```
+make lib     # builds every cell and view into build/ (creates .venv with pinned packages)
+make test    # rebuilds, runs the whole sign-off (DRC, LVS, extraction, simulation, XOR) and the tests
+```
+
+`.ci/run` calls `make test`.  Both use `-j`-free Python parallelism: the sign-off
+runs one Magic process per batch of cells, one ngspice process per corner, two KLayout
+runs, all at once (`JOBS=$(nproc)` by default).
+
+## What is here
+
+| folder | what |
+|---|---|
+| `idlekeeper/tech/` | sky130 layer table (GDS numbers and Magic types) and the rule table, each rule with its kit id |
+| `idlekeeper/geom/` | our shape model (rectangles, pins, placements), the rule checker, GDS and Magic `.mag` writers |
+| `idlekeeper/template/` | the 16-track row: every number of the template ([docs/template.md](docs/template.md)) |
+| `idlekeeper/cells/` | hand-written topologies (the LVS reference), sizing, the catalog of families |
+| `idlekeeper/layout/` | devices, stages and cells drawn into the template |
+| `idlekeeper/views/` | CDL, LEF, Verilog (with specify), datasheet, PNG pictures |
+| `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR and LEF checks; test arrays |
+| `tests/` | pytest: sign-off per cell, views, damaged copies that must fail |
+| `lib/` | committed LEF (CI checks it equals the regenerated one; `make update-lib`) |
+
+One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
+
+## Cells (this state)
+
+INV and BUF at x1, x2, x4, x8 (any drive 1..24 from the CLI), TIEHI, TIELO, TAP, FILL
+at 1, 2, 4, 8 sites.  Devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
+
+| cell | ours (um x um = um2) | sky130_fd_sc_hd (um2) |
+|---|---|---|
+| inv x1 | 1.38 x 5.44 = 7.51 | inv_1 1.38 x 2.72 = 3.75 |
+| inv x2 | 1.84 x 5.44 = 10.01 | inv_2 1.38 x 2.72 = 3.75 |
+| inv x4 | 2.30 x 5.44 = 12.51 | inv_4 2.30 x 2.72 = 6.26 |
+| inv x8 | 3.22 x 5.44 = 17.52 | inv_8 4.14 x 2.72 = 11.26 |
+
+Our row is twice as tall as hd's: the static cells pay that height; the domino cells
+with wide pull-down networks are what the tall row is for.
+
+## Sign-off (what `make test` checks)
+
+- Magic `drc(full)`: each cell between two TAP cells, and an abutment array in which
+  every ordered pair of cells stands side by side (an Eulerian sequence), in R0 and MX
+  rows, and again mirrored in Y.
+- The kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts.
+- netgen LVS of Magic's extraction against the hand-written topology (`Circuits match
+  uniquely`); TAP and FILL (no devices) get a connectivity check from the extraction.
+- ngspice on the Magic-extracted netlist with parasitic C at tt (25 C, 1.80 V) and ss
+  (100 C, 1.60 V): every vector of the Verilog model, whose expected outputs come from
+  iverilog running the model; output above 0.9 VDD or below 0.1 VDD at the end of a
+  2 ns period with 10 fF load.  Ties: the same check on their one vector.
+- XOR: our GDS against Magic's GDS of our `.mag` (drawn layers; nsdm, psdm, hvtp, lvtn,
+  npc and the boundary, which Magic regenerates, are compared after both went through
+  Magic); every cell against every sky130_fd_sc_hd cell of the same width.
+- LEF pins on their labelled shapes; committed LEF equal to the regenerated LEF.
+- Damaged copies that must fail: a spacing cut below li.3, the only contact of a node
+  removed, A and X swapped in the CDL, a LEF pin moved off its shape, a shape dropped
+  from the `.mag` writing, a kit cell passed off as ours, a wrong expected output.
+
+## Notes
+
+- Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
+  our GDS byte writer and region engine), pytest 8.3.4.
+- Timing on this machine (8 cores): `make lib` about 1 s after the venv exists; the
+  sign-off of 15 cells about 7 s; `make test` from a clean tree about 30 s.
