@@ -120,3 +120,4 @@ def test_logic_compare_flags_a_wrong_output(report, build_dir, tmp_path):
     wrong = {(b.layout.name, k): {"Y": "0" if k == 0 else "1"} for k in range(2)}
     assert simulate.compare([b], right, got, "tt")[b.layout.name][0] == []
     assert len(simulate.compare([b], wrong, got, "tt")[b.layout.name][0]) == 2
+
