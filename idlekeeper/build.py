@@ -20,8 +20,8 @@ def _write(path, text):
 
 
 def build_all_specs(specs):
-    """Validate and build in memory: [(family, drive)] -> [Built]."""
-    builts = [catalog.build(f, d) for f, d in specs]
+    """Validate and build in memory: [(family, drive, fanin)] -> [Built]."""
+    builts = [catalog.build(*spec) for spec in specs]
     for b in builts:
         assert_clean(b.layout)
     return builts

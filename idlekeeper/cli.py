@@ -12,6 +12,7 @@ def main(argv=None):
     b = sub.add_parser("build", help="generate cells and all their views")
     b.add_argument("--cell", help="family: " + ", ".join(catalog.FAMILIES))
     b.add_argument("--drive", type=int, action="append", help="drive (repeatable); FILL: sites")
+    b.add_argument("--fanin", type=int, help="domino families: number of inputs")
     b.add_argument("--all", action="store_true", help="the standard library set")
     b.add_argument("--out", default="build")
     v = sub.add_parser("signoff", help="DRC, LVS, extraction, simulation, XOR checks on a build")
@@ -29,7 +30,7 @@ def main(argv=None):
             if a.all:
                 specs = catalog.standard_set()
             elif a.cell:
-                specs = [(a.cell, d) for d in (a.drive or [1])]
+                specs = [(a.cell, d, a.fanin) for d in (a.drive or [1])]
             else:
                 ap.error("build: give --cell (with --drive) or --all")
             builts = build(specs, a.out, library=a.all)

@@ -7,7 +7,10 @@ from idlekeeper.cells import catalog
 
 OUT = os.environ.get("IK_OUT", "build")
 JOBS = int(os.environ.get("IK_JOBS", os.cpu_count() or 2))
-CELLS = [catalog.cell_name(catalog.family(f), d) for f, d in catalog.standard_set()]
+SPECS = {catalog.cell_name(catalog.family(f), d, fi): (f, d, fi) for f, d, fi in catalog.standard_set()}
+CELLS = list(SPECS)
+DOMINO = [n for n, (f, d, fi) in SPECS.items() if catalog.family(f).kind == "domino"]
+HS = [n for n, (f, d, fi) in SPECS.items() if f == "HS"]
 
 
 @pytest.fixture(scope="session")

@@ -115,9 +115,9 @@ def test_logic_compare_flags_a_wrong_output(report, build_dir, tmp_path):
     """The extracted INV simulated against the opposite expectation must fail."""
     b = catalog.build("INV", 1)
     pex = {b.layout.name: os.path.abspath(os.path.join(build_dir, "cells", b.layout.name, b.layout.name + ".pex.spice"))}
-    got = simulate.run_corner([b], pex, "tt", str(tmp_path))
+    times, waves = simulate.run_corner([b], pex, "tt", str(tmp_path))
     right = {(b.layout.name, k): {"Y": "1" if k == 0 else "0"} for k in range(2)}
     wrong = {(b.layout.name, k): {"Y": "0" if k == 0 else "1"} for k in range(2)}
-    assert simulate.compare([b], right, got, "tt")[b.layout.name][0] == []
-    assert len(simulate.compare([b], wrong, got, "tt")[b.layout.name][0]) == 2
+    assert simulate.compare([b], right, times, waves, "tt")[b.layout.name][0] == []
+    assert len(simulate.compare([b], wrong, times, waves, "tt")[b.layout.name][0]) == 2
 

@@ -1,8 +1,9 @@
 """Every cell of the library through every sign-off check."""
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, SPECS
 from idlekeeper.cells import catalog
+from idlekeeper.verify import simulate
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -20,13 +21,14 @@ def test_lvs(report, cell):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_logic_after_extraction(report, cell, corner):
-    fam = catalog.family(cell.split("_")[1])
+    b = catalog.build(*SPECS[cell])
     c = report["cells"][cell]
-    if fam.kind in ("tap", "fill"):
+    if b.kind in ("tap", "fill"):
         assert f"sim_{corner}" not in c   # no logic: covered by the connectivity check in test_lvs
         return
     sim = c[f"sim_{corner}"]
-    assert sim["vectors"] == max(1, 2 ** len(fam.inputs)) * len(fam.outputs)
+    assert sim["vectors"] == len(simulate.vectors(b)) > 0
+    assert sim["checks"] >= sim["vectors"] * len(b.outputs)
     assert sim["failures"] == []
 
 

@@ -1,12 +1,14 @@
 """The library: each family names its cell, its topology, its layout and its
 logic function.  Adding a family is adding an entry here."""
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..geom.shapes import Cell
+from ..layout import domino as domino_layout
 from ..layout import static
-from . import sizing, topology
+from . import domino, sizing, topology
 
 PREFIX = "ik"
+FANIN_RANGE = (2, 32)   # widest pull-down the template is drawn and checked for
 
 
 @dataclass(frozen=True)
@@ -17,7 +19,9 @@ class Family:
     inputs: tuple
     outputs: tuple
     function: dict         # output -> boolean expression (Liberty syntax)
-    kind: str              # logic | tie | tap | fill
+    kind: str              # logic | tie | tap | fill | domino
+    fanins: tuple = ()     # domino: the standard fan-ins
+    clocks: tuple = ()
 
 
 FAMILIES = {f.name: f for f in [
@@ -27,6 +31,9 @@ FAMILIES = {f.name: f for f in [
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
     Family("FILL", "fill", (1, 2, 4, 8), (), (), {}, "fill"),
+    Family("D1", "d1dom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
+    Family("CD", "cddom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
+    Family("HS", "hsdom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD")),
 ]}
 
 
@@ -37,7 +44,9 @@ def family(name):
         raise ValueError(f"cell: unknown cell family {name!r}; known: {', '.join(FAMILIES)}") from None
 
 
-def cell_name(fam, drive):
+def cell_name(fam, drive, fanin=None):
+    if fam.kind == "domino":
+        return f"{PREFIX}_{fam.stem}_or{fanin}_{drive}"
     return f"{PREFIX}_{fam.stem}_{drive}"
 
 
@@ -47,17 +56,54 @@ class Built:
     drive: int
     layout: Cell
     circuit: topology.Circuit
+    inputs: tuple
+    outputs: tuple
+    function: dict
+    fanin: int | None = None
+    sizes: dict = field(default_factory=dict)
+
+    @property
+    def kind(self):
+        return self.family.kind
+
+    @property
+    def clocks(self):
+        return self.family.clocks
+
+    @property
+    def data_inputs(self):
+        return tuple(i for i in self.inputs if i not in self.clocks)
 
 
-def build(name, drive):
-    """Schematic and layout of one cell, each from the sizing code alone."""
+def check_fanin(fam, fanin):
+    if fam.kind != "domino":
+        if fanin is not None:
+            raise ValueError(f"fanin: {fam.name} takes no fan-in, got {fanin}")
+        return
+    lo, hi = FANIN_RANGE
+    if not isinstance(fanin, int) or isinstance(fanin, bool) or not lo <= fanin <= hi:
+        raise ValueError(f"fanin: {fam.name} needs an integer fan-in {lo}..{hi}, got {fanin!r}")
+
+
+def build(name, drive, fanin=None, keeper=None):
+    """Schematic and layout of one cell, each from the sizing code alone.
+    keeper: override of the domino keeper (W, L) (for the sizing search and tests)."""
     fam = family(name)
     sizing.check_drive(drive)
+    check_fanin(fam, fanin)
     if fam.kind in ("tie", "tap") and drive != 1:
         raise ValueError(f"drive: {fam.name} exists only at drive 1, got {drive}")
-    cname = cell_name(fam, drive)
+    cname = cell_name(fam, drive, fanin)
     lay = Cell(cname)
-    if fam.name == "INV":
+    inputs, outputs, function, sizes = fam.inputs, fam.outputs, fam.function, {}
+    if fam.kind == "domino":
+        sz = domino.sizes(fam.name, fanin, drive, keeper)
+        circ = domino.topology(fam.name, cname, sz)
+        domino_layout.draw(lay, fam.name, sz)
+        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks
+        function = {"X": "(" + "|".join(f"A{i}" for i in range(fanin)) + ")"}
+        sizes = sz.as_dict()
+    elif fam.name == "INV":
         st = (sizing.inverter_stage(drive),)
         circ = topology.static_chain(cname, st, "A", "Y")
         static.inverter_chain(lay, st, "A", "Y")
@@ -76,8 +122,13 @@ def build(name, drive):
     else:
         circ = topology.empty(cname)
         static.fill(lay, drive)
-    return Built(fam, drive, lay, circ)
+    return Built(fam, drive, lay, circ, tuple(inputs), tuple(outputs), dict(function), fanin, sizes)
 
 
 def standard_set():
-    return [(f.name, d) for f in FAMILIES.values() for d in f.drives]
+    """[(family, drive, fanin)] of the library as released."""
+    out = []
+    for f in FAMILIES.values():
+        for fi in (f.fanins or (None,)):
+            out += [(f.name, d, fi) for d in f.drives]
+    return out

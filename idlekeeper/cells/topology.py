@@ -25,11 +25,11 @@ class Circuit:
     ports: list
     devices: list = field(default_factory=list)
 
-    def nmos(self, d, g, s, w, model=NMOS):
-        self.devices.append(Device(f"MN{len(self.devices)}", model, d, g, s, "VNB", w))
+    def nmos(self, d, g, s, w, model=NMOS, l=L):
+        self.devices.append(Device(f"MN{len(self.devices)}", model, d, g, s, "VNB", w, l))
 
-    def pmos(self, d, g, s, w, model=PMOS):
-        self.devices.append(Device(f"MP{len(self.devices)}", model, d, g, s, "VPB", w))
+    def pmos(self, d, g, s, w, model=PMOS, l=L):
+        self.devices.append(Device(f"MP{len(self.devices)}", model, d, g, s, "VPB", w, l))
 
 
 def static_chain(name, stages, inp, out, inner="n"):

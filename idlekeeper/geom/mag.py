@@ -72,6 +72,9 @@ def write_mag(cell, path):
         dirn = {"inout": "bidirectional"}.get(p.direction, p.direction)
         lines.append(f"flabel {mtype} s {r.x0 // UNIT} {r.y0 // UNIT} {r.x1 // UNIT} {r.y1 // UNIT} 0 FreeSans 100 0 0 0 {p.name}")
         lines.append(f"port {index[p.name]} nsew {cls} {dirn}")
+    for text, lay, x, y in cell.labels:
+        u = round(x * 1000) // UNIT, round(y * 1000) // UNIT
+        lines.append(f"rlabel {PIN_PURPOSE[lay][2]} {u[0]} {u[1]} {u[0]} {u[1]} 0 {text}")
     lines += ["<< properties >>",
               f"string FIXED_BBOX 0 0 {cell.width // UNIT} {cell.height // UNIT}",
               "<< end >>"]

@@ -29,6 +29,8 @@ def to_layout(cell, layout=None, _done=None):
         kc.shapes(layout.layer(*LAYERS[pin_l].gds)).insert(db.Box(r.x0, r.y0, r.x1, r.y1))
         cx, cy = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
         kc.shapes(layout.layer(*LAYERS[lab_l].gds)).insert(db.Text(p.name, db.Trans(cx, cy)))
+    for text, lay, x, y in cell.labels:
+        kc.shapes(layout.layer(*LAYERS[lay + ".label"].gds)).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
     for pl in cell.insts:
         _, child = to_layout(pl.cell, layout, _done)
         t = db.Trans(_ORIENT[pl.orient], db.Vector(pl.x, pl.y))

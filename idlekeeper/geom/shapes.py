@@ -57,6 +57,7 @@ class Cell:
     rects: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     insts: list = field(default_factory=list)
+    labels: list = field(default_factory=list)  # (net, layer, x um, y um): names internal nets
     props: dict = field(default_factory=dict)  # e.g. function, sizing, for views
 
     def add(self, layer, x0, y0, x1, y1):

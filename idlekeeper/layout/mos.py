@@ -89,3 +89,43 @@ def column_contacts(cell, c, y0, y1, toward, with_mcon):
 
 def m1_vertical(cell, x, y0, y1):
     return cell.add("met1", x - M1_HX, y0 - H - M1_MCON_END, x + M1_HX, y1 + H + M1_MCON_END)
+
+
+def column(cell, c, y0, y1, mcon_ys=(), to_rail=None):
+    """Contacts down one diffusion column (diffusion y0..y1): licons on a 0.34
+    pitch that step around the given mcon centres, li1 over all of them, and
+    optionally li1 on to a rail (to_rail = 0 or HEIGHT).  Returns the li1 y-range."""
+    x = col_x(c)
+    lo_lim, hi_lim = y0 + LICON_DIFF_END + H, y1 - LICON_DIFF_END - H
+    ys, y = [], lo_lim
+    while y <= hi_lim + 1e-9:
+        clash = [m for m in mcon_ys if abs(m - y) < 2 * H - 1e-9]
+        if clash:
+            y = max(clash) + 2 * H
+            continue
+        ys.append(_snap(y))
+        y += 2 * CONTACT
+    if not ys:
+        raise ValueError(f"column {c}: no room for a contact in diffusion {y0}..{y1} beside mcons {mcon_ys}")
+    for yc in ys:
+        cell.add("licon1", x - H, yc - H, x + H, yc + H)
+    for m in mcon_ys:
+        mcon(cell, x, m)
+    cuts = ys + list(mcon_ys)
+    lo = min(min(ys) - H - LI_LICON_END, min(cuts) - H)
+    hi = max(max(ys) + H + LI_LICON_END, max(cuts) + H)
+    if to_rail is not None:
+        lo, hi = min(lo, to_rail), max(hi, to_rail)
+    cell.add("li1", x - H, _snap(lo), x + H, _snap(hi))
+    return _snap(lo), _snap(hi)
+
+
+def gate_poly(cell, x, y0, y1, length=0.15):
+    cell.add("poly", x - length / 2, y0, x + length / 2, y1)
+
+
+def m1_rect(cell, x0, y0, x1, y1, pin=None, direction="output"):
+    """met1 rectangle, as a pin shape when pin is given."""
+    if pin:
+        return cell.add_pin(pin, "met1", x0, y0, x1, y1, direction)
+    return cell.add("met1", x0, y0, x1, y1)

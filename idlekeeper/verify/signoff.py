@@ -8,11 +8,22 @@ from concurrent.futures import ThreadPoolExecutor
 from ..build import build_all_specs
 from ..cells import catalog
 from ..geom.gds import write_gds
-from . import arrays, klayout_drc, magic, netgen, simulate, xor
+from . import arrays, klayout_drc, magic, netgen, noise, simulate, xor
 from .lefcheck import check_lef_pins
 from .tools import HD_GDS, MAGICRC, run
 
 NO_DEVICES = ("tap", "fill")
+NM_CORNERS = ("tt", "ss", "leak")
+NM_SIGNOFF = "leak"     # the noise margin must hold at the leakage-worst corner
+
+
+def _sim_groups(builts):
+    """One ngspice process per domino cell (transient steps grow with every
+    cell's own events, so cells sharing a deck cost the square); the small
+    static cells share one."""
+    dom = [[b] for b in builts if b.kind == "domino"]
+    rest = [b for b in builts if b.kind != "domino"]
+    return dom + ([rest] if rest else [])
 
 
 def _cell_paths(out, name):
@@ -46,7 +57,7 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     for n in names:
         if not os.path.exists(_cell_paths(out, n)[1] + ".gds"):
             raise ValueError(f"out: {out} has no build of {n}; run the build first")
-    tap = next(b.layout for b in builts if b.family.kind == "tap")
+    tap = next(b.layout for b in builts if b.kind == "tap")
 
     # test layouts
     tapped = {}
@@ -94,25 +105,34 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
         for b in builts:
             n = b.layout.name
             d, base = _cell_paths(out, n)
-            if b.family.kind in NO_DEVICES:
+            if b.kind in NO_DEVICES:
                 continue
             lvs_futs[n] = pool.submit(netgen.lvs, base + ".lvs.spice", base + ".cdl", n, base + ".lvs.txt")
-        # logic after extraction, one ngspice per corner
-        logic = [b for b in builts if b.family.kind in ("logic", "tie")]
+        # logic after extraction and noise margins: ngspice batches in parallel
+        logic = [b for b in builts if b.kind in ("logic", "tie", "domino")]
+        dom = [b for b in builts if b.kind == "domino"]
         pex = {b.layout.name: _cell_paths(out, b.layout.name)[1] + ".pex.spice" for b in logic}
         lib_v = os.path.join(out, "lib", "idlekeeper.v")
         expect = simulate.oracle(logic, lib_v, os.path.join(work, "oracle"))
-        sim_futs = {c: pool.submit(simulate.run_corner, logic, pex, c, os.path.join(work, "spice")) for c in corners}
+        groups = _sim_groups(logic)
+        spice_dir = os.path.join(work, "spice")
+        sim_futs = [(c, pool.submit(simulate.run_corner, g, pex, c, spice_dir, f"logic{i}"), g)
+                    for c in corners for i, g in enumerate(groups)]
+        # one process per cell and corner: a DC sweep over many cells converges as the slowest of them
+        nm_futs = {(b.layout.name, c): pool.submit(noise.measure, [b], pex, c, os.path.join(spice_dir, b.layout.name))
+                   for b in dom for c in NM_CORNERS}
         for n, f in lvs_futs.items():
             ok, final = f.result()
             report["cells"][n]["lvs"] = final
         for b in builts:
-            if b.family.kind in NO_DEVICES:
+            if b.kind in NO_DEVICES:
                 report["cells"][b.layout.name]["lvs"] = _no_device_check(b, out, shorted.get(b.layout.name, []))
-        for c, f in sim_futs.items():
-            res = simulate.compare(logic, expect, f.result(), c)
-            for n, (bad, count) in res.items():
-                report["cells"][n][f"sim_{c}"] = {"vectors": count, "failures": bad}
+        for c, f, g in sim_futs:
+            for n, (bad, count) in simulate.compare(g, expect, *f.result(), c).items():
+                report["cells"][n][f"sim_{c}"] = {"vectors": len(simulate.vectors(next(b for b in g if b.layout.name == n))),
+                                                 "checks": count, "failures": bad}
+        for (n, c), f in nm_futs.items():
+            report["cells"][n].setdefault("nm", {})[c] = f.result()[n]
         f_mag.result()
         report["arrays"]["klayout_tapped"] = f_kl_t.result()
         report["arrays"]["klayout_abutment"] = f_kl_a.result()
@@ -146,7 +166,7 @@ def _no_device_check(b, out, shorted):
     pairs = {frozenset(p) for p in shorted}
     if devices:
         return f"unexpected devices: {len(devices)}"
-    if b.family.kind == "tap":
+    if b.kind == "tap":
         want = {frozenset(("VPB", "VPWR")), frozenset(("VNB", "VGND"))}
         return "Connectivity match: taps join VPWR-VPB and VGND-VNB" if pairs == want else f"taps wrong: shorted {sorted(map(sorted, pairs))}"
     return "Connectivity match: no devices, four separate supplies" if not pairs else f"shorted supplies {sorted(map(sorted, pairs))}"
@@ -161,6 +181,8 @@ def verdict(r):
         for k, v in c.items():
             if k.startswith("sim_") and v["failures"]:
                 return False
+        if "nm" in c and not noise.passes(c["nm"][NM_SIGNOFF]["all"], NM_SIGNOFF):
+            return False
     a = r["arrays"]
     return (a["magic_drc_abutment"] == 0 and not a["klayout_tapped"] and not a["klayout_abutment"]
             and not a["kit_equal"] and a["kit_compared"] > 0)
@@ -168,14 +190,22 @@ def verdict(r):
 
 def summary(r):
     lines = [f"idle-keeper sign-off: {'PASS' if r.get('pass') else 'FAIL'} ({len(r['cells'])} cells, {r['seconds']} s)", "",
-             f"{'cell':<14} {'magicDRC':>8} {'LVS':<40} {'sim':<20} {'mag XOR':<8} LEF"]
+             f"{'cell':<18} {'DRC':>4} {'LVS':<8} {'sim checks passed':<24} {'NM all/single (V) tt ss leak':<34} XOR LEF"]
     for n, c in r["cells"].items():
-        sims = " ".join(f"{k[4:]}:{v['vectors'] - len(v['failures'])}/{v['vectors']}" for k, v in c.items() if k.startswith("sim_"))
-        lines.append(f"{n:<14} {c.get('magic_drc', '?'):>8} {c.get('lvs', '?')[:40]:<40} {sims or '-':<20} "
-                     f"{'ok' if not c.get('mag_xor') else c['mag_xor']!s:<8} {'ok' if not c.get('lef_pins') else c['lef_pins']}")
+        lvs = c.get("lvs", "?")
+        lvs = "match" if lvs.endswith("match uniquely.") else "conn ok" if lvs.startswith("Connectivity match") else "FAIL"
+        sims = " ".join(f"{k[4:]}:{v['checks'] - len(v['failures'])}/{v['checks']}" for k, v in c.items() if k.startswith("sim_"))
+        nm = " ".join(_nm(c["nm"].get(k, {})) for k in NM_CORNERS) if "nm" in c else "-"
+        lines.append(f"{n:<18} {c.get('magic_drc', '?'):>4} {lvs:<8} {sims or '-':<24} {nm:<34} "
+                     f"{'ok' if not c.get('mag_xor') else c['mag_xor']!s:<3} {'ok' if not c.get('lef_pins') else c['lef_pins']}")
     a = r["arrays"]
     lines += ["", f"abutment array: {a['abutment_cells']} placements, Magic DRC {a['magic_drc_abutment']}",
               f"KLayout sky130A_mr.drc (feol, beol, offgrid): tapped cells {sum(a['klayout_tapped'].values())} "
               f"{a['klayout_tapped'] or ''}, abutment array {sum(a['klayout_abutment'].values())} {a['klayout_abutment'] or ''}",
               f"kit XOR (diff, poly, li1, met1): {a['kit_compared']} same-width comparisons, {len(a['kit_equal'])} equal"]
     return "\n".join(lines) + "\n"
+
+
+def _nm(d):
+    f = lambda v: f"{v:.3f}" if v is not None else "none"
+    return f"{f(d.get('all'))}/{f(d.get('single'))}"

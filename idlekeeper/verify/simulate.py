@@ -1,125 +1,249 @@
 """Logic after extraction: the Verilog model (run in iverilog) gives the
 expected outputs; ngspice runs every vector on the Magic-extracted netlist
-with parasitic C, one ngspice process per corner for all cells at once."""
+with parasitic C.  Static cells: one vector per 2 ns period.  Domino cells:
+one precharge/evaluate cycle per vector."""
+import bisect
 import itertools
 import os
+import random
 import re
 import shutil
 
 from .tools import SPICE_LIB, SPINIT, run
 
-CORNERS = {  # Liberty-style names; model corner, temperature, VDD
+CORNERS = {  # model corner, temperature (C), VDD (V)
     "tt": ("tt", 25, 1.80),
     "ss": ("ss", 100, 1.60),
     "ff": ("ff", -40, 1.95),
+    "leak": ("ff", 100, 1.95),   # leakage-worst: ff models, hottest corner temperature, highest VDD
 }
-PERIOD = 2.0e-9     # one vector per period
+PERIOD = 2.0e-9       # static: one vector per period; domino: 1 ns precharge + 1 ns evaluate
 EDGE = 50e-12
-LOAD = 10e-15       # per output
-HIGH, LOW = 0.9, 0.1  # a logic 1 is above 0.9 VDD, a 0 below 0.1 VDD, at the end of the period
+LOAD = 10e-15         # per output
+CLKD_DELAY = 0.25e-9  # HS: CLKD after CLK
+IN_DELAY = 0.1e-9     # domino inputs rise this long after CLK rises ...
+IN_FALL = 0.1e-9      # ... and fall this long before CLK falls
+HOLD_FROM = 0.6e-9    # the evaluate output is checked from here to the end of evaluate
+HIGH, LOW = 0.9, 0.1  # logic 1 above 0.9 VDD, 0 below 0.1 VDD
+RANDOM_VECTORS = 64
 
 
-def vectors(fam):
-    return [dict(zip(fam.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(fam.inputs))]
+def vectors(b):
+    """Input vectors of the Verilog model: exhaustive up to 8 data inputs; for
+    wider gates all-zero, every one-hot, every all-but-one and 64 random ones."""
+    ins = b.data_inputs
+    if len(ins) <= 8:
+        return [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    n = len(ins)
+    rows = [[0] * n] + [[int(i == j) for i in range(n)] for j in range(n)] + [[int(i != j) for i in range(n)] for j in range(n)]
+    rng = random.Random(n)
+    rows += [[rng.randint(0, 1) for _ in range(n)] for _ in range(RANDOM_VECTORS)]
+    return [dict(zip(ins, r)) for r in rows]
 
 
 def oracle(builts, lib_verilog, workdir):
-    """Expected outputs per cell and vector, from the Verilog models in iverilog."""
+    """Expected outputs per (cell, vector): {output: '0'|'1'}; for domino also
+    'X@pre', the output at the end of the precharge before that vector."""
     os.makedirs(workdir, exist_ok=True)
     tb = ["`timescale 1ns/1ps", "module tb;"]
     for b in builts:
-        fam, n = b.family, b.layout.name
-        for p in fam.inputs:
-            tb.append(f"  reg {n}_{p};")
-        for p in fam.outputs:
-            tb.append(f"  wire {n}_{p};")
-        conns = ", ".join(f".{p}({n}_{p})" for p in fam.inputs + fam.outputs)
-        tb.append(f"  {n} u_{n} ({conns});")
+        n = b.layout.name
+        tb += [f"  reg {n}_{p};" for p in b.inputs] + [f"  wire {n}_{p};" for p in b.outputs]
+        tb.append(f"  {n} u_{n} ({', '.join(f'.{p}({n}_{p})' for p in b.inputs + b.outputs)});")
     tb.append("  initial begin")
     for b in builts:
-        fam, n = b.family, b.layout.name
-        for k, vec in enumerate(vectors(fam)):
+        n = b.layout.name
+        outs = " ".join(f"{o}=%b" for o in b.outputs)
+        args = ", ".join(f"{n}_{o}" for o in b.outputs)
+        for k, vec in enumerate(vectors(b)):
+            if b.kind == "domino":
+                tb += [f"    {n}_{p} = 0;" for p in b.inputs] + ["    #1;"]
+                tb.append(f'    $display("PRE {n} {k} %b", {n}_X);')
+                tb += [f"    {n}_CLK = 1;", f"    {n}_CLKD = 1;" if "CLKD" in b.inputs else "", "    #0.1;"]
             tb += [f"    {n}_{p} = {v};" for p, v in vec.items()]
             tb.append("    #1;")
-            outs = " ".join(f"{o}=%b" for o in fam.outputs)
-            tb.append(f'    $display("VEC {n} {k} {outs}", {", ".join(f"{n}_{o}" for o in fam.outputs)});')
+            tb.append(f'    $display("VEC {n} {k} {outs}", {args});')
     tb += ["    $finish;", "  end", "endmodule"]
     tbp = os.path.join(workdir, "oracle_tb.v")
     with open(tbp, "w") as f:
-        f.write("\n".join(tb) + "\n")
+        f.write("\n".join(l for l in tb if l) + "\n")
     exe = os.path.join(workdir, "oracle.vvp")
     rc, out = run(["iverilog", "-o", exe, lib_verilog, tbp])
     if rc:
         raise RuntimeError(f"iverilog failed:\n{out}")
     rc, out = run(["vvp", "-n", exe])
     expect = {}
-    for m in re.finditer(r"VEC (\S+) (\d+) (.*)", out):
-        expect[(m[1], int(m[2]))] = {k: v for k, v in (kv.split("=") for kv in m[3].split())}
+    for m in re.finditer(r"^VEC (\S+) (\d+) (.*)$", out, re.M):
+        expect.setdefault((m[1], int(m[2])), {}).update(kv.split("=") for kv in m[3].split())
+    for m in re.finditer(r"^PRE (\S+) (\d+) (\S+)$", out, re.M):
+        expect.setdefault((m[1], int(m[2])), {})["X@pre"] = m[3]
     return expect
 
 
-def _ports(pex):
-    m = re.search(r"^\.subckt (\S+) (.*)$", open(pex).read(), re.M)
-    return m[2].split()
+def subckt_ports(pex):
+    """Port order of the .subckt line (with its + continuation lines)."""
+    m = re.search(r"^\.subckt (\S+) (.*(?:\n\+.*)*)", open(pex).read(), re.M)
+    return m[2].replace("\n+", " ").split()
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def _instance(b, pex, prefix, node_of):
+    node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    node.update(node_of)
+    return f"X{prefix} {' '.join(node[p] for p in subckt_ports(pex))} {b.layout.name}"
+
+
+def probes(b):
+    """Signals written out for the checks: outputs, and the domino node (and
+    the HS keeper gate) inside the extracted cell."""
+    n = b.layout.name
+    sig = [f"{n}_{o}" for o in b.outputs]
+    if b.kind == "domino":
+        sig.append(f"x{n}.dyn")
+        if "CLKD" in b.clocks:
+            sig.append(f"x{n}.kg")
+    return sig
+
+
+def _static_stimulus(b, n, vecs, vdd, lines):
+    for p in b.inputs:
+        pts = [(0, 0)]
+        for k, vec in enumerate(vecs):
+            v = vdd * vec[p]
+            pts += [(k * PERIOD + EDGE, v), ((k + 1) * PERIOD, v)]
+        lines.append(f"V{n}_{p} {n}_{p} 0 {_pwl(pts)}")
+
+
+def _domino_stimulus(b, n, vecs, vdd, lines):
+    half = PERIOD / 2
+
+    def clock(delay):
+        pts = [(0, 0)]
+        for k in range(len(vecs)):
+            t0 = k * PERIOD + half + delay
+            pts += [(t0, 0), (t0 + EDGE, vdd), (t0 + half, vdd), (t0 + half + EDGE, 0)]
+        return pts
+    lines.append(f"V{n}_CLK {n}_CLK 0 {_pwl(clock(0))}")
+    if "CLKD" in b.inputs:
+        lines.append(f"V{n}_CLKD {n}_CLKD 0 {_pwl(clock(CLKD_DELAY))}")
+    for p in b.data_inputs:
+        pts = [(0, 0)]
+        for k, vec in enumerate(vecs):
+            if vec[p]:
+                t0 = k * PERIOD + half
+                pts += [(t0 + IN_DELAY, 0), (t0 + IN_DELAY + EDGE, vdd), (t0 + half - IN_FALL - EDGE, vdd), (t0 + half - IN_FALL, 0)]
+        lines.append(f"V{n}_{p} {n}_{p} 0 {_pwl(pts)}")
 
 
 def deck(builts, pex_paths, corner):
     model, temp, vdd = CORNERS[corner]
     lines = [f"* idle-keeper logic check, corner {corner}", f".lib {SPICE_LIB} {model}",
              f".temp {temp}", f"VDD vdd 0 {vdd}"]
-    meas = []
+    tstop, sig = 0, []
     for b in builts:
-        fam, n = b.family, b.layout.name
+        n, vecs = b.layout.name, vectors(b)
         lines.append(f".include {pex_paths[n]}")
-        vecs = vectors(fam)
-        for p in fam.inputs:
-            pts = ["0", "0"]
-            for k, vec in enumerate(vecs):
-                v = vdd * vec[p]
-                pts += [f"{k * PERIOD + EDGE:.4e}", f"{v}", f"{(k + 1) * PERIOD:.4e}", f"{v}"]
-            lines.append(f"V{n}_{p} {n}_{p} 0 PWL({' '.join(pts)})")
-        node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-        node.update({p: f"{n}_{p}" for p in fam.inputs + fam.outputs})
-        lines.append(f"X{n} {' '.join(node[p] for p in _ports(pex_paths[n]))} {n}")
-        for o in fam.outputs:
-            lines.append(f"C{n}_{o} {n}_{o} 0 {LOAD}")
-            for k in range(max(1, len(vecs))):
-                meas.append(f"meas tran ik_{n}__{o}__{k} FIND v({n}_{o}) AT={(k + 1) * PERIOD - 0.1e-9:.4e}")
-    tstop = max(max(1, len(vectors(b.family))) for b in builts) * PERIOD
-    lines += [".control", f"tran 5p {tstop:.4e}", *meas, "quit", ".endc", ".end"]
+        (_domino_stimulus if b.kind == "domino" else _static_stimulus)(b, n, vecs, vdd, lines)
+        sig += probes(b)
+        lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs}))
+        lines += [f"C{n}_{o} {n}_{o} 0 {LOAD}" for o in b.outputs]
+        tstop = max(tstop, len(vecs) * PERIOD)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {tstop:.4e}",
+              f"wrdata {{out}} {' '.join(f'v({x})' for x in sig)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_corner(builts, pex_paths, corner, workdir):
-    """Return {(cell, vector index): {output: volts}} measured at the period ends."""
+def ngspice(deck_text, path, workdir):
     os.makedirs(workdir, exist_ok=True)
     shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
-    path = os.path.join(workdir, f"logic_{corner}.sp")
     with open(path, "w") as f:
-        f.write(deck(builts, pex_paths, corner))
+        f.write(deck_text)
     rc, out = run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
     got = {}
     for m in re.finditer(r"^ik_(\S+?)__(\S+?)__(\d+)\s*=\s*(\S+)", out, re.M):
         got.setdefault((m[1], int(m[3])), {})[m[2].upper()] = float(m[4])
-    if rc and not got:
-        raise RuntimeError(f"ngspice failed at {corner}; see {path}.log")
+    if not got:
+        raise RuntimeError(f"ngspice measured nothing (rc={rc}); see {path}.log")
     return got
 
 
-def compare(builts, expect, got, corner):
-    """Per cell: list of failing vectors (empty = pass) and the vector count."""
+def run_corner(builts, pex_paths, corner, workdir, tag="logic"):
+    """Waveforms of one ngspice process: (times, {signal: values})."""
+    os.makedirs(workdir, exist_ok=True)
+    shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
+    path = os.path.join(workdir, f"{tag}_{corner}.sp")
+    data = path[:-3] + ".dat"
+    if os.path.exists(data):
+        os.remove(data)
+    with open(path, "w") as f:
+        f.write(deck(builts, pex_paths, corner).replace("{out}", data))
+    rc, _ = run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
+    if not os.path.exists(data):
+        raise RuntimeError(f"ngspice wrote no waveforms (rc={rc}); see {path}.log")
+    with open(data) as f:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", h) for h in f.readline().split()[1:]]
+        cols = list(zip(*(map(float, line.split()) for line in f)))
+    return list(cols[0]), {n.lower(): list(c) for n, c in zip(names, cols[1:])}
+
+
+class Wave:
+    def __init__(self, t, v):
+        self.t, self.v = t, v
+
+    def at(self, x):
+        i = bisect.bisect_left(self.t, x)
+        if i <= 0:
+            return self.v[0]
+        if i >= len(self.t):
+            return self.v[-1]
+        t0, t1 = self.t[i - 1], self.t[i]
+        return self.v[i - 1] + (self.v[i] - self.v[i - 1]) * (x - t0) / (t1 - t0)
+
+    def window(self, a, b):
+        i, j = bisect.bisect_left(self.t, a), bisect.bisect_right(self.t, b)
+        vals = self.v[i:j] + [self.at(a), self.at(b)]
+        return min(vals), max(vals)
+
+
+def measure(b, times, waves):
+    """{vector: {check: (min, max)}} from the waveforms of one cell."""
+    n, half = b.layout.name, PERIOD / 2
+    w = {k: Wave(times, v) for k, v in waves.items()}
+    out = {}
+    for k in range(len(vectors(b))):
+        t0 = k * PERIOD
+        if b.kind == "domino":
+            pre = t0 + half - 0.05e-9
+            win = (t0 + half + HOLD_FROM, t0 + PERIOD - IN_FALL - EDGE - 0.02e-9)
+            m = {"X": w[f"{n}_x"].window(*win), "X@pre": (w[f"{n}_x"].at(pre),) * 2,
+                 "dyn@pre": (w[f"x{n}.dyn"].at(pre),) * 2}
+            if f"x{n}.kg" in w:
+                m["kg@pre"] = (w[f"x{n}.kg"].at(pre),) * 2
+        else:
+            m = {o: (w[f"{n}_{o}".lower()].at(t0 + PERIOD - 0.1e-9),) * 2 for o in b.outputs}
+        out[k] = m
+    return out
+
+
+def compare(builts, expect, times, waves, corner):
+    """Per cell: (failing checks, number of checks).  Domino: X held at the
+    right level through the evaluate window, X low and the domino node (and the
+    HS keeper gate) high at the end of precharge."""
     vdd = CORNERS[corner][2]
+    hi, lo = HIGH * vdd, LOW * vdd
     res = {}
     for b in builts:
-        n, fam = b.layout.name, b.layout.name and b.family
-        bad, count = [], 0
-        for k in range(max(1, len(vectors(fam)))):
-            for o in fam.outputs:
-                want = expect.get((n, k), {}).get(o)
-                v = got.get((n, k), {}).get(o.upper())
+        n, bad, count = b.layout.name, [], 0
+        for k, m in measure(b, times, waves).items():
+            e = dict(expect.get((n, k), {}))
+            e.update({"dyn@pre": "1", "kg@pre": "1"})
+            for what, (vmin, vmax) in m.items():
+                want = e.get(what)
                 count += 1
-                ok = v is not None and ((want == "1" and v > HIGH * vdd) or (want == "0" and v < LOW * vdd))
-                if not ok:
-                    bad.append((k, o, want, v))
+                if not ((want == "1" and vmin > hi) or (want == "0" and vmax < lo)):
+                    bad.append((k, what, want, round(vmin, 3), round(vmax, 3)))
         res[n] = (bad, count)
     return res

@@ -6,10 +6,10 @@ def datasheet(built, results=None):
     cell, fam, circ = built.layout, built.family, built.circuit
     w, h = cell.width / 1000, cell.height / 1000
     lines = [f"# {cell.name}", "",
-             f"Family {fam.name}, drive {built.drive}. Size {w:.2f} x {h:.2f} um = {w * h:.2f} um2 "
+             f"Family {fam.name}, drive {built.drive}" + (f", fan-in {built.fanin}" if built.fanin else "") + f". Size {w:.2f} x {h:.2f} um = {w * h:.2f} um2 "
              f"({round(w / 0.46)} sites of the 16-track row).", ""]
-    if fam.function:
-        lines += ["## Function", ""] + [f"- `{o} = {e}`" for o, e in fam.function.items()] + [""]
+    if built.function:
+        lines += ["## Function", ""] + [f"- `{o} = {e}`" for o, e in built.function.items()] + [""]
     lines += ["## Pins", "", "| pin | direction | layer |", "|---|---|---|"]
     for n in cell.pin_names:
         p = cell.pin(n)[0]

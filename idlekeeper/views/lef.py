@@ -3,7 +3,7 @@ import klayout.db as db
 
 from ..template import row as T
 
-CLASS = {"logic": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "domino": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 PIN_LAYER = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": "pwell"}
 
 
@@ -21,8 +21,8 @@ def site_lef():
 
 
 def macro(built):
-    cell, fam = built.layout, built.family
-    cls = CLASS[fam.kind] or ("CORE TIEHIGH" if fam.name == "TIEHI" else "CORE TIELOW")
+    cell = built.layout
+    cls = CLASS[built.kind] or ("CORE TIEHIGH" if built.family.name == "TIEHI" else "CORE TIELOW")
     out = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} ;",
            f"  SIZE {_f(cell.width)} BY {_f(cell.height)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE} ;"]
     pin_boxes = {"li1": db.Region(), "met1": db.Region()}

@@ -17,21 +17,23 @@ def _portlist(names):
 
 
 def module(built, delays=None):
-    fam, name = built.family, built.layout.name
-    sig = list(fam.outputs) + list(fam.inputs)
+    b, name = built, built.layout.name
+    if b.kind == "domino":
+        return domino_module(b)
+    sig = list(b.outputs) + list(b.inputs)
     lines = ["`celldefine", f"module {name} ("]
     if sig:
         lines += ["`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)), "`else", _portlist(sig), "`endif"]
     else:
         lines += ["`ifdef USE_POWER_PINS", _portlist(SUPPLY), "`endif"]
     lines.append(");")
-    lines += [f"    output {o};" for o in fam.outputs] + [f"    input {i};" for i in fam.inputs]
+    lines += [f"    output {o};" for o in b.outputs] + [f"    input {i};" for i in b.inputs]
     lines += ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif"]
-    lines += [f"    assign {o} = {_expr(fam.function[o])};" for o in fam.outputs]
-    if fam.inputs and fam.outputs:
+    lines += [f"    assign {o} = {_expr(b.function[o])};" for o in b.outputs]
+    if b.inputs and b.outputs:
         lines.append("    specify")
-        for i in fam.inputs:
-            for o in fam.outputs:
+        for i in b.inputs:
+            for o in b.outputs:
                 r, f = (delays or {}).get((i, o), (0.0, 0.0))
                 lines.append(f"        ({i} => {o}) = ({r:.4f}, {f:.4f});")
         lines.append("    endspecify")
@@ -42,3 +44,29 @@ def module(built, delays=None):
 def library_verilog(builts, delays=None):
     head = "// idle-keeper cells: behavioural models\n`timescale 1ns / 1ps\n\n"
     return head + "\n".join(module(b, (delays or {}).get(b.layout.name)) for b in builts)
+
+
+def domino_module(b, delays=None):
+    """Precharge (CLK = 0): X = 0.  Evaluate (CLK = 1): X rises as soon as any
+    input is 1 and holds until the next precharge (the keeper), whatever the
+    inputs do afterwards; inputs must be monotonic rising during evaluate.
+    CLKD only times the HS keeper and has no logic effect."""
+    name, data = b.layout.name, b.data_inputs
+    sig = ["X", *data, *b.clocks]
+    any_in = " | ".join(data)
+    lines = ["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)),
+             "`else", _portlist(sig), "`endif", ");", "    output X;"]
+    lines += [f"    input {i};" for i in data + b.clocks]
+    lines += ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+              "    reg x_q;",
+              "    always @(*) begin",
+              "        if (!CLK) x_q = 1'b0;",
+              f"        else if ({any_in}) x_q = 1'b1;",
+              "    end",
+              "    assign X = x_q;",
+              "    specify"]
+    for i in ("CLK", *data):
+        r, f = (delays or {}).get((i, "X"), (0.0, 0.0))
+        lines.append(f"        ({i} => X) = ({r:.4f}, {f:.4f});")
+    lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
