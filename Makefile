@@ -30,3 +30,6 @@ clean:
 
 docs/template.png: $(VENV)/.ok $(wildcard idlekeeper/*/*.py)
 	$(PY) -m idlekeeper template-picture $@ --out $(OUT)
+
+docs/or8_evaluate_delay.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.characterize.evaluate_delay $(OUT) $@

@@ -148,6 +148,8 @@ def draw(cell, family, sz):
         _gate(cell, gate_x(s3), ROW_HI, py=py_k)
         mos.gate_contact(cell, gate_x(s3), ROW_HI)
         _bus(cell, col_x(s1), col_x(s3), Y_PDYN)   # dyn over the PMOS rows
+    else:
+        _bus(cell, col_x(s1), col_x(s1), Y_PDYN)   # (keeper-less test copies) m1.5 around the mcon
     if not hs and sz.keeper:
         # X to the keeper gate along 2.89
         mos.mcon(cell, x_last, ROW_HI)

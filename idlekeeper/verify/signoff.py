@@ -17,6 +17,21 @@ NM_CORNERS = ("tt", "ss", "leak")
 NM_SIGNOFF = "leak"     # the noise margin must hold at the leakage-worst corner
 
 
+class Timer:
+    """Wall time per stage of the sign-off, summed over its tool processes."""
+    def __init__(self):
+        self.seconds = {}
+
+    def wrap(self, stage, fn):
+        def run(*a, **k):
+            t = time.time()
+            try:
+                return fn(*a, **k)
+            finally:
+                self.seconds[stage] = round(self.seconds.get(stage, 0) + time.time() - t, 1)
+        return run
+
+
 def _sim_groups(builts):
     """One ngspice process per domino cell (transient steps grow with every
     cell's own events, so cells sharing a deck cost the square); the small
@@ -76,16 +91,17 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     # Magic batches: extraction + tapped DRC per chunk; abutment DRC and .mag writes alone
     chunks = [names[i::jobs] for i in range(min(jobs, len(names)))]
     report = {"cells": {n: {} for n in names}, "arrays": {}}
+    tm = Timer()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = []
         for i, ch in enumerate(chunks):
             cells = [(n, _cell_paths(out, n)[0], _cell_paths(out, n)[1] + ".gds") for n in ch]
             drc = [(tapped[n][0].name, tapped[n][1]) for n in ch]
-            futs.append(pool.submit(magic.run_batch, f"batch{i}", work, cells, drc))
-        f_abut = pool.submit(magic.run_batch, "abutment", work, (), [("ik_abutment", abut_gds)])
-        f_mag = pool.submit(_mag_to_gds, builts, out, work)
-        f_kl_t = pool.submit(klayout_drc.klayout_drc, coll_gds, "ik_tapped_all", os.path.join(work, "klayout_tapped.lyrdb"))
-        f_kl_a = pool.submit(klayout_drc.klayout_drc, abut_gds, "ik_abutment", os.path.join(work, "klayout_abutment.lyrdb"))
+            futs.append(pool.submit(tm.wrap("magic extract+drc (cells)", magic.run_batch), f"batch{i}", work, cells, drc))
+        f_abut = pool.submit(tm.wrap("magic drc (abutment)", magic.run_batch), "abutment", work, (), [("ik_abutment", abut_gds)])
+        f_mag = pool.submit(tm.wrap("magic .mag to gds", _mag_to_gds), builts, out, work)
+        f_kl_t = pool.submit(tm.wrap("klayout deck", klayout_drc.klayout_drc), coll_gds, "ik_tapped_all", os.path.join(work, "klayout_tapped.lyrdb"))
+        f_kl_a = pool.submit(tm.wrap("klayout deck", klayout_drc.klayout_drc), abut_gds, "ik_abutment", os.path.join(work, "klayout_abutment.lyrdb"))
         mres = [f.result() for f in futs]
         shorted = {}
         for r in mres:
@@ -107,7 +123,7 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
             d, base = _cell_paths(out, n)
             if b.kind in NO_DEVICES:
                 continue
-            lvs_futs[n] = pool.submit(netgen.lvs, base + ".lvs.spice", base + ".cdl", n, base + ".lvs.txt")
+            lvs_futs[n] = pool.submit(tm.wrap("netgen", netgen.lvs), base + ".lvs.spice", base + ".cdl", n, base + ".lvs.txt")
         # logic after extraction and noise margins: ngspice batches in parallel
         logic = [b for b in builts if b.kind in ("logic", "tie", "domino")]
         dom = [b for b in builts if b.kind == "domino"]
@@ -116,10 +132,10 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
         expect = simulate.oracle(logic, lib_v, os.path.join(work, "oracle"))
         groups = _sim_groups(logic)
         spice_dir = os.path.join(work, "spice")
-        sim_futs = [(c, pool.submit(simulate.run_corner, g, pex, c, spice_dir, f"logic{i}"), g)
+        sim_futs = [(c, pool.submit(tm.wrap("ngspice logic", simulate.run_corner), g, pex, c, spice_dir, f"logic{i}"), g)
                     for c in corners for i, g in enumerate(groups)]
         # one process per cell and corner: a DC sweep over many cells converges as the slowest of them
-        nm_futs = {(b.layout.name, c): pool.submit(noise.measure, [b], pex, c, os.path.join(spice_dir, b.layout.name))
+        nm_futs = {(b.layout.name, c): pool.submit(tm.wrap("ngspice noise margin", noise.measure), [b], pex, c, os.path.join(spice_dir, b.layout.name))
                    for b in dom for c in NM_CORNERS}
         for n, f in lvs_futs.items():
             ok, final = f.result()
@@ -147,6 +163,7 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     report["arrays"]["kit_equal"] = equal
     report["arrays"]["kit_compared"] = compared
     report["seconds"] = round(time.time() - t0, 1)
+    report["process_seconds"] = tm.seconds
     ok = verdict(report)
     report["pass"] = ok
     with open(os.path.join(work, "report.json"), "w") as f:
@@ -202,7 +219,8 @@ def summary(r):
     lines += ["", f"abutment array: {a['abutment_cells']} placements, Magic DRC {a['magic_drc_abutment']}",
               f"KLayout sky130A_mr.drc (feol, beol, offgrid): tapped cells {sum(a['klayout_tapped'].values())} "
               f"{a['klayout_tapped'] or ''}, abutment array {sum(a['klayout_abutment'].values())} {a['klayout_abutment'] or ''}",
-              f"kit XOR (diff, poly, li1, met1): {a['kit_compared']} same-width comparisons, {len(a['kit_equal'])} equal"]
+              f"kit XOR (diff, poly, li1, met1): {a['kit_compared']} same-width comparisons, {len(a['kit_equal'])} equal",
+              "tool time summed over processes (s): " + ", ".join(f"{k} {v}" for k, v in r.get("process_seconds", {}).items())]
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,82 @@
+# Domino OR cells: D1, CD, HS
+
+After Allam, Anis and Elmasry, "High-Speed Dynamic Logic Styles for Scaled-Down CMOS
+and MTCMOS Technologies", ISLPED 2000 (`../shared/references/allam2000_hs_domino_mtcmos.txt`).
+Topologies are written by hand in `idlekeeper/cells/domino.py` (the LVS reference);
+the layout in `idlekeeper/layout/domino.py` takes its widths from the same sizing.
+
+Names: `ik_<family>dom_or<fan-in>_<drive>`, e.g. `ik_hsdom_or8_4`.  Standard set:
+fan-in 4, 8, 16 at drive 1, 2, 4, 8; the CLI builds any fan-in 2..32 and drive 1..24
+(`python -m idlekeeper build --cell HS --fanin 12 --drive 3`).
+
+## Topologies (nets: `dyn` domino node, `f` D1 foot node, `kg` HS keeper gate)
+
+| device | D1 | CD (D2) | HS | model | size |
+|---|---|---|---|---|---|
+| pull-down, one per input: dyn -> f/VGND, gate Ai | yes (to f) | yes (to VGND) | yes (to VGND) | nfet_01v8_lvt | 0.84 / 0.15 |
+| foot: f -> VGND, gate CLK | yes | - | - | nfet_01v8_lvt | 1.50 / 0.15 |
+| precharge: VPWR -> dyn, gate CLK | yes | yes | yes | pfet_01v8_hvt | 0.84 / 0.15 |
+| keeper: VPWR -> dyn | gate X | gate X | gate kg | pfet_01v8_hvt | 0.42 / 0.15 (sized below) |
+| output inverter dyn -> X | yes | yes | yes | nfet_01v8 / pfet_01v8_hvt | 0.50 / 1.00 um per drive unit, in fingers |
+| N1: X -> kg, gate CLKD | - | - | yes | nfet_01v8 | 0.42 / 0.15 (minimum) |
+| P1: VPWR -> kg, gate CLKD | - | - | yes | pfet_01v8_hvt | 0.42 / 0.15 (minimum) |
+
+Pins: `A0..A(n-1)`, `CLK`, `CLKD` (HS only), `X`, supplies.  The evaluate path (pull-down,
+foot) is lvt; precharge devices are `nfet_01v8`/`pfet_01v8_hvt`.  The template has hvtp
+over the whole PMOS half, so every PMOS (including the output pull-up that switches on
+evaluate) is `pfet_01v8_hvt`; the output stage is skewed (P twice N) instead.
+
+Clocking as modelled: `CLK` is the cell's own clock (in a clock-delayed chain, the
+stage's delayed clock).  CD is footless and has no delayed-clock device to drive, so it
+has no `CLKD` pin: its keeper is wired as D1's.  HS uses `CLKD`, a later copy of `CLK`:
+while `CLKD` is low P1 holds the keeper off; after it rises N1 passes X to the keeper
+gate (the contention-free start of evaluation of the paper).  The simulations use
+`CLKD` = `CLK` + 0.25 ns; the DLYCLK cell of issue 5 will provide it.
+
+## Behavioural model
+
+Precharge (`CLK` = 0): `X` = 0.  Evaluate (`CLK` = 1): `X` rises as soon as any input is
+1 and holds until the next precharge (the keeper), whatever the inputs do later.
+Inputs must rise monotonically during evaluate.  `CLKD` has no logic effect.  The
+specify block declares `CLK => X` and `Ai => X`.
+
+## Noise margin and keeper sizing
+
+NM (the paper's definition): the DC input voltage that drops the domino node by 10% of
+VDD during evaluate.  Bench (`idlekeeper/verify/noise.py`, on the Magic-extracted
+netlist with parasitic C): `CLK` (and `CLKD`) at VDD, domino node started high
+(`.nodeset`), inputs swept 0..VDD in 5 mV steps; reported for all inputs together
+(the figure the sizing must meet) and for `A0` alone.  Corners: tt (25 C, 1.80 V),
+ss (100 C, 1.60 V) and the leakage-worst corner `leak`: ff models, 100 C (the hottest
+temperature of our corner set), 1.95 V (the highest VDD).
+
+Sizing rule: the smallest keeper with NM >= 10% VDD at `leak`.  Measured: the
+minimum device (0.42 / 0.15) already gives 0.42 V (OR16) to 0.52 V (OR4) at `leak`,
+more than twice the 0.195 V required, because the lvt pull-down barely conducts below
+0.4 V.  (A probe on hand netlists: even a 0.42 / 8 um keeper keeps OR16 at 0.23 V.)
+So every keeper is the minimum device; the table in `cells/domino.py` stays empty
+until a cell needs more.  The damaged copy for this check is the same OR16 with its
+keeper removed: its node falls at 0 V input at `leak`, and the NM test fails.
+
+## Logic after extraction
+
+`idlekeeper/verify/simulate.py`: each vector is one 2 ns cycle: 1 ns precharge (`CLK`
+low, inputs low), then `CLK` rises, inputs rise 0.1 ns later, `CLKD` rises 0.25 ns
+after `CLK`, inputs fall 0.1 ns before `CLK` falls.  10 fF on `X`.  Checks per vector:
+`X` above 0.9 VDD (or below 0.1 VDD) through the whole window from 0.6 ns into
+evaluate to the end of evaluate; at the end of precharge `X` below 0.1 VDD and `dyn`
+above 0.9 VDD; for HS also `kg` above 0.9 VDD (P1 has turned the keeper off).
+Vectors: exhaustive for fan-in up to 8; for 16 all-zero, 16 one-hot, 16 all-but-one
+and 64 random (seeded).  Expected values come from running the Verilog model in
+iverilog, not from Python.
+
+## Layout
+
+See the module docstring of `layout/domino.py`: pull-down block first (NMOS only, input
+contacts staggered on the 2.21 and 2.89 channel tracks so neighbouring gates 0.46 apart
+can both be contacted), then the control slots S1 (precharge, D1 foot), S2 (output
+inverter), S3 (keeper), S4 (HS N1/P1).  lvt diffusion starts at y = 0.38 so its lvtn
+keeps 0.4 um from the lvtn of a flipped row (the abutment array found lvtn.2 at 0.36).
+Devices of different widths never share a diffusion column.  The PMOS half above the
+pull-down block is empty: packing the control devices there is the obvious area
+improvement.
