@@ -31,10 +31,15 @@ runs, all at once (`JOBS=$(nproc)` by default).
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
-## Cells (this state)
+## Cells (this state: 51)
 
-INV and BUF at x1, x2, x4, x8 (any drive 1..24 from the CLI), TIEHI, TIELO, TAP, FILL
-at 1, 2, 4, 8 sites.  Devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
+- Domino OR, three families x fan-in 4, 8, 16 x drive 1, 2, 4, 8 (any fan-in 2..32 and
+  drive 1..24 from the CLI): `ik_d1dom_or<n>_<d>` (footed), `ik_cddom_or<n>_<d>`
+  (footless, D2), `ik_hsdom_or<n>_<d>` (HS: keeper gate through minimum N1/P1 on
+  `CLKD`).  Topologies, sizing, noise margin and timing choices: [docs/domino.md](docs/domino.md);
+  evaluate delay of OR8: [docs/or8_evaluate_delay.md](docs/or8_evaluate_delay.md).
+- INV and BUF at x1, x2, x4, x8 (any drive 1..24), TIEHI, TIELO, TAP, FILL at 1, 2,
+  4, 8 sites.  Static devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
 
 | cell | ours (um x um = um2) | sky130_fd_sc_hd (um2) |
 |---|---|---|
@@ -57,18 +62,26 @@ with wide pull-down networks are what the tall row is for.
 - ngspice on the Magic-extracted netlist with parasitic C at tt (25 C, 1.80 V) and ss
   (100 C, 1.60 V): every vector of the Verilog model, whose expected outputs come from
   iverilog running the model; output above 0.9 VDD or below 0.1 VDD at the end of a
-  2 ns period with 10 fF load.  Ties: the same check on their one vector.
+  2 ns period with 10 fF load.  Ties: the same check on their one vector.  Domino: one
+  precharge/evaluate cycle per vector, output held through evaluate, node and output
+  restored by precharge (docs/domino.md).
+- Domino noise margin at tt, ss and the leakage-worst corner (ff, 100 C, 1.95 V) >= 10%
+  VDD; N1/P1 of HS read back from the extraction as exactly 0.42 / 0.15.
 - XOR: our GDS against Magic's GDS of our `.mag` (drawn layers; nsdm, psdm, hvtp, lvtn,
   npc and the boundary, which Magic regenerates, are compared after both went through
   Magic); every cell against every sky130_fd_sc_hd cell of the same width.
 - LEF pins on their labelled shapes; committed LEF equal to the regenerated LEF.
 - Damaged copies that must fail: a spacing cut below li.3, the only contact of a node
   removed, A and X swapped in the CDL, a LEF pin moved off its shape, a shape dropped
-  from the `.mag` writing, a kit cell passed off as ours, a wrong expected output.
+  from the `.mag` writing, a kit cell passed off as ours, a wrong expected output, an
+  OR16 without keeper (noise margin), an HS OR8 with its keeper-gate link cut (LVS and
+  simulation).
 
 ## Notes
 
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
-- Timing on this machine (8 cores): `make lib` about 1 s after the venv exists; the
-  sign-off of 15 cells about 7 s; `make test` from a clean tree about 30 s.
+- Timing on this machine (8 cores): `make lib` about 3 s after the venv exists; the
+  sign-off of 51 cells about 6 min wall (35 min of tool time, almost all of it ngspice:
+  one process per domino cell and corner, since a transient or DC sweep holding many
+  cells costs the square); `make test` from a clean tree about 6.5 min.
