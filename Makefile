@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff test update-lib clean
+.PHONY: lib signoff characterize test update-lib clean
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,9 +21,13 @@ signoff: lib
 test: lib
 	IK_OUT=$(OUT) IK_JOBS=$(JOBS) $(PY) -m pytest -q -ra tests
 
-# copy regenerated LEF into lib/ (CI checks that they are equal)
-update-lib: lib
-	cp $(OUT)/lib/idlekeeper.lef lib/idlekeeper.lef
+# copy the regenerated LEF and Liberty into lib/ (CI checks that they are equal);
+# the Liberty needs the sign-off's extraction: run `make test` (or signoff + characterize) first
+update-lib:
+	cp $(OUT)/lib/idlekeeper.lef $(OUT)/lib/idlekeeper__*.lib lib/
+
+characterize: signoff
+	$(PY) -m idlekeeper characterize --out $(OUT) --jobs $(JOBS)
 
 clean:
 	rm -rf $(OUT)

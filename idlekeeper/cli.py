@@ -19,6 +19,9 @@ def main(argv=None):
     v.add_argument("--out", default="build")
     v.add_argument("--jobs", type=int, default=0)
     v.add_argument("--corners", default="tt,ss")
+    c = sub.add_parser("characterize", help="Liberty at every corner from the extracted netlists of a build")
+    c.add_argument("--out", default="build")
+    c.add_argument("--jobs", type=int, default=0)
     t = sub.add_parser("template-picture", help="PNG of two abutted rows (docs/template.png)")
     t.add_argument("png")
     t.add_argument("--out", default="build")
@@ -35,6 +38,9 @@ def main(argv=None):
                 ap.error("build: give --cell (with --drive) or --all")
             builts = build(specs, a.out, library=a.all)
             print(f"built {len(builts)} cells into {a.out} in {time.time() - t0:.1f} s")
+        elif a.cmd == "characterize":
+            from .characterize.run import characterize
+            characterize(a.out, jobs=a.jobs or None)
         elif a.cmd == "template-picture":
             import os
             from .build import template_picture

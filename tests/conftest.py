@@ -27,3 +27,11 @@ def report(build_dir):
     signoff(build_dir, jobs=JOBS)
     with open(os.path.join(build_dir, "signoff", "report.json")) as f:
         return json.load(f)
+
+
+@pytest.fixture(scope="session")
+def liberty(report, build_dir):
+    """Characterize every cell from the sign-off's extracted netlists: {corner: path}."""
+    from idlekeeper.characterize.run import characterize
+    paths = characterize(build_dir, jobs=JOBS)
+    return {os.path.basename(p)[len("idlekeeper__"):-4]: p for p in paths}

@@ -1,0 +1,27 @@
+# ORFS design config of the flow test block (generated netlist, see
+# idlekeeper/flow/block.py).  `python -m idlekeeper.flow run` passes IK_NETLIST,
+# IK_DIE_AREA and IK_CORE_AREA (and the platform variables) on the command line.
+export DESIGN_NAME = ik_tagcmp
+export DESIGN_NICKNAME = tagcmp
+export PLATFORM = idlekeeper
+
+# structural netlist of our cells: no synthesis
+export SYNTH_NETLIST_FILES = $(IK_NETLIST)
+export VERILOG_FILES = $(IK_NETLIST)
+export SDC_FILE = $(dir $(DESIGN_CONFIG))constraint.sdc
+
+# die and core from the driver (core on the site/row grid: x k*0.46, y k*5.44)
+export DIE_AREA = $(IK_DIE_AREA)
+export CORE_AREA = $(IK_CORE_AREA)
+
+# every instance of the netlist is ours and stays as written (no resizing,
+# buffer removal, dead-logic elimination or tie cloning of the cells under test)
+export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))preserve.tcl
+export SKIP_REPAIR_TIE_FANOUT = 1
+export PRE_CTS_TCL = $(dir $(DESIGN_CONFIG))release_clock_sinks.tcl
+export POST_CTS_TCL = $(dir $(DESIGN_CONFIG))preserve.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export REMOVE_ABC_BUFFERS = 0
+export DONT_BUFFER_PORTS = 1
+
+export PLACE_DENSITY = 0.55

@@ -1,0 +1,197 @@
+"""The test block of the flow, generated from the cell catalog so that every cell
+of the library is instantiated (a new family or drive joins automatically).
+
+Function: a two-way tag compare.  The tag arrives dual-rail in domino (return-to-
+zero) form from an upstream domino stage: `t[i]` and `tn[i]` are both low during
+precharge (clk = 0) and exactly one of them rises during evaluate.  Way w compares
+the tag with a hard-wired key K_w: the rail that is high on a mismatch of bit i is
+`tn[i]` when K_w[i] = 1, else `t[i]` (pure wiring, so every domino input is a
+domino-valid signal: low during precharge, monotone rising in evaluate).
+
+    miss_w = OR over i of that rail    (evaluate), 0 (precharge)
+
+Each way's OR is computed by a three-level domino tree whose root is an
+`ik_hsdom_or16_*`: level 1 are the domino cells with a fan-in below the largest,
+each ORing a window of the mismatch rails; level 2 are the remaining largest-fan-in
+cells, each ORing some level-1 outputs plus a window of rails; the root ORs all
+level-2 outputs and then every rail not yet covered (spare inputs go to TIELO).
+Every partial result is an OR of a subset of the rails and the root covers all 16,
+so miss_w is exact.
+
+Static cells: every rail enters through a BUF (cycling through the BUF drives
+other than the largest); the clock port drives the largest BUF, the clock root of
+every CLK pin; CLKD (HS keeper timing, a later copy of CLK) comes from the clock
+root through a chain of all INV drives (an even number of inverters); miss_w leaves
+through a BUF; TIEHI drives the output `tie_hi`; TIELO pads unused domino inputs
+(one per cell that needs padding); TAP and FILL cells are instantiated once each
+(the flow adds more).
+"""
+from dataclasses import dataclass, field
+
+from ..cells import catalog
+
+N_BITS = 16
+KEYS = (0xA5C3, 0x5A3C)          # way 0 and way 1 (way 1 = ~way 0: every rail used)
+MODULE = "ik_tagcmp"
+
+
+@dataclass
+class Inst:
+    cell: str
+    name: str
+    pins: dict                   # pin -> net
+
+
+@dataclass
+class Block:
+    module: str
+    inputs: list
+    outputs: list
+    insts: list = field(default_factory=list)
+    keys: tuple = KEYS
+    bits: int = N_BITS
+
+    def add(self, cell, name, **pins):
+        self.insts.append(Inst(cell, name, pins))
+        return name
+
+    def cells(self):
+        return {i.cell for i in self.insts}
+
+
+def library():
+    """{cell name: (family, drive, fanin)} of the standard set."""
+    return {catalog.cell_name(catalog.family(f), d, fi): (catalog.family(f), d, fi)
+            for f, d, fi in catalog.standard_set()}
+
+
+def _kind(lib, kind):
+    return sorted((n for n, (fam, d, fi) in lib.items() if fam.kind == kind),
+                  key=lambda n: (lib[n][0].name, lib[n][2] or 0, lib[n][1]))
+
+
+def generate(keys=KEYS, bits=N_BITS, lib=None):
+    lib = lib or library()
+    ways = len(keys)
+    b = Block(MODULE, ["clk", f"t[{bits - 1}:0]", f"tn[{bits - 1}:0]"],
+              [f"miss{w}" for w in range(ways)] + ["tie_hi"], keys=tuple(keys), bits=bits)
+    fam_of = {n: lib[n][0] for n in lib}
+    bufs = sorted((n for n in lib if fam_of[n].name == "BUF"), key=lambda n: lib[n][1])
+    invs = sorted((n for n in lib if fam_of[n].name == "INV"), key=lambda n: lib[n][1])
+    ties_hi = [n for n in lib if fam_of[n].kind == "tie" and "HI" in fam_of[n].outputs]
+    ties_lo = [n for n in lib if fam_of[n].kind == "tie" and "LO" in fam_of[n].outputs]
+    others = [n for n in lib if fam_of[n].kind in ("tap", "fill")]
+    domino = _kind(lib, "domino")
+    if not (bufs and invs and ties_lo and domino):
+        raise ValueError("block: the library needs BUF, INV, TIELO and domino cells")
+    tielo = ties_lo[0]
+    root_buf, rail_bufs = bufs[-1], (bufs[:-1] or bufs)
+
+    # clock root and the delayed clock for CLKD (an even chain through every INV)
+    b.add(root_buf, "ck_root", A="clk", X="ck")
+    chain = list(invs) + ([invs[0]] if len(invs) % 2 else [])
+    net = "ck"
+    for k, c in enumerate(chain):
+        out = "ckd" if k == len(chain) - 1 else f"ckd_n{k}"
+        b.add(c, f"ckd_inv{k}", A=net, Y=out)
+        net = out
+
+    # input rails through buffers
+    rails = {}
+    k = 0
+    for pol in ("t", "tn"):
+        for i in range(bits):
+            rails[(pol, i)] = f"{pol}_b{i}"
+            b.add(rail_bufs[k % len(rail_bufs)], f"in_{pol}{i}", A=f"{pol}[{i}]", X=f"{pol}_b{i}")
+            k += 1
+    # the mismatch rail of bit i in way w
+    sel = [[rails[("tn" if (keys[w] >> i) & 1 else "t", i)] for i in range(bits)] for w in range(ways)]
+
+    # roots: the largest HS OR16 drives, one per way
+    roots = sorted((n for n in domino if fam_of[n].name == "HS" and lib[n][2] == bits),
+                   key=lambda n: -lib[n][1])[:ways]
+    if len(roots) < ways:
+        raise ValueError(f"block: need {ways} ik_hsdom_or{bits}_* cells for the roots")
+    rest = [n for n in domino if n not in roots]
+    per_way = [rest[w::ways] for w in range(ways)]
+    tie_count = [0]
+
+    def domino_inst(cell, name, ins):
+        """ins: list of (net, coverage set); pads with a TIELO; returns coverage."""
+        fam, d, fanin = lib[cell]
+        if len(ins) > fanin:
+            raise ValueError(f"block: {name} ({cell}) given {len(ins)} inputs > {fanin}")
+        pins = {}
+        if len(ins) < fanin:
+            lo = f"lo{tie_count[0]}"
+            b.add(tielo, f"tielo{tie_count[0]}", LO=lo)
+            tie_count[0] += 1
+            ins = ins + [(lo, set())] * (fanin - len(ins))
+        for j, (n, _) in enumerate(ins):
+            pins[f"A{j}"] = n
+        pins["CLK"] = "ck"
+        if "CLKD" in fam.clocks:
+            pins["CLKD"] = "ckd"
+        pins["X"] = name + "_x"
+        b.add(cell, name, **pins)
+        return set().union(*(c for _, c in ins))
+
+    for w in range(ways):
+        cells = per_way[w]
+        fmax = max((lib[c][2] for c in cells), default=0)
+        l1 = [c for c in cells if lib[c][2] < fmax]
+        l2 = [c for c in cells if lib[c][2] == fmax]
+        off = 0
+        l1_out = []
+        for j, c in enumerate(l1):
+            n = lib[c][2]
+            idx = [(off + q) % bits for q in range(min(n, bits))]
+            off = (off + n) % bits
+            name = f"w{w}_l1_{j}"
+            cov = domino_inst(c, name, [(sel[w][i], {i}) for i in idx])
+            l1_out.append((name + "_x", cov))
+        l2_out = []
+        groups = [l1_out[j::len(l2)] for j in range(len(l2))] if l2 else []
+        for j, c in enumerate(l2):
+            n = lib[c][2]
+            ins = list(groups[j])
+            start = (j * 5) % bits
+            ins += [(sel[w][(start + q) % bits], {(start + q) % bits})
+                    for q in range(min(n - len(ins), bits))]
+            name = f"w{w}_l2_{j}"
+            cov = domino_inst(c, name, ins)
+            l2_out.append((name + "_x", cov))
+        ins = l2_out if l2 else l1_out
+        covered = set().union(*(c for _, c in ins)) if ins else set()
+        ins = list(ins) + [(sel[w][i], {i}) for i in range(bits) if i not in covered]
+        cov = domino_inst(roots[w], f"w{w}_root", ins)
+        if cov != set(range(bits)):
+            raise ValueError(f"block: way {w} root covers {sorted(cov)}, not all {bits} bits")
+        obuf = bufs[w % len(bufs)]
+        b.add(obuf, f"out_miss{w}", A=f"w{w}_root_x", X=f"miss{w}")
+
+    for c in ties_hi:
+        b.add(c, "tiehi0", HI="tie_hi")
+        break
+    for c in sorted(others):
+        b.add(c, f"phys_{c}")
+    missing = set(lib) - b.cells()
+    if missing:
+        raise ValueError(f"block: cells not instantiated: {sorted(missing)}")
+    return b
+
+
+def verilog(b):
+    lines = [f"// generated by idlekeeper.flow.block: every library cell at least once",
+             f"// keys: " + ", ".join(f"way {w} 0x{k:04X}" for w, k in enumerate(b.keys)),
+             f"module {b.module} (clk, t, tn, " + ", ".join(b.outputs) + ");",
+             "  input clk;", f"  input [{b.bits - 1}:0] t;", f"  input [{b.bits - 1}:0] tn;"]
+    lines += [f"  output {o};" for o in b.outputs]
+    ports = {"clk", "t", "tn", *b.outputs}
+    nets = sorted({n for i in b.insts for n in i.pins.values() if n.split("[")[0] not in ports})
+    lines += [f"  wire {n};" for n in nets]
+    for i in b.insts:
+        conns = ", ".join(f".{p}({n})" for p, n in i.pins.items())
+        lines.append(f"  {i.cell} {i.name} ({conns});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,88 @@
+"""Liberty: readable without warnings, equal to the committed files, one arc
+per cell re-simulated within 10%, a halved delay caught."""
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import CELLS, SPECS
+from idlekeeper.cells import catalog
+from idlekeeper.characterize.libparse import parse
+from idlekeeper.verify import arc_check
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+TIMED = [c for c in CELLS if catalog.family(SPECS[c][0]).kind in ("logic", "domino")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_without_warning(liberty, tmp_path, corner):
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {liberty[corner]}\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads(liberty, corner):
+    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {liberty[corner]}"], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def test_opensta_flags_a_broken_table(liberty, tmp_path):
+    """The warning check can fail: a table row with a value missing."""
+    text = open(liberty["tt_025C_1v80"]).read()
+    bad = re.sub(r'values \("([^"]*), [^",]*"', r'values ("\1"', text, count=1)
+    assert bad != text
+    (tmp_path / "bad.lib").write_text(bad)
+    (tmp_path / "read.tcl").write_text(f"read_liberty {tmp_path / 'bad.lib'}\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "read.tcl")], capture_output=True, text=True)
+    assert "Warning" in p.stdout + p.stderr or p.returncode != 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(liberty, corner):
+    committed = open(os.path.join(ROOT, "lib", f"idlekeeper__{corner}.lib")).read()
+    assert committed == open(liberty[corner]).read(), "lib/ is stale: run `make update-lib`"
+
+
+def test_every_cell_is_in_every_liberty(liberty):
+    for corner, path in liberty.items():
+        names = {g.args[0] for g in parse(open(path).read()).find("cell")}
+        assert names == set(CELLS), corner
+
+
+@pytest.mark.parametrize("cell", TIMED)
+def test_one_arc_resimulates_within_10_percent(liberty, build_dir, tmp_path, cell):
+    b = catalog.build(*SPECS[cell])
+    pex = os.path.abspath(os.path.join(build_dir, "cells", cell, cell + ".pex.spice"))
+    desc, want, got, ok = arc_check.check(b, open(liberty["tt_025C_1v80"]).read(), pex, "tt", str(tmp_path))
+    assert ok, f"{desc}: table {want} ns, re-simulated {got} ns"
+
+
+def test_halved_delay_is_caught(liberty, build_dir, tmp_path):
+    cell = "ik_hsdom_or8_1"
+    b = catalog.build(*SPECS[cell])
+    text = open(liberty["tt_025C_1v80"]).read()
+    arc, i, j = arc_check.pick(cell, arc_check.arcs(parse(text), cell))
+    want = arc[5][i][j]
+    # halve that one value inside this cell's block of the file
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start + 1)
+    block = text[start:end]
+    rel = block.index(f'related_pin : "{arc[0]}"')
+    tab = block.index(arc[2], rel)
+    vals = block.index("values (", tab)
+    stop = block.index(");", vals)
+    rows = block[vals:stop]
+    quoted = re.findall(r'"([^"]*)"', rows)
+    cols = quoted[i].split(", ")
+    assert float(cols[j]) == want
+    cols[j] = f"{want / 2:.5g}"
+    new_rows = rows.replace(f'"{quoted[i]}"', '"' + ", ".join(cols) + '"', 1)
+    damaged = text[:start] + block[:vals] + new_rows + block[stop:] + text[end:]
+    pex = os.path.abspath(os.path.join(build_dir, "cells", cell, cell + ".pex.spice"))
+    assert arc_check.check(b, text, pex, "tt", str(tmp_path / "ok"))[3]
+    assert not arc_check.check(b, damaged, pex, "tt", str(tmp_path / "bad"))[3]
