@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize test update-lib clean
+.PHONY: lib signoff characterize flow test update-lib clean
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -37,3 +37,10 @@ docs/template.png: $(VENV)/.ok $(wildcard idlekeeper/*/*.py)
 
 docs/or8_evaluate_delay.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.evaluate_delay $(OUT) $@
+
+docs/clock_cost.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.characterize.reports $(OUT) $@
+
+# the routed block that uses every cell (OpenROAD-flow-scripts); tests/test_flow.py runs it too
+flow: lib
+	$(PY) -m idlekeeper.flow run --out $(OUT)

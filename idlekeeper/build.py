@@ -41,11 +41,36 @@ def write_cell(b, out):
     return d
 
 
+COMMITTED_TT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib", "idlekeeper__tt_025C_1v80.lib")
+
+
+def specify_delays(lib_path=COMMITTED_TT):
+    """{cell: {(input, output): (rise ns, fall ns)}} from the committed tt Liberty
+    (slew 0.05 ns, second load point); empty when there is none yet."""
+    if not os.path.exists(lib_path):
+        return {}
+    from .characterize.libparse import parse, table
+    out = {}
+    for c in parse(open(lib_path).read()).find("cell"):
+        for p in c.find("pin"):
+            for t in p.find("timing"):
+                r = f = 0.0
+                for g in t.groups:
+                    if g.kind == "cell_rise":
+                        r = table(g)[1][1][1]
+                    elif g.kind == "cell_fall":
+                        f = table(g)[1][1][1]
+                key = (t.attrs["related_pin"], p.args[0])
+                old = out.setdefault(c.args[0], {}).get(key, (0.0, 0.0))
+                out[c.args[0]][key] = (r or old[0], f or old[1])
+    return out
+
+
 def write_library(builts, out):
     d = os.path.join(out, "lib")
     os.makedirs(d, exist_ok=True)
     _write(os.path.join(d, "idlekeeper.lef"), lef.library_lef(builts))
-    _write(os.path.join(d, "idlekeeper.v"), verilog.library_verilog(builts))
+    _write(os.path.join(d, "idlekeeper.v"), verilog.library_verilog(builts, specify_delays()))
     cdl.write_cdl([b.circuit for b in builts], os.path.join(d, "idlekeeper.cdl"))
 
 

@@ -23,5 +23,11 @@ export POST_CTS_TCL = $(dir $(DESIGN_CONFIG))preserve.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export REMOVE_ABC_BUFFERS = 0
 export DONT_BUFFER_PORTS = 1
+# timing repair may not touch the preserved cells: no pin swapping or cloning
+# (OpenROAD attempts them on dont_touch instances and stops with ODB-0370) and no
+# incremental repair after global route
+export SKIP_PIN_SWAP = 1
+export SKIP_GATE_CLONING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 export PLACE_DENSITY = 0.55

@@ -2,6 +2,10 @@
 # builds from our buffers (CTS_BUF_LIST).  CTS repair is skipped
 # (SKIP_CTS_REPAIR_TIMING=1), so CTS only inserts buffers; preserve.tcl runs again
 # after CTS (POST_CTS_TCL).
-foreach inst [[ord::get_db_block] getInsts] {
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
   $inst setDoNotTouch 0
+}
+foreach net [$block getNets] {
+  $net setDoNotTouch 0
 }

@@ -145,7 +145,7 @@ def deck(b, pex, corner):
         for j, l in enumerate(ld):
             lines += [f"alterparam sl={s}n", f"alterparam cl={l}p", "reset"]
             full = i == ENERGY_SLEW and j == ENERGY_LOAD
-            lines.append(f"tran 2p {tfull if full else tstop}n")
+            lines.append(f"tran 2p {tfull if full else tstop}n 0 10p")  # tmax 10 ps: transitions within ~5% of 2 ps steps
             for k, m in meas.items():
                 lines.append(f"meas tran ik_{k}_{i}_{j} {m}")
             if full:

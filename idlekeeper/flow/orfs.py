@@ -30,6 +30,14 @@ MARGIN_SITES = 20         # die margin around the core: 20 sites = 9.2 um in x .
 MARGIN_ROWS = 2           # ... and 2 rows = 10.88 um in y
 
 
+def cores():
+    """CPUs this process may use (what `nproc` prints; respects taskset/cgroups affinity)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def paths(out):
     f = os.path.abspath(os.path.join(out, "flow"))
     work = os.path.join(f, "orfs")
@@ -114,7 +122,7 @@ def prepare(out, lib=None):
         "DESIGN_CONFIG": os.path.join(FLOW_SRC, "design", "config.mk"),
         "PLATFORM_DIR": p["platform"],
         "WORK_HOME": p["work"],
-        "NUM_CORES": str(os.cpu_count() or 1),
+        "NUM_CORES": str(cores()),
         "TMPDIR": "/tmp",
         "IK_LEF": p["lef"], "IK_LIB": libpath, "IK_GDS": " ".join(gds),
         "IK_NETLIST": netlist, "IK_DIE_AREA": fmt(fp["die"]), "IK_CORE_AREA": fmt(fp["core"]),

@@ -151,7 +151,7 @@ def deck(builts, pex_paths, corner):
         lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs}))
         lines += [f"C{n}_{o} {n}_{o} 0 {LOAD}" for o in b.outputs]
         tstop = max(tstop, len(vecs) * PERIOD)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {tstop:.4e}",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {tstop:.4e} 0 50p",
               f"wrdata {{out}} {' '.join(f'v({x})' for x in sig)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,8 +1,8 @@
 """Behavioural Verilog with a specify block whose paths are the Liberty arcs.
 
 Unpowered by default; `USE_POWER_PINS adds the supply ports as in the kit.
-Specify delays are filled from the tt Liberty tables when they exist (issue 4);
-until then each path is declared with zero delay, so the path set is exact.
+Specify delays come from the committed tt Liberty (slew 0.05 ns, load index 1)
+when it exists; otherwise each path is declared with zero delay.
 """
 
 SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
@@ -19,7 +19,7 @@ def _portlist(names):
 def module(built, delays=None):
     b, name = built, built.layout.name
     if b.kind == "domino":
-        return domino_module(b)
+        return domino_module(b, delays)
     sig = list(b.outputs) + list(b.inputs)
     lines = ["`celldefine", f"module {name} ("]
     if sig:

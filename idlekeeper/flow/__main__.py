@@ -1,0 +1,26 @@
+"""python -m idlekeeper.flow run --out build [--lib path] [--skip-flow]"""
+import argparse
+import json
+import sys
+
+from .run import main
+
+
+def cli(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m idlekeeper.flow")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run", help="ORFS through final GDS, then the checks -> <out>/flow/report.json")
+    r.add_argument("--out", default="build")
+    r.add_argument("--lib", help="Liberty (default: lib/idlekeeper__tt_025C_1v80.lib if present, "
+                                 "else a PLACEHOLDER written under <out>/flow)")
+    r.add_argument("--skip-flow", action="store_true", help="only re-run the checks on the last run")
+    a = ap.parse_args(argv)
+    rep = main(a.out, a.lib, a.skip_flow)
+    summary = {k: rep.get(k) for k in ("ok", "failed", "total_wall_s")}
+    if "flow" in rep:
+        summary["flow_wall_s"] = rep["flow"]["wall_s"]
+    print(json.dumps(summary))
+    return 0 if rep.get("ok") else 1
+
+
+sys.exit(cli())

@@ -1,0 +1,273 @@
+"""The OpenROAD flow of the library (idlekeeper.flow): assertions on
+<out>/flow/report.json (the flow runs once per session if the report is missing),
+and damaged copies that each check must flag."""
+import json
+import os
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from idlekeeper.cells import catalog
+from idlekeeper.flow import block, checks, lvs, odbcheck, orfs
+from idlekeeper.template import row
+
+OUT = os.environ.get("IK_OUT", "build")
+LIB_CELLS = orfs.library_cells()
+
+
+@pytest.fixture(scope="session")
+def flow(build_dir):
+    path = orfs.paths(OUT)["report"]
+    if not os.path.exists(path):
+        from idlekeeper.flow.run import main
+        main(OUT)
+    with open(path) as f:
+        return json.load(f)
+
+
+@pytest.fixture(scope="session")
+def files(flow):
+    return flow["files"]
+
+
+@pytest.fixture(scope="session")
+def final_dump(files, tmp_path_factory):
+    return odbcheck.dump(files["odb"], str(tmp_path_factory.mktemp("odb") / "final.txt"))
+
+
+# ---------------------------------------------------------------- the block
+
+
+def test_block_instantiates_every_cell():
+    b = block.generate()
+    assert b.cells() == set(LIB_CELLS)
+    roots = [i for i in b.insts if re.match(r"w\d+_root$", i.name)]
+    assert roots and all(i.cell.startswith("ik_hsdom_or16_") for i in roots)
+
+
+def test_block_domino_inputs_are_domino_signals():
+    """Every domino data input is a rail buffer output, a domino output or a TIELO:
+    all low during precharge."""
+    b = block.generate()
+    lib = block.library()
+    kinds = {i.name: lib[i.cell][0] for i in b.insts}
+    driver = {}
+    for i in b.insts:
+        for p, n in i.pins.items():
+            if p in lib[i.cell][0].outputs or p == "X" or p == "Y":
+                driver[n] = i
+    for i in b.insts:
+        fam = kinds[i.name]
+        if fam.kind != "domino":
+            continue
+        for p, n in i.pins.items():
+            if not re.match(r"A\d+$", p):
+                continue
+            d = driver[n]
+            dfam = kinds[d.name]
+            ok = (dfam.kind == "domino" or (dfam.kind == "tie" and "LO" in dfam.outputs)
+                  or (dfam.name == "BUF" and re.match(r"tn?\[\d+\]$", d.pins["A"])))
+            assert ok, f"{i.name}.{p} driven by {d.name} ({d.cell})"
+
+
+def test_block_without_a_cell_is_refused():
+    lib = block.library()
+    lib.pop("ik_hsdom_or16_8")
+    lib.pop("ik_hsdom_or16_4")
+    lib.pop("ik_hsdom_or16_2")
+    with pytest.raises(ValueError):
+        block.generate(lib=lib)
+
+
+# ---------------------------------------------------------------- the run
+
+
+def test_flow_completed(flow):
+    if "flow" in flow:
+        assert flow["flow"]["rc"] == 0, flow["flow"]["log"]
+    for k in ("gds", "odb", "v", "def"):
+        assert os.path.exists(flow["files"][k])
+    assert flow["ok"], flow["failed"]
+
+
+def test_detailed_route_clean(flow):
+    assert flow["drt"]["violations"] == 0 and flow["drt"]["violations_in_report"] == 0
+
+
+def test_supply_pins_on_their_rails(flow):
+    r = flow["rails"]
+    assert r["ok"] and r["bad_count"] == 0 and r["instances_checked"] == flow["block"]["instances_total"]
+
+
+def test_rows_alternate(flow):
+    assert flow["rows"]["ok"], flow["rows"]["errors"][:5]
+    assert flow["rows"]["rows"] == flow["block"]["rows"] >= 2
+
+
+def test_every_cell_routed(flow):
+    assert flow["cells"]["ok"], flow["cells"]
+
+
+def test_final_gds_is_our_cells(flow):
+    g = flow["gds"]
+    assert g["ok"] and sorted(g["library_cells"]) == sorted(LIB_CELLS)
+
+
+def test_magic_drc_full_clean(flow):
+    assert flow["magic_drc"]["count"] == 0, flow["magic_drc"]["why"]
+
+
+def test_kit_deck_clean(flow):
+    assert flow["kit_drc"]["count"] == 0 and "feol=1 beol=1" in flow["kit_drc"]["flags"], flow["kit_drc"]
+
+
+def test_lvs_block(flow):
+    assert flow["lvs"]["match"], flow["lvs"]["final"]
+
+
+def test_sta_reads_liberty_and_reports_path(flow):
+    s = flow["sta"]
+    assert s["liberty_warnings"] == [] and s["ok"]
+    assert s["worst_max"]["endpoint"] and s["worst_max"]["slack_ns"] is not None
+
+
+def test_routed_netlist_simulates(flow):
+    assert flow["simulation"]["ok"] and flow["simulation"]["vectors"] >= 16, flow["simulation"]
+
+
+def test_pictures(flow):
+    for k in ("block", "tapped_row"):
+        assert os.path.getsize(flow["pictures"][k]) > 1000
+
+
+def test_liberty_is_characterized(flow):
+    if flow["liberty"]["placeholder"]:
+        pytest.skip("flow ran on the PLACEHOLDER Liberty (lib/idlekeeper__tt_025C_1v80.lib not present)")
+    assert os.path.exists(flow["liberty"]["path"])
+
+
+# ---------------------------------------------------------------- damaged copies
+
+
+def test_damaged_vgnd_on_vdd_rail(files, final_dump, tmp_path):
+    """A domino cell flipped in place puts its VGND on a VDD rail."""
+    victim = next(n for n, i in final_dump["insts"].items() if i["master"].startswith("ik_hsdom_or16"))
+    dst = str(tmp_path / "flipped.odb")
+    assert odbcheck.damage_flip(files["odb"], dst, victim)
+    d = odbcheck.dump(dst, str(tmp_path / "flipped.txt"))
+    r = odbcheck.check_rails(d)
+    assert not r["ok"]
+    bad = {(b["inst"], b["pin"]) for b in r["bad"]}
+    assert bad == {(victim, "VGND"), (victim, "VPWR")}
+    assert [b for b in r["bad"] if b["pin"] == "VGND"][0]["on_VDD"]
+    rows = odbcheck.check_rows(d, row.SITE)
+    assert not rows["ok"] and any(victim in e for e in rows["errors"])
+
+
+def test_damaged_rows_not_alternating(final_dump):
+    d = json.loads(json.dumps(final_dump))
+    d["rows"][1]["orient"] = "R0" if d["rows"][1]["orient"] == "MX" else "MX"
+    assert not odbcheck.check_rows(d, row.SITE)["ok"]
+
+
+def test_damaged_supply_pin_unconnected(final_dump):
+    d = json.loads(json.dumps(final_dump))
+    d["pins"][0]["net"] = "-"
+    assert not odbcheck.check_rails(d)["ok"]
+
+
+def test_damaged_netlist_missing_a_cell(files, tmp_path):
+    text = open(files["v"]).read()
+    gone = "ik_cddom_or8_4"
+    cut = re.sub(rf"^\s*{gone}\s[^;]*;\s*$", "", text, flags=re.M)
+    assert cut != text
+    p = tmp_path / "cut.v"
+    p.write_text(cut)
+    fam = {catalog.cell_name(catalog.family(f), d, fi): catalog.family(f) for f, d, fi in catalog.standard_set()}
+    physical = [c for c in LIB_CELLS if fam[c].kind in ("tap", "fill")]
+    r = checks.cells_present(LIB_CELLS, LIB_CELLS, checks.verilog_cells(str(p)), physical)
+    assert not r["ok"] and r["missing_in_verilog"] == [gone]
+    r = checks.cells_present(LIB_CELLS, [c for c in LIB_CELLS if c != "ik_fill_2"], LIB_CELLS, physical)
+    assert not r["ok"] and r["missing_in_database"] == ["ik_fill_2"]
+
+
+def test_damaged_drt_report(tmp_path):
+    log = tmp_path / "route.log"
+    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n[INFO DRT-0199]   Number of violations = 3.\n")
+    rpt = tmp_path / "drc.rpt"
+    rpt.write_text("violation type: Short\n  srcs: net1 net2\n")
+    assert not checks.drt_violations(str(log), str(rpt))["ok"]
+    rpt.write_text("")
+    assert not checks.drt_violations(str(log), str(rpt))["ok"]
+
+
+def _damaged_gds(files, tmp_path):
+    """Final GDS with a met1 sliver in the top cell (0.1 x 0.1 um, below met1.6)."""
+    ly = db.Layout()
+    ly.read(files["gds"])
+    top = ly.top_cell()
+    li = ly.layer(68, 20)
+    x, y = 3.0, 3.0   # in the die margin, away from everything
+    top.shapes(li).insert(db.DBox(x, y, x + 0.1, y + 0.1))
+    p = str(tmp_path / "sliver.gds")
+    ly.write(p)
+    return p
+
+
+def test_damaged_magic_drc(files, tmp_path):
+    r = checks.magic_drc(_damaged_gds(files, tmp_path), orfs.TOP, str(tmp_path / "m"))
+    assert r["count"] and not r["ok"]
+
+
+def test_damaged_kit_drc(files, tmp_path):
+    r = checks.kit_drc(_damaged_gds(files, tmp_path), orfs.TOP, str(tmp_path / "k"))
+    assert r["count"] and "m1.6" in r["categories"]
+
+
+def test_damaged_gds_provenance(files, tmp_path):
+    ly = db.Layout()
+    ly.read(files["gds"])
+    top = ly.top_cell()
+    victim = ly.cell("ik_inv_2")
+    victim.shapes(ly.layer(68, 20)).insert(db.DBox(0.5, 2.0, 0.7, 2.2))
+    foreign = ly.create_cell("sky130_fd_sc_hd__inv_1")
+    foreign.shapes(ly.layer(66, 20)).insert(db.DBox(0, 0, 0.15, 1.0))
+    top.insert(db.DCellInstArray(foreign.cell_index(), db.DTrans(1.0, 1.0)))
+    p = str(tmp_path / "foreign.gds")
+    ly.write(p)
+    gds = {c: os.path.join(orfs.paths(OUT)["cells"], c, c + ".gds") for c in LIB_CELLS}
+    r = checks.gds_provenance(p, gds, orfs.TOP)
+    assert not r["ok"] and r["foreign"] == ["sky130_fd_sc_hd__inv_1"] and "ik_inv_2" in r["xor_differences"]
+
+
+def test_damaged_lvs_swapped_inputs(flow, files, tmp_path):
+    """Two rail buffers with their inputs swapped in the reference netlist."""
+    text = open(files["v"]).read()
+    a = re.search(r"ik_buf_\d+ in_t0 \(\.A\(t\[0\]\)", text)
+    b = re.search(r"ik_buf_\d+ in_t1 \(\.A\(t\[1\]\)", text)
+    assert a and b
+    swapped = text.replace("in_t0 (.A(t[0])", "in_t0 (.A(T1X)").replace("in_t1 (.A(t[1])", "in_t1 (.A(t[0])")
+    swapped = swapped.replace("in_t0 (.A(T1X)", "in_t0 (.A(t[1])")
+    p = tmp_path / "swapped.v"
+    p.write_text(swapped)
+    r = lvs.run(files["gds"], str(p), files["cdl"], str(tmp_path / "lvs"), layout_spice=flow["lvs"]["layout_spice"])
+    assert not r["match"], r["final"]
+
+
+def test_damaged_liberty_warns(flow, files, tmp_path):
+    text = open(flow["liberty"]["path"]).read()
+    bad, n = re.subn(r'related_pin\s*:\s*"?A"?\s*;', 'related_pin : "NOSUCHPIN" ;', text, count=1)
+    assert n == 1
+    p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    r = checks.sta(str(p), files["v"], files["sdc"], orfs.TOP, None, str(tmp_path / "sta"))
+    assert r["liberty_warnings"] and not r["ok"]
+
+
+def test_damaged_simulation_wrong_key(files, tmp_path):
+    b = block.generate()
+    wrong = tuple(k ^ 0x0100 for k in b.keys)
+    r = checks.simulate(files["v"], files["models"], wrong, b.bits, b.module, str(tmp_path / "sim"))
+    assert not r["ok"] and r["errors"] > 0

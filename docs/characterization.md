@@ -1,0 +1,54 @@
+# Characterization and Liberty
+
+`python -m idlekeeper characterize --out build` (part of `make test`) reads the
+Magic-extracted netlists with parasitic C that the sign-off wrote and writes
+`build/lib/idlekeeper__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60` and
+`ff_n40C_1v95`.  `make update-lib` copies them to `lib/`; the tests require the
+committed files to equal the regenerated ones.
+
+## Benches (`idlekeeper/characterize/bench.py`)
+
+One ngspice process per cell and corner: the model library is loaded once and the
+whole grid runs with `alterparam` + `reset` (a process with many cells in one deck
+costs the square, because each cell's events shorten every cell's time step).
+
+- Grid: input transition 0.01, 0.05, 0.15, 0.4, 1.0 ns (20-80%) x output load
+  0.0005, 0.002, 0.006, 0.015, 0.04 pF times the drive.  Delays 50%-50%,
+  transitions 20%-80%.  An input ramp of 0 to VDD over slew/0.6 has the index slew.
+- Pin capacitance: AC at 1 MHz at the t = 0 operating point (clocks low: precharged,
+  inputs low), |Im(I)| / (2 pi f V).  CLK and CLKD are reported separately.
+- Energy per cycle: the supply charge over a whole 5 ns cycle times VDD, in the run
+  at slew 0.05 ns and load 0.006 pF per drive unit: idle cycle (only the clocks
+  toggle) and switching cycle (all inputs rise, X rises and is precharged back).
+- Leakage: DC operating points.  Domino: precharged (clocks low, inputs low),
+  evaluate with all inputs low (node held by the keeper; `.nodeset` starts it
+  high), evaluate with all inputs high.  Static: input low and high.
+
+## Modelling choices
+
+- Static cells: `combinational` arcs with all four tables.
+- Domino `Ai -> X`: `combinational`, `positive_unate`, rise tables only (X rises on
+  evaluate; it falls only through precharge).  Measured after a precharge, with the
+  input rising 0.1 ns after CLK and, for HS, CLKD 0.25 ns after CLK.  A0 and A(n-1)
+  are measured; inputs in between carry the tables of the nearer end (their
+  transistors are the same; the re-simulation check picks inputs at random and has
+  found them within 1% so far).
+- Domino `CLK -> X`: `falling_edge` (precharge: X falls after CLK falls), fall
+  tables; D1 also `rising_edge` (X rises after CLK rises with an input already high).
+  CD and HS have no rising CLK arc: a footless cell must not see a high input in
+  precharge (its pull-down beats the precharge device there).
+- CLK and CLKD are `clock : true` pins.  Internal power: the idle cycle's energy is
+  split over CLK's two edges; the extra energy of a switching cycle is X's
+  `rise_power` with related pin A0.  Energies in pJ per event.
+- Not modelled yet: a setup-like check of the data inputs against CLK falling (a
+  late input), and CLKD -> X timing (CLKD only gates the HS keeper).
+
+## Checks
+
+- OpenSTA `read_liberty` of every corner prints no `Warning`; yosys
+  `read_liberty -lib` accepts every corner.  A Liberty with a table row cut short
+  makes OpenSTA warn (so the check can fail).
+- One arc per cell (chosen from a hash of the cell name, at a table point of at
+  least 0.03 ns) re-simulated at tt by a bench of its own (`verify/arc_check.py`:
+  literal single-shot stimulus) within 10% of the table; the same check fails on a
+  Liberty with that value halved.
