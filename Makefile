@@ -44,3 +44,6 @@ docs/clock_cost.md: $(VENV)/.ok
 # the routed block that uses every cell (OpenROAD-flow-scripts); tests/test_flow.py runs it too
 flow: lib
 	$(PY) -m idlekeeper.flow run --out $(OUT)
+
+docs/or8_chain.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.characterize.chain $(OUT) $@
