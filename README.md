@@ -26,8 +26,10 @@ runs, all at once (`JOBS=$(nproc)` by default).
 | `idlekeeper/layout/` | devices, stages and cells drawn into the template |
 | `idlekeeper/views/` | CDL, LEF, Verilog (with specify), datasheet, PNG pictures |
 | `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR and LEF checks; test arrays |
-| `tests/` | pytest: sign-off per cell, views, damaged copies that must fail |
-| `lib/` | committed LEF (CI checks it equals the regenerated one; `make update-lib`) |
+| `idlekeeper/characterize/` | ngspice benches, Liberty writer/reader, clock-cost table, datasheets, OR8 chain |
+| `idlekeeper/flow/`, `flow/` | OpenROAD-flow-scripts platform for our SITE, the block that uses every cell, its checks ([flow/README.md](flow/README.md)) |
+| `tests/` | pytest: sign-off per cell, Liberty, flow, views, damaged copies that must fail |
+| `lib/` | committed LEF and Liberty (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); CI checks they equal the regenerated ones (`make update-lib`) |
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
@@ -76,6 +78,17 @@ with wide pull-down networks are what the tall row is for.
   from the `.mag` writing, a kit cell passed off as ours, a wrong expected output, an
   OR16 without keeper (noise margin), an HS OR8 with its keeper-gate link cut (LVS and
   simulation).
+
+## Views and reports
+
+- Liberty per corner in `lib/`, from extracted netlists: [docs/characterization.md](docs/characterization.md).
+- Clock cost of every domino cell: [docs/clock_cost.md](docs/clock_cost.md).
+- 3-stage OR8 chain, CD vs HS vs kit cells: [docs/or8_chain.md](docs/or8_chain.md).
+- Datasheet per cell: `build/cells/<cell>/<cell>.md` with `<cell>.png` (written by
+  `make docs/clock_cost.md` after a test run).
+- The routed block: `make flow` (or `make test`) leaves `build/flow/block.png` (what a
+  user sees: the routed block) and `build/flow/tapped_row.png` (one tapped row), and
+  `build/flow/report.json`.
 
 ## Notes
 
