@@ -14,10 +14,17 @@ HD = os.path.join(PDK_ROOT, PDK, "libs.ref", "sky130_fd_sc_hd")
 HD_GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
 
 
+# ngspice evaluates devices with OpenMP threads, one per core by default; with one
+# ngspice process per core that oversubscribes the machine many times over (we
+# measured 5 minutes for a run that takes 6 s single-threaded), so each gets one.
+SINGLE_THREAD = dict(os.environ, OMP_NUM_THREADS="1")
+
+
 def run(cmd, cwd=None, log=None, timeout=1800):
     """Run a command; return (rc, output).  Output also goes to `log` if given."""
+    env = SINGLE_THREAD if os.path.basename(cmd[0]) == "ngspice" else None
     p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, text=True, timeout=timeout)
+                       stdin=subprocess.DEVNULL, text=True, timeout=timeout, env=env)
     if log:
         with open(log, "w") as f:
             f.write(p.stdout)
