@@ -94,7 +94,15 @@ with wide pull-down networks are what the tall row is for.
 
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
-- Timing on this machine (8 cores): `make lib` about 3 s after the venv exists; the
-  sign-off of 51 cells about 6 min wall (35 min of tool time, almost all of it ngspice:
-  one process per domino cell and corner, since a transient or DC sweep holding many
-  cells costs the square); `make test` from a clean tree about 6.5 min.
+- Timing on this machine (8 cores), measured with nothing else running: `make lib` about
+  3 s after the venv exists; the sign-off of 51 cells 3.5 min wall (ngspice logic 627 s
+  and noise margin 483 s of process time, Magic and KLayout about 2 min); the
+  characterization about 3.6 min wall per corner (tt and ss measured; 3 corners about
+  11 min); the routed block about
+  2.2 min (ORFS 99 s, checks 33 s).  ngspice runs single-threaded
+  (`OMP_NUM_THREADS=1`): with one process per core its OpenMP threads had
+  oversubscribed the machine (5 min for a run that takes 6 s alone).
+- Known gap: on a 2-core machine the characterization alone is estimated at about
+  45 min (from its process time), so `make test` would exceed the 60-minute target
+  there; the characterization needs to get cheaper (fewer transient nanoseconds per
+  grid point, or one measured input per domino cell).
