@@ -57,6 +57,8 @@ def _deck(b, pex, corner, arc, slew_ns, load_pf):
             trig, targ = f"v(n_CLK) VAL={h} RISE=1", f"v(y) VAL={h} RISE=1"
         if "CLKD" in b.clocks:
             src["CLKD"] = f"PWL(0 0 1.25n 0 1.28n {vdd} 2.95n {vdd} 2.98n 0)"
+        for p in b.inputs:                    # every other input held low, never left floating
+            src.setdefault(p, "0")
     else:
         a = b.inputs[0]
         nodes[a] = "n_in"

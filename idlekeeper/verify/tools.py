@@ -17,7 +17,9 @@ HD_GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
 # ngspice evaluates devices with OpenMP threads, one per core by default; with one
 # ngspice process per core that oversubscribes the machine many times over (we
 # measured 5 minutes for a run that takes 6 s single-threaded), so each gets one.
-SINGLE_THREAD = dict(os.environ, OMP_NUM_THREADS="1")
+# ngspice still starts a second OpenMP thread, and libgomp's default busy-wait of
+# idle threads made 8 parallel runs take 168 s each instead of 11 s: waiters sleep.
+SINGLE_THREAD = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
 
 
 def run(cmd, cwd=None, log=None, timeout=1800):
