@@ -47,3 +47,6 @@ flow: lib
 
 docs/or8_chain.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.chain $(OUT) $@
+
+docs/clkd_cover.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.characterize.clkd_cover $(OUT) $@

@@ -68,7 +68,9 @@ def test_block_domino_inputs_are_domino_signals():
             d = driver[n]
             dfam = kinds[d.name]
             ok = (dfam.kind == "domino" or (dfam.kind == "tie" and "LO" in dfam.outputs)
-                  or (dfam.name == "BUF" and re.match(r"tn?\[\d+\]$", d.pins["A"])))
+                  or (dfam.name == "BUF" and re.match(r"tn?\[\d+\]$", d.pins["A"]))
+                  or (dfam.name == "INV" and kinds[driver[d.pins["A"]].name].name == "INV"
+                      and re.match(r"tn?\[\d+\]$", driver[d.pins["A"]].pins["A"])))
             assert ok, f"{i.name}.{p} driven by {d.name} ({d.cell})"
 
 

@@ -86,3 +86,29 @@ def test_halved_delay_is_caught(liberty, build_dir, tmp_path):
     pex = os.path.abspath(os.path.join(build_dir, "cells", cell, cell + ".pex.spice"))
     assert arc_check.check(b, text, pex, "tt", str(tmp_path / "ok"))[3]
     assert not arc_check.check(b, damaged, pex, "tt", str(tmp_path / "bad"))[3]
+
+
+BALANCE = 0.15       # |rise - fall| / mean at tt; sky130_fd_sc_hd__clkbuf_4 shows 0.11 at 0.01 ns
+CLOCK_SLEW = 0.15    # ns: the input slews a clock tree gives (index values up to this)
+
+
+def rise_fall_imbalance(lib_text, cell, max_slew=CLOCK_SLEW):
+    """Largest |cell_rise - cell_fall| / mean over the A -> X table points with
+    input slew <= max_slew (every load)."""
+    arcs = {a[2]: a for a in arc_check.arcs(parse(lib_text), cell)}
+    rise, fall = arcs["cell_rise"][5], arcs["cell_fall"][5]
+    rows = [i for i, s in enumerate(arcs["cell_rise"][3]) if s <= max_slew + 1e-9]
+    return max(abs(r - f) / ((r + f) / 2) for i in rows for r, f in zip(rise[i], fall[i]))
+
+
+def test_clock_buffers_are_balanced(liberty):
+    text = open(liberty["tt_025C_1v80"]).read()
+    clkbufs = [c for c in CELLS if SPECS[c][0] == "CLKBUF"]
+    assert clkbufs
+    worst = {c: round(rise_fall_imbalance(text, c), 3) for c in clkbufs}
+    assert all(v <= BALANCE for v in worst.values()), worst
+
+
+def test_balance_check_flags_a_skewed_buffer(liberty):
+    """The data BUF (P/N 1.5, hvt P) is not balanced: the same check fails on it."""
+    assert rise_fall_imbalance(open(liberty["tt_025C_1v80"]).read(), "ik_buf_4") > BALANCE

@@ -34,7 +34,7 @@ export MACRO_PLACE_HALO ?= 40 40
 export PLACE_DENSITY ?= 0.60
 
 # ---- CTS: our buffers only
-export CTS_BUF_LIST ?= ik_buf_1 ik_buf_2 ik_buf_4 ik_buf_8
+export CTS_BUF_LIST ?= ik_clkbuf_2 ik_clkbuf_4 ik_clkbuf_8 ik_clkbuf_16
 
 # ---- route
 export MIN_ROUTING_LAYER ?= met1

@@ -27,6 +27,8 @@ class Family:
 FAMILIES = {f.name: f for f in [
     Family("INV", "inv", (1, 2, 4, 8), ("A",), ("Y",), {"Y": "!A"}, "logic"),
     Family("BUF", "buf", (1, 2, 4, 8), ("A",), ("X",), {"X": "A"}, "logic"),
+    Family("CLKBUF", "clkbuf", (2, 4, 8, 16), ("A",), ("X",), {"X": "A"}, "logic"),
+    Family("DLYCLK", "dlyclk", (1, 2, 4), ("A",), ("X",), {"X": "A"}, "logic"),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -35,6 +37,9 @@ FAMILIES = {f.name: f for f in [
     Family("CD", "cddom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
     Family("HS", "hsdom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD")),
 ]}
+
+
+CHAINS = {"BUF": sizing.buffer_stages, "CLKBUF": sizing.clkbuf_stages, "DLYCLK": sizing.dlyclk_stages}
 
 
 def family(name):
@@ -107,8 +112,8 @@ def build(name, drive, fanin=None, keeper=None):
         st = (sizing.inverter_stage(drive),)
         circ = topology.static_chain(cname, st, "A", "Y")
         static.inverter_chain(lay, st, "A", "Y")
-    elif fam.name == "BUF":
-        st = sizing.buffer_stages(drive)
+    elif fam.name in CHAINS:
+        st = CHAINS[fam.name](drive)
         circ = topology.static_chain(cname, st, "A", "X")
         static.inverter_chain(lay, st, "A", "X")
     elif fam.kind == "tie":

@@ -49,5 +49,34 @@ def buffer_stages(drive):
     return (inverter_stage(max(1, round(drive / 3))), inverter_stage(drive))
 
 
+# Clock buffers: rise = fall at clock-tree input slews (tests/test_liberty.py).
+# The hvt PMOS needs about 3.4x the NMOS width (a schematic sweep at tt, 10 fF:
+# wp/wn 3.0 gives fall 39 ps / rise 46 ps).  Skewing the first stage further
+# (4.5x) balanced slow input edges but unbalanced fast ones by 20%: not kept.
+CLK_WN, CLK_WP = 0.50, 1.70
+
+
+def clock_stage(units):
+    wn, wp = CLK_WN * units, CLK_WP * units
+    nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX - 1e-9))
+    return Stage(nf, _per_finger(wn, nf), _per_finger(wp, nf))
+
+
+def clkbuf_stages(drive):
+    """Two balanced stages, the first a quarter of the second (fan-out 4)."""
+    check_drive(drive)
+    return (clock_stage(max(1, round(drive / 4))), clock_stage(drive))
+
+
+DLY_STAGES = 5   # minimum inverters before the output stage (an even chain in all)
+
+
+def dlyclk_stages(drive):
+    """CLKD from CLK: DLY_STAGES minimum inverters (0.42 / 0.42, slow by
+    design) and an output inverter of the drive; docs/domino.md states the delay."""
+    check_drive(drive)
+    return tuple(Stage(1, W_MIN, W_MIN) for _ in range(DLY_STAGES)) + (inverter_stage(drive),)
+
+
 def tie_stage():
     return Stage(1, W_MIN, W_MIN)

@@ -7,11 +7,9 @@ Thresholds: delays 50% -> 50%, transitions 20% -> 80%; an input ramp of
 0 -> VDD in slew/0.6 has a 20-80% slew equal to the index value."""
 import os
 import re
-import shutil
 
 from ..verify import simulate
-from ..verify.simulate import CORNERS, SPICE_LIB, SPINIT
-from ..verify.tools import run as run_cmd
+from ..verify.simulate import CORNERS, SPICE_LIB
 
 SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)          # ns, input transition index_1
 LOADS = (0.0005, 0.002, 0.006, 0.015, 0.04)   # pF per unit drive, index_2 (times the drive)
@@ -162,13 +160,9 @@ def deck(b, pex, corner):
 
 def run(b, pex, corner, workdir):
     """Raw measurements: {name: value} (delays s, charges C, capacitances F)."""
-    os.makedirs(workdir, exist_ok=True)
     text, vdd = deck(b, pex, corner)
     path = os.path.join(workdir, f"char_{b.layout.name}_{corner}.sp")
-    shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
-    with open(path, "w") as f:
-        f.write(text)
-    rc, log = run_cmd(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
+    rc, log = simulate.run_deck(text, path, workdir)
     out = {}
     for m in re.finditer(r"^(ik_\S+)\s*=\s*(\S+)", log, re.M):
         try:

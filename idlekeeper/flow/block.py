@@ -18,13 +18,13 @@ level-2 outputs and then every rail not yet covered (spare inputs go to TIELO).
 Every partial result is an OR of a subset of the rails and the root covers all 16,
 so miss_w is exact.
 
-Static cells: every rail enters through a BUF (cycling through the BUF drives
-other than the largest); the clock port drives the largest BUF, the clock root of
-every CLK pin; CLKD (HS keeper timing, a later copy of CLK) comes from the clock
-root through a chain of all INV drives (an even number of inverters); miss_w leaves
-through a BUF; TIEHI drives the output `tie_hi`; TIELO pads unused domino inputs
-(one per cell that needs padding); TAP and FILL cells are instantiated once each
-(the flow adds more).
+Static cells: every rail enters through a driver, cycling through each BUF drive
+and each INV drive (as a pair of inverters); the clock port drives a chain of
+every CLKBUF drive (smallest first), whose output `ck` is every CLK pin; each
+DLYCLK drive makes a delayed clock from `ck`, and the HS cells' CLKD pins take
+them in turn; miss_w leaves through a BUF; TIEHI drives the output `tie_hi`;
+TIELO pads unused domino inputs (one per cell that needs padding); TAP and FILL
+cells are instantiated once each (the flow adds more).
 """
 from dataclasses import dataclass, field
 
@@ -76,33 +76,40 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
     b = Block(MODULE, ["clk", f"t[{bits - 1}:0]", f"tn[{bits - 1}:0]"],
               [f"miss{w}" for w in range(ways)] + ["tie_hi"], keys=tuple(keys), bits=bits)
     fam_of = {n: lib[n][0] for n in lib}
-    bufs = sorted((n for n in lib if fam_of[n].name == "BUF"), key=lambda n: lib[n][1])
-    invs = sorted((n for n in lib if fam_of[n].name == "INV"), key=lambda n: lib[n][1])
+    by = lambda fam: sorted((n for n in lib if fam_of[n].name == fam), key=lambda n: lib[n][1])
+    bufs, invs, clkbufs, dlys = by("BUF"), by("INV"), by("CLKBUF"), by("DLYCLK")
     ties_hi = [n for n in lib if fam_of[n].kind == "tie" and "HI" in fam_of[n].outputs]
     ties_lo = [n for n in lib if fam_of[n].kind == "tie" and "LO" in fam_of[n].outputs]
     others = [n for n in lib if fam_of[n].kind in ("tap", "fill")]
     domino = _kind(lib, "domino")
-    if not (bufs and invs and ties_lo and domino):
-        raise ValueError("block: the library needs BUF, INV, TIELO and domino cells")
+    if not (bufs and invs and clkbufs and dlys and ties_lo and domino):
+        raise ValueError("block: the library needs BUF, INV, CLKBUF, DLYCLK, TIELO and domino cells")
     tielo = ties_lo[0]
-    root_buf, rail_bufs = bufs[-1], (bufs[:-1] or bufs)
 
-    # clock root and the delayed clock for CLKD (an even chain through every INV)
-    b.add(root_buf, "ck_root", A="clk", X="ck")
-    chain = list(invs) + ([invs[0]] if len(invs) % 2 else [])
-    net = "ck"
-    for k, c in enumerate(chain):
-        out = "ckd" if k == len(chain) - 1 else f"ckd_n{k}"
-        b.add(c, f"ckd_inv{k}", A=net, Y=out)
+    # clock: a chain of every CLKBUF drive; delayed clocks from every DLYCLK drive
+    net = "clk"
+    for k, c in enumerate(clkbufs):
+        out = "ck" if k == len(clkbufs) - 1 else f"ck_n{k}"
+        b.add(c, f"ck_buf{k}", A=net, X=out)
         net = out
+    ckds = [f"ckd{k}" for k in range(len(dlys))]
+    for c, out in zip(dlys, ckds):
+        b.add(c, f"ck_{out}", A="ck", X=out)
+    hs_count = [0]
 
-    # input rails through buffers
+    # input rails through the drivers: each BUF, or a pair of each INV
+    drivers = [("buf", c) for c in bufs] + [("inv", c) for c in invs]
     rails = {}
     k = 0
     for pol in ("t", "tn"):
         for i in range(bits):
             rails[(pol, i)] = f"{pol}_b{i}"
-            b.add(rail_bufs[k % len(rail_bufs)], f"in_{pol}{i}", A=f"{pol}[{i}]", X=f"{pol}_b{i}")
+            kind, c = drivers[k % len(drivers)]
+            if kind == "buf":
+                b.add(c, f"in_{pol}{i}", A=f"{pol}[{i}]", X=f"{pol}_b{i}")
+            else:
+                b.add(c, f"in_{pol}{i}_n", A=f"{pol}[{i}]", Y=f"{pol}_n{i}")
+                b.add(c, f"in_{pol}{i}", A=f"{pol}_n{i}", Y=f"{pol}_b{i}")
             k += 1
     # the mismatch rail of bit i in way w
     sel = [[rails[("tn" if (keys[w] >> i) & 1 else "t", i)] for i in range(bits)] for w in range(ways)]
@@ -131,7 +138,8 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
             pins[f"A{j}"] = n
         pins["CLK"] = "ck"
         if "CLKD" in fam.clocks:
-            pins["CLKD"] = "ckd"
+            pins["CLKD"] = ckds[hs_count[0] % len(ckds)]
+            hs_count[0] += 1
         pins["X"] = name + "_x"
         b.add(cell, name, **pins)
         return set().union(*(c for _, c in ins))

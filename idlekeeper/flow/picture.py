@@ -1,6 +1,5 @@
 """PNGs of the routed block and of one tapped row, rendered by KLayout."""
-import klayout.db as db
-import klayout.lay as lay
+from ..views import picture as cell_picture
 
 # (gds layer, datatype) -> (name, colour, dither)
 BLOCK_STYLE = [((64, 20), "nwell", 0xc8c8ff, 1), ((65, 20), "diff", 0x30c030, 5), ((65, 44), "tap", 0x208020, 5),
@@ -12,26 +11,7 @@ ROW_STYLE = BLOCK_STYLE[:7] + [((66, 44), "licon1", 0x202020, 0), ((67, 44), "mc
 
 
 def render(gds, png, box=None, style=BLOCK_STYLE, width=1200, height=1200):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(gds, True)
-    view.clear_layers()
-    for (l, d), name, color, dither in style:
-        lp = lay.LayerProperties()
-        lp.source = f"{l}/{d}@1"
-        lp.name = name
-        lp.fill_color = lp.frame_color = color
-        lp.dither_pattern = dither
-        lp.transparent = False
-        view.insert_layer(view.end_layers(), lp)
-    view.max_hier()
-    if box:
-        view.zoom_box(db.DBox(*box))
-    else:
-        view.zoom_fit()
-    view.save_image(png, width, height)
-    return png
+    return cell_picture.render(gds, png, width, height, box=box, style=style)
 
 
 def tapped_row_box(dump, tap_master, span=30.0):

@@ -156,12 +156,18 @@ def deck(builts, pex_paths, corner):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(deck_text, path, workdir):
+def run_deck(deck_text, path, workdir):
+    """Write the deck beside the kit's spinit and run ngspice: (rc, output)."""
     os.makedirs(workdir, exist_ok=True)
     shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
     with open(path, "w") as f:
         f.write(deck_text)
-    rc, out = run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
+    return run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
+
+
+def ngspice(deck_text, path, workdir):
+    """Measurements named ik_<cell>__<what>__<k>: {(cell, k): {WHAT: value}}."""
+    rc, out = run_deck(deck_text, path, workdir)
     got = {}
     for m in re.finditer(r"^ik_(\S+?)__(\S+?)__(\d+)\s*=\s*(\S+)", out, re.M):
         got.setdefault((m[1], int(m[3])), {})[m[2].upper()] = float(m[4])
@@ -172,15 +178,11 @@ def ngspice(deck_text, path, workdir):
 
 def run_corner(builts, pex_paths, corner, workdir, tag="logic"):
     """Waveforms of one ngspice process: (times, {signal: values})."""
-    os.makedirs(workdir, exist_ok=True)
-    shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
     path = os.path.join(workdir, f"{tag}_{corner}.sp")
     data = path[:-3] + ".dat"
     if os.path.exists(data):
         os.remove(data)
-    with open(path, "w") as f:
-        f.write(deck(builts, pex_paths, corner).replace("{out}", data))
-    rc, _ = run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
+    rc, _ = run_deck(deck(builts, pex_paths, corner).replace("{out}", data), path, workdir)
     if not os.path.exists(data):
         raise RuntimeError(f"ngspice wrote no waveforms (rc={rc}); see {path}.log")
     with open(data) as f:

@@ -11,7 +11,12 @@ STYLE = {  # layer -> (fill colour, dither pattern index)
 }
 
 
-def render(gds, png, width=900, height=700, cell=None):
+def cell_style():
+    """[((gds layer, datatype), name, colour, dither)] of the cell pictures."""
+    return [(LAYERS[n].gds, n, c, d) for n, (c, d) in STYLE.items() if LAYERS[n].gds]
+
+
+def render(gds, png, width=900, height=700, cell=None, box=None, style=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -19,17 +24,18 @@ def render(gds, png, width=900, height=700, cell=None):
     if cell:
         view.select_cell(view.active_cellview().layout().cell(cell).cell_index(), 0)
     view.clear_layers()
-    for name, (color, dither) in STYLE.items():
-        L = LAYERS[name]
-        if not L.gds:
-            continue
+    for (l, d), name, color, dither in style or cell_style():
         lp = lay.LayerProperties()
-        lp.source = f"{L.gds[0]}/{L.gds[1]}@1"
+        lp.source = f"{l}/{d}@1"
         lp.name = name
         lp.fill_color = lp.frame_color = color
         lp.dither_pattern = dither
         lp.transparent = False
         view.insert_layer(view.end_layers(), lp)
     view.max_hier()
-    view.zoom_fit()
+    if box:
+        view.zoom_box(db.DBox(*box))
+    else:
+        view.zoom_fit()
     view.save_image(png, width, height)
+    return png

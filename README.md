@@ -33,7 +33,7 @@ runs, all at once (`JOBS=$(nproc)` by default).
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
-## Cells (this state: 51)
+## Cells (this state: 58)
 
 - Domino OR, three families x fan-in 4, 8, 16 x drive 1, 2, 4, 8 (any fan-in 2..32 and
   drive 1..24 from the CLI): `ik_d1dom_or<n>_<d>` (footed), `ik_cddom_or<n>_<d>`
@@ -41,7 +41,11 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
   `CLKD`).  Topologies, sizing, noise margin and timing choices: [docs/domino.md](docs/domino.md);
   evaluate delay of OR8: [docs/or8_evaluate_delay.md](docs/or8_evaluate_delay.md).
 - INV and BUF at x1, x2, x4, x8 (any drive 1..24), TIEHI, TIELO, TAP, FILL at 1, 2,
-  4, 8 sites.  Static devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
+  4, 8 sites.
+- Clock cells: `ik_clkbuf_<d>` at x2, x4, x8, x16 (P/N 3.4: rise and fall within 15% at
+  tt for clock-tree input slews up to 0.15 ns, a test), and `ik_dlyclk_<d>` at x1, x2,
+  x4, which makes HS's `CLKD` from `CLK` (six stages; measured to rise after every HS
+  OR16's X at tt, ss and ff: [docs/clkd_cover.md](docs/clkd_cover.md)).  Static devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
 
 | cell | ours (um x um = um2) | sky130_fd_sc_hd (um2) |
 |---|---|---|
