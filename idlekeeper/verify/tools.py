@@ -2,13 +2,16 @@
 import os
 import subprocess
 
+from .models import reduced_lib
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.environ.get("PDK", "sky130A")
 TECH = os.path.join(PDK_ROOT, PDK, "libs.tech")
 MAGICRC = os.path.join(TECH, "magic", f"{PDK}.magicrc")
 NETGEN_SETUP = os.path.join(TECH, "netgen", f"{PDK}_setup.tcl")
 KLAYOUT_DECK = os.path.join(TECH, "klayout", "drc", f"{PDK}_mr.drc")
-SPICE_LIB = os.path.join(TECH, "combined", "sky130.lib.spice")
+KIT_SPICE_LIB = os.path.join(TECH, "combined", "sky130.lib.spice")
+SPICE_LIB = reduced_lib(KIT_SPICE_LIB)       # what every deck loads (verify/models.py)
 SPINIT = os.path.join(TECH, "combined", "spinit")
 HD = os.path.join(PDK_ROOT, PDK, "libs.ref", "sky130_fd_sc_hd")
 HD_GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
