@@ -112,3 +112,28 @@ def test_clock_buffers_are_balanced(liberty):
 def test_balance_check_flags_a_skewed_buffer(liberty):
     """The data BUF (P/N 1.5, hvt P) is not balanced: the same check fails on it."""
     assert rise_fall_imbalance(open(liberty["tt_025C_1v80"]).read(), "ik_buf_4") > BALANCE
+
+
+def _sta_slack(lib, tmp_path, input_delay):
+    """Worst setup slack at ik_hsdom_or4_1's A0 for an input arriving input_delay
+    ns after clk rises (clk: 2 ns period, falls at 1 ns)."""
+    (tmp_path / "top.v").write_text(
+        "module top (clk, a, x);\n  input clk, a;\n  output x;\n"
+        "  ik_hsdom_or4_1 u (.A0(a), .A1(1'b0), .A2(1'b0), .A3(1'b0), .CLK(clk), .CLKD(clk), .X(x));\nendmodule\n")
+    (tmp_path / "run.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        "create_clock -name clk -period 2 [get_ports clk]\n"
+        f"set_input_delay {input_delay} -clock clk [get_ports a]\nset_input_transition 0.05 [get_ports a]\n"
+        "report_checks -to u/A0 -path_delay max -format end -digits 4\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")], capture_output=True, text=True)
+    m = re.search(r"^u/A0 \(ik_hsdom_or4_1\)\s+(\S+)\s+(\S+)\s+(\S+)", p.stdout, re.M)
+    assert m, p.stdout + p.stderr
+    return float(m[3])
+
+
+def test_late_domino_input_is_flagged(liberty, tmp_path):
+    """setup_falling of Ai against CLK: an input arriving 0.1 ns before CLK falls
+    violates, one arriving 0.1 ns after CLK rises meets it."""
+    lib = liberty["tt_025C_1v80"]
+    assert _sta_slack(lib, tmp_path, 0.1) > 0
+    assert _sta_slack(lib, tmp_path, 0.9) < 0

@@ -73,6 +73,7 @@ def domino_bench(b, vdd):
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     meas = {
         f"{first}_rise": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1",
+        f"{first}_x90": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={0.9 * vdd:.4g} RISE=1",
         f"{first}_rtran": f"TRIG v(x) VAL={lo} RISE=1 TARG v(x) VAL={hi} RISE=1",
         "clkfall_fall": f"TRIG v(clk) VAL={h} FALL=1 TARG v(x) VAL={h} FALL=1",
         "clkfall_ftran": f"TRIG v(x) VAL={hi} FALL=1 TARG v(x) VAL={lo} FALL=1",

@@ -5,10 +5,13 @@ Modelling (docs/characterization.md): static cells as usual.  Domino cells:
   Ai -> X: combinational, positive_unate, rise tables only (evaluate).
   CLK -> X: falling_edge (precharge: X falls after CLK falls), fall tables;
             D1 also rising_edge (X rises after CLK rises with an input high).
+  Ai vs CLK: setup_falling, rise_constraint over the input slew: an input must
+            rise this long before CLK falls for X to reach 90% VDD before the
+            precharge starts (measured with A0 at the FO4-like load index).
   Inputs other than A0 and A(n-1) carry the tables of the nearer of the two
   (both measured); the re-simulation check picks inputs at random.
 Units: ns, pF, V, nW; internal power in pJ per event."""
-from .bench import LOADS, SLEWS, loads
+from .bench import ENERGY_LOAD, LOADS, SLEWS, loads
 
 HEADER = """library ({name}) {{
   technology (cmos);
@@ -50,6 +53,10 @@ HEADER = """library ({name}) {{
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
+  lu_table_template (ik_setup) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{slews}");
+  }}
 """
 
 
@@ -84,6 +91,16 @@ def _timing(related, sense, ttype, tables, cell_loads):
     return "\n".join(out) + "\n" + body + "      }\n"
 
 
+def _setup(m, a):
+    """Setup of a data input against CLK falling: A 50% -> X 90%, per input slew."""
+    vals = [m.get(f"{a}_x90_{i}_{ENERGY_LOAD}") for i in range(len(SLEWS))]
+    if any(v is None or v <= 0 for v in vals):
+        raise ValueError(f"characterization: {a}_x90 has unmeasured points")
+    return ("      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_falling;\n"
+            f"        rise_constraint (ik_setup) {{\n          values (\"{', '.join(num(v, 1e-9) for v in vals)}\");\n"
+            "        }\n      }\n")
+
+
 def _when(state, b):
     if b.kind == "domino":
         clk = " & ".join(b.clocks)
@@ -111,6 +128,9 @@ def cell(b, m, vdd):
         return "\n".join(out) + "\n  }\n"
     for p in b.inputs:
         c = num(m[f"cap_{p.lower()}"], 1e-12)
+        if b.kind == "domino" and p in b.data_inputs:
+            out.append(f"    pin ({p}) {{\n      direction : input;\n      capacitance : {c};\n{_setup(m, b.data_inputs[0].lower())}    }}")
+            continue
         clock = "      clock : true;\n" if p in b.clocks else ""
         power = ""
         if b.kind == "domino" and p == "CLK":

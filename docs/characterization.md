@@ -8,6 +8,12 @@ committed files to equal the regenerated ones.
 
 ## Benches (`idlekeeper/characterize/bench.py`)
 
+Every ngspice run (sign-off, characterization, benches) loads a run-time copy of the
+kit's `combined` model library cut down to the four FETs we use
+(`idlekeeper/verify/models.py`, written to the temp folder, never to the repo): 0.6 s
+to load instead of 4.5-9 s, the same results (tests/test_models.py compares an
+extracted HS OR4 delay against the kit library at tt, ss and leak to 1e-6).
+
 One ngspice process per cell and corner: the model library is loaded once and the
 whole grid runs with `alterparam` + `reset` (a process with many cells in one deck
 costs the square, because each cell's events shorten every cell's time step).
@@ -31,8 +37,10 @@ costs the square, because each cell's events shorten every cell's time step).
   evaluate; it falls only through precharge).  Measured after a precharge, with the
   input rising 0.1 ns after CLK and, for HS, CLKD 0.25 ns after CLK.  A0 and A(n-1)
   are measured; inputs in between carry the tables of the nearer end (their
-  transistors are the same; the re-simulation check picks inputs at random and has
-  found them within 1% so far).
+  transistors are the same; the re-simulation check picks inputs at random).  The
+  re-simulation of A8 of HS OR16 x2 once came out 14% fast: its bench had left the
+  other 15 inputs floating.  Held low, A0, A8 and A15 give 118.1, 118.1 and 118.2 ps
+  against the table's 118.3 ps.
 - Domino `CLK -> X`: `falling_edge` (precharge: X falls after CLK falls), fall
   tables; D1 also `rising_edge` (X rises after CLK rises with an input already high).
   CD and HS have no rising CLK arc: a footless cell must not see a high input in
@@ -40,8 +48,14 @@ costs the square, because each cell's events shorten every cell's time step).
 - CLK and CLKD are `clock : true` pins.  Internal power: the idle cycle's energy is
   split over CLK's two edges; the extra energy of a switching cycle is X's
   `rise_power` with related pin A0.  Energies in pJ per event.
-- Not modelled yet: a setup-like check of the data inputs against CLK falling (a
-  late input), and CLKD -> X timing (CLKD only gates the HS keeper).
+- Domino `Ai` against `CLK`: `setup_falling`, a `rise_constraint` over the input
+  slew (template `ik_setup`): the time from Ai 50% to X 90% VDD, measured on A0 in
+  the same runs, at load index 2 (0.006 pF per drive unit, about FO4).  An input
+  that rises later than this before `CLK` falls does not get X to 90% before the
+  precharge starts; OpenSTA flags it as a setup violation (a test: HS OR4, an input
+  0.1 ns before CLK falls violates, one 0.1 ns after CLK rises meets it).
+- Not modelled: `CLKD -> X` timing (CLKD only gates the HS keeper; docs/clkd_cover.md
+  checks its order against X on extracted netlists).
 
 ## Checks
 
