@@ -36,11 +36,15 @@ def check_drive(drive):
         raise ValueError(f"drive: must be an integer 1..{MAX_DRIVE}, got {drive!r}")
 
 
-def inverter_stage(drive):
-    check_drive(drive)
-    wn, wp = UNIT_WN * drive, UNIT_WP * drive
+def _stage(wn, wp):
+    """Total widths split into the fewest fingers that fit the rows."""
     nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX - 1e-9))
     return Stage(nf, _per_finger(wn, nf), _per_finger(wp, nf))
+
+
+def inverter_stage(drive):
+    check_drive(drive)
+    return _stage(UNIT_WN * drive, UNIT_WP * drive)
 
 
 def buffer_stages(drive):
@@ -57,9 +61,7 @@ CLK_WN, CLK_WP = 0.50, 1.70
 
 
 def clock_stage(units):
-    wn, wp = CLK_WN * units, CLK_WP * units
-    nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX - 1e-9))
-    return Stage(nf, _per_finger(wn, nf), _per_finger(wp, nf))
+    return _stage(CLK_WN * units, CLK_WP * units)
 
 
 def clkbuf_stages(drive):

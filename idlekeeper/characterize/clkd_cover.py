@@ -12,6 +12,7 @@ import os
 
 from ..verify import simulate
 from ..verify.simulate import CORNERS, SPICE_LIB
+from .evaluate_delay import fo4
 
 EXTRA_CLKD_PINS = 3          # DLYCLK drives four HS cells in the stated case
 
@@ -28,9 +29,7 @@ def deck(b, dly, pex, corner, clkd_pin_pf):
     dports = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "clk", "X": "clkd"}
     lines.append(f"Xdly {' '.join(dports[p] for p in simulate.subckt_ports(pex(dly)))} {dly}")
     lines.append(f"Cclkd clkd 0 {EXTRA_CLKD_PINS * clkd_pin_pf}p")
-    for k in range(4):
-        ip = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "x", "Y": f"y{k}"}
-        lines.append(f"Xl{k} {' '.join(ip[p] for p in simulate.subckt_ports(pex(inv)))} {inv}")
+    lines += fo4(pex(inv), inv, "x", "x")
     h = vdd / 2
     lines += [".control", "tran 1p 3n",
               f"meas tran ik_{n}__x__0 TRIG v(clk) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1",

@@ -10,6 +10,16 @@ from ..verify import simulate
 from ..verify.simulate import CORNERS, SPICE_LIB
 
 
+def fo4(pex_inv, inv_name, node, tag):
+    """Four extracted inverters loading `node`."""
+    ports = simulate.subckt_ports(pex_inv)
+    out = []
+    for k in range(4):
+        pins = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": node, "Y": f"y_{tag}{k}"}
+        out.append(f"Xl_{tag}{k} {' '.join(pins[p] for p in ports)} {inv_name}")
+    return out
+
+
 def deck(b, pex_cell, pex_inv, inv_name, corner):
     model, temp, vdd = CORNERS[corner]
     n = b.layout.name
@@ -21,10 +31,7 @@ def deck(b, pex_cell, pex_inv, inv_name, corner):
         nodes = {a: "0" for a in b.data_inputs}
         nodes.update({"A0": a0, "CLK": "clk", "CLKD": "clkd", "X": f"x_{case}"})
         lines.append(simulate._instance(b, pex_cell, f"{case}", nodes))
-        inv_ports = simulate.subckt_ports(pex_inv)
-        for k in range(4):
-            node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": f"x_{case}", "Y": f"y_{case}{k}"}
-            lines.append(f"Xl_{case}{k} {' '.join(node[p] for p in inv_ports)} {inv_name}")
+        lines += fo4(pex_inv, inv_name, f"x_{case}", case)
     h = vdd / 2
     lines += [".control", "tran 1p 3n",
               f"meas tran ik_{n}__clk__0 TRIG v(clk) VAL={h} RISE=1 TARG v(x_clk) VAL={h} RISE=1",
