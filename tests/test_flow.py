@@ -18,7 +18,8 @@ LIB_CELLS = orfs.library_cells()
 
 
 @pytest.fixture(scope="session")
-def flow(build_dir):
+def flow(build_dir, liberty):
+    """The routed block, with the tt Liberty characterized in this run."""
     path = orfs.paths(OUT)["report"]
     if not os.path.exists(path):
         from idlekeeper.flow.run import main

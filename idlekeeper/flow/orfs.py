@@ -68,12 +68,14 @@ def ensure_library(out):
 
 
 def choose_liberty(out, lib=None):
-    """(path, placeholder?).  Default: the committed characterized tt Liberty if it
-    exists, else a PLACEHOLDER written under <out>/flow (never committed)."""
+    """(path, placeholder?).  Default: the tt Liberty characterized in this build
+    (<out>/lib), else the committed one, else a PLACEHOLDER written under
+    <out>/flow (never committed)."""
     if lib:
         return os.path.abspath(lib), False
-    if os.path.exists(REAL_LIB):
-        return REAL_LIB, False
+    for real in (os.path.join(out, "lib", os.path.basename(REAL_LIB)), REAL_LIB):
+        if os.path.exists(real):
+            return os.path.abspath(real), False
     p = paths(out)
     os.makedirs(p["flow"], exist_ok=True)
     dev = os.path.join(p["flow"], "dev.lib")
