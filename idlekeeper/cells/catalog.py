@@ -22,6 +22,7 @@ class Family:
     kind: str              # logic | tie | tap | fill | domino
     fanins: tuple = ()     # domino: the standard fan-ins
     clocks: tuple = ()
+    controls: tuple = ()   # ((pin, value in normal operation), ...): MHS's SLEEP
 
 
 FAMILIES = {f.name: f for f in [
@@ -36,6 +37,7 @@ FAMILIES = {f.name: f for f in [
     Family("D1", "d1dom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
     Family("CD", "cddom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
     Family("HS", "hsdom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD")),
+    Family("MHS", "mhsdom", (1, 4), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD"), (("SLEEP", 0),)),
 ]}
 
 
@@ -76,8 +78,12 @@ class Built:
         return self.family.clocks
 
     @property
+    def controls(self):
+        return dict(self.family.controls)
+
+    @property
     def data_inputs(self):
-        return tuple(i for i in self.inputs if i not in self.clocks)
+        return tuple(i for i in self.inputs if i not in self.clocks and i not in self.controls)
 
 
 def check_fanin(fam, fanin):
@@ -105,8 +111,8 @@ def build(name, drive, fanin=None, keeper=None):
         sz = domino.sizes(fam.name, fanin, drive, keeper)
         circ = domino.topology(fam.name, cname, sz)
         domino_layout.draw(lay, fam.name, sz)
-        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks
-        function = {"X": "(" + "|".join(f"A{i}" for i in range(fanin)) + ")"}
+        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks + tuple(p for p, _ in fam.controls)
+        function = {"X": "(" + "|".join([f"A{i}" for i in range(fanin)] + [p for p, _ in fam.controls]) + ")"}
         sizes = sz.as_dict()
     elif fam.name == "INV":
         st = (sizing.inverter_stage(drive),)
