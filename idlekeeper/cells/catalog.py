@@ -22,7 +22,6 @@ class Family:
     kind: str              # logic | tie | tap | fill | domino
     fanins: tuple = ()     # domino: the standard fan-ins
     clocks: tuple = ()
-    controls: tuple = ()   # ((pin, value in normal operation), ...): MHS's SLEEP
 
 
 FAMILIES = {f.name: f for f in [
@@ -37,7 +36,6 @@ FAMILIES = {f.name: f for f in [
     Family("D1", "d1dom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
     Family("CD", "cddom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK",)),
     Family("HS", "hsdom", (1, 2, 4, 8), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD")),
-    Family("MHS", "mhsdom", (1, 4), (), ("X",), {}, "domino", (4, 8, 16), ("CLK", "CLKD"), (("SLEEP", 0),)),
 ]}
 
 
@@ -78,12 +76,8 @@ class Built:
         return self.family.clocks
 
     @property
-    def controls(self):
-        return dict(self.family.controls)
-
-    @property
     def data_inputs(self):
-        return tuple(i for i in self.inputs if i not in self.clocks and i not in self.controls)
+        return tuple(i for i in self.inputs if i not in self.clocks)
 
 
 def check_fanin(fam, fanin):
@@ -111,8 +105,8 @@ def build(name, drive, fanin=None, keeper=None):
         sz = domino.sizes(fam.name, fanin, drive, keeper)
         circ = domino.topology(fam.name, cname, sz)
         domino_layout.draw(lay, fam.name, sz)
-        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks + tuple(p for p, _ in fam.controls)
-        function = {"X": "(" + "|".join([f"A{i}" for i in range(fanin)] + [p for p, _ in fam.controls]) + ")"}
+        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks
+        function = {"X": "(" + "|".join(f"A{i}" for i in range(fanin)) + ")"}
         sizes = sz.as_dict()
     elif fam.name == "INV":
         st = (sizing.inverter_stage(drive),)

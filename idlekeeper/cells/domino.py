@@ -1,7 +1,6 @@
-"""Domino OR gates: D1 (footed), CD (footless, D2), HS (CD with the keeper
-gate driven through minimum N1/P1 on the delayed clock) and MHS (HS whose
-keeper source is SLEEP_B from an in-cell sleep signal generator), after Allam
-et al., ISLPED 2000 (../shared/references/allam2000_hs_domino_mtcmos.txt).
+"""Domino OR gates: D1 (footed), CD (footless, D2) and HS (CD with the keeper
+gate driven through minimum N1/P1 on the delayed clock), after Allam et al.,
+ISLPED 2000 (../shared/references/allam2000_hs_domino_mtcmos.txt).
 
 Hand-written topology (the LVS reference) and the sizing that both the
 topology and the layout take their widths from.
@@ -20,8 +19,6 @@ W_PRECHARGE = 0.84      # precharge PMOS (hvt)
 W_FOOT = 1.50           # D1 foot NMOS (lvt), one finger
 INV_WN, INV_WP = 0.50, 1.00   # output inverter per drive unit (high-skew: X rises on evaluate)
 MIN_DEVICE = (W_MIN, L)       # N1 and P1 of HS: exactly the smallest models' bin
-SSG = (W_MIN, W_MIN)          # MHS sleep signal generator inverter (wn, wp): it only feeds the keeper
-HS_LIKE = ("HS", "MHS")       # families with N1/P1 on CLKD
 
 # Keeper (W, L) per family and fan-in: the smallest keeper whose noise margin on
 # the extracted cell is >= 10% VDD at the leakage-worst corner (ff, 100 C, 1.95 V).
@@ -40,8 +37,7 @@ class DominoSizes:
     w_foot: float | None
     keeper: tuple | None      # (W, L); None only for damaged test copies
     inv: Stage
-    n1p1: tuple | None        # HS, MHS: (W, L) of N1 and P1
-    ssg: tuple | None = None  # MHS: (wn, wp) of the sleep signal generator
+    n1p1: tuple | None        # HS: (W, L) of N1 and P1
 
     def as_dict(self):
         d = asdict(self)
@@ -63,18 +59,15 @@ def sizes(family, fanin, drive, keeper=None):
         k = None
     return DominoSizes(family, fanin, drive, W_PULLDOWN, W_PRECHARGE,
                        W_FOOT if family == "D1" else None, k, output_stage(drive),
-                       MIN_DEVICE if family in HS_LIKE else None, SSG if family == "MHS" else None)
+                       MIN_DEVICE if family == "HS" else None)
 
 
 def topology(family, name, sz):
-    """dyn: the domino node; f: D1 foot node; kg: HS/MHS keeper gate;
-    sleep_b: MHS keeper source, SLEEP inverted by the sleep signal generator."""
+    """dyn: the domino node; f: D1 foot node; kg: HS keeper gate."""
     n = sz.fanin
-    hs = family in HS_LIKE
     inputs = [f"A{i}" for i in range(n)]
-    clocks = ["CLK", "CLKD"] if hs else ["CLK"]
-    controls = ["SLEEP"] if family == "MHS" else []
-    c = Circuit(name, inputs + clocks + controls + ["X", *SUPPLIES])
+    clocks = ["CLK", "CLKD"] if family == "HS" else ["CLK"]
+    c = Circuit(name, inputs + clocks + ["X", *SUPPLIES])
     low = "f" if family == "D1" else "VGND"
     for a in inputs:
         c.nmos("dyn", a, low, sz.w_pulldown, NMOS_LVT)
@@ -82,14 +75,11 @@ def topology(family, name, sz):
         c.nmos("f", "CLK", "VGND", sz.w_foot, NMOS_LVT)
     c.pmos("dyn", "CLK", "VPWR", sz.w_precharge)
     if sz.keeper:
-        c.pmos("dyn", "kg" if hs else "X", "sleep_b" if sz.ssg else "VPWR", sz.keeper[0], l=sz.keeper[1])
+        c.pmos("dyn", "kg" if family == "HS" else "X", "VPWR", sz.keeper[0], l=sz.keeper[1])
     for _ in range(sz.inv.nf):
         c.nmos("X", "dyn", "VGND", sz.inv.wn)
         c.pmos("X", "dyn", "VPWR", sz.inv.wp)
-    if hs:
+    if family == "HS":
         c.nmos("X", "CLKD", "kg", sz.n1p1[0], NMOS, sz.n1p1[1])
         c.pmos("kg", "CLKD", "VPWR", sz.n1p1[0], l=sz.n1p1[1])
-    if sz.ssg:
-        c.nmos("sleep_b", "SLEEP", "VGND", sz.ssg[0])
-        c.pmos("sleep_b", "SLEEP", "VPWR", sz.ssg[1])
     return c

@@ -86,11 +86,8 @@ def domino_bench(b, vdd):
         meas["clkrise_rtran"] = f"TRIG v(x) VAL={lo} RISE=3 TARG v(x) VAL={hi} RISE=3"
     t3, t4 = 3 * CYCLE, 4 * CYCLE
     energy = {"e_idle": (t3, t3 + CYCLE), "e_all": (t4, t4 + CYCLE)}   # whole cycles (ns)
-    for p, v in b.controls.items():   # held at their normal value; the leakage states may change it
-        src.append(f"V{p} ctl_{p} 0 {{v0_{p.lower()}}} AC 0")
     nodes = {a: f"in_{a}" for a in ins}
     nodes.update({"CLK": "clk", "CLKD": "clkd", "X": "x"})
-    nodes.update({p: f"ctl_{p}" for p in b.controls})
     tstop = (3 if d1 else 2) * CYCLE
     return src, nodes, meas, energy, tstop, 5 * CYCLE
 
@@ -118,12 +115,8 @@ def leakage_states(b):
         ins = {a: 0 for a in b.data_inputs}
         clk0 = {c: 0 for c in b.clocks}
         clk1 = {c: 1 for c in b.clocks}
-        ctl = dict(b.controls)
-        states = {"precharged": {**clk0, **ins, **ctl}, "evaluate_all0": {**clk1, **ins, **ctl},
-                  "evaluate_all1": {**clk1, **{a: 1 for a in b.data_inputs}, **ctl}}
-        if "SLEEP" in ctl:      # MHS standby: clock high, SLEEP high, inputs low
-            states["standby"] = {**clk1, **ins, "SLEEP": 1}
-        return states
+        return {"precharged": {**clk0, **ins}, "evaluate_all0": {**clk1, **ins},
+                "evaluate_all1": {**clk1, **{a: 1 for a in b.data_inputs}}}
     return {f"{b.inputs[0]}{v}": {b.inputs[0]: v} for v in (0, 1)} if b.inputs else {"static": {}}
 
 
@@ -137,7 +130,7 @@ def deck(b, pex, corner):
     bench = {"domino": domino_bench, "tie": tie_bench}.get(b.kind, static_bench)
     src, nodes, meas, energy, tstop, tfull = bench(b, vdd)
     ld = loads(b)
-    v0 = " ".join(f"v0_{p.lower()}={b.controls.get(p, 0) * vdd}" for p in b.inputs)
+    v0 = " ".join(f"v0_{p.lower()}=0" for p in b.inputs)
     lines = [f"* idle-keeper characterization {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}",
              f".temp {temp}", f".param sl={SLEWS[ENERGY_SLEW]}n cl={ld[ENERGY_LOAD]}p {v0}",
              f"VDD vdd 0 {vdd}", f".include {pex}", *src,

@@ -107,9 +107,8 @@ def _when(state, b):
         nclk = " & ".join(f"!{c}" for c in b.clocks)
         ins0 = " & ".join(f"!{a}" for a in b.data_inputs)
         ins1 = " & ".join(b.data_inputs)
-        ctl = "".join(f" & {'' if v else '!'}{p}" for p, v in b.controls.items())
-        return {"precharged": f"{nclk} & {ins0}{ctl}", "evaluate_all0": f"{clk} & {ins0}{ctl}",
-                "evaluate_all1": f"{clk} & {ins1}{ctl}", "standby": f"{clk} & {ins0} & SLEEP"}[state]
+        return {"precharged": f"{nclk} & {ins0}", "evaluate_all0": f"{clk} & {ins0}",
+                "evaluate_all1": f"{clk} & {ins1}"}[state]
     a = b.inputs[0]
     return a if state.endswith("1") else f"!{a}"
 

@@ -23,8 +23,7 @@ and each INV drive (as a pair of inverters); the clock port drives a chain of
 every CLKBUF drive (smallest first), whose output `ck` is every CLK pin; each
 DLYCLK drive makes a delayed clock from `ck`, and the HS cells' CLKD pins take
 them in turn; miss_w leaves through a BUF; TIEHI drives the output `tie_hi`;
-TIELO pads unused domino inputs (one per cell that needs padding) and holds every
-MHS SLEEP low (one more, shared: the block runs in active mode); TAP and FILL
+TIELO pads unused domino inputs (one per cell that needs padding); TAP and FILL
 cells are instantiated once each (the flow adds more).
 """
 from dataclasses import dataclass, field
@@ -123,7 +122,6 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
     rest = [n for n in domino if n not in roots]
     per_way = [rest[w::ways] for w in range(ways)]
     tie_count = [0]
-    ctl_lo = ["lo_ctl", False]   # one TIELO for every control pin held low
 
     def domino_inst(cell, name, ins):
         """ins: list of (net, coverage set); pads with a TIELO; returns coverage."""
@@ -142,13 +140,6 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
         if "CLKD" in fam.clocks:
             pins["CLKD"] = ckds[hs_count[0] % len(ckds)]
             hs_count[0] += 1
-        for p, v in fam.controls:          # MHS SLEEP: held at its normal (active) value
-            if v or not ctl_lo:
-                raise ValueError(f"block: no tie for {cell}.{p} = {v}")
-            if not ctl_lo[1]:
-                b.add(tielo, "tielo_ctl", LO=ctl_lo[0])
-                ctl_lo[1] = True
-            pins[p] = ctl_lo[0]
         pins["X"] = name + "_x"
         b.add(cell, name, **pins)
         return set().union(*(c for _, c in ins))

@@ -7,9 +7,7 @@ group, each two or more columns with an empty column between slots:
   S1  CLK   precharge PMOS (dyn | VPWR); D1 also the foot NMOS (f | VGND)
   S2  dyn   output inverter, nf fingers (VPWR/VGND | X | ...)
   S3  X/kg  keeper PMOS (dyn | VPWR)
-  S4  CLKD  HS, MHS: N1 (X | kg) and P1 (VPWR | kg)
-  S5  SLEEP MHS only: the sleep signal generator (sleep_b), which is the
-            keeper's source instead of VPWR (met1 at y 4.945 from S3 to S5)
+  S4  CLKD  HS only: N1 (X | kg) and P1 (VPWR | kg)
 
 Wiring: met1 buses over the NMOS rows (dyn at y 0.87, D1's f at 0.50, HS's X
 at 0.87 right of S2), a met1 dyn bus over the PMOS rows (y 4.945), met1
@@ -59,7 +57,7 @@ def _vert(cell, x, y0, y1, pin=None):
 
 
 def draw(cell, family, sz):
-    n, hs, d1, mhs = sz.fanin, sz.n1p1 is not None, family == "D1", sz.ssg is not None
+    n, hs, d1 = sz.fanin, family == "HS", family == "D1"
     # --- columns
     pd_cols = list(range(n + 1))
     s1 = n + 2
@@ -67,8 +65,7 @@ def draw(cell, family, sz):
     s2_end = s2 + sz.inv.nf
     s3 = s2_end + 2
     s4 = s3 + 3 if hs else None
-    s5 = s4 + 3 if mhs else None
-    last = (s5 + 1) if mhs else (s4 + 1) if hs else (s3 + 1)
+    last = (s4 + 1) if hs else (s3 + 1)
     W = draw_frame(cell, last + 2)
     cell.add("npc", 0, ROW_LO - H - 0.1, W, ROW_HI + H + 0.1)
 
@@ -147,10 +144,7 @@ def draw(cell, family, sz):
         py_k = mos.p_rows(wk)
         mos.diff_island(cell, s3, s3 + 1, *py_k)
         mos.column(cell, s3, *py_k, mcon_ys=(Y_PDYN,))
-        if mhs:
-            mos.column(cell, s3 + 1, *py_k, mcon_ys=(Y_PDYN,))     # source on sleep_b
-        else:
-            mos.column(cell, s3 + 1, *py_k, to_rail=T.HEIGHT)
+        mos.column(cell, s3 + 1, *py_k, to_rail=T.HEIGHT)
         _gate(cell, gate_x(s3), ROW_HI, py=py_k)
         mos.gate_contact(cell, gate_x(s3), ROW_HI)
         _bus(cell, col_x(s1), col_x(s3), Y_PDYN)   # dyn over the PMOS rows
@@ -170,37 +164,16 @@ def draw(cell, family, sz):
         mos.column(cell, s4, *ny1, mcon_ys=(Y_XN,))
         mos.column(cell, s4, *py1, to_rail=T.HEIGHT)
         mos.column(cell, s4 + 1, *ny1, mcon_ys=(Y_XN,))
-        if mhs:   # kg up in li1 from 2.89, leaving the met1 at 4.945 to sleep_b
-            li_lo, _ = mos.column(cell, s4 + 1, *py1)
-            cell.add("li1", col_x(s4 + 1) - H, ROW_HI - H, col_x(s4 + 1) + H, li_lo)
-            _vert(cell, col_x(s4 + 1), Y_XN, ROW_HI)
-        else:
-            y_kp = py1[0] - H                   # just below the one-contact diffusion
-            mos.column(cell, s4 + 1, *py1, mcon_ys=(y_kp,))
-            _vert(cell, col_x(s4 + 1), Y_XN, y_kp)
+        y_kp = py1[0] - H                       # just below the one-contact diffusion
+        mos.column(cell, s4 + 1, *py1, mcon_ys=(y_kp,))
         _gate(cell, gate_x(s4), ROW_LO, ny=ny1, py=py1)
         _pad(cell, gate_x(s4), ROW_LO, pin="CLKD")
+        _vert(cell, col_x(s4 + 1), Y_XN, y_kp)
         _bus(cell, x_last, col_x(s4), Y_XN, pin="X")   # X to N1
         mos.mcon(cell, col_x(s4 + 1), ROW_HI)
         if sz.keeper:
             cell.add("li1", gate_x(s3) - H, ROW_HI - H, col_x(s4 + 1) + H, ROW_HI + H)
         cell.labels.append(("kg", "li1", gate_x(s3), ROW_HI))
-
-    # --- S5 (MHS): sleep signal generator, SLEEP -> sleep_b, to the keeper source
-    if mhs:
-        ny5, py5 = mos.n_rows(sz.ssg[0]), mos.p_rows(sz.ssg[1])
-        mos.diff_island(cell, s5, s5 + 1, *ny5)
-        mos.diff_island(cell, s5, s5 + 1, *py5)
-        mos.column(cell, s5, *ny5, to_rail=0)
-        mos.column(cell, s5, *py5, to_rail=T.HEIGHT)
-        mos.column(cell, s5 + 1, *ny5, mcon_ys=(Y_XN,))
-        mos.column(cell, s5 + 1, *py5, mcon_ys=(Y_PDYN,))
-        _gate(cell, gate_x(s5), ROW_LO, ny=ny5, py=py5)
-        _pad(cell, gate_x(s5), ROW_LO, pin="SLEEP")
-        x5 = col_x(s5 + 1)   # drain column up into the bus (which encloses its top mcon)
-        mos.m1_rect(cell, x5 - M1_HX, Y_XN - H - mos.M1_MCON_END, x5 + M1_HX, Y_PDYN)
-        _bus(cell, col_x(s3 + 1), x5, Y_PDYN)
-        cell.labels.append(("sleep_b", "li1", col_x(s5 + 1), ROW_MID))
     cell.labels.append(("dyn", "li1", col_x(s1), ROW_MID))
     if d1:
         cell.labels.append(("f", "li1", col_x(s1), Y_F))

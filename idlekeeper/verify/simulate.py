@@ -92,7 +92,6 @@ def _pwl(points):
 
 def _instance(b, pex, prefix, node_of):
     node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    node.update({p: "vdd" if v else "0" for p, v in b.controls.items()})   # normal operation unless given
     node.update(node_of)
     return f"X{prefix} {' '.join(node[p] for p in subckt_ports(pex))} {b.layout.name}"
 
@@ -149,7 +148,7 @@ def deck(builts, pex_paths, corner):
         lines.append(f".include {pex_paths[n]}")
         (_domino_stimulus if b.kind == "domino" else _static_stimulus)(b, n, vecs, vdd, lines)
         sig += probes(b)
-        lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs if p not in b.controls}))
+        lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs}))
         lines += [f"C{n}_{o} {n}_{o} 0 {LOAD}" for o in b.outputs]
         tstop = max(tstop, len(vecs) * PERIOD)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {tstop:.4e} 0 50p",

@@ -50,15 +50,13 @@ def domino_module(b, delays=None):
     """Precharge (CLK = 0): X = 0.  Evaluate (CLK = 1): X rises as soon as any
     input is 1 and holds until the next precharge (the keeper), whatever the
     inputs do afterwards; inputs must be monotonic rising during evaluate.
-    CLKD only times the HS keeper and has no logic effect.  MHS: SLEEP = 1
-    (standby) in evaluate sets X as an input does (the keeper discharges the
-    node onto SLEEP_B)."""
+    CLKD only times the HS keeper and has no logic effect."""
     name, data = b.layout.name, b.data_inputs
-    sig = ["X", *data, *b.clocks, *b.controls]
-    any_in = " | ".join(data + tuple(b.controls))   # MHS: SLEEP (standby) pulls X high in evaluate
+    sig = ["X", *data, *b.clocks]
+    any_in = " | ".join(data)
     lines = ["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)),
              "`else", _portlist(sig), "`endif", ");", "    output X;"]
-    lines += [f"    input {i};" for i in data + b.clocks + tuple(b.controls)]
+    lines += [f"    input {i};" for i in data + b.clocks]
     lines += ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
               "    reg x_q;",
               "    always @(*) begin",
