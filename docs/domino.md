@@ -90,3 +90,21 @@ keeps 0.4 um from the lvtn of a flipped row (the abutment array found lvtn.2 at 
 Devices of different widths never share a diffusion column.  The PMOS half above the
 pull-down block is empty: packing the control devices there is the obvious area
 improvement.
+
+## MHS-Domino: tried, not in the library
+
+MHS (the paper's Sec. 5) is HS with the keeper's source on SLEEP_B from an in-cell sleep
+signal generator; in standby (CLK high, SLEEP high) the keeper should discharge the
+domino node so every output goes high.  Commit e80db60 built it (HS plus a minimum
+SSG inverter, keeper source on a met1 strap at y 4.945): OR4/8/16 at x1 and x4 were
+clean in Magic and KLayout DRC, matched in LVS, passed every logic vector at tt and ss
+and had NM 0.385 V or more at the leakage corner.  The standby check failed on every
+one of them (extracted OR8 x1, tt): the node stops at 0.92 V and X at 0.02 V.  The
+keeper is an hvt PMOS whose n-well sits at VDD; pulling the node down through it stops
+about a threshold (raised by the body bias) above SLEEP_B = 0 V.  With the keeper
+swapped by hand for `pfet_01v8_lvt` (L 0.35) the node reaches 0.79 V and X only 1.07 V
+(1.56 V at W 1.0): as X rises, N1 lifts the keeper gate and turns the keeper off, so X
+settles mid-rail, which in standby is worse than not sleeping.  The paper's 0.25 um
+process had the margin; here MHS needs another pull-down path in standby (or an output
+stage whose threshold sits above 0.9 V), and an lvt PMOS region in the template.  It
+was reverted (commit 4f30bb7); the standby bench and test are in e80db60.
