@@ -274,3 +274,28 @@ def test_damaged_simulation_wrong_key(files, tmp_path):
     wrong = tuple(k ^ 0x0100 for k in b.keys)
     r = checks.simulate(files["v"], files["models"], wrong, b.bits, b.module, str(tmp_path / "sim"))
     assert not r["ok"] and r["errors"] > 0
+
+
+def test_clkd_follows_clk_at_every_hs_cell(flow):
+    """After CTS and routing, CLKD rises after the cell's X can have risen and
+    while CLK is still high, at every cell with a CLKD pin."""
+    r = flow["clkd_order"]
+    assert r["ok"] and len(r["instances"]) >= 12, r["bad"] or r["instances"]
+
+
+def test_damaged_clkd_on_the_clk_net(flow, files, tmp_path):
+    """Every CLKD tied to its own cell's CLK net: no lead, the check fails."""
+    text = open(files["v"]).read()
+    n = [0]
+
+    def swap(m):
+        clk = re.search(r"\.CLK\(([^)]*)\)", m[0])
+        n[0] += 1
+        return re.sub(r"\.CLKD\([^)]*\)", f".CLKD({clk[1]})", m[0])
+    damaged = re.sub(r"ik_hsdom_\w+ [^;]*;", swap, text)
+    assert n[0] >= 12
+    p = tmp_path / "clkd_on_clk.v"
+    p.write_text(damaged)
+    r = checks.clkd_order(flow["liberty"]["path"], str(p), files["sdc"], orfs.TOP, files["spef"],
+                          2.0, str(tmp_path / "clkd"))
+    assert not r["ok"] and len(r["bad"]) == n[0], r["instances"][:2]

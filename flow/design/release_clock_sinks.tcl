@@ -9,3 +9,23 @@ foreach inst [$block getInsts] {
 foreach net [$block getNets] {
   $net setDoNotTouch 0
 }
+
+# CLKD (the HS keeper clock) must stay a fixed delay behind CLK: CTS balances the
+# DLYCLK inputs with the CLK pins (DLYCLK's A is a clock pin), and builds no tree
+# on the DLYCLK outputs, whose latency it would otherwise "balance" by adding
+# delay buffers in front of the DLYCLK (we saw CLKD 1.27 ns after CLK in a 2 ns
+# cycle).  flow/checks.py measures CLK -> CLKD at every HS cell after routing.
+set ik_skip {}
+foreach inst [$block getInsts] {
+  if {[string match ik_dlyclk_* [[$inst getMaster] getName]]} {
+    foreach it [$inst getITerms] {
+      if {[$it isOutputSignal] && [$it getNet] ne "NULL"} {
+        lappend ik_skip [[$it getNet] getName]
+      }
+    }
+  }
+}
+if {[llength $ik_skip]} {
+  set_cts_config -skip_nets $ik_skip
+  puts "release_clock_sinks.tcl: CTS skips the delayed-clock nets $ik_skip"
+}

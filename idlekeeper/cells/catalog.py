@@ -22,13 +22,15 @@ class Family:
     kind: str              # logic | tie | tap | fill | domino
     fanins: tuple = ()     # domino: the standard fan-ins
     clocks: tuple = ()
+    clock_pins: tuple = ()  # static cells: inputs marked `clock : true` in the Liberty
 
 
 FAMILIES = {f.name: f for f in [
     Family("INV", "inv", (1, 2, 4, 8), ("A",), ("Y",), {"Y": "!A"}, "logic"),
     Family("BUF", "buf", (1, 2, 4, 8), ("A",), ("X",), {"X": "A"}, "logic"),
     Family("CLKBUF", "clkbuf", (2, 4, 8, 16), ("A",), ("X",), {"X": "A"}, "logic"),
-    Family("DLYCLK", "dlyclk", (1, 2, 4), ("A",), ("X",), {"X": "A"}, "logic"),
+    # DLYCLK's A is a clock pin, so that CTS balances it with the CLK pins (flow/design/release_clock_sinks.tcl)
+    Family("DLYCLK", "dlyclk", (1, 2, 4), ("A",), ("X",), {"X": "A"}, "logic", clock_pins=("A",)),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),

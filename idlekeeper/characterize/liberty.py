@@ -131,7 +131,7 @@ def cell(b, m, vdd):
         if b.kind == "domino" and p in b.data_inputs:
             out.append(f"    pin ({p}) {{\n      direction : input;\n      capacitance : {c};\n{_setup(m, b.data_inputs[0].lower())}    }}")
             continue
-        clock = "      clock : true;\n" if p in b.clocks else ""
+        clock = "      clock : true;\n" if p in b.clocks or p in b.family.clock_pins else ""
         power = ""
         if b.kind == "domino" and p == "CLK":
             e = num(-m["e_idle"] * vdd / 2, 1e-12)

@@ -254,3 +254,58 @@ def simulate(netlist, models, keys, bits, top, workdir, vectors=64, seed=1):
     fails = [l for l in out.splitlines() if l.startswith("FAIL")][:10]
     return {"vectors": int(m[1]) if m else 0, "errors": int(m[2]) if m else None, "first_failures": fails,
             "ok": bool(m) and int(m[2]) == 0}
+
+
+# ---------------------------------------------------------------- CLKD after CLK
+
+CLKD_TCL = """
+read_liberty {{{lib}}}
+read_verilog {{{v}}}
+link_design {top}
+read_sdc {{{sdc}}}
+{spef}
+set_propagated_clock [all_clocks]
+foreach {{inst}} {{{insts}}} {{
+  foreach pin {{CLK CLKD}} {{
+    puts "IK_PATH $inst $pin"
+    report_checks -unconstrained -rise_to [get_pins $inst/$pin] -format full -digits 4
+  }}
+}}
+"""
+DATA_OFFSET = 0.1    # ns: the earliest data arrival after CLK the benches use
+
+
+def clkd_order(lib, verilog, sdc, top, spef, period, workdir):
+    """Every cell with a CLKD pin: CLKD must rise after its X can have risen
+    (CLK + DATA_OFFSET + the Liberty A0 -> X cell_rise at slew index 1, load
+    index 2) and while CLK is still high (before CLK + period / 2).  Arrivals
+    from OpenSTA with propagated clocks and the routed parasitics."""
+    from ..characterize.libparse import parse
+    from ..verify.arc_check import arcs
+    from .lvs import parse_verilog
+    _, _, insts, _ = parse_verilog(open(verilog).read())
+    hs = sorted((name, cell) for cell, name, pins in insts if "CLKD" in pins)
+    libp = parse(open(lib).read())
+    os.makedirs(workdir, exist_ok=True)
+    script = os.path.join(workdir, "clkd.tcl")
+    with open(script, "w") as f:
+        f.write(CLKD_TCL.format(lib=lib, v=verilog, sdc=sdc, top=top, insts=" ".join(n for n, _ in hs),
+                                spef=f"read_spef {{{spef}}}" if spef and os.path.exists(spef) else ""))
+    rc, out = run(["sta", "-no_init", "-no_splash", "-exit", script], log=os.path.join(workdir, "clkd.log"))
+    arrival = {}
+    for m in re.finditer(r"^IK_PATH (\S+) (\S+)\n(.*?)(?=^IK_PATH|\Z)", out, re.M | re.S):
+        a = re.search(r"^\s*(\S+)\s+data arrival time", m[3], re.M)
+        arrival[(m[1], m[2])] = float(a[1]) if a else None
+    rows, bad = [], []
+    for name, cell in hs:
+        rise = next(a for a in arcs(libp, cell) if a[0] == "A0" and a[2] == "cell_rise")
+        need = DATA_OFFSET + rise[5][1][2]
+        clk, clkd = arrival.get((name, "CLK")), arrival.get((name, "CLKD"))
+        lead = None if clk is None or clkd is None else round(clkd - clk, 4)
+        ok = lead is not None and need <= lead < period / 2
+        rows.append({"inst": name, "cell": cell, "clk_ns": clk, "clkd_ns": clkd, "lead_ns": lead,
+                     "need_ns": round(need, 4), "ok": ok})
+        if not ok:
+            bad.append(name)
+    return {"instances": rows, "bad": bad, "period_ns": period, "log": os.path.join(workdir, "clkd.log"),
+            "ok": rc == 0 and bool(rows) and not bad}

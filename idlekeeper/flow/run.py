@@ -99,6 +99,9 @@ def check(prep, timings=None):
     rep["lvs"]["ok"] = rep["lvs"]["match"]
     rep["sta"] = checks.sta(prep["liberty"], final["v"], final["sdc"], top, final["spef"],
                             os.path.join(p["flow"], "sta"))
+    period = float(re.search(r"-period\s+(\S+)", open(final["sdc"]).read())[1])
+    rep["clkd_order"] = checks.clkd_order(prep["liberty"], final["v"], final["sdc"], top, final["spef"],
+                                          period, os.path.join(p["flow"], "clkd"))
     b = prep["block"]
     rep["simulation"] = checks.simulate(final["v"], p["verilog"], b.keys, b.bits, top,
                                         os.path.join(p["flow"], "sim"))
@@ -111,7 +114,7 @@ def check(prep, timings=None):
                    height=max(200, int(w * (box[3] - box[1]) / (box[2] - box[0]))))
     rep["pictures"] = {"block": png_block, "tapped_row": png_row, "row": rname, "row_orient": rorient}
     rep["check_wall_s"] = round(time.time() - t0, 1)
-    gating = ("drt", "rails", "rows", "cells", "gds", "magic_drc", "kit_drc", "lvs", "sta", "simulation")
+    gating = ("drt", "rails", "rows", "cells", "gds", "magic_drc", "kit_drc", "lvs", "sta", "clkd_order", "simulation")
     rep["failed"] = [k for k in gating if not rep[k].get("ok")]
     rep["ok"] = not rep["failed"]
     return rep

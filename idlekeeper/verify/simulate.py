@@ -7,7 +7,7 @@ import itertools
 import os
 import random
 import re
-import shutil
+import threading
 
 from .tools import SPICE_LIB, SPINIT, run
 
@@ -156,10 +156,25 @@ def deck(builts, pex_paths, corner):
     return "\n".join(lines) + "\n"
 
 
+def place_spiceinit(workdir):
+    """The kit's spinit as <workdir>/.spiceinit, written once and atomically.
+    Copying it afresh for every run let a parallel ngspice read it half-written
+    (truncated): that run lost `ngbehavior=hsa` and gave slightly different
+    numbers (one cell of a Liberty regeneration differed by 1e-4)."""
+    dst = os.path.join(workdir, ".spiceinit")
+    text = open(SPINIT).read()
+    if os.path.exists(dst) and open(dst).read() == text:
+        return
+    tmp = f"{dst}.{os.getpid()}.{threading.get_ident()}"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, dst)
+
+
 def run_deck(deck_text, path, workdir):
     """Write the deck beside the kit's spinit and run ngspice: (rc, output)."""
     os.makedirs(workdir, exist_ok=True)
-    shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
+    place_spiceinit(workdir)
     with open(path, "w") as f:
         f.write(deck_text)
     return run(["ngspice", "-b", path], cwd=workdir, log=path + ".log")
