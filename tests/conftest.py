@@ -10,7 +10,7 @@ JOBS = int(os.environ.get("IK_JOBS", os.cpu_count() or 2))
 SPECS = {catalog.cell_name(catalog.family(f), d, fi): (f, d, fi) for f, d, fi in catalog.standard_set()}
 CELLS = list(SPECS)
 DOMINO = [n for n, (f, d, fi) in SPECS.items() if catalog.family(f).kind == "domino"]
-HS = [n for n, (f, d, fi) in SPECS.items() if f == "HS"]
+HS = [n for n, (f, d, fi) in SPECS.items() if "CLKD" in catalog.family(f).clocks]   # N1/P1 on CLKD
 
 
 @pytest.fixture(scope="session")

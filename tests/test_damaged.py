@@ -67,6 +67,20 @@ def test_swapped_pin_in_cdl_is_caught(tmp_path):
     assert "Circuits match uniquely" not in r["lvs"]
 
 
+def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
+    """HS AO21 with A1 (next to the domino node) and A2 (next to VGND) exchanged
+    in the schematic: the layout has A1 on top, LVS must fail."""
+    b = catalog.build("HSAO21", 1)
+    lay, circ = _renamed(b, "_a1a2")
+    r = check_one(lay, circ, str(tmp_path / "ok"))
+    assert r["lvs_ok"], r
+    text = cdl.subckt(circ)
+    head, body = text.split("\n", 1)
+    body = body.replace(" A1 ", " @ ").replace(" A2 ", " A1 ").replace(" @ ", " A2 ")
+    r = check_one(lay, circ, str(tmp_path / "bad"), cdl_text=head + "\n" + body)
+    assert not r["lvs_ok"], r
+
+
 def test_lef_pin_moved_off_its_shape_is_caught(build_dir):
     name = "ik_inv_1"
     base = os.path.join(build_dir, "cells", name, name)

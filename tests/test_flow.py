@@ -64,7 +64,7 @@ def test_block_domino_inputs_are_domino_signals():
         if fam.kind != "domino":
             continue
         for p, n in i.pins.items():
-            if not re.match(r"A\d+$", p):
+            if not re.match(r"[AB]\d+$", p):
                 continue
             d = driver[n]
             dfam = kinds[d.name]

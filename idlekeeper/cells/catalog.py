@@ -23,6 +23,8 @@ class Family:
     fanins: tuple = ()     # domino: the standard fan-ins
     clocks: tuple = ()
     clock_pins: tuple = ()  # static cells: inputs marked `clock : true` in the Liberty
+    style: str = ""         # AND-OR domino: the family whose devices it uses (HS)
+    stacks: tuple = ()      # AND-OR domino: pull-down stacks, the input next to dyn first
 
 
 FAMILIES = {f.name: f for f in [
@@ -31,6 +33,12 @@ FAMILIES = {f.name: f for f in [
     Family("CLKBUF", "clkbuf", (2, 4, 8, 16), ("A",), ("X",), {"X": "A"}, "logic"),
     # DLYCLK's A is a clock pin, so that CTS balances it with the CLK pins (flow/design/release_clock_sinks.tcl)
     Family("DLYCLK", "dlyclk", (1, 2, 4), ("A",), ("X",), {"X": "A"}, "logic", clock_pins=("A",)),
+    # asymmetric AND-OR in HS style: in each stack the first input sits next to the
+    # domino node (the late-arriving, fast input), the last next to VGND
+    Family("HSAO21", "hsdom_ao21", (1, 2, 4), (), ("X",), {}, "domino", (), ("CLK", "CLKD"),
+           style="HS", stacks=(("A1", "A2"), ("B1",))),
+    Family("HSAO22", "hsdom_ao22", (1, 2, 4), (), ("X",), {}, "domino", (), ("CLK", "CLKD"),
+           style="HS", stacks=(("A1", "A2"), ("B1", "B2"))),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -52,7 +60,7 @@ def family(name):
 
 
 def cell_name(fam, drive, fanin=None):
-    if fam.kind == "domino":
+    if fam.kind == "domino" and not fam.stacks:
         return f"{PREFIX}_{fam.stem}_or{fanin}_{drive}"
     return f"{PREFIX}_{fam.stem}_{drive}"
 
@@ -78,12 +86,21 @@ class Built:
         return self.family.clocks
 
     @property
+    def stacks(self):
+        """Domino pull-down stacks (an OR: one input each)."""
+        return self.family.stacks or tuple((p,) for p in self.data_inputs)
+
+    def side_inputs(self, pin):
+        """The inputs that must be high for `pin` to switch X: its stack partners."""
+        return tuple(p for st in self.stacks if pin in st for p in st if p != pin)
+
+    @property
     def data_inputs(self):
         return tuple(i for i in self.inputs if i not in self.clocks)
 
 
 def check_fanin(fam, fanin):
-    if fam.kind != "domino":
+    if fam.kind != "domino" or fam.stacks:
         if fanin is not None:
             raise ValueError(f"fanin: {fam.name} takes no fan-in, got {fanin}")
         return
@@ -104,11 +121,13 @@ def build(name, drive, fanin=None, keeper=None):
     lay = Cell(cname)
     inputs, outputs, function, sizes = fam.inputs, fam.outputs, fam.function, {}
     if fam.kind == "domino":
-        sz = domino.sizes(fam.name, fanin, drive, keeper)
-        circ = domino.topology(fam.name, cname, sz)
-        domino_layout.draw(lay, fam.name, sz)
-        inputs = tuple(f"A{i}" for i in range(fanin)) + fam.clocks
-        function = {"X": "(" + "|".join(f"A{i}" for i in range(fanin)) + ")"}
+        style = fam.style or fam.name
+        sz = domino.sizes(style, fanin, drive, keeper, stacks=fam.stacks or None)
+        circ = domino.topology(style, cname, sz)
+        domino_layout.draw(lay, style, sz)
+        inputs = tuple(p for st in sz.stacks for p in st) + fam.clocks
+        terms = [st[0] if len(st) == 1 else "(" + "&".join(st) + ")" for st in sz.stacks]
+        function = {"X": "(" + "|".join(terms) + ")"}
         sizes = sz.as_dict()
     elif fam.name == "INV":
         st = (sizing.inverter_stage(drive),)

@@ -14,7 +14,8 @@ from .sizing import L, NMOS, NMOS_LVT, PMOS, Stage, check_drive
 from .topology import SUPPLIES, Circuit
 
 P_W_MAX_DOMINO = 1.85   # PMOS finger limit under the 2.89 contact track (licon.14)
-W_PULLDOWN = 0.84       # each evaluate NMOS (lvt)
+W_PULLDOWN = 0.84       # each evaluate NMOS (lvt) of a one-device branch
+W_STACK_MAX = 1.48      # widest lvt finger (diffusion from y 0.38 to 1.86)
 W_PRECHARGE = 0.84      # precharge PMOS (hvt)
 W_FOOT = 1.50           # D1 foot NMOS (lvt), one finger
 INV_WN, INV_WP = 0.50, 1.00   # output inverter per drive unit (high-skew: X rises on evaluate)
@@ -38,6 +39,7 @@ class DominoSizes:
     keeper: tuple | None      # (W, L); None only for damaged test copies
     inv: Stage
     n1p1: tuple | None        # HS: (W, L) of N1 and P1
+    stacks: tuple = ()        # pull-down branches, top (next to dyn) first: OR = one device each
 
     def as_dict(self):
         d = asdict(self)
@@ -52,25 +54,36 @@ def output_stage(drive):
     return Stage(nf, per(wn), per(wp))
 
 
-def sizes(family, fanin, drive, keeper=None):
+def or_stacks(fanin):
+    return tuple((f"A{i}",) for i in range(fanin))
+
+
+def sizes(family, fanin, drive, keeper=None, stacks=None):
+    """stacks: the AND-OR pull-down (default: an OR of `fanin` inputs).  Every
+    pull-down device gets the same width (they share one diffusion): W_PULLDOWN
+    times the tallest stack, at most W_STACK_MAX."""
     check_drive(drive)
+    stacks = stacks or or_stacks(fanin)
     k = keeper if keeper is not None else KEEPER.get((family, fanin), DEFAULT_KEEPER)
     if keeper == "none":
         k = None
-    return DominoSizes(family, fanin, drive, W_PULLDOWN, W_PRECHARGE,
+    w_pd = min(W_STACK_MAX, round(W_PULLDOWN * max(len(s) for s in stacks), 2))
+    return DominoSizes(family, sum(len(s) for s in stacks), drive, w_pd, W_PRECHARGE,
                        W_FOOT if family == "D1" else None, k, output_stage(drive),
-                       MIN_DEVICE if family == "HS" else None)
+                       MIN_DEVICE if family == "HS" else None, tuple(stacks))
 
 
 def topology(family, name, sz):
-    """dyn: the domino node; f: D1 foot node; kg: HS keeper gate."""
-    n = sz.fanin
-    inputs = [f"A{i}" for i in range(n)]
+    """dyn: the domino node; f: D1 foot node; kg: HS keeper gate; m<k>_<j>:
+    the nodes inside pull-down stack k."""
+    inputs = [p for st in sz.stacks for p in st]
     clocks = ["CLK", "CLKD"] if family == "HS" else ["CLK"]
     c = Circuit(name, inputs + clocks + ["X", *SUPPLIES])
     low = "f" if family == "D1" else "VGND"
-    for a in inputs:
-        c.nmos("dyn", a, low, sz.w_pulldown, NMOS_LVT)
+    for k, st in enumerate(sz.stacks):   # dyn - st[0] - m<k>_1 - st[1] - ... - low
+        nets = ["dyn"] + [f"m{k}_{j}" for j in range(1, len(st))] + [low]
+        for j, a in enumerate(st):
+            c.nmos(nets[j], a, nets[j + 1], sz.w_pulldown, NMOS_LVT)
     if family == "D1":
         c.nmos("f", "CLK", "VGND", sz.w_foot, NMOS_LVT)
     c.pmos("dyn", "CLK", "VPWR", sz.w_precharge)

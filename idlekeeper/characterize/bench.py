@@ -36,41 +36,58 @@ def _pwl(name, node, pts, vdd):
     return f"V{name} {node} 0 PWL(0 {{v0_{name.lower()}}} {body}) AC 0"
 
 
-def domino_bench(b, vdd):
-    """Cycles of CYCLE ns: 0: A0 arc (and CLK fall), 1: A(n-1) arc, 2: D1's
-    CLK rise arc, 3: quiet (all inputs 0), 4: all inputs 1.  The energy cycles
-    3 and 4 are simulated in the first run only."""
+def measured_inputs(b):
+    """Inputs with their own tables: every input of an AND-OR cell; of an OR
+    only A0 and A(n-1) (the others carry the nearer one's tables)."""
     ins = b.data_inputs
-    first, last = ins[0], ins[-1]
+    if any(len(st) > 1 for st in b.stacks):
+        return list(ins)
+    return [ins[0]] + ([ins[-1]] if len(ins) > 1 else [])
+
+
+def domino_bench(b, vdd):
+    """Cycles of CYCLE ns: one per measured input (the first also measures the
+    CLK fall), then D1's CLK rise arc (quiet for the others), a quiet cycle (all
+    inputs 0) and one with all inputs 1.  The last two (energy) are simulated in
+    the first run only.  A measured input's stack partners rise 1.5 ns into its
+    cycle (precharge) so that it alone switches X."""
+    ins = b.data_inputs
+    measured = measured_inputs(b)
+    m = len(measured)
+    n_cyc = m + 3
     d1 = "CLKD" not in b.clocks and b.family.name == "D1"
     clk = []
-    for c in range(5):
+    for c in range(n_cyc):
         t = c * CYCLE
-        if c == 2 and d1:
+        if c == m and d1:
             clk += _ramp(t + 2.0, "sl", 0, 1)
         else:
             clk += [(t + 2.0, 0), (t + 2.0 + FAST, 1)]
-        clk += _ramp(t + 4.2, "sl" if c < 3 else f"{FAST}n", 1, 0)
+        clk += _ramp(t + 4.2, "sl" if c <= m else f"{FAST}n", 1, 0)
     src = [_pwl("CLK", "clk", clk, vdd)]
     if "CLKD" in b.clocks:
         pts = []
-        for c in range(5):
+        for c in range(n_cyc):
             t = c * CYCLE
             pts += [(t + 2.0 + CLKD_DELAY, 0), (t + 2.0 + CLKD_DELAY + FAST, 1),
                     (t + 4.2 + CLKD_DELAY, 1), (t + 4.2 + CLKD_DELAY + FAST, 0)]
         src.append(_pwl("CLKD", "clkd", pts, vdd))
     for a in ins:
         pts = []
-        if a == first:
-            pts += _ramp(2.1, "sl", 0, 1) + [(4.0, 1), (4.0 + FAST, 0)]
-            if d1:
-                pts += [(2 * CYCLE + 1.5, 0), (2 * CYCLE + 1.5 + FAST, 1), (2 * CYCLE + 4.0, 1), (2 * CYCLE + 4.0 + FAST, 0)]
-        if a == last and last != first:
-            pts += _ramp(CYCLE + 2.1, "sl", 0, 1) + [(CYCLE + 4.0, 1), (CYCLE + 4.0 + FAST, 0)]
-        t = 4 * CYCLE
+        for c, mi in enumerate(measured):
+            t = c * CYCLE
+            if a == mi:
+                pts += _ramp(t + 2.1, "sl", 0, 1) + [(t + 4.0, 1), (t + 4.0 + FAST, 0)]
+            elif a in b.side_inputs(mi):
+                pts += [(t + 1.5, 0), (t + 1.5 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
+        if d1 and a == ins[0]:
+            t = m * CYCLE
+            pts += [(t + 1.5, 0), (t + 1.5 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
+        t = (m + 2) * CYCLE
         pts += [(t + 2.1, 0), (t + 2.1 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
         src.append(_pwl(a, f"in_{a}", pts, vdd))
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    first = measured[0]
     meas = {
         f"{first}_rise": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1",
         f"{first}_x90": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={0.9 * vdd:.4g} RISE=1",
@@ -78,18 +95,19 @@ def domino_bench(b, vdd):
         "clkfall_fall": f"TRIG v(clk) VAL={h} FALL=1 TARG v(x) VAL={h} FALL=1",
         "clkfall_ftran": f"TRIG v(x) VAL={hi} FALL=1 TARG v(x) VAL={lo} FALL=1",
     }
-    if last != first:
-        meas[f"{last}_rise"] = f"TRIG v(in_{last}) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=2"
-        meas[f"{last}_rtran"] = f"TRIG v(x) VAL={lo} RISE=2 TARG v(x) VAL={hi} RISE=2"
+    for c, a in enumerate(measured[1:], start=2):
+        r = 1 + sum(a in b.side_inputs(e) for e in measured[:c - 1])   # its rises as a side input before
+        meas[f"{a}_rise"] = f"TRIG v(in_{a}) VAL={h} RISE={r} TARG v(x) VAL={h} RISE={c}"
+        meas[f"{a}_rtran"] = f"TRIG v(x) VAL={lo} RISE={c} TARG v(x) VAL={hi} RISE={c}"
     if d1:
-        meas["clkrise_rise"] = f"TRIG v(clk) VAL={h} RISE=3 TARG v(x) VAL={h} RISE=3"
-        meas["clkrise_rtran"] = f"TRIG v(x) VAL={lo} RISE=3 TARG v(x) VAL={hi} RISE=3"
-    t3, t4 = 3 * CYCLE, 4 * CYCLE
+        meas["clkrise_rise"] = f"TRIG v(clk) VAL={h} RISE={m + 1} TARG v(x) VAL={h} RISE={m + 1}"
+        meas["clkrise_rtran"] = f"TRIG v(x) VAL={lo} RISE={m + 1} TARG v(x) VAL={hi} RISE={m + 1}"
+    t3, t4 = (m + 1) * CYCLE, (m + 2) * CYCLE
     energy = {"e_idle": (t3, t3 + CYCLE), "e_all": (t4, t4 + CYCLE)}   # whole cycles (ns)
     nodes = {a: f"in_{a}" for a in ins}
     nodes.update({"CLK": "clk", "CLKD": "clkd", "X": "x"})
-    tstop = (3 if d1 else 2) * CYCLE
-    return src, nodes, meas, energy, tstop, 5 * CYCLE
+    tstop = (m + (1 if d1 else 0)) * CYCLE
+    return src, nodes, meas, energy, tstop, n_cyc * CYCLE
 
 
 def static_bench(b, vdd):

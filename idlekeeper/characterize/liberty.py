@@ -8,8 +8,9 @@ Modelling (docs/characterization.md): static cells as usual.  Domino cells:
   Ai vs CLK: setup_falling, rise_constraint over the input slew: an input must
             rise this long before CLK falls for X to reach 90% VDD before the
             precharge starts (measured with A0 at the FO4-like load index).
-  Inputs other than A0 and A(n-1) carry the tables of the nearer of the two
-  (both measured); the re-simulation check picks inputs at random.
+  OR: inputs other than A0 and A(n-1) carry the tables of the nearer of the two
+  (both measured); the re-simulation check picks inputs at random.  AND-OR:
+  every input measured, with its stack partners high.
 Units: ns, pF, V, nW; internal power in pJ per event."""
 from .bench import ENERGY_LOAD, LOADS, SLEWS, loads
 
@@ -144,7 +145,10 @@ def cell(b, m, vdd):
     if b.kind == "domino":
         first, last = b.data_inputs[0], b.data_inputs[-1]
         for k, a in enumerate(b.data_inputs):
-            src = first if k < len(b.data_inputs) / 2 else last
+            if f"{a.lower()}_rise_0_0" in m:       # measured on its own
+                src = a
+            else:                                  # an OR's inner input: the nearer measured end
+                src = first if k < len(b.data_inputs) / 2 else last
             out.append(_timing(a, "positive_unate", "combinational",
                                [("cell_rise", _grid(m, f"{src.lower()}_rise")),
                                 ("rise_transition", _grid(m, f"{src.lower()}_rtran"))], L).rstrip("\n"))

@@ -123,9 +123,17 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
     per_way = [rest[w::ways] for w in range(ways)]
     tie_count = [0]
 
+    def terms(cell):
+        fam, _, fanin = lib[cell]
+        return fam.stacks or tuple((f"A{i}",) for i in range(fanin))
+
     def domino_inst(cell, name, ins):
-        """ins: list of (net, coverage set); pads with a TIELO; returns coverage."""
-        fam, d, fanin = lib[cell]
+        """ins: list of (net, coverage set), one per pull-down stack (all inputs of
+        an AND-OR stack take the same net: the stack then ORs like one input);
+        pads with a TIELO; returns coverage."""
+        fam, d, _ = lib[cell]
+        stacks = terms(cell)
+        fanin = len(stacks)
         if len(ins) > fanin:
             raise ValueError(f"block: {name} ({cell}) given {len(ins)} inputs > {fanin}")
         pins = {}
@@ -134,8 +142,9 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
             b.add(tielo, f"tielo{tie_count[0]}", LO=lo)
             tie_count[0] += 1
             ins = ins + [(lo, set())] * (fanin - len(ins))
-        for j, (n, _) in enumerate(ins):
-            pins[f"A{j}"] = n
+        for st, (n, _) in zip(stacks, ins):
+            for p in st:
+                pins[p] = n
         pins["CLK"] = "ck"
         if "CLKD" in fam.clocks:
             pins["CLKD"] = ckds[hs_count[0] % len(ckds)]
@@ -146,13 +155,13 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
 
     for w in range(ways):
         cells = per_way[w]
-        fmax = max((lib[c][2] for c in cells), default=0)
-        l1 = [c for c in cells if lib[c][2] < fmax]
-        l2 = [c for c in cells if lib[c][2] == fmax]
+        fmax = max((len(terms(c)) for c in cells), default=0)
+        l1 = [c for c in cells if len(terms(c)) < fmax]
+        l2 = [c for c in cells if len(terms(c)) == fmax]
         off = 0
         l1_out = []
         for j, c in enumerate(l1):
-            n = lib[c][2]
+            n = len(terms(c))
             idx = [(off + q) % bits for q in range(min(n, bits))]
             off = (off + n) % bits
             name = f"w{w}_l1_{j}"
@@ -161,7 +170,7 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
         l2_out = []
         groups = [l1_out[j::len(l2)] for j in range(len(l2))] if l2 else []
         for j, c in enumerate(l2):
-            n = lib[c][2]
+            n = len(terms(c))
             ins = list(groups[j])
             start = (j * 5) % bits
             ins += [(sel[w][(start + q) % bits], {(start + q) % bits})

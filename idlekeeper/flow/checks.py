@@ -277,7 +277,7 @@ DATA_OFFSET = 0.1    # ns: the earliest data arrival after CLK the benches use
 
 def clkd_order(lib, verilog, sdc, top, spef, period, workdir):
     """Every cell with a CLKD pin: CLKD must rise after its X can have risen
-    (CLK + DATA_OFFSET + the Liberty A0 -> X cell_rise at slew index 1, load
+    (CLK + DATA_OFFSET + the Liberty cell_rise of its first input at slew index 1, load
     index 2) and while CLK is still high (before CLK + period / 2).  Arrivals
     from OpenSTA with propagated clocks and the routed parasitics."""
     from ..characterize.libparse import parse
@@ -298,7 +298,7 @@ def clkd_order(lib, verilog, sdc, top, spef, period, workdir):
         arrival[(m[1], m[2])] = float(a[1]) if a else None
     rows, bad = [], []
     for name, cell in hs:
-        rise = next(a for a in arcs(libp, cell) if a[0] == "A0" and a[2] == "cell_rise")
+        rise = next(a for a in arcs(libp, cell) if a[1] == "combinational" and a[2] == "cell_rise")
         need = DATA_OFFSET + rise[5][1][2]
         clk, clkd = arrival.get((name, "CLK")), arrival.get((name, "CLKD"))
         lead = None if clk is None or clkd is None else round(clkd - clk, 4)

@@ -1,7 +1,7 @@
 """Domino OR layout (D1, CD, HS) in the 16-track template.
 
 Left to right: the pull-down block (NMOS only; columns s d s d ... s with the
-inputs between them), one empty column, then one slot per control device
+inputs between them; an AND-OR stack has contact-less columns inside it), one empty column, then one slot per control device
 group, each two or more columns with an empty column between slots:
 
   S1  CLK   precharge PMOS (dyn | VPWR); D1 also the foot NMOS (f | VGND)
@@ -56,6 +56,22 @@ def _vert(cell, x, y0, y1, pin=None):
     return mos.m1_rect(cell, x - M1_HX, y0 - H - mos.M1_MCON_END, x + M1_HX, y1 + H + mos.M1_MCON_END, pin)
 
 
+def pulldown_plan(stacks):
+    """(role of each column, input of each gate), left to right.  Columns are
+    'low' (VGND or D1's f), 'dyn' or 'mid' (inside a stack: no contact).  From a
+    low column, stack 0 runs up to dyn bottom device first, stack 1 runs back
+    down, and so on, so neighbouring stacks share their end columns.  An OR
+    (one device per stack) gives low dyn low dyn ..."""
+    roles, gates = ["low"], []
+    for k, st in enumerate(stacks):
+        order = list(reversed(st)) if k % 2 == 0 else list(st)
+        end = "dyn" if k % 2 == 0 else "low"
+        for j, pin in enumerate(order):
+            gates.append(pin)
+            roles.append(end if j == len(order) - 1 else "mid")
+    return roles, gates
+
+
 def draw(cell, family, sz):
     n, hs, d1 = sz.fanin, family == "HS", family == "D1"
     # --- columns
@@ -69,14 +85,16 @@ def draw(cell, family, sz):
     W = draw_frame(cell, last + 2)
     cell.add("npc", 0, ROW_LO - H - 0.1, W, ROW_HI + H + 0.1)
 
-    # --- pull-down block: NMOS only, s columns even, dyn columns odd
+    # --- pull-down block: NMOS only; column roles from the stacks
+    roles, gates = pulldown_plan(sz.stacks)
     ny = (LVT_Y0, round(LVT_Y0 + sz.w_pulldown, 3))
     mos.diff_island(cell, 0, n, *ny)
-    for i in range(n):
+    for i, pin in enumerate(gates):
         row = ROW_LO if i % 2 == 0 else ROW_HI
         _gate(cell, gate_x(i), row, ny=ny)
-        _pad(cell, gate_x(i), row, pin=f"A{i}")
-    dyn_cols, s_cols = [c for c in pd_cols if c % 2], [c for c in pd_cols if not c % 2]
+        _pad(cell, gate_x(i), row, pin=pin)
+    dyn_cols = [c for c in pd_cols if roles[c] == "dyn"]
+    s_cols = [c for c in pd_cols if roles[c] == "low"]   # VGND, or D1's foot node f
     for c in dyn_cols:
         mos.column(cell, c, *ny, mcon_ys=(Y_DYN,))
     for c in s_cols:

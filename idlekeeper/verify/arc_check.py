@@ -46,10 +46,14 @@ def _deck(b, pex, corner, arc, slew_ns, load_pf):
         if rel != "CLK":                      # data arc: evaluate after a precharge
             src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd})"
             src[rel] = f"PWL(0 0 1.1n 0 {1.1 + ramp:.4f}n {vdd})"
+            for p in b.side_inputs(rel):      # AND-OR: its stack partners high from the start
+                src[p] = f"{vdd}"
             trig, targ = f"v(n_{rel}) VAL={h} RISE=1", f"v(y) VAL={h} RISE=1"
         elif ttype == "falling_edge":         # precharge arc: X high, then CLK falls
             src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd} 2.7n {vdd} {2.7 + ramp:.4f}n 0)"
             src[b.data_inputs[0]] = f"PWL(0 0 1.1n 0 1.13n {vdd} 2.5n {vdd} 2.53n 0)"
+            for p in b.side_inputs(b.data_inputs[0]):
+                src[p] = f"{vdd}"
             trig, targ = f"v(n_CLK) VAL={h} FALL=1", f"v(y) VAL={h} FALL=1"
         else:                                 # D1 rising_edge: input high in precharge
             src["CLK"] = f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})"

@@ -4,7 +4,8 @@ it as the input voltage that drops the domino node by 10% of VDD).
 Evaluate phase held in DC: CLK (and CLKD) at VDD, the domino node started high
 (.nodeset), the inputs swept from 0 V up.  Two cases per cell:
   all:    every data input at the swept voltage (the figure the sizing meets)
-  single: A0 at the swept voltage, the others at 0 V."""
+  single: A0 (of an AND-OR: the inputs of its first stack) at the swept
+          voltage, the others at 0 V."""
 import re
 
 from . import simulate
@@ -25,8 +26,8 @@ def deck(builts, pex_paths, corner):
         for case in ("all", "single"):
             inst = f"{n}_{case}"
             nodes = {c: "vdd" for c in b.clocks}
-            for i, a in enumerate(b.data_inputs):
-                nodes[a] = "vin" if case == "all" or i == 0 else "0"
+            for a in b.data_inputs:
+                nodes[a] = "vin" if case == "all" or a in b.stacks[0] else "0"
             nodes["X"] = f"{inst}_X"
             lines.append(simulate._instance(b, pex_paths[n], inst, nodes))
             nodeset += [f"v(x{inst}.dyn)={vdd}", f"v({inst}_X)=0"]

@@ -47,13 +47,13 @@ def library_verilog(builts, delays=None):
 
 
 def domino_module(b, delays=None):
-    """Precharge (CLK = 0): X = 0.  Evaluate (CLK = 1): X rises as soon as any
-    input is 1 and holds until the next precharge (the keeper), whatever the
+    """Precharge (CLK = 0): X = 0.  Evaluate (CLK = 1): X rises as soon as the
+    pull-down function (an OR, or an AND-OR) is 1 and holds until the next precharge (the keeper), whatever the
     inputs do afterwards; inputs must be monotonic rising during evaluate.
     CLKD only times the HS keeper and has no logic effect."""
     name, data = b.layout.name, b.data_inputs
     sig = ["X", *data, *b.clocks]
-    any_in = " | ".join(data)
+    any_in = _expr(b.function["X"])   # the pull-down conducts
     lines = ["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)),
              "`else", _portlist(sig), "`endif", ");", "    output X;"]
     lines += [f"    input {i};" for i in data + b.clocks]

@@ -33,13 +33,16 @@ runs, all at once (`JOBS=$(nproc)` by default).
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
-## Cells (this state: 58)
+## Cells (this state: 64)
 
 - Domino OR, three families x fan-in 4, 8, 16 x drive 1, 2, 4, 8 (any fan-in 2..32 and
   drive 1..24 from the CLI): `ik_d1dom_or<n>_<d>` (footed), `ik_cddom_or<n>_<d>`
   (footless, D2), `ik_hsdom_or<n>_<d>` (HS: keeper gate through minimum N1/P1 on
   `CLKD`).  Topologies, sizing, noise margin and timing choices: [docs/domino.md](docs/domino.md);
   evaluate delay of OR8: [docs/or8_evaluate_delay.md](docs/or8_evaluate_delay.md).
+- Asymmetric AND-OR in HS style: `ik_hsdom_ao21_<d>` and `ik_hsdom_ao22_<d>` at x1, x2,
+  x4 (A1/B1 next to the domino node, A2/B2 next to VGND; docs/domino.md).  MHS was
+  tried and measured not to enter standby in this process (docs/domino.md).
 - INV and BUF at x1, x2, x4, x8 (any drive 1..24), TIEHI, TIELO, TAP, FILL at 1, 2,
   4, 8 sites.
 - Clock cells: `ik_clkbuf_<d>` at x2, x4, x8, x16 (P/N 3.4: rise and fall within 15% at

@@ -91,6 +91,23 @@ Devices of different widths never share a diffusion column.  The PMOS half above
 pull-down block is empty: packing the control devices there is the obvious area
 improvement.
 
+## Asymmetric AND-OR: HS AO21 and AO22
+
+`ik_hsdom_ao21_<d>` (X = A1 & A2 | B1) and `ik_hsdom_ao22_<d>` (X = A1 & A2 | B1 & B2), at
+x1, x2, x4: HS cells (CLKD, N1/P1, keeper) whose pull-down is series stacks.  In each
+stack the first input (A1, B1) sits next to the domino node and the last (A2, B2) next
+to VGND: the input that arrives last belongs on top.  All pull-down devices share one
+lvt diffusion and one width, 0.84 um times the tallest stack (1.48 um, the widest lvt
+finger the row takes); a stack runs from a VGND column up to a dyn column with a
+contact-less column inside it, and the next stack runs back down
+(`layout/domino.py:pulldown_plan`).  LVS sees the order: the same layout against a
+schematic with A1 and A2 exchanged does not match (tests/test_damaged.py).  Every
+input has its own Liberty tables, measured with its stack partner already high; at tt,
+x1, slew 0.05 ns, 2 fF, A1 -> X is 77.9 ps, A2 -> X 79.3 ps, B1 -> X 68.1 ps (AO21).
+Noise margin "single" for these cells is the first stack's inputs together.  In the
+flow block each stack takes one mismatch rail on both its inputs (an AND of a rail
+with itself), so the cells OR like their stacks.
+
 ## MHS-Domino: tried, not in the library
 
 MHS (the paper's Sec. 5) is HS with the keeper's source on SLEEP_B from an in-cell sleep
