@@ -84,7 +84,14 @@ with wide pull-down networks are what the tall row is for.
   removed, A and X swapped in the CDL, a LEF pin moved off its shape, a shape dropped
   from the `.mag` writing, a kit cell passed off as ours, a wrong expected output, an
   OR16 without keeper (noise margin), an HS OR8 with its keeper-gate link cut (LVS and
-  simulation).
+  simulation), A1 and A2 of an AO21 swapped (LVS), a Liberty delay halved (arc
+  re-simulation), a DLYCLK of two stages (CLKD before X), the data BUF as a clock
+  buffer (rise/fall balance), an input arriving just before CLK falls (OpenSTA setup),
+  every HS CLKD tied to its CLK net in the routed block (CLK -> CLKD lead), a model
+  library copy missing a device (refused).
+- Clock cells: CLKD from each DLYCLK rises after every HS OR16's X at tt, ss and ff
+  (extracted netlists); in the routed block CLKD leads CLK by at least the cell's
+  evaluate time at every HS cell (OpenSTA with SPEF).
 
 ## Views and reports
 
@@ -101,15 +108,14 @@ with wide pull-down networks are what the tall row is for.
 
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
-- Timing on this machine (8 cores), measured with nothing else running: `make lib` about
-  3 s after the venv exists; the sign-off of 51 cells 3.5 min wall (ngspice logic 627 s
-  and noise margin 483 s of process time, Magic and KLayout about 2 min); the
-  characterization about 3.6 min wall per corner (tt and ss measured; 3 corners about
-  11 min); the routed block about
-  2.2 min (ORFS 99 s, checks 33 s).  ngspice runs single-threaded
-  (`OMP_NUM_THREADS=1`): with one process per core its OpenMP threads had
-  oversubscribed the machine (5 min for a run that takes 6 s alone).
-- Known gap: on a 2-core machine the characterization alone is estimated at about
-  45 min (from its process time), so `make test` would exceed the 60-minute target
-  there; the characterization needs to get cheaper (fewer transient nanoseconds per
-  grid point, or one measured input per domino cell).
+- Timing (`bash .ci/run` on a clean clone, venv included), measured on commit 8607804
+  (58 cells, 523 tests): 8 cores 15.0 min wall (37 min of CPU); 2 cores (`taskset -c
+  0,1`, so `JOBS=2`) 27.8 min wall.  On 8 cores: sign-off 242 s (Magic abutment DRC
+  179 s and the KLayout deck 94 s are single processes: the critical path), the
+  characterization 124 s wall (981 s of ngspice over 159 processes, 6.2 s each on
+  average), the routed block 280 s (ORFS 195 s).
+- What made it fast: every ngspice run loads a cut-down copy of the kit's model library
+  (0.6 s instead of 4.5-9 s, the same results: tests/test_models.py), and runs with
+  `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: ngspice starts a second OpenMP thread
+  whose busy waiting made 8 parallel runs take 168 s each instead of 11 s.  Before
+  these two changes the same suite took 33 min on 8 cores.
