@@ -39,7 +39,8 @@ def deck(b, dly, pex, corner, clkd_pin_pf):
 
 
 def build_pex(build_dir):
-    return lambda c: os.path.abspath(os.path.join(build_dir, "cells", c, c + ".pex.spice"))
+    from .run import pex_path
+    return lambda c: pex_path(build_dir, c)
 
 
 def cover(b, dly, pex, corner, clkd_pin_pf, workdir):

@@ -42,7 +42,8 @@ def deck(b, pex_cell, pex_inv, inv_name, corner):
 
 def evaluate_delay(b, build_dir, corner, workdir):
     inv = f"ik_inv_{b.drive}"
-    p = lambda c: os.path.abspath(os.path.join(build_dir, "cells", c, c + ".pex.spice"))
+    from .run import pex_path
+    p = lambda c: pex_path(build_dir, c)
     got = simulate.ngspice(deck(b, p(b.layout.name), p(inv), inv, corner),
                            os.path.join(workdir, f"delay_{b.layout.name}_{corner}.sp"), workdir)
     m = got.get((b.layout.name, 0), {})
