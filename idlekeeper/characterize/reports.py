@@ -40,7 +40,7 @@ def clock_cost(out):
         e_idle = _scalar(ip, "rise_power") + _scalar(ip, "fall_power")
         xp = _pin(c, "X").find("internal_power")[0]
         e_sw = e_idle + _scalar(xp, "rise_power")
-        rows.append((b.layout.name, f, fi, d, float(clk.attrs["capacitance"]) * 1e3,
+        rows.append((b.layout.name, f, len(b.data_inputs), d, float(clk.attrs["capacitance"]) * 1e3,
                      float(clkd.attrs["capacitance"]) * 1e3 if clkd else None, e_idle * 1e3, e_sw * 1e3))
     return rows
 

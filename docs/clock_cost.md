@@ -4,6 +4,12 @@ Generated from lib/idlekeeper__tt_025C_1v80.lib by `make docs/clock_cost.md`.  C
 
 | cell | family | fan-in | drive | CLK (fF) | CLKD (fF) | energy idle (fJ) | energy switching (fJ) |
 |---|---|---|---|---|---|---|---|
+| ik_hsdom_ao21_1 | HSAO21 | 3 | 1 | 1.62 | 1.66 | 8.0 | 61.5 |
+| ik_hsdom_ao21_2 | HSAO21 | 3 | 2 | 1.62 | 1.66 | 7.9 | 89.3 |
+| ik_hsdom_ao21_4 | HSAO21 | 3 | 4 | 1.62 | 1.66 | 7.9 | 147.8 |
+| ik_hsdom_ao22_1 | HSAO22 | 4 | 1 | 1.62 | 1.66 | 8.1 | 62.7 |
+| ik_hsdom_ao22_2 | HSAO22 | 4 | 2 | 1.62 | 1.66 | 8.0 | 89.8 |
+| ik_hsdom_ao22_4 | HSAO22 | 4 | 4 | 1.62 | 1.66 | 8.0 | 150.2 |
 | ik_d1dom_or4_1 | D1 | 4 | 1 | 2.88 | - | 0.3 | 62.8 |
 | ik_d1dom_or4_2 | D1 | 4 | 2 | 2.88 | - | 0.3 | 93.3 |
 | ik_d1dom_or4_4 | D1 | 4 | 4 | 2.88 | - | 0.3 | 156.4 |
