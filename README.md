@@ -108,12 +108,12 @@ with wide pull-down networks are what the tall row is for.
 
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
-- Timing (`bash .ci/run` on a clean clone, venv included), measured on commit 8607804
-  (58 cells, 523 tests): 8 cores 15.0 min wall (37 min of CPU); 2 cores (`taskset -c
-  0,1`, so `JOBS=2`) 27.8 min wall.  On 8 cores: sign-off 242 s (Magic abutment DRC
-  179 s and the KLayout deck 94 s are single processes: the critical path), the
-  characterization 124 s wall (981 s of ngspice over 159 processes, 6.2 s each on
-  average), the routed block 280 s (ORFS 195 s).
+- Timing (`bash .ci/run` on a clean clone, venv included), 64 cells, 580 tests (commit
+  8b40c12): 8 cores 14.9 min wall; 2 cores (`taskset -c 0,1`, so `JOBS=2`) 25.2 min
+  wall.  On 8 cores: sign-off 280 s (Magic abutment DRC 223 s and the KLayout deck
+  121 s are single processes: the critical path), the characterization 132 s wall
+  (1046 s of ngspice over 177 processes), the routed block 194 s.  On 2 cores: sign-off
+  441 s, characterization 558 s, routed block 223 s.
 - What made it fast: every ngspice run loads a cut-down copy of the kit's model library
   (0.6 s instead of 4.5-9 s, the same results: tests/test_models.py), and runs with
   `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: ngspice starts a second OpenMP thread
