@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean
+.PHONY: lib signoff characterize flow test update-lib clean README.md
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,8 +18,13 @@ lib: $(VENV)/.ok
 signoff: lib
 	$(PY) -m idlekeeper signoff --out $(OUT) --jobs $(JOBS)
 
+# the tests, then the list of figures not yet met (printed whatever the tests say)
 test: lib
-	IK_OUT=$(OUT) IK_JOBS=$(JOBS) $(PY) -m pytest -q -ra tests
+	IK_OUT=$(OUT) IK_JOBS=$(JOBS) $(PY) -m pytest -q -ra tests; s=$$?; \
+	$(PY) -m idlekeeper.targets $(OUT); exit $$s
+
+docs/targets.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.targets $(OUT) $@
 
 # copy the regenerated LEF and Liberty into lib/ (CI checks that they are equal);
 # the Liberty needs the sign-off's extraction: run `make test` (or signoff + characterize) first
@@ -44,6 +49,10 @@ docs/clock_cost.md: $(VENV)/.ok
 # the routed block that uses every cell (OpenROAD-flow-scripts); tests/test_flow.py runs it too
 flow: lib
 	$(PY) -m idlekeeper.flow run --out $(OUT)
+
+# the table of damages and bad inputs (tests/cases/damages.py)
+README.md: $(VENV)/.ok tests/cases/damages.py
+	$(PY) -m idlekeeper.views.readme $@
 
 docs/or8_chain.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.chain $(OUT) $@

@@ -5,6 +5,7 @@ written to a temporary name and renamed, so bad input leaves nothing behind.
 """
 import os
 
+from . import stages
 from .cells import catalog
 from .geom.check import assert_clean
 from .geom.gds import write_gds
@@ -13,7 +14,7 @@ from .views import cdl, datasheet, lef, picture, verilog
 
 
 def _write(path, text):
-    tmp = path + ".part"
+    tmp = f"{path}.{os.getpid()}.part"
     with open(tmp, "w") as f:
         f.write(text)
     os.replace(tmp, path)
@@ -27,7 +28,11 @@ def build_all_specs(specs):
     return builts
 
 
+CELL_VIEWS = (".gds", ".mag", ".png", ".cdl", ".lef", ".v", ".md")
+
+
 def write_cell(b, out):
+    """Write one cell's views; return their paths."""
     d = os.path.join(out, "cells", b.layout.name)
     os.makedirs(d, exist_ok=True)
     base = os.path.join(d, b.layout.name)
@@ -38,7 +43,7 @@ def write_cell(b, out):
     _write(base + ".lef", lef.library_lef([b]))
     _write(base + ".v", verilog.library_verilog([b]))
     _write(base + ".md", datasheet.datasheet(b))
-    return d
+    return [base + ext for ext in CELL_VIEWS]
 
 
 COMMITTED_TT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib", "idlekeeper__tt_025C_1v80.lib")
@@ -69,17 +74,29 @@ def specify_delays(lib_path=COMMITTED_TT):
 def write_library(builts, out):
     d = os.path.join(out, "lib")
     os.makedirs(d, exist_ok=True)
-    _write(os.path.join(d, "idlekeeper.lef"), lef.library_lef(builts))
-    _write(os.path.join(d, "idlekeeper.v"), verilog.library_verilog(builts, specify_delays()))
-    cdl.write_cdl([b.circuit for b in builts], os.path.join(d, "idlekeeper.cdl"))
+    paths = [os.path.join(d, f"idlekeeper{ext}") for ext in (".lef", ".v", ".cdl")]
+    _write(paths[0], lef.library_lef(builts))
+    _write(paths[1], verilog.library_verilog(builts, specify_delays()))
+    cdl.write_cdl([b.circuit for b in builts], paths[2])
+    return paths
 
 
 def build(specs, out, library=True):
+    """Validate every request, then write the views and the build verdict
+    (stages.py) that the sign-off starts from."""
     builts = build_all_specs(specs)
-    for b in builts:
-        write_cell(b, out)
-    if library:
-        write_library(builts, out)
+    stages.check_out(out)
+    os.makedirs(out, exist_ok=True)
+    with stages.lock(out):
+        stages.begin(out, "build")
+        files = []
+        for b in builts:
+            files += write_cell(b, out)
+        if library:
+            files += write_library(builts, out)
+        stages.finish(out, "build", True, None, files,
+                      {"specs": [list(s) for s in specs], "library": library,
+                       "cells": [b.layout.name for b in builts], "rule_check": "clean (geom/check.py)"})
     return builts
 
 

@@ -3,6 +3,7 @@ import os
 
 import pytest
 
+from idlekeeper import procs, stages
 from idlekeeper.cells import catalog
 
 OUT = os.environ.get("IK_OUT", "build")
@@ -13,16 +14,25 @@ DOMINO = [n for n, (f, d, fi) in SPECS.items() if catalog.family(f).kind == "dom
 HS = [n for n, (f, d, fi) in SPECS.items() if "CLKD" in catalog.family(f).clocks]   # N1/P1 on CLKD
 
 
+# SIGINT/SIGTERM of a test run kill its tool processes at once (idlekeeper/procs.py)
+procs.install_handlers("pytest")
+
+
 @pytest.fixture(scope="session")
 def build_dir():
+    """The standard set built in OUT; built again unless its build verdict
+    passed on the files on disk (stages.py)."""
     from idlekeeper.build import build
-    if not os.path.exists(os.path.join(OUT, "lib", "idlekeeper.lef")):
+    v = stages.read(OUT, "build")
+    if not (v and v["pass"] and not stages.changed(OUT, v)
+            and sorted(map(tuple, v["checked"]["specs"])) == sorted(catalog.standard_set())):
         build(catalog.standard_set(), OUT)
     return OUT
 
 
 @pytest.fixture(scope="session")
 def report(build_dir):
+    """The sign-off of this session (never an earlier report)."""
     from idlekeeper.verify.signoff import signoff
     signoff(build_dir, jobs=JOBS)
     with open(os.path.join(build_dir, "signoff", "report.json")) as f:
@@ -35,3 +45,10 @@ def liberty(report, build_dir):
     from idlekeeper.characterize.run import characterize
     paths = characterize(build_dir, jobs=JOBS)
     return {os.path.basename(p)[len("idlekeeper__"):-4]: p for p in paths}
+
+
+@pytest.fixture(scope="session")
+def arc_report(liberty, build_dir):
+    """The sampled re-simulation the characterize stage ran (char/arc_check.json)."""
+    with open(os.path.join(build_dir, "char", "arc_check.json")) as f:
+        return json.load(f)

@@ -57,7 +57,7 @@ def _sim(b, pex_dir, tmp, corner="tt"):
     vpath = os.path.join(tmp, "model.v")
     with open(vpath, "w") as f:
         f.write(verilog.library_verilog([b]))
-    expect = simulate.oracle([b], vpath, os.path.join(tmp, "oracle"))
+    expect = simulate.oracle([b], [vpath], os.path.join(tmp, "oracle"))
     pex = {b.layout.name: os.path.join(pex_dir, b.layout.name + ".pex.spice")}
     times, waves = simulate.run_corner([b], pex, corner, tmp)
     return simulate.compare([b], expect, times, waves, corner)[b.layout.name]

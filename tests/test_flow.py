@@ -1,5 +1,5 @@
 """The OpenROAD flow of the library (idlekeeper.flow): assertions on
-<out>/flow/report.json (the flow runs once per session if the report is missing),
+<out>/flow/report.json (the flow runs once per session, on this session's Liberty),
 and damaged copies that each check must flag."""
 import json
 import os
@@ -20,11 +20,9 @@ LIB_CELLS = orfs.library_cells()
 @pytest.fixture(scope="session")
 def flow(build_dir, liberty):
     """The routed block, with the tt Liberty characterized in this run."""
-    path = orfs.paths(OUT)["report"]
-    if not os.path.exists(path):
-        from idlekeeper.flow.run import main
-        main(OUT)
-    with open(path) as f:
+    from idlekeeper.flow.run import main
+    main(OUT)
+    with open(orfs.paths(OUT)["report"]) as f:
         return json.load(f)
 
 
@@ -145,10 +143,8 @@ def test_pictures(flow):
         assert os.path.getsize(flow["pictures"][k]) > 1000
 
 
-def test_liberty_is_characterized(flow):
-    if flow["liberty"]["placeholder"]:
-        pytest.skip("flow ran on the PLACEHOLDER Liberty (lib/idlekeeper__tt_025C_1v80.lib not present)")
-    assert os.path.exists(flow["liberty"]["path"])
+def test_liberty_is_characterized(flow, liberty):
+    assert os.path.samefile(flow["liberty"]["path"], liberty["tt_025C_1v80"])
 
 
 # ---------------------------------------------------------------- damaged copies

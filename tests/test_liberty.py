@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CELLS, SPECS
 from idlekeeper.cells import catalog
+from idlekeeper.characterize.bench import LIBERTY_CORNERS
 from idlekeeper.characterize.libparse import parse
 from idlekeeper.verify import arc_check
 
@@ -55,37 +56,91 @@ def test_every_cell_is_in_every_liberty(liberty):
 
 
 @pytest.mark.parametrize("cell", TIMED)
-def test_one_arc_resimulates_within_10_percent(liberty, build_dir, tmp_path, cell):
-    b = catalog.build(*SPECS[cell])
-    pex = os.path.abspath(os.path.join(build_dir, "cells", cell, cell + ".pex.spice"))
-    desc, want, got, ok = arc_check.check(b, open(liberty["tt_025C_1v80"]).read(), pex, "tt", str(tmp_path))
-    assert ok, f"{desc}: table {want} ns, re-simulated {got} ns"
+def test_sampled_points_resimulate_within_10_percent(arc_report, cell):
+    """At every corner, one point from each stratum of the cell's tables
+    (delay and transition) re-simulated by the characterize stage."""
+    for corner in CORNERS:
+        pts = arc_report["points"][f"{cell} {corner}"]
+        assert len(pts) >= 3 or len(pts) == len([s for s in _strata(cell, corner) if s]), (corner, pts)
+        bad = [p for p in pts if not p["ok"]]
+        assert not bad, f"seed {arc_report['seed']}: {bad}"
 
 
-def test_halved_delay_is_caught(liberty, build_dir, tmp_path):
-    cell = "ik_hsdom_or8_1"
-    b = catalog.build(*SPECS[cell])
-    text = open(liberty["tt_025C_1v80"]).read()
-    arc, i, j = arc_check.pick(cell, arc_check.arcs(parse(text), cell))
-    want = arc[5][i][j]
-    # halve that one value inside this cell's block of the file
+def _strata(cell, corner):
+    text = open(os.path.join(os.environ.get("IK_OUT", "build"), "lib", f"idlekeeper__{corner}.lib")).read()
+    return arc_check.strata(arc_check.arcs(parse(text), cell))
+
+
+def _damage(text, cell, arc, kind, i, j, factor):
+    """The Liberty text with one value of one table of one cell scaled."""
     start = text.index(f"cell ({cell})")
-    end = text.index("\n  cell (", start + 1)
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
     block = text[start:end]
-    rel = block.index(f'related_pin : "{arc[0]}"')
-    tab = block.index(arc[2], rel)
+    pos = 0
+    while True:                                # the timing group of this arc
+        rel = block.index(f'related_pin : "{arc[0]}"', pos)
+        grp_end = block.find("timing () {", rel)
+        grp_end = len(block) if grp_end < 0 else grp_end
+        if f"timing_type : {arc[1]};" in block[rel:grp_end] and f"{kind} (" in block[rel:grp_end]:
+            break
+        pos = rel + 1
+    tab = block.index(f"{kind} (", rel)
     vals = block.index("values (", tab)
     stop = block.index(");", vals)
     rows = block[vals:stop]
     quoted = re.findall(r'"([^"]*)"', rows)
     cols = quoted[i].split(", ")
-    assert float(cols[j]) == want
-    cols[j] = f"{want / 2:.5g}"
+    cols[j] = f"{float(cols[j]) * factor:.5g}"
     new_rows = rows.replace(f'"{quoted[i]}"', '"' + ", ".join(cols) + '"', 1)
-    damaged = text[:start] + block[:vals] + new_rows + block[stop:] + text[end:]
+    return text[:start] + block[:vals] + new_rows + block[stop:] + text[end:]
+
+
+@pytest.mark.parametrize("cell, corner, table", [
+    ("ik_hsdom_or8_1", "ss_100C_1v60", "delay"),
+    ("ik_hsdom_ao21_2", "tt_025C_1v80", "delay"),
+    ("ik_inv_2", "ff_n40C_1v95", "transition"),
+])
+def test_30_percent_change_at_a_sampled_point_is_caught(liberty, build_dir, tmp_path, cell, corner, table):
+    """+30% at a point the seed samples, in a delay or a transition table, at
+    any corner: the re-simulation fails there and passes on the intact file."""
+    b = catalog.build(*SPECS[cell])
+    text = open(liberty[corner]).read()
+    c = LIBERTY_CORNERS[corner]
+    arc_list = arc_check.arcs(parse(text), cell)
+    seed = 1234
+    a, i, j = next(p for p in arc_check.sample(arc_list, seed, cell, c)
+                   if table == "delay" or arc_list[p[0]][6][p[1]][p[2]] >= arc_check.MIN_VALUE)
+    arc = arc_list[a]
+    kind = arc_check.EDGE_TABLES[arc[2]][0 if table == "delay" else 1]
+    damaged = _damage(text, cell, arc, kind, i, j, 1.3)
     pex = os.path.abspath(os.path.join(build_dir, "cells", cell, cell + ".pex.spice"))
-    assert arc_check.check(b, text, pex, "tt", str(tmp_path / "ok"))[3]
-    assert not arc_check.check(b, damaged, pex, "tt", str(tmp_path / "bad"))[3]
+    assert all(r["ok"] for r in arc_check.check(b, text, pex, c, str(tmp_path / "ok"), seed))
+    bad = arc_check.check(b, damaged, pex, c, str(tmp_path / "bad"), seed)
+    assert [r["index"] for r in bad if not r["ok"]] == [[a, i, j]], bad
+
+
+def test_sampling_catches_a_single_point_at_the_stated_rate(liberty):
+    """The sampler draws each point of a stratum with probability 1/|stratum|:
+    over 4000 seeds every drawn point of one cell appears as often as
+    catch_rate says (5 sigma), and every stratum gives a point each run."""
+    cell = "ik_hsdom_ao22_1"
+    arc_list = arc_check.arcs(parse(open(liberty["tt_025C_1v80"]).read()), cell)
+    strata = arc_check.strata(arc_list)
+    assert sum(1 for s in strata if s) == arc_check.STRATA
+    n = 4000
+    counts = {}
+    for seed in range(n):
+        picked = arc_check.sample(arc_list, seed, cell, "tt")
+        assert [next(k for k, s in enumerate(strata) if p in s) for p in picked] == list(range(arc_check.STRATA))
+        for p in picked:
+            counts[p] = counts.get(p, 0) + 1
+    for s in strata:
+        p = s[len(s) // 2]
+        rate = arc_check.catch_rate(arc_list, p)
+        assert rate == 1 / len(s)
+        sigma = (n * rate * (1 - rate)) ** 0.5
+        assert abs(counts.get(p, 0) - n * rate) <= 5 * sigma, (p, counts.get(p, 0), n * rate)
 
 
 BALANCE = 0.15       # |rise - fall| / mean at tt; sky130_fd_sc_hd__clkbuf_4 shows 0.11 at 0.01 ns
@@ -96,8 +151,8 @@ def rise_fall_imbalance(lib_text, cell, max_slew=CLOCK_SLEW):
     """Largest |cell_rise - cell_fall| / mean over the A -> X table points with
     input slew <= max_slew (every load)."""
     arcs = {a[2]: a for a in arc_check.arcs(parse(lib_text), cell)}
-    rise, fall = arcs["cell_rise"][5], arcs["cell_fall"][5]
-    rows = [i for i, s in enumerate(arcs["cell_rise"][3]) if s <= max_slew + 1e-9]
+    rise, fall = arcs["rise"][5], arcs["fall"][5]
+    rows = [i for i, s in enumerate(arcs["rise"][3]) if s <= max_slew + 1e-9]
     return max(abs(r - f) / ((r + f) / 2) for i in rows for r, f in zip(rise[i], fall[i]))
 
 

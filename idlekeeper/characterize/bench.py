@@ -151,7 +151,7 @@ def deck(b, pex, corner):
     v0 = " ".join(f"v0_{p.lower()}=0" for p in b.inputs)
     lines = [f"* idle-keeper characterization {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}",
              f".temp {temp}", f".param sl={SLEWS[ENERGY_SLEW]}n cl={ld[ENERGY_LOAD]}p {v0}",
-             f"VDD vdd 0 {vdd}", f".include {pex}", *src,
+             f"VDD vdd 0 {vdd}", f'.include "{pex}"', *src,
              simulate._instance(b, pex, "c", nodes), "CL x 0 {cl}", ".control", "set noaskquit"]
     # pin capacitance: AC at the t=0 operating point (CLK low: precharged / inputs low)
     pins = [p for p in b.inputs]

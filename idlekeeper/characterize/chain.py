@@ -39,7 +39,7 @@ def _kit_or8(name, a0, out):
 def deck(kind, corner, b=None, pex=None):
     model, temp, vdd = CORNERS[corner]
     lines = [f"* OR8 chain {kind} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}", f"VDD vdd 0 {vdd}"]
-    lines.append(f".include {pex}" if pex else f".include {KIT_SPICE}")
+    lines.append(f'.include "{pex}"' if pex else f'.include "{KIT_SPICE}"')
     if kind != "kit":
         lines.append(f"VCLK clk 0 PWL(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)")
         for k in (1, 2, 3, 4):

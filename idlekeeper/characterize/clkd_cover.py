@@ -21,7 +21,7 @@ def deck(b, dly, pex, corner, clkd_pin_pf):
     model, temp, vdd = CORNERS[corner]
     n, inv = b.layout.name, f"ik_inv_{b.drive}"
     lines = [f"* CLKD cover {n} by {dly} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}",
-             f"VDD vdd 0 {vdd}", *(f".include {pex(c)}" for c in (n, dly, inv)),
+             f"VDD vdd 0 {vdd}", *(f'.include "{pex(c)}"' for c in (n, dly, inv)),
              f"VCLK clk 0 PWL(0 0 1n 0 1.05n {vdd})", f"VA a0 0 PWL(0 0 1.1n 0 1.15n {vdd})"]
     nodes = {a: "0" for a in b.data_inputs}
     nodes.update({"A0": "a0", "CLK": "clk", "CLKD": "clkd", "X": "x"})

@@ -24,7 +24,7 @@ def deck(b, pex_cell, pex_inv, inv_name, corner):
     model, temp, vdd = CORNERS[corner]
     n = b.layout.name
     lines = [f"* evaluate delay {n} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}",
-             f"VDD vdd 0 {vdd}", f".include {pex_cell}", f".include {pex_inv}",
+             f"VDD vdd 0 {vdd}", f'.include "{pex_cell}"', f'.include "{pex_inv}"',
              f"VCLK clk 0 PWL(0 0 1n 0 1.05n {vdd})", f"VCLKD clkd 0 PWL(0 0 1.25n 0 1.3n {vdd})",
              f"VA early 0 PWL(0 0 0.8n 0 0.85n {vdd})", f"VB late 0 PWL(0 0 1.1n 0 1.15n {vdd})"]
     for case, a0 in (("clk", "early"), ("data", "late")):

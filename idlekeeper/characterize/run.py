@@ -2,12 +2,15 @@
 cell and corner, all in parallel; write <out>/lib/idlekeeper__<corner>.lib."""
 import json
 import os
+import random
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import stages
 from ..build import build_all_specs
-from ..cells import catalog
+from ..verify import arc_check
 from ..verify.simulate import CORNERS
+from ..verify.tools import check_pdk
 from . import bench, liberty
 
 
@@ -15,14 +18,39 @@ def pex_path(out, name):
     return os.path.abspath(os.path.join(out, "cells", name, name + ".pex.spice"))
 
 
-def characterize(out, jobs=None, specs=None):
+def arc_seed():
+    """IK_ARC_SEED if set (to repeat a run), else a new one."""
+    s = os.environ.get("IK_ARC_SEED", "")
+    if s and not s.isdigit():
+        raise ValueError(f"IK_ARC_SEED: not a non-negative integer: {s!r}")
+    return int(s) if s else random.SystemRandom().randrange(10 ** 6)
+
+
+def characterize(out, jobs=None):
+    """Liberty of the cells the passed sign-off in `out` checked, then the
+    sampled re-simulation of its tables (verify/arc_check.py)."""
+    check_pdk()
+    stages.check_out(out, must_exist=True)
+    seed = arc_seed()
+    with stages.lock(out):
+        prev = stages.begin(out, "characterize")
+        specs = [tuple(s) for s in prev["checked"]["specs"]]
+        paths, arcs = _characterize(out, jobs or os.cpu_count() or 2, specs, seed)
+        bad = [r for rs in arcs.values() for r in rs if not r["ok"]]
+        stages.finish(out, "characterize", not bad, prev, paths,
+                      {"specs": prev["checked"]["specs"], "corners": list(bench.LIBERTY_CORNERS),
+                       "arc_check": {"seed": seed, "points": sum(map(len, arcs.values())), "failed": len(bad)}})
+    return paths
+
+
+def _characterize(out, jobs, specs, seed):
     t0 = time.time()
-    builts = build_all_specs(specs or catalog.standard_set())
+    builts = build_all_specs(specs)
     active = [b for b in builts if b.kind in ("logic", "tie", "domino")]
-    for b in active:
-        if not os.path.exists(pex_path(out, b.layout.name)):
-            raise ValueError(f"out: no extracted netlist for {b.layout.name}; run the sign-off first")
     work = os.path.abspath(os.path.join(out, "char"))
+    for f in ("timing.json", "arc_check.json"):
+        if os.path.exists(os.path.join(work, f)):
+            os.remove(os.path.join(work, f))
     timing = {}
 
     def job(b, corner):
@@ -47,14 +75,27 @@ def characterize(out, jobs=None, specs=None):
                 m, _ = futs[(b.layout.name, lc)].result()
                 texts.append(liberty.cell(b, m, vdd))
             path = os.path.join(out, "lib", f"idlekeeper__{lc}.lib")
-            with open(path + ".part", "w") as f:
+            tmp = f"{path}.{os.getpid()}.part"
+            with open(tmp, "w") as f:
                 f.write(liberty.library(f"idlekeeper__{lc}", lc, temp, vdd, texts))
-            os.replace(path + ".part", path)
+            os.replace(tmp, path)
             paths.append(path)
+        print(f"arc check: seed {seed} (repeat with IK_ARC_SEED={seed})")
+        texts = {lc: open(p).read() for lc, p in zip(bench.LIBERTY_CORNERS, paths)}
+        timed = [b for b in active if b.kind != "tie"]
+        afuts = {(b.layout.name, lc): pool.submit(arc_check.check, b, texts[lc], pex_path(out, b.layout.name), c,
+                                                  os.path.join(work, "arc", lc), seed)
+                 for lc, c in bench.LIBERTY_CORNERS.items() for b in timed}
+        arcs = {f"{n} {lc}": f.result() for (n, lc), f in afuts.items()}
+    with open(os.path.join(work, "arc_check.json"), "w") as f:
+        json.dump({"seed": seed, "tolerance": arc_check.TOLERANCE, "points": arcs}, f, indent=1)
+    bad = [f"{k}: {r['point']} delay {r['delay']} transition {r['transition']}" for k, rs in arcs.items() for r in rs if not r["ok"]]
+    print(f"arc check: {sum(map(len, arcs.values()))} points re-simulated, {len(bad)} off by more than "
+          f"{arc_check.TOLERANCE:.0%}" + "".join(f"\n  {x}" for x in bad[:20]))
     report = {"seconds": round(time.time() - t0, 1), "processes": len(futs),
               "process_seconds": round(sum(timing.values()), 1), "per_process": timing}
     with open(os.path.join(work, "timing.json"), "w") as f:
         json.dump(report, f, indent=1)
     print(f"characterized {len(active)} cells x {len(bench.LIBERTY_CORNERS)} corners in {report['seconds']} s "
           f"({report['process_seconds']} s of ngspice over {len(futs)} processes)")
-    return paths
+    return paths, arcs

@@ -298,7 +298,7 @@ def clkd_order(lib, verilog, sdc, top, spef, period, workdir):
         arrival[(m[1], m[2])] = float(a[1]) if a else None
     rows, bad = [], []
     for name, cell in hs:
-        rise = next(a for a in arcs(libp, cell) if a[1] == "combinational" and a[2] == "cell_rise")
+        rise = next(a for a in arcs(libp, cell) if a[1] == "combinational" and a[2] == "rise")
         need = DATA_OFFSET + rise[5][1][2]
         clk, clkd = arrival.get((name, "CLK")), arrival.get((name, "CLKD"))
         lead = None if clk is None or clkd is None else round(clkd - clk, 4)

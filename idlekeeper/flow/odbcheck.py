@@ -5,8 +5,9 @@ OpenROAD dumps rows, met1 rail wires of VDD/VSS and each instance's VGND/VPWR
 iterm box (design coordinates, um); the checks are plain Python on that dump, so
 a damaged database (`damage_flip`) goes through exactly the same code."""
 import os
-import subprocess
 import tempfile
+
+from ..procs import run
 
 DUMP_TCL = r"""
 read_db {%(odb)s}
@@ -64,16 +65,15 @@ def _openroad(script, log):
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False, dir="/tmp") as f:
         f.write(script)
     try:
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", f.name], stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True, timeout=600)
+        rc, out = run(["openroad", "-no_init", "-no_splash", "-exit", f.name], timeout=600)
     finally:
         os.unlink(f.name)
     if log:
         with open(log, "w") as fh:
-            fh.write(p.stdout)
-    if p.returncode != 0:
-        raise RuntimeError(f"openroad failed (rc={p.returncode}): {p.stdout[-2000:]}")
-    return p.stdout
+            fh.write(out)
+    if rc != 0:
+        raise RuntimeError(f"openroad failed (rc={rc}): {out[-2000:]}")
+    return out
 
 
 def dump(odb, out):

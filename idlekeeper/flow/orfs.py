@@ -6,21 +6,22 @@ the few sky130hd files it sources), the block netlist, the merged GDS list."""
 import math
 import os
 import shutil
-import subprocess
 import time
 
 from ..cells import catalog
 from ..template import row
-from . import block, devlib
+from . import block
+from .. import procs
+from ..verify.lefcheck import lef_macros
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-FLOW_SRC = os.path.join(REPO, "flow")
+FLOW_SRC = os.path.join(REPO, "flow")      # make-safe: see spaceless()
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 HD_PLATFORM = os.path.join(FLOW_HOME, "platforms", "sky130hd")
 # sky130hd files copied (never committed) into the run-time platform: name there -> name here
 HD_COPIES = {"setRC.tcl": "sky130hd_setRC.tcl", "sky130hd.lyt": "idlekeeper.lyt",
              "fill.json": "fill.json", "rcx_patterns.rules": "rcx_patterns.rules"}
-REAL_LIB = os.path.join(REPO, "lib", "idlekeeper__tt_025C_1v80.lib")
+TT_LIB = "idlekeeper__tt_025C_1v80.lib"
 PLATFORM = "idlekeeper"
 DESIGN = "tagcmp"
 TOP = block.MODULE
@@ -59,28 +60,26 @@ def library_cells():
     return [catalog.cell_name(catalog.family(f), d, fi) for f, d, fi in catalog.standard_set()]
 
 
-def ensure_library(out):
-    p = paths(out)
-    if not os.path.exists(p["lef"]) or any(
-            not os.path.exists(os.path.join(p["cells"], c, c + ".gds")) for c in library_cells()):
-        from ..build import build
-        build(catalog.standard_set(), out)
+def liberty(out, lib=None):
+    """The Liberty STA and the flow use: the user's, else the tt Liberty the
+    characterize stage of this build wrote (its verdict is checked first)."""
+    return os.path.abspath(lib or os.path.join(out, "lib", TT_LIB))
 
 
-def choose_liberty(out, lib=None):
-    """(path, placeholder?).  Default: the tt Liberty characterized in this build
-    (<out>/lib), else the committed one, else a PLACEHOLDER written under
-    <out>/flow (never committed)."""
-    if lib:
-        return os.path.abspath(lib), False
-    for real in (os.path.join(out, "lib", os.path.basename(REAL_LIB)), REAL_LIB):
-        if os.path.exists(real):
-            return os.path.abspath(real), False
-    p = paths(out)
-    os.makedirs(p["flow"], exist_ok=True)
-    dev = os.path.join(p["flow"], "dev.lib")
-    devlib.write(p["lef"], dev)
-    return dev, True
+def spaceless(path):
+    """`path`, or a symlink to it in the temp folder when it has a space
+    (make, and so ORFS, splits its variables at spaces)."""
+    path = os.path.abspath(path)
+    if " " not in path:
+        return path
+    import hashlib
+    import tempfile
+    link = os.path.join(tempfile.gettempdir(), "idlekeeper-" + hashlib.sha256(path.encode()).hexdigest()[:12])
+    if os.path.realpath(link) != os.path.realpath(path):
+        tmp = f"{link}.{os.getpid()}"
+        os.symlink(path, tmp)
+        os.replace(tmp, link)
+    return link
 
 
 def make_platform(out):
@@ -95,7 +94,7 @@ def make_platform(out):
 
 def floorplan(b, lef_path):
     """Die and core (um) for the block: core on the site/row grid."""
-    macros = devlib.lef_macros(open(lef_path).read())
+    macros = lef_macros(open(lef_path).read())
     area = sum(macros[i.cell]["size"][0] * macros[i.cell]["size"][1] for i in b.insts)
     core = area / CORE_UTIL
     side = math.sqrt(core)
@@ -108,10 +107,9 @@ def floorplan(b, lef_path):
 
 
 def prepare(out, lib=None):
-    ensure_library(out)
     p = paths(out)
     os.makedirs(p["design"], exist_ok=True)
-    libpath, placeholder = choose_liberty(out, lib)
+    libpath = liberty(out, lib)
     make_platform(out)
     b = block.generate()
     netlist = os.path.join(p["design"], f"{TOP}.v")
@@ -121,7 +119,7 @@ def prepare(out, lib=None):
     gds = [os.path.join(p["cells"], c, c + ".gds") for c in library_cells()]
     fmt = lambda t: " ".join(f"{v:g}" for v in t)
     mk = {
-        "DESIGN_CONFIG": os.path.join(FLOW_SRC, "design", "config.mk"),
+        "DESIGN_CONFIG": os.path.join(spaceless(FLOW_SRC), "design", "config.mk"),
         "PLATFORM_DIR": p["platform"],
         "WORK_HOME": p["work"],
         "NUM_CORES": str(cores()),
@@ -130,7 +128,7 @@ def prepare(out, lib=None):
         "IK_NETLIST": netlist, "IK_DIE_AREA": fmt(fp["die"]), "IK_CORE_AREA": fmt(fp["core"]),
     }
     return {"paths": p, "make": mk, "block": b, "floorplan": fp, "netlist": netlist,
-            "liberty": libpath, "placeholder": placeholder}
+            "liberty": libpath}
 
 
 def run(prep, target="finish", clean=True, log=None):
@@ -145,6 +143,5 @@ def run(prep, target="finish", clean=True, log=None):
     with open(log, "w") as fh:
         fh.write(" ".join(f"'{c}'" if " " in c else c for c in cmd) + "\n")
         fh.flush()
-        rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                            env=env).returncode
+        rc, _ = procs.run(cmd, env=env, stdout=fh)
     return rc, time.time() - t0, cmd, log

@@ -29,7 +29,7 @@ def stage_times(orfs_log):
 
 
 def block_stats(dump, b, lef_path):
-    from .devlib import lef_macros
+    from ..verify.lefcheck import lef_macros
     macros = lef_macros(open(lef_path).read())
     kind = {catalog.cell_name(catalog.family(f), d, fi): catalog.family(f).kind
             for f, d, fi in catalog.standard_set()}
@@ -67,10 +67,7 @@ def check(prep, timings=None):
     physical = [c for c in lib_cells if fam[c].kind in ("tap", "fill")]
     final = {k: os.path.join(R, f"6_final.{k}") for k in ("gds", "odb", "v", "sdc", "spef", "def")}
     rep = {"design": top, "platform": p["platform"], "flow_home": orfs.FLOW_HOME,
-           "liberty": {"path": prep["liberty"], "placeholder": prep["placeholder"],
-                       "note": ("PLACEHOLDER Liberty with made-up delays (idlekeeper.flow.devlib), "
-                                "NOT characterized: timing numbers are not the library's")
-                       if prep["placeholder"] else "given Liberty"},
+           "liberty": {"path": prep["liberty"]},
            "files": dict(final, results=R, logs=L, reports=RP, netlist_in=prep["netlist"],
                          cdl=p["cdl"], lef=p["lef"], models=p["verilog"]),
            "floorplan": prep["floorplan"], "keys": [f"0x{k:04X}" for k in prep["block"].keys]}
@@ -120,21 +117,43 @@ def check(prep, timings=None):
     return rep
 
 
-def main(out="build", lib=None, skip_flow=False):
+def main(out="build", lib=None):
+    """The flow stage: starts only on a characterized library of the standard
+    set (stages.py), writes report.json and the flow verdict."""
+    from .. import stages
+    from ..verify.tools import check_pdk
+    check_pdk()
+    stages.check_out(out, must_exist=True)
+    out = orfs.spaceless(out)
+    with stages.lock(out):
+        prev = stages.begin(out, "flow")
+        have = sorted(map(tuple, prev["checked"]["specs"]))
+        if have != sorted(catalog.standard_set()):
+            raise stages.StageError("flow: the block uses every cell of the standard set; this build has "
+                                    f"{len(have)} specs (build and sign off with --all)")
+        report_path = orfs.paths(out)["report"]
+        if os.path.exists(report_path):
+            os.remove(report_path)
+        rep = _run(out, lib)
+        stages.finish(out, "flow", rep["ok"], prev, [report_path, *[rep["files"][k] for k in ("gds", "v", "def")
+                                                                     if os.path.exists(rep["files"][k])]],
+                      {"failed": rep.get("failed", []), "liberty": rep["liberty"]["path"]})
+    return rep
+
+
+def _run(out, lib):
     t0 = time.time()
     prep = orfs.prepare(out, lib)
-    if prep["placeholder"]:
-        print(f"WARNING: using a PLACEHOLDER Liberty (not characterized): {prep['liberty']}")
-    timings = {}
-    if not skip_flow:
-        rc, wall, cmd, log = orfs.run(prep)
-        timings = {"flow": {"rc": rc, "wall_s": round(wall, 1), "command": " ".join(cmd), "log": log,
-                            "stages_s": stage_times(log), "cores": orfs.cores()}}
+    rc, wall, cmd, log = orfs.run(prep)
+    timings = {"flow": {"rc": rc, "wall_s": round(wall, 1), "command": " ".join(cmd), "log": log,
+                        "stages_s": stage_times(log), "cores": orfs.cores()}}
     rep = check(prep, timings)
-    if "flow" in rep and rep["flow"]["rc"] != 0:
+    if rep["flow"]["rc"] != 0:
         rep["ok"] = False
         rep.setdefault("failed", []).insert(0, "flow")
     rep["total_wall_s"] = round(time.time() - t0, 1)
-    with open(prep["paths"]["report"], "w") as f:
+    tmp = f"{prep['paths']['report']}.{os.getpid()}.part"
+    with open(tmp, "w") as f:
         json.dump(rep, f, indent=1, default=str)
+    os.replace(tmp, prep["paths"]["report"])
     return rep

@@ -4,8 +4,8 @@ Magic paints device types, so the drawn layers are combined the way Magic's
 GDS reader would: gate + implant -> nmos/pmos(hvt/lvt), diff + implant ->
 ndiff/pdiff, licon over diff/tap/poly -> its contact type, and so on.
 """
+import hashlib
 import os
-import time
 
 import klayout.db as db
 
@@ -57,7 +57,7 @@ def write_mag(cell, path):
     if cell.insts:
         raise ValueError(f"write_mag: {cell.name} has instances; only flat cells are written as .mag")
     R = regions(cell)
-    lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {int(time.time())}"]
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp @"]
     for mtype, reg in magic_types(R):
         rs = _rects(reg)
         if rs:
@@ -78,7 +78,11 @@ def write_mag(cell, path):
     lines += ["<< properties >>",
               f"string FIXED_BBOX 0 0 {cell.width // UNIT} {cell.height // UNIT}",
               "<< end >>"]
-    tmp = path + ".part"
+    # Magic compares a child's timestamp with the one its parents recorded; a
+    # value from the content (not the clock) keeps the file byte-identical
+    text = "\n".join(lines) + "\n"
+    stamp = int(hashlib.sha256(text.encode()).hexdigest()[:7], 16) + 1
+    tmp = f"{path}.{os.getpid()}.part"
     with open(tmp, "w") as f:
-        f.write("\n".join(lines) + "\n")
+        f.write(text.replace("timestamp @", f"timestamp {stamp}", 1))
     os.replace(tmp, path)

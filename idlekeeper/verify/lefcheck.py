@@ -24,6 +24,21 @@ def lef_pins(lef_text, macro):
     return pins
 
 
+def lef_macros(lef_text):
+    """{macro: {"size": (w, h), "pins": {name: (direction, use)}}} (lower case)."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", lef_text, re.S | re.M):
+        body = m[2]
+        w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
+        pins = {}
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", body, re.S | re.M):
+            d = re.search(r"DIRECTION (\S+)", p[2])
+            u = re.search(r"USE (\S+)", p[2])
+            pins[p[1]] = ((d[1] if d else "INOUT").lower(), (u[1] if u else "SIGNAL").lower())
+        out[m[1]] = {"size": (w, h), "pins": pins}
+    return out
+
+
 def check_lef_pins(lef_text, gds_path, cell):
     """Return a list of problems; empty when every pin rect sits on its labelled shape."""
     ly = db.Layout()

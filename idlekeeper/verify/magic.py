@@ -26,8 +26,7 @@ puts "IK_EXTRACTED {cell}"
 
 DRC_TCL = """
 # ---- DRC {top}
-gds read {{{gds}}}
-load {top}
+{read}
 select top cell
 drc style drc(full)
 drc check
@@ -37,20 +36,38 @@ foreach {{why boxes}} [drc listall why] {{ puts "IK_DRCWHY {top} [llength $boxes
 """
 
 
-def batch_script(cells=(), drc=()):
-    """cells: [(cell, dir, gds)] to extract; drc: [(top, gds)] to DRC."""
+WRITE_TCL = """
+load {cell}
+gds write {{{gds}}}
+"""
+
+
+def _read(top, path):
+    """Tcl that makes `top` the edit cell: from its .mag (cells it uses are
+    found relative to its folder) or from GDS."""
+    if path.endswith(".mag"):
+        return f"cd {{{os.path.dirname(path)}}}\nload {top}"
+    return f"gds read {{{path}}}\nload {top}"
+
+
+def batch_script(cells=(), drc=(), write=()):
+    """cells: [(cell, dir, gds)] to extract; drc: [(top, .gds or .mag)] to DRC;
+    write: [(cell, gds)] cells already loaded (by a DRC top) to write as GDS.
+    A process either reads GDS or .mag files: a cell read one way would be
+    used by every later `load` of its name."""
     parts = ["drc euclidean on", "drc off"]
     parts += [CELL_TCL.format(cell=c, d=d, gds=g) for c, d, g in cells]
-    parts += [DRC_TCL.format(top=t, gds=g) for t, g in drc]
+    parts += [DRC_TCL.format(top=t, read=_read(t, p)) for t, p in drc]
+    parts += [WRITE_TCL.format(cell=c, gds=g) for c, g in write]
     parts.append("quit -noprompt")
     return "\n".join(parts)
 
 
-def run_batch(name, workdir, cells=(), drc=()):
+def run_batch(name, workdir, cells=(), drc=(), write=()):
     os.makedirs(workdir, exist_ok=True)
     script = os.path.join(workdir, f"{name}.tcl")
     with open(script, "w") as f:
-        f.write(batch_script(cells, drc))
+        f.write(batch_script(cells, drc, write))
     rc, out = magic(script, workdir, os.path.join(workdir, f"{name}.log"))
     return parse(out)
 

@@ -7,7 +7,7 @@ MATCH = "Final result: Circuits match uniquely."
 
 
 def lvs(layout_spice, schematic_spice, cell, report):
-    run(["netgen", "-batch", "lvs", f"{layout_spice} {cell}", f"{schematic_spice} {cell}",
+    run(["netgen", "-batch", "lvs", f"{{{layout_spice}}} {cell}", f"{{{schematic_spice}}} {cell}",
          NETGEN_SETUP, report], log=report + ".log")
     text = open(report).read() if os.path.exists(report) else ""
     final = [l for l in text.splitlines() if l.startswith("Final result")]

@@ -22,7 +22,7 @@ def deck(builts, pex_paths, corner):
     nodeset, meas = [], []
     for b in builts:
         n = b.layout.name
-        lines.append(f".include {pex_paths[n]}")
+        lines.append(f'.include "{pex_paths[n]}"')
         for case in ("all", "single"):
             inst = f"{n}_{case}"
             nodes = {c: "vdd" for c in b.clocks}

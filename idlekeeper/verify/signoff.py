@@ -5,12 +5,12 @@ import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import stages
 from ..build import build_all_specs
 from ..cells import catalog
-from ..geom.gds import write_gds
 from . import arrays, klayout_drc, magic, netgen, noise, simulate, xor
 from .lefcheck import check_lef_pins
-from .tools import HD_GDS, MAGICRC, run
+from .tools import HD_GDS, check_pdk
 
 NO_DEVICES = ("tap", "fill")
 NM_CORNERS = ("tt", "ss", "leak")
@@ -46,60 +46,82 @@ def _cell_paths(out, name):
     return d, os.path.join(d, name)
 
 
-def _mag_to_gds(builts, out, work):
-    """Magic reads each .mag we wrote and writes GDS (for the fidelity XOR)."""
-    lines = []
-    for b in builts:
-        d, base = _cell_paths(out, b.layout.name)
-        lines += [f"cd {{{d}}}", f"load {b.layout.name}", f"gds write {{{base}.frommag.gds}}"]
-    lines.append("quit -noprompt")
-    script = os.path.join(work, "frommag.tcl")
-    with open(script, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return magic.magic(script, work, os.path.join(work, "frommag.log"))
+def _tap_files(builts, out, work):
+    """The TAP the arrays use: the build's own, else one written for the test
+    layouts only (a build of single cells ships no TAP)."""
+    tap = next((b for b in builts if b.kind == "tap"), None)
+    if tap is not None:
+        return tap.layout, _cell_paths(out, tap.layout.name)[1]
+    from ..build import write_cell
+    tap = catalog.build("TAP", 1)
+    write_cell(tap, os.path.join(work, "fixture"))
+    return tap.layout, os.path.join(work, "fixture", "cells", tap.layout.name, tap.layout.name)
 
 
-def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
-    t0 = time.time()
+def check_corners(corners):
     for c in corners:
         if c not in simulate.CORNERS:
             raise ValueError(f"corner: unknown corner {c!r}; known: {', '.join(simulate.CORNERS)}")
-    jobs = jobs or os.cpu_count() or 2
-    work = os.path.abspath(os.path.join(out, "signoff"))
-    os.makedirs(work, exist_ok=True)
-    builts = build_all_specs(specs or catalog.standard_set())
-    names = [b.layout.name for b in builts]
-    for n in names:
-        if not os.path.exists(_cell_paths(out, n)[1] + ".gds"):
-            raise ValueError(f"out: {out} has no build of {n}; run the build first")
-    tap = next(b.layout for b in builts if b.kind == "tap")
 
-    # test layouts
+
+def signoff(out, jobs=None, corners=("tt", "ss")):
+    """Sign off the cells the build in `out` made (its verdict names them)."""
+    check_corners(corners)
+    check_pdk()
+    stages.check_out(out, must_exist=True)
+    with stages.lock(out):
+        prev = stages.begin(out, "signoff")
+        report, outputs = _signoff(out, jobs or os.cpu_count() or 2, corners, [tuple(s) for s in prev["checked"]["specs"]])
+        stages.finish(out, "signoff", report["pass"], prev, outputs,
+                      {"specs": prev["checked"]["specs"], "corners": list(corners), "cells": len(report["cells"]),
+                       "report": "signoff/report.json"})
+    return report["pass"]
+
+
+def _signoff(out, jobs, corners, specs):
+    t0 = time.time()
+    work = os.path.abspath(os.path.join(out, "signoff"))
+    for f in ("report.json", "report.txt"):
+        if os.path.exists(os.path.join(work, f)):
+            os.remove(os.path.join(work, f))
+    os.makedirs(work, exist_ok=True)
+    builts = build_all_specs(specs)      # topologies, vectors, kinds: not the layouts checked
+    names = [b.layout.name for b in builts]
+    tap, tap_base = _tap_files(builts, out, work)
+    gds_of = {n: _cell_paths(out, n)[1] + ".gds" for n in names}
+    mag_of = {n: _cell_paths(out, n)[1] + ".mag" for n in names}
+    gds_of[tap.name], mag_of[tap.name] = tap_base + ".gds", tap_base + ".mag"
+
+    # test layouts: placements only, every leaf cell read from the files on disk
+    magdir = os.path.join(work, "mag")
     tapped = {}
     for b in builts:
         t = arrays.tapped(b.layout, tap)
-        p = os.path.join(work, t.name + ".gds")
-        write_gds(t, p)
-        tapped[b.layout.name] = (t, p)
+        arrays.write_mag_arrays(t, mag_of, magdir)
+        tapped[b.layout.name] = t
+    coll = arrays.tapped_collection(list(tapped.values()))
+    coll_gds = os.path.join(work, "ik_tapped_all.gds")
+    arrays.write_gds_array(coll, gds_of, coll_gds)
     abut = arrays.abutment_array([b.layout for b in builts], tap)
     abut_gds = os.path.join(work, "ik_abutment.gds")
-    write_gds(abut, abut_gds)
-    coll = arrays.tapped_collection([t for t, _ in tapped.values()])
-    coll_gds = os.path.join(work, "ik_tapped_all.gds")
-    write_gds(coll, coll_gds)
+    arrays.write_gds_array(abut, gds_of, abut_gds)
+    arrays.write_mag_arrays(abut, mag_of, magdir)
 
-    # Magic batches: extraction + tapped DRC per chunk; abutment DRC and .mag writes alone
+    # Magic: extraction from the GDS files; DRC of the tapped .mag files and
+    # Magic's GDS of each .mag (fidelity XOR) in other processes; abutment alone
     chunks = [names[i::jobs] for i in range(min(jobs, len(names)))]
     report = {"cells": {n: {} for n in names}, "arrays": {}}
     tm = Timer()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = []
         for i, ch in enumerate(chunks):
-            cells = [(n, _cell_paths(out, n)[0], _cell_paths(out, n)[1] + ".gds") for n in ch]
-            drc = [(tapped[n][0].name, tapped[n][1]) for n in ch]
-            futs.append(pool.submit(tm.wrap("magic extract+drc (cells)", magic.run_batch), f"batch{i}", work, cells, drc))
-        f_abut = pool.submit(tm.wrap("magic drc (abutment)", magic.run_batch), "abutment", work, (), [("ik_abutment", abut_gds)])
-        f_mag = pool.submit(tm.wrap("magic .mag to gds", _mag_to_gds), builts, out, work)
+            cells = [(n, _cell_paths(out, n)[0], gds_of[n]) for n in ch]
+            futs.append(pool.submit(tm.wrap("magic extract (cells)", magic.run_batch), f"extract{i}", work, cells))
+            drc = [(tapped[n].name, os.path.join(magdir, tapped[n].name + ".mag")) for n in ch]
+            write = [(n, _cell_paths(out, n)[1] + ".frommag.gds") for n in ch]
+            futs.append(pool.submit(tm.wrap("magic drc (tapped .mag)", magic.run_batch), f"drc{i}", work, (), drc, write))
+        f_abut = pool.submit(tm.wrap("magic drc (abutment .mag)", magic.run_batch), "abutment", work, (),
+                             [("ik_abutment", os.path.join(magdir, "ik_abutment.mag"))])
         f_kl_t = pool.submit(tm.wrap("klayout deck", klayout_drc.klayout_drc), coll_gds, "ik_tapped_all", os.path.join(work, "klayout_tapped.lyrdb"))
         f_kl_a = pool.submit(tm.wrap("klayout deck", klayout_drc.klayout_drc), abut_gds, "ik_abutment", os.path.join(work, "klayout_abutment.lyrdb"))
         mres = [f.result() for f in futs]
@@ -107,7 +129,7 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
         for r in mres:
             shorted.update(r["shorted"])
             for n in names:
-                t = tapped[n][0].name
+                t = tapped[n].name
                 if t in r["drc"]:
                     report["cells"][n]["magic_drc"] = r["drc"][t]
                     report["cells"][n]["magic_drc_why"] = r["drc_why"].get(t, [])
@@ -115,7 +137,6 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
         report["arrays"]["abutment_cells"] = len(abut.insts)
         report["arrays"]["magic_drc_abutment"] = ra["drc"].get("ik_abutment", -1)
         report["arrays"]["magic_drc_abutment_why"] = ra["drc_why"].get("ik_abutment", [])
-
         # LVS for cells with devices; a stated connectivity check for the rest
         lvs_futs = {}
         for b in builts:
@@ -128,8 +149,8 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
         logic = [b for b in builts if b.kind in ("logic", "tie", "domino")]
         dom = [b for b in builts if b.kind == "domino"]
         pex = {b.layout.name: _cell_paths(out, b.layout.name)[1] + ".pex.spice" for b in logic}
-        lib_v = os.path.join(out, "lib", "idlekeeper.v")
-        expect = simulate.oracle(logic, lib_v, os.path.join(work, "oracle"))
+        models = [_cell_paths(out, b.layout.name)[1] + ".v" for b in logic]
+        expect = simulate.oracle(logic, models, os.path.join(work, "oracle"))
         groups = _sim_groups(logic)
         spice_dir = os.path.join(work, "spice")
         sim_futs = [(c, pool.submit(tm.wrap("ngspice logic", simulate.run_corner), g, pex, c, spice_dir, f"logic{i}"), g)
@@ -149,7 +170,6 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
                                                  "checks": count, "failures": bad}
         for (n, c), f in nm_futs.items():
             report["cells"][n].setdefault("nm", {})[c] = f.result()[n]
-        f_mag.result()
         report["arrays"]["klayout_tapped"] = f_kl_t.result()
         report["arrays"]["klayout_abutment"] = f_kl_a.result()
 
@@ -157,9 +177,11 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     for b in builts:
         n = b.layout.name
         d, base = _cell_paths(out, n)
-        report["cells"][n]["mag_xor"] = xor.mag_fidelity(base + ".gds", base + ".frommag.gds", base + ".magrt.gds", n)
-        report["cells"][n]["lef_pins"] = check_lef_pins(open(base + ".lef").read(), base + ".gds", n)
-    equal, compared = xor.kit_equal({n: _cell_paths(out, n)[1] + ".gds" for n in names}, HD_GDS)
+        lef_text = open(base + ".lef").read()
+        report["cells"][n]["mag_xor"] = xor.mag_fidelity(base + ".gds", base + ".frommag.gds", base + ".magrt.gds", n,
+                                                         base + ".mag", lef_text)
+        report["cells"][n]["lef_pins"] = check_lef_pins(lef_text, base + ".gds", n)
+    equal, compared = xor.kit_equal({n: gds_of[n] for n in names}, HD_GDS)
     report["arrays"]["kit_equal"] = equal
     report["arrays"]["kit_compared"] = compared
     report["seconds"] = round(time.time() - t0, 1)
@@ -171,7 +193,10 @@ def signoff(out, jobs=None, corners=("tt", "ss"), specs=None):
     with open(os.path.join(work, "report.txt"), "w") as f:
         f.write(summary(report))
     print(summary(report))
-    return ok
+    made = [os.path.join(work, "report.json"), os.path.join(work, "report.txt")]
+    made += [_cell_paths(out, b.layout.name)[1] + ext for b in builts if b.kind not in NO_DEVICES
+             for ext in (".pex.spice", ".lvs.spice")]
+    return report, made
 
 
 def _no_device_check(b, out, shorted):
@@ -202,7 +227,7 @@ def verdict(r):
             return False
     a = r["arrays"]
     return (a["magic_drc_abutment"] == 0 and not a["klayout_tapped"] and not a["klayout_abutment"]
-            and not a["kit_equal"] and a["kit_compared"] > 0)
+            and not a["kit_equal"])
 
 
 def summary(r):

@@ -41,9 +41,10 @@ def vectors(b):
     return [dict(zip(ins, r)) for r in rows]
 
 
-def oracle(builts, lib_verilog, workdir):
+def oracle(builts, models, workdir):
     """Expected outputs per (cell, vector): {output: '0'|'1'}; for domino also
-    'X@pre', the output at the end of the precharge before that vector."""
+    'X@pre', the output at the end of the precharge before that vector.
+    models: the Verilog files of the cells (the build's per-cell .v files)."""
     os.makedirs(workdir, exist_ok=True)
     tb = ["`timescale 1ns/1ps", "module tb;"]
     for b in builts:
@@ -68,7 +69,7 @@ def oracle(builts, lib_verilog, workdir):
     with open(tbp, "w") as f:
         f.write("\n".join(l for l in tb if l) + "\n")
     exe = os.path.join(workdir, "oracle.vvp")
-    rc, out = run(["iverilog", "-o", exe, lib_verilog, tbp])
+    rc, out = run(["iverilog", "-o", exe, *models, tbp])
     if rc:
         raise RuntimeError(f"iverilog failed:\n{out}")
     rc, out = run(["vvp", "-n", exe])
@@ -145,7 +146,7 @@ def deck(builts, pex_paths, corner):
     tstop, sig = 0, []
     for b in builts:
         n, vecs = b.layout.name, vectors(b)
-        lines.append(f".include {pex_paths[n]}")
+        lines.append(f'.include "{pex_paths[n]}"')
         (_domino_stimulus if b.kind == "domino" else _static_stimulus)(b, n, vecs, vdd, lines)
         sig += probes(b)
         lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs}))
@@ -197,7 +198,7 @@ def run_corner(builts, pex_paths, corner, workdir, tag="logic"):
     data = path[:-3] + ".dat"
     if os.path.exists(data):
         os.remove(data)
-    rc, _ = run_deck(deck(builts, pex_paths, corner).replace("{out}", data), path, workdir)
+    rc, _ = run_deck(deck(builts, pex_paths, corner).replace("{out}", os.path.basename(data)), path, workdir)
     if not os.path.exists(data):
         raise RuntimeError(f"ngspice wrote no waveforms (rc={rc}); see {path}.log")
     with open(data) as f:

@@ -1,20 +1,36 @@
 """Where the kit and the tools are, and a quiet subprocess runner."""
 import os
-import subprocess
+
+from .. import procs
 
 from .models import reduced_lib
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PDK = os.environ.get("PDK", "sky130A")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+PDK = os.environ.get("PDK", "")
 TECH = os.path.join(PDK_ROOT, PDK, "libs.tech")
 MAGICRC = os.path.join(TECH, "magic", f"{PDK}.magicrc")
 NETGEN_SETUP = os.path.join(TECH, "netgen", f"{PDK}_setup.tcl")
 KLAYOUT_DECK = os.path.join(TECH, "klayout", "drc", f"{PDK}_mr.drc")
 KIT_SPICE_LIB = os.path.join(TECH, "combined", "sky130.lib.spice")
-SPICE_LIB = reduced_lib(KIT_SPICE_LIB)       # what every deck loads (verify/models.py)
+# what every deck loads (verify/models.py); None until the kit is found (check_pdk says why)
+SPICE_LIB = reduced_lib(KIT_SPICE_LIB) if os.path.isfile(KIT_SPICE_LIB) else None
 SPINIT = os.path.join(TECH, "combined", "spinit")
 HD = os.path.join(PDK_ROOT, PDK, "libs.ref", "sky130_fd_sc_hd")
 HD_GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
+
+
+def check_pdk():
+    """Raise ValueError naming PDK_ROOT or PDK when the kit is not where they say."""
+    if not PDK_ROOT:
+        raise ValueError("PDK_ROOT: not set; export PDK_ROOT=<folder holding sky130A>")
+    if not PDK:
+        raise ValueError("PDK: not set; export PDK=sky130A")
+    if not os.path.isdir(os.path.join(PDK_ROOT, PDK)):
+        raise ValueError(f"PDK_ROOT/PDK: {os.path.join(PDK_ROOT, PDK)} is not a folder")
+    for what, path in (("magicrc", MAGICRC), ("netgen setup", NETGEN_SETUP), ("KLayout deck", KLAYOUT_DECK),
+                       ("ngspice models", KIT_SPICE_LIB), ("sky130_fd_sc_hd GDS", HD_GDS)):
+        if not os.path.isfile(path):
+            raise ValueError(f"PDK: {PDK} under {PDK_ROOT} has no {what} ({path})")
 
 
 # ngspice evaluates devices with OpenMP threads, one per core by default; with one
@@ -28,12 +44,11 @@ SINGLE_THREAD = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
 def run(cmd, cwd=None, log=None, timeout=1800):
     """Run a command; return (rc, output).  Output also goes to `log` if given."""
     env = SINGLE_THREAD if os.path.basename(cmd[0]) == "ngspice" else None
-    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, text=True, timeout=timeout, env=env)
+    rc, out = procs.run(cmd, cwd=cwd, env=env, timeout=timeout)
     if log:
         with open(log, "w") as f:
-            f.write(p.stdout)
-    return p.returncode, p.stdout
+            f.write(out)
+    return rc, out
 
 
 def magic(script_path, cwd, log):

@@ -32,15 +32,66 @@ def xor(ly_a, cell_a, ly_b, cell_b, layer_names):
     return diff
 
 
-def mag_fidelity(ours, from_mag, roundtrip, cell):
+def texts(ly, cell):
+    """{(layer, datatype, string, x nm, y nm)} of a cell's labels."""
+    out = set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for sh in cell.shapes(li).each():
+            if sh.is_text():
+                p = sh.text.trans.disp
+                out.add((info.layer, info.datatype, sh.text.string,
+                         round(p.x * ly.dbu * 1000), round(p.y * ly.dbu * 1000)))
+    return out
+
+
+def mag_fidelity(ours, from_mag, roundtrip, cell, mag=None, lef_text=None):
     """Drawn layers: our GDS vs Magic's GDS of our .mag.  Layers Magic
-    regenerates: Magic's GDS of our GDS vs Magic's GDS of our .mag."""
+    regenerates: Magic's GDS of our GDS vs Magic's GDS of our .mag.  Labels:
+    every text (layer, name, position) of our GDS in Magic's GDS of the .mag
+    and no other.  Ports: the .mag's port labels against the LEF's pins."""
     a, m, r = _load(ours), _load(from_mag), _load(roundtrip)
     drawn = [n for n, L in LAYERS.items() if L.gds and n not in MAGIC_REGENERATED and not n.endswith(".label")]
     out = xor(a, a.cell(cell), m, m.cell(cell), drawn)
     out.update({f"{k} (regenerated)": v for k, v in
                 xor(r, r.cell(cell), m, m.cell(cell), [n for n in MAGIC_REGENERATED if LAYERS[n].gds]).items()})
+    ta, tm = texts(a, a.cell(cell)), texts(m, m.cell(cell))
+    for t in sorted(ta - tm):
+        out[f"label {t[2]} at {t[3]},{t[4]} on {t[0]}/{t[1]} (missing from .mag)"] = 1
+    for t in sorted(tm - ta):
+        out[f"label {t[2]} at {t[3]},{t[4]} on {t[0]}/{t[1]} (only in .mag)"] = 1
+    if mag and lef_text is not None:
+        out.update({p: 1 for p in port_problems(open(mag).read(), lef_text, cell)})
     return out
+
+
+MAG_DIR = {"input": "input", "output": "output", "bidirectional": "inout"}
+
+
+def mag_ports(mag_text):
+    """{name: (index, class, direction)} from the .mag's flabel/port pairs."""
+    import re
+    ports = {}
+    for m in re.finditer(r"^flabel \S+ \S+ (?:-?\d+ ){4}\S+ \S+ (?:\S+ ){4}(\S+)\nport (\d+) \S+ (\S+) (\S+)$",
+                         mag_text, re.M):
+        ports[m[1]] = (int(m[2]), m[3], m[4])
+    return ports
+
+
+def port_problems(mag_text, lef_text, cell):
+    """The .mag's ports and the LEF's pins: same names, use and direction; indices 1..n."""
+    from .lefcheck import lef_macros
+    mp, lp = mag_ports(mag_text), lef_macros(lef_text)[cell]["pins"]
+    probs = [f"port {n} in .mag, not in LEF" for n in sorted(set(mp) - set(lp))]
+    probs += [f"pin {n} in LEF, not a port in .mag" for n in sorted(set(lp) - set(mp))]
+    for n in sorted(set(mp) & set(lp)):
+        _, cls, dirn = mp[n]
+        ldir, use = lp[n]
+        if MAG_DIR.get(dirn) != ldir or (cls != use and not (use == "clock" and cls == "signal")):
+            probs.append(f"port {n}: .mag {cls} {dirn}, LEF {use} {ldir}")
+    if sorted(i for i, _, _ in mp.values()) != list(range(1, len(mp) + 1)):
+        probs.append(f".mag port indices {sorted(i for i, _, _ in mp.values())} are not 1..{len(mp)}")
+    return probs
 
 
 def _width(ly, cell):

@@ -15,7 +15,7 @@ def subckt(circ):
 
 def write_cdl(circuits, path, title="idle-keeper cells"):
     import os
-    tmp = path + ".part"
+    tmp = f"{path}.{os.getpid()}.part"
     with open(tmp, "w") as f:
         f.write(f"* {title}\n")
         for c in circuits:

@@ -62,36 +62,109 @@ with wide pull-down networks are what the tall row is for.
 
 ## Sign-off (what `make test` checks)
 
-- Magic `drc(full)`: each cell between two TAP cells, and an abutment array in which
-  every ordered pair of cells stands side by side (an Eulerian sequence), in R0 and MX
-  rows, and again mirrored in Y.
-- The kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts.
-- netgen LVS of Magic's extraction against the hand-written topology (`Circuits match
-  uniquely`); TAP and FILL (no devices) get a connectivity check from the extraction.
+Stages, each with a verdict (`idlekeeper/stages.py`, `<out>/verdicts/<stage>.json`):
+build -> signoff -> characterize -> flow.  A stage deletes its own verdict and every
+later one when it starts, refuses to start unless the stage before it passed on the
+files now on disk (their sha256 digests), and writes its verdict last, so a stage
+killed or failed midway leaves nothing the next one will trust.  One run at a time per
+out folder (a lock; a second is refused).  Tool processes run in their own process
+groups: SIGINT/SIGTERM stop the run and its tools within seconds with one line, and a
+watchdog kills them if the Python process itself is killed (`idlekeeper/procs.py`).
+The sign-off checks the cells the build verdict names, so `idlekeeper signoff --cell HS
+--fanin 12 --drive 3 --out x` builds and signs off any cell the generator can make.
+
+- Magic `drc(full)` on the `.mag` files in the build folder, and the kit deck
+  `sky130A_mr.drc` (`feol=1 beol=1 offgrid=1`) on the `.gds` files there: each cell
+  between two TAP cells, and an abutment array in which every ordered pair of cells
+  stands side by side (an Eulerian sequence), in R0 and MX rows, and again mirrored in
+  Y.  The arrays are written as references only (`.mag` `use` lines, GDS instances);
+  every leaf cell is read from the shipped file, never regenerated.
+- netgen LVS of Magic's extraction (of the shipped GDS) against the hand-written
+  topology in the shipped CDL (`Circuits match uniquely`); TAP and FILL (no devices) get
+  a connectivity check from the extraction.
 - ngspice on the Magic-extracted netlist with parasitic C at tt (25 C, 1.80 V) and ss
   (100 C, 1.60 V): every vector of the Verilog model, whose expected outputs come from
-  iverilog running the model; output above 0.9 VDD or below 0.1 VDD at the end of a
-  2 ns period with 10 fF load.  Ties: the same check on their one vector.  Domino: one
-  precharge/evaluate cycle per vector, output held through evaluate, node and output
-  restored by precharge (docs/domino.md).
+  iverilog running the shipped per-cell `.v`; output above 0.9 VDD or below 0.1 VDD at
+  the end of a 2 ns period with 10 fF load.  Ties: the same check on their one vector.
+  Domino: one precharge/evaluate cycle per vector, output held through evaluate, node
+  and output restored by precharge (docs/domino.md).
 - Domino noise margin at tt, ss and the leakage-worst corner (ff, 100 C, 1.95 V) >= 10%
   VDD; N1/P1 of HS read back from the extraction as exactly 0.42 / 0.15.
-- XOR: our GDS against Magic's GDS of our `.mag` (drawn layers; nsdm, psdm, hvtp, lvtn,
-  npc and the boundary, which Magic regenerates, are compared after both went through
-  Magic); every cell against every sky130_fd_sc_hd cell of the same width.
+- `.mag`/GDS fidelity: our GDS against Magic's GDS of our `.mag` (drawn layers; nsdm,
+  psdm, hvtp, lvtn, npc and the boundary, which Magic regenerates, are compared after
+  both went through Magic), every label (name, layer, position), and the `.mag` ports
+  against the LEF pins (names, use, direction).  Every cell against every
+  sky130_fd_sc_hd cell of the same width.
 - LEF pins on their labelled shapes; committed LEF equal to the regenerated LEF.
-- Damaged copies that must fail: a spacing cut below li.3, the only contact of a node
-  removed, A and X swapped in the CDL, a LEF pin moved off its shape, a shape dropped
-  from the `.mag` writing, a kit cell passed off as ours, a wrong expected output, an
-  OR16 without keeper (noise margin), an HS OR8 with its keeper-gate link cut (LVS and
-  simulation), A1 and A2 of an AO21 swapped (LVS), a Liberty delay halved (arc
-  re-simulation), a DLYCLK of two stages (CLKD before X), the data BUF as a clock
-  buffer (rise/fall balance), an input arriving just before CLK falls (OpenSTA setup),
-  every HS CLKD tied to its CLK net in the routed block (CLK -> CLKD lead), a model
-  library copy missing a device (refused).
+- Liberty: the characterize stage re-simulates, per cell and corner, one point drawn
+  from each third of its delay/transition tables (seeded, seed printed:
+  `IK_ARC_SEED=<n>` repeats a run) with a bench of its own; all within 10%.  A +30%
+  change of any one value is caught with the probability the sampler states
+  (`verify/arc_check.py`, tested); committed Liberty equal to the regenerated one.
+- Two builds give byte-identical GDS, `.mag`, LEF, CDL, Verilog and Liberty (test), also
+  in folders whose names have spaces.
 - Clock cells: CLKD from each DLYCLK rises after every HS OR16's X at tt, ss and ff
   (extracted netlists); in the routed block CLKD leads CLK by at least the cell's
   evaluate time at every HS cell (OpenSTA with SPEF).
+- The list of figures not yet met, [docs/targets.md](docs/targets.md), is what this
+  build measures (a test), and `make test` prints it at the end.
+
+### Damages and bad inputs tried, and what catches each
+
+<!-- damage table: generated by `make README.md` from tests/cases/damages.py -->
+
+| damaged or given | caught by | test |
+|---|---|---|
+| li1 shape 0.10 um from a rail (li.3) in a generated cell | Magic drc(full), kit KLayout deck, rule checker | `test_damaged::test_spacing_cut_below_rule_is_caught` |
+| li.3 violation added to the shipped .gds and .mag | Magic DRC of the .mag arrays, KLayout deck on the .gds arrays (tapped and abutment) | `test_integrity::test_li3_added_to_both_files_fails_both_decks` |
+| li.3 violation in the shipped .mag only | Magic DRC of the .mag, .mag/GDS fidelity XOR | `test_integrity::test_li3_in_the_mag_alone_fails_magic_and_fidelity` |
+| li.3 violation in the shipped .gds only | KLayout deck on the .gds, .mag/GDS fidelity XOR | `test_integrity::test_li3_in_the_gds_alone_fails_klayout_and_fidelity` |
+| port label A renamed Q in the .mag | fidelity check of labels (Magic's GDS of the .mag) and ports (.mag vs LEF) | `test_integrity::test_port_label_renamed_in_the_mag_is_caught` |
+| one li1 shape dropped from the .mag writing | fidelity XOR | `test_damaged::test_mag_xor_catches_a_dropped_shape` |
+| the only contact of a node removed | netgen LVS | `test_damaged::test_only_contact_of_a_node_removed_is_caught` |
+| A and X swapped in a CDL | netgen LVS | `test_damaged::test_swapped_pin_in_cdl_is_caught` |
+| A1 and A2 of an AO21 swapped in the schematic | netgen LVS | `test_damaged::test_swapped_inputs_of_an_asymmetric_cell_are_caught` |
+| LEF pin moved off its shape | LEF pin check | `test_damaged::test_lef_pin_moved_off_its_shape_is_caught` |
+| a kit cell passed off as ours | kit XOR | `test_damaged::test_kit_xor_finds_a_copied_kit_cell` |
+| wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
+| OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
+| HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
+| model library copy missing a device | ngspice refuses the deck | `test_models::test_a_device_left_out_is_refused` |
+| a DLYCLK of two stages | CLKD-after-X cover check | `test_clkd::test_a_short_dlyclk_is_caught` |
+| a table row with a value missing | OpenSTA read_liberty warning | `test_liberty::test_opensta_flags_a_broken_table` |
+| +30% at a sampled point of a delay or transition table, any corner | sampled arc re-simulation | `test_liberty::test_30_percent_change_at_a_sampled_point_is_caught` |
+| +30% at any one table point | sampled arc re-simulation, at the rate the sampler states (tested) | `test_liberty::test_sampling_catches_a_single_point_at_the_stated_rate` |
+| the data BUF used as a clock buffer | rise/fall balance check | `test_liberty::test_balance_check_flags_a_skewed_buffer` |
+| a domino input arriving just before CLK falls | OpenSTA setup_falling | `test_liberty::test_late_domino_input_is_flagged` |
+| a domino cell flipped onto the wrong rails | rail check | `test_flow::test_damaged_vgnd_on_vdd_rail` |
+| rows not alternating | row check | `test_flow::test_damaged_rows_not_alternating` |
+| a supply pin unconnected | rail check | `test_flow::test_damaged_supply_pin_unconnected` |
+| a cell missing from the netlist | cell presence check | `test_flow::test_damaged_netlist_missing_a_cell` |
+| a route log or report with violations | DRT check | `test_flow::test_damaged_drt_report` |
+| a 0.1 um met1 sliver in the final GDS | Magic DRC of the block | `test_flow::test_damaged_magic_drc` |
+| the same sliver | kit deck on the block (m1.6) | `test_flow::test_damaged_kit_drc` |
+| a foreign cell and a changed cell in the final GDS | GDS provenance XOR | `test_flow::test_damaged_gds_provenance` |
+| two rail buffers' inputs swapped in the reference netlist | block LVS | `test_flow::test_damaged_lvs_swapped_inputs` |
+| a Liberty with a bad related_pin | block STA (read_liberty warning) | `test_flow::test_damaged_liberty_warns` |
+| a wrong key in the simulation | gate-level simulation of the block | `test_flow::test_damaged_simulation_wrong_key` |
+| every HS CLKD tied to its CLK net | CLK->CLKD order check with SPEF | `test_flow::test_damaged_clkd_on_the_clk_net` |
+| a shipped file changed after the build passed | sign-off refuses (build digest) | `test_integrity::test_a_file_changed_after_the_build_is_refused` |
+| a build killed midway | no build verdict: sign-off refuses | `test_integrity::test_a_killed_build_leaves_no_verdict` |
+| a sign-off or characterize killed midway | no verdict: the next stage refuses; watchdog kills the tools | `test_integrity::test_a_stage_killed_midway_leaves_no_verdict_and_no_tools` |
+| the flow killed midway | no flow verdict, no report; watchdog kills ORFS | `test_integrity::test_flow_killed_midway_leaves_no_verdict` |
+| a failed sign-off | characterize refuses | `test_integrity::test_li3_added_to_both_files_fails_both_decks` |
+| SIGINT or SIGTERM during a sign-off | one line, exit 130/143 within 5 s, no tool left | `test_integrity::test_interrupt_stops_within_5_s_with_one_line` |
+| --out empty, a file, unwritable; --all with --cell; --drive without --cell; --jobs -3 or 'two'; an unknown corner; a folder never built | one-line error naming the parameter, exit 2, nothing written | `test_integrity::test_bad_input_is_one_line_exit_2_nothing_written` |
+| PDK_ROOT or PDK missing or wrong | one-line error naming it, exit 2 | `test_integrity::test_missing_or_wrong_pdk_is_named` |
+| a second run in a folder in use | folder lock: refused with a one-line error | `test_integrity::test_a_second_run_in_the_same_folder_is_refused` |
+| two builds into one folder at once | folder lock: one builds, the other is refused or waits its turn | `test_integrity::test_two_builds_at_once_leave_one_whole_build` |
+| an unknown cell, drive 0, -2, 1000, a TAP of drive 2 | build refuses | `test_views::test_bad_input_names_the_parameter_and_writes_nothing` |
+| a bad fan-in | build refuses | `test_domino::test_bad_fanin_is_refused` |
+| a block library without a cell | the block generator refuses | `test_flow::test_block_without_a_cell_is_refused` |
+| an unknown corner | sign-off refuses | `test_views::test_unknown_corner_is_refused` |
+| a target figure met while listed, or missed while not listed | the list of figures not yet met (docs/targets.md) | `test_targets::test_a_changed_figure_changes_the_list` |
+
+<!-- end of damage table -->
 
 ## Views and reports
 

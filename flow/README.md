@@ -2,16 +2,15 @@
 
 ```
 make lib                                              # cells, LEF, CDL, Verilog into build/
+.venv/bin/python -m idlekeeper signoff --out build    # the stages the flow starts from ...
+.venv/bin/python -m idlekeeper characterize --out build
 .venv/bin/python -m idlekeeper.flow run --out build [--lib path/to.lib]
-.venv/bin/python -m pytest -q tests/test_flow.py      # asserts on build/flow/report.json
 ```
 
-`--lib` defaults to `lib/idlekeeper__tt_025C_1v80.lib`.  While that file does not
-exist the driver writes a **placeholder** Liberty to `build/flow/dev.lib`
-(`idlekeeper/flow/devlib.py`: made-up linear delays, *not characterized*), says so
-on stdout and records `"liberty": {"placeholder": true}` in the report;
-`test_liberty_is_characterized` is skipped in that case.  Timing numbers from a
-placeholder run mean nothing about the library.
+The flow is a stage (idlekeeper/stages.py): it refuses to start unless the
+characterize stage passed on the files now in `build/` (and the build is the whole
+standard set), and it writes `build/verdicts/flow.json`.  `--lib` defaults to the
+tt Liberty that stage wrote (`build/lib/idlekeeper__tt_025C_1v80.lib`).
 
 ## What is here
 
