@@ -40,6 +40,9 @@ clean:
 docs/template.png: $(VENV)/.ok $(wildcard idlekeeper/*/*.py)
 	$(PY) -m idlekeeper template-picture $@ --out $(OUT)
 
+docs/domino_hs_or8_4.png: $(VENV)/.ok $(wildcard idlekeeper/*/*.py)
+	$(PY) -m idlekeeper picture $@ --cell HS --fanin 8 --drive 4
+
 docs/or8_evaluate_delay.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.evaluate_delay $(OUT) $@
 

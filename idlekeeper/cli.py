@@ -62,6 +62,11 @@ def main(argv=None):
     t = sub.add_parser("template-picture", help="PNG of two abutted rows (docs/template.png)")
     t.add_argument("png")
     t.add_argument("--out", default="build")
+    cp = sub.add_parser("picture", help="PNG of one cell (e.g. docs/domino_hs_or8_4.png)")
+    cp.add_argument("png")
+    cp.add_argument("--cell", required=True)
+    cp.add_argument("--drive", type=int, default=1)
+    cp.add_argument("--fanin", type=int)
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -88,6 +93,15 @@ def main(argv=None):
             ok = stages.read(a.out, "characterize")["pass"]
             print(f"characterize {'PASS' if ok else 'FAIL'} in {time.time() - t0:.1f} s")
             return 0 if ok else 1
+        elif a.cmd == "picture":
+            import tempfile
+            from .geom.gds import write_gds
+            from .views import picture
+            b = catalog.build(a.cell, a.drive, a.fanin)
+            with tempfile.TemporaryDirectory() as d:
+                gds = f"{d}/{b.layout.name}.gds"
+                write_gds(b.layout, gds)
+                picture.render(gds, a.png, 1000, 800)
         else:
             import os
             from .build import template_picture

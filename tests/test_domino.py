@@ -8,8 +8,9 @@ import pytest
 
 from conftest import DOMINO, HS, SPECS
 from idlekeeper.cells import catalog
+from idlekeeper.layout import dense
 from idlekeeper.layout import domino as dl
-from idlekeeper.verify import noise, simulate
+from idlekeeper.verify import noise, precharge, simulate
 from idlekeeper.verify.single import check_one
 from idlekeeper.views import verilog
 
@@ -87,7 +88,7 @@ def test_undersized_keeper_fails_the_noise_margin(tmp_path):
 def test_cut_keeper_gate_is_caught_by_lvs_and_simulation(tmp_path):
     """HS OR8 with the li1 link from N1/P1 to the keeper gate removed."""
     b = _renamed(catalog.build("HS", 1, 8), "_kgcut")
-    y = dl.ROW_HI
+    y = dl.tracks(dense.snap(dense.N_Y0 + b.sizes["w_pulldown"]))["R"]
     link = [r for r in b.layout.rects if r.layer == "li1" and r.y0 == round((y - dl.H) * 1000)
             and r.y1 == round((y + dl.H) * 1000) and r.x1 - r.x0 > 1000]
     assert len(link) == 1
@@ -104,6 +105,35 @@ def test_intact_hs_passes_the_same_simulation(tmp_path):
     assert r["lvs_ok"]
     bad, count = _sim(b, str(tmp_path), str(tmp_path))
     assert bad == [] and count == 256 * 4
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_precharge_within_the_phase(report, cell):
+    """The sizing rule: the node reaches 90% VDD within the 1 ns precharge phase at tt and ss."""
+    t = report["cells"][cell]["precharge_ns"]
+    assert set(t) == {"tt", "ss"} and all(v is not None and v <= precharge.PHASE for v in t.values()), t
+
+
+def test_undersized_precharge_is_caught(tmp_path):
+    """HS OR8 x24 with a one-finger minimum precharge: the node does not charge
+    within the phase at ss, where the sized cell does (the same bench)."""
+    import dataclasses
+    from idlekeeper.cells import domino
+    from idlekeeper.geom.shapes import Cell
+    sz = domino.sizes("HS", 8, 24)
+    out = {}
+    for tag, s in (("ok", sz), ("weak", dataclasses.replace(sz, w_precharge=0.42, precharge_nf=1))):
+        name = f"ik_hsdom_or8_24_{tag}"
+        lay = Cell(name)
+        dl.draw(lay, "HS", s)
+        circ = domino.topology("HS", name, s)
+        r = check_one(lay, circ, str(tmp_path / tag))
+        assert r["lvs_ok"] and r["magic_drc"] == 0, r
+        b = copy.copy(catalog.build("HS", 24, 8))
+        b.layout, b.circuit = lay, circ
+        out[tag] = precharge.measure(b, str(tmp_path / tag / (name + ".pex.spice")), "ss", str(tmp_path / tag))[0]
+    assert out["ok"] is not None and out["ok"] <= precharge.PHASE, out
+    assert out["weak"] is None or out["weak"] > precharge.PHASE, out
 
 
 def test_bad_fanin_is_refused():

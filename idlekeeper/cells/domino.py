@@ -9,15 +9,23 @@ import math
 from dataclasses import asdict, dataclass
 
 from ..tech.rules import W_MIN
-from ..template.row import N_W_MAX
 from .sizing import L, NMOS, NMOS_LVT, PMOS, Stage, check_drive
 from .topology import SUPPLIES, Circuit
 
-P_W_MAX_DOMINO = 1.85   # PMOS finger limit under the 2.89 contact track (licon.14)
-W_PULLDOWN = 0.84       # each evaluate NMOS (lvt) of a one-device branch
-W_STACK_MAX = 1.48      # widest lvt finger (diffusion from y 0.38 to 1.86)
-W_PRECHARGE = 0.84      # precharge PMOS (hvt)
-W_FOOT = 1.50           # D1 foot NMOS (lvt), one finger
+# Sizing rule (docs/domino.md, "Sizing per drive"):
+#  - pull-down: one lvt device per input, W_PULLDOWN (an OR) or W_STACK (a device
+#    of a two-high AND-OR stack); fixed by the row: its top sets the channel tracks
+#  - output inverter: INV_WN / INV_WP per drive unit (X rises on evaluate: P twice N),
+#    in fingers no taller than the pull-down (N) and the PMOS row (P); odd for HS
+#  - precharge: the dyn node's load over PRE_EFFORT: (inverter gate width + half
+#    the pull-down drain width + keeper) / PRE_EFFORT, in odd fingers; so the node
+#    charges within the 1 ns precharge phase at every drive (a test at ss)
+#  - keeper: the minimum device (NM >= 10% VDD at the leakage corner, measured)
+#  - N1, P1 (HS): the minimum device; D1 foot: W_FOOT in pull-down-high fingers
+W_PULLDOWN = 0.82       # OR pull-down device (lvt); diffusion y 0.38..1.20
+W_STACK = 1.00          # AND-OR stack devices (two in series)
+PRE_EFFORT = 12.0       # dyn load / precharge width (the node charges within 0.65 ns at ss, a test)
+W_FOOT = 1.50           # D1 foot, total (lvt)
 INV_WN, INV_WP = 0.50, 1.00   # output inverter per drive unit (high-skew: X rises on evaluate)
 MIN_DEVICE = (W_MIN, L)       # N1 and P1 of HS: exactly the smallest models' bin
 
@@ -34,8 +42,10 @@ class DominoSizes:
     fanin: int
     drive: int
     w_pulldown: float
-    w_precharge: float
-    w_foot: float | None
+    w_precharge: float        # per finger
+    precharge_nf: int
+    w_foot: float | None      # per finger
+    foot_nf: int
     keeper: tuple | None      # (W, L); None only for damaged test copies
     inv: Stage
     n1p1: tuple | None        # HS: (W, L) of N1 and P1
@@ -47,11 +57,26 @@ class DominoSizes:
         return d
 
 
-def output_stage(drive):
+def _fingers(total, w_max, odd=False):
+    nf = max(1, math.ceil(total / w_max - 1e-9))
+    return nf + 1 if odd and nf % 2 == 0 else nf
+
+
+def _per(total, nf):
+    return max(W_MIN, math.ceil(total / nf * 100 - 1e-9) / 100)
+
+
+def output_stage(drive, wn_max, wp_max, odd):
     wn, wp = INV_WN * drive, INV_WP * drive
-    nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX_DOMINO - 1e-9))
-    per = lambda w: max(W_MIN, math.ceil(w / nf * 100 - 1e-9) / 100)
-    return Stage(nf, per(wn), per(wp))
+    nf = max(_fingers(wn, wn_max, odd), _fingers(wp, wp_max, odd))
+    return Stage(nf, _per(wn, nf), _per(wp, nf))
+
+
+def p_w_max(w_pd):
+    """Tallest PMOS finger the layout fits over a pull-down of height w_pd."""
+    from ..layout.domino import tracks
+    from ..layout.dense import N_Y0, P_Y1, snap
+    return round(P_Y1 - tracks(snap(N_Y0 + w_pd))["P_BOT"], 3)
 
 
 def or_stacks(fanin):
@@ -67,9 +92,17 @@ def sizes(family, fanin, drive, keeper=None, stacks=None):
     k = keeper if keeper is not None else KEEPER.get((family, fanin), DEFAULT_KEEPER)
     if keeper == "none":
         k = None
-    w_pd = min(W_STACK_MAX, round(W_PULLDOWN * max(len(s) for s in stacks), 2))
-    return DominoSizes(family, sum(len(s) for s in stacks), drive, w_pd, W_PRECHARGE,
-                       W_FOOT if family == "D1" else None, k, output_stage(drive),
+    if max(len(s) for s in stacks) > 2:
+        raise ValueError("stacks: the layout draws stacks of at most two devices")
+    w_pd = W_PULLDOWN if max(len(s) for s in stacks) == 1 else W_STACK
+    wp_max = p_w_max(w_pd)
+    inv = output_stage(drive, w_pd, wp_max, odd=family == "HS")
+    n = sum(len(s) for s in stacks)
+    load = inv.nf * (inv.wn + inv.wp) + 0.5 * n * w_pd + (k[0] if k else 0)
+    pre_nf = _fingers(load / PRE_EFFORT, wp_max, odd=True)
+    foot_nf = _fingers(W_FOOT, w_pd) if family == "D1" else 0
+    return DominoSizes(family, n, drive, w_pd, _per(load / PRE_EFFORT, pre_nf), pre_nf,
+                       w_pd if family == "D1" else None, foot_nf, k, inv,
                        MIN_DEVICE if family == "HS" else None, tuple(stacks))
 
 
@@ -84,9 +117,10 @@ def topology(family, name, sz):
         nets = ["dyn"] + [f"m{k}_{j}" for j in range(1, len(st))] + [low]
         for j, a in enumerate(st):
             c.nmos(nets[j], a, nets[j + 1], sz.w_pulldown, NMOS_LVT)
-    if family == "D1":
+    for _ in range(sz.foot_nf):
         c.nmos("f", "CLK", "VGND", sz.w_foot, NMOS_LVT)
-    c.pmos("dyn", "CLK", "VPWR", sz.w_precharge)
+    for _ in range(sz.precharge_nf):
+        c.pmos("dyn", "CLK", "VPWR", sz.w_precharge)
     if sz.keeper:
         c.pmos("dyn", "kg" if family == "HS" else "X", "VPWR", sz.keeper[0], l=sz.keeper[1])
     for _ in range(sz.inv.nf):

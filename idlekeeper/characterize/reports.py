@@ -58,10 +58,14 @@ def clock_cost_md(out):
     return "\n".join(lines) + "\n"
 
 
-def datasheets(out):
+def datasheets(out, specs=None):
+    """<out>/datasheets/<cell>.md: the build's datasheet with this build's
+    sign-off results and characterization.  Returns the paths."""
     lib = _lib(out)
     rep = json.load(open(os.path.join(out, "signoff", "report.json")))
-    for f, d, fi in catalog.standard_set():
+    os.makedirs(os.path.join(out, "datasheets"), exist_ok=True)
+    paths = []
+    for f, d, fi in specs or catalog.standard_set():
         b = catalog.build(f, d, fi)
         n = b.layout.name
         c = lib.find("cell", n)[0]
@@ -87,17 +91,21 @@ def datasheets(out):
             nm = res.get("nm", {})
             extra.append("noise margin all/single inputs (V): " + ", ".join(
                 f"{k} {v['all']:.3f}/{v['single']:.3f}" for k, v in nm.items() if v.get("all") is not None))
+            extra.append("precharge time, CLK falling to the domino node at 90% VDD (ns): " + ", ".join(
+                f"{k} {v:.3f}" for k, v in res.get("precharge_ns", {}).items() if v is not None))
             extra.append("sizing: " + json.dumps(b.sizes))
         results = {"Magic DRC (tapped)": res.get("magic_drc"), "LVS": res.get("lvs"), **{
             k: f"{v['checks'] - len(v['failures'])}/{v['checks']} checks" for k, v in res.items() if k.startswith("sim_")}}
         text = datasheet.datasheet(b, results) + "\n## Characterization\n\n" + "\n".join(f"- {e}" for e in extra) + \
-            f"\n\n![layout]({n}.png)\n"
-        with open(os.path.join(out, "cells", n, n + ".md"), "w") as fh:
+            f"\n\n![layout](../cells/{n}/{n}.png)\n"
+        path = os.path.join(out, "datasheets", n + ".md")
+        with open(path, "w") as fh:
             fh.write(text)
+        paths.append(path)
+    return paths
 
 
 if __name__ == "__main__":
     out, md = sys.argv[1], sys.argv[2]
     with open(md, "w") as fh:
         fh.write(clock_cost_md(out))
-    datasheets(out)

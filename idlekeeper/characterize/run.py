@@ -11,7 +11,7 @@ from ..build import build_all_specs
 from ..verify import arc_check
 from ..verify.simulate import CORNERS
 from ..verify.tools import check_pdk
-from . import bench, liberty
+from . import bench, liberty, reports
 
 
 def pex_path(out, name):
@@ -37,7 +37,8 @@ def characterize(out, jobs=None):
         specs = [tuple(s) for s in prev["checked"]["specs"]]
         paths, arcs = _characterize(out, jobs or os.cpu_count() or 2, specs, seed)
         bad = [r for rs in arcs.values() for r in rs if not r["ok"]]
-        stages.finish(out, "characterize", not bad, prev, paths,
+        sheets = reports.datasheets(out, specs)
+        stages.finish(out, "characterize", not bad, prev, paths + sheets,
                       {"specs": prev["checked"]["specs"], "corners": list(bench.LIBERTY_CORNERS),
                        "arc_check": {"seed": seed, "points": sum(map(len, arcs.values())), "failed": len(bad)}})
     return paths

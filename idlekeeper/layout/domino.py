@@ -1,59 +1,46 @@
-"""Domino OR layout (D1, CD, HS) in the 16-track template.
+"""Domino layout in the 16-track template (D1, CD, HS, AND-OR): the dense plan.
 
-Left to right: the pull-down block (NMOS only; columns s d s d ... s with the
-inputs between them; an AND-OR stack has contact-less columns inside it), one empty column, then one slot per control device
-group, each two or more columns with an empty column between slots:
+NMOS half, left to right: the pull-down island (lvt; D1's foot first), then
+the output inverter's NMOS fingers and (HS) N1, on the same diffusion when
+the pull-down ends on a VGND column (width steps at shared columns).
+PMOS half: the precharge fingers and the keeper over the pull-down, sharing
+the dyn column that sits over a pull-down dyn column; the inverter's PMOS
+fingers over its NMOS ones, mirrored (X over VGND, VPWR over X) so that P1
+shares the last VPWR column right over N1 (one CLKD gate for both).
 
-  S1  CLK   precharge PMOS (dyn | VPWR); D1 also the foot NMOS (f | VGND)
-  S2  dyn   output inverter, nf fingers (VPWR/VGND | X | ...)
-  S3  X/kg  keeper PMOS (dyn | VPWR)
-  S4  CLKD  HS only: N1 (X | kg) and P1 (VPWR | kg)
-
-Wiring: met1 buses over the NMOS rows (dyn at y 0.87, D1's f at 0.50, HS's X
-at 0.87 right of S2), a met1 dyn bus over the PMOS rows (y 4.945), met1
-verticals up the dyn (S1), X (S2 drains) and kg (S4) columns, and li1 in the
-channel: gate contacts on tracks 2.21 / 2.89, routes on 2.55 (dyn) and 2.89.
+Channel between the halves, bottom to top (y set by the pull-down height):
+  T1, T2  pull-down input pins, staggered (even gates T1, odd T2)
+  U       CLK pin (precharge gates joined by a poly bar, D1's foot bridged
+          to them), CLKD pin (a li1 flag past the kg column, where a router
+          reaches it)
+  XBUS    met1 joining the inverter's NMOS and PMOS drains (X)
+  U2      keeper gate pad, the inverter gate pad (its fingers joined by a bar)
+  R       li1: keeper gate <- X (D1, CD) or kg (HS)
+dyn: a met1 bus over the pull-down's NMOS (and D1's f bus below it), on to
+the inverter's first VGND column and up it to U (li1 on to the inverter pad),
+and a met1 vertical down from the precharge/keeper dyn column.
 """
+import math
+
 from ..template import row as T
-from . import mos
+from . import dense as D
 from .frame import draw_frame
-from .mos import H, M1_HX, col_x, gate_x
+from .mos import GATE_HALF, ENDCAP, LICON_DIFF_END, PAD_HY, H, gate_contact, mcon
 
-Y_F, Y_DYN, Y_XN = 0.50, 0.87, 0.87          # mcon centres of the NMOS-side buses
-Y_PDYN = 4.945                                 # mcon centre of the PMOS-side dyn bus
-Y_XP_MAX = 4.545                               # X's PMOS mcon stays below the dyn bus
-ROW_LO, ROW_MID, ROW_HI = T.CHANNEL_TRACKS     # 2.21, 2.55, 2.89
-PAD_LI = 0.25                                  # half width of a gate's li1 landing (li.6)
-BUS_H = H + 0.03                               # met1 bus half height around an mcon (m1.4)
-LVTN_ENC = 0.18                                # lvtn.3a
-LVT_Y0 = 0.38   # lvt diffusion starts 0.02 higher than the row's NMOS, so its lvtn
-                # (0.18 around the gates) keeps 0.2 from the row edge and 0.4 (lvtn.2)
-                # from the lvtn of a flipped row below
+Y_F, Y_DYN_D1, Y_DYN = 0.55, 0.92, 0.79     # N-level met1 buses (D1: f below dyn)
+Y_XN = 0.59                                  # mcon on the NMOS X / kg columns
 
 
-def _pad(cell, x, row, pin=None):
-    """Gate contact at (x, row); the li1 landing widened to a pin when named."""
-    mos.gate_contact(cell, x, row)
-    if pin:
-        cell.add_pin(pin, "li1", x - PAD_LI, row - H, x + PAD_LI, row + H, "input", "clock" if pin.startswith("CLK") else "signal")
-
-
-def _gate(cell, x, row, ny=None, py=None):
-    """Poly from the NMOS diffusion (if any) through the pad row to the PMOS
-    diffusion (if any)."""
-    y0 = ny[0] - mos.ENDCAP if ny else row - mos.PAD_HY
-    y1 = py[1] + mos.ENDCAP if py else row + mos.PAD_HY
-    mos.gate_poly(cell, x, y0, y1)
-
-
-def _bus(cell, x0, x1, y, pin=None):
-    """Horizontal met1 with mcons possible at both ends (m1.5: 0.06 past them)."""
-    e = H + mos.M1_MCON_END
-    return mos.m1_rect(cell, x0 - e, y - BUS_H, x1 + e, y + BUS_H, pin)
-
-
-def _vert(cell, x, y0, y1, pin=None):
-    return mos.m1_rect(cell, x - M1_HX, y0 - H - mos.M1_MCON_END, x + M1_HX, y1 + H + mos.M1_MCON_END, pin)
+def tracks(pd_top):
+    """Channel y positions from the top of the pull-down diffusion."""
+    t1 = D.snap(pd_top + D.PAD_CLEAR)
+    t2 = D.snap(t1 + D.PAD_STAGGER)
+    u = D.snap(t2 + D.PAD_OVER)                        # pads right over T2 pads (precharge bar)
+    u2 = D.snap(u + D.PAD_STAGGER)
+    r = D.snap(u2 + D.PAD_STAGGER)
+    xbus = D.snap(u + H + 0.06 + 0.14 + D.BUS_H)      # m1.2 from the mcon landings on U
+    p_bot = max(D.snap(r + D.PAD_CLEAR), T.MID + 0.18)  # li.3 from R; nwell encloses pdiff 0.18
+    return {"T1": t1, "T2": t2, "U": u, "U2": u2, "R": r, "XBUS": xbus, "P_BOT": p_bot}
 
 
 def pulldown_plan(stacks):
@@ -72,127 +59,183 @@ def pulldown_plan(stacks):
     return roles, gates
 
 
-def draw(cell, family, sz):
-    n, hs, d1 = sz.fanin, family == "HS", family == "D1"
-    # --- columns
-    pd_cols = list(range(n + 1))
-    s1 = n + 2
-    s2 = s1 + 3
-    s2_end = s2 + sz.inv.nf
-    s3 = s2_end + 2
-    s4 = s3 + 3 if hs else None
-    last = (s4 + 1) if hs else (s3 + 1)
-    W = draw_frame(cell, last + 2)
-    cell.add("npc", 0, ROW_LO - H - 0.1, W, ROW_HI + H + 0.1)
-
-    # --- pull-down block: NMOS only; column roles from the stacks
-    roles, gates = pulldown_plan(sz.stacks)
-    ny = (LVT_Y0, round(LVT_Y0 + sz.w_pulldown, 3))
-    mos.diff_island(cell, 0, n, *ny)
-    for i, pin in enumerate(gates):
-        row = ROW_LO if i % 2 == 0 else ROW_HI
-        _gate(cell, gate_x(i), row, ny=ny)
-        _pad(cell, gate_x(i), row, pin=pin)
-    dyn_cols = [c for c in pd_cols if roles[c] == "dyn"]
-    s_cols = [c for c in pd_cols if roles[c] == "low"]   # VGND, or D1's foot node f
-    for c in dyn_cols:
-        mos.column(cell, c, *ny, mcon_ys=(Y_DYN,))
-    for c in s_cols:
-        if d1:
-            mos.column(cell, c, *ny, mcon_ys=(Y_F,))
-        else:
-            mos.column(cell, c, *ny, to_rail=0)
-    cell.add("lvtn", col_x(0) - T.SITE_W / 2, ny[0] - LVTN_ENC, col_x(n) + T.SITE_W / 2, ny[1] + LVTN_ENC)
-    _bus(cell, col_x(dyn_cols[0]), col_x(s1), Y_DYN)
-    if d1:
-        _bus(cell, col_x(s_cols[0]), col_x(s1), Y_F)
-
-    # --- S1: precharge PMOS (dyn | VPWR), D1 foot (f | VGND)
-    py_pre = mos.p_rows(sz.w_precharge)
-    mos.diff_island(cell, s1, s1 + 1, *py_pre)
-    mos.column(cell, s1, *py_pre, mcon_ys=(Y_PDYN,))
-    mos.column(cell, s1 + 1, *py_pre, to_rail=T.HEIGHT)
-    ny_foot = None
-    if d1:
-        ny_foot = (LVT_Y0, round(LVT_Y0 + sz.w_foot, 3))
-        mos.diff_island(cell, s1, s1 + 1, *ny_foot)
-        mos.column(cell, s1, *ny_foot, mcon_ys=(Y_F,))
-        mos.column(cell, s1 + 1, *ny_foot, to_rail=0)
-        cell.add("lvtn", col_x(s1) - T.SITE_W / 2, ny_foot[0] - LVTN_ENC, col_x(s1 + 1) + T.SITE_W / 2, ny_foot[1] + LVTN_ENC)
-    _gate(cell, gate_x(s1), ROW_LO, ny=ny_foot, py=py_pre)
-    _pad(cell, gate_x(s1), ROW_LO, pin="CLK")
-    mos.m1_rect(cell, col_x(s1) - M1_HX, Y_DYN - BUS_H, col_x(s1) + M1_HX, Y_PDYN + BUS_H)  # dyn up the S1 drain column
-
-    # --- S2: output inverter, fingers VPWR|X|VPWR...
-    inv = sz.inv
-    ny_i, py_i = mos.n_rows(inv.wn), mos.p_rows(inv.wp)
-    mos.diff_island(cell, s2, s2_end, *ny_i)
-    mos.diff_island(cell, s2, s2_end, *py_i)
-    gxs = [gate_x(c) for c in range(s2, s2_end)]
-    for x in gxs:
-        _gate(cell, x, ROW_LO, ny=ny_i, py=py_i)
-    if inv.nf > 1:
-        cell.add("poly", gxs[0] - mos.GATE_HALF, ROW_LO - mos.PAD_HY, gxs[-1] + mos.GATE_HALF, ROW_LO + mos.PAD_HY)
-    mos.gate_contact(cell, gxs[0], ROW_LO)
-    # dyn from the inverter gate: li1 up to 2.55 and left to the dyn column of S1
-    cell.add("li1", gxs[0] - H, ROW_LO - H, gxs[0] + H, ROW_MID + H)
-    cell.add("li1", col_x(s1) - H, ROW_MID - H, gxs[0] + H, ROW_MID + H)
-    mos.mcon(cell, col_x(s1), ROW_MID)
-    x_cols = []
-    y_xp = min(Y_XP_MAX, py_i[0] + mos.LICON_DIFF_END + H)
-    for c in range(s2, s2_end + 1):
-        if (c - s2) % 2:
-            mos.column(cell, c, *ny_i, mcon_ys=(Y_XN,))
-            mos.column(cell, c, *py_i, mcon_ys=(y_xp,))
-            x_cols.append(c)
-        else:
-            mos.column(cell, c, *ny_i, to_rail=0)
-            mos.column(cell, c, *py_i, to_rail=T.HEIGHT)
-    for c in x_cols:
-        _vert(cell, col_x(c), Y_XN, y_xp, pin="X")
-    if len(x_cols) > 1:
-        _bus(cell, col_x(x_cols[0]), col_x(x_cols[-1]), ROW_MID, pin="X")
-    x_last = col_x(x_cols[-1])
-
-    # --- S3: keeper PMOS (dyn | VPWR), gate X (D1, CD) or kg (HS), contact on 2.89
-    if sz.keeper:
-        wk, lk = sz.keeper
-        if abs(lk - mos.GATE_HALF * 2) > 1e-9:
-            raise ValueError(f"keeper: layout draws L = 0.15 only, got {lk}")
-        py_k = mos.p_rows(wk)
-        mos.diff_island(cell, s3, s3 + 1, *py_k)
-        mos.column(cell, s3, *py_k, mcon_ys=(Y_PDYN,))
-        mos.column(cell, s3 + 1, *py_k, to_rail=T.HEIGHT)
-        _gate(cell, gate_x(s3), ROW_HI, py=py_k)
-        mos.gate_contact(cell, gate_x(s3), ROW_HI)
-        _bus(cell, col_x(s1), col_x(s3), Y_PDYN)   # dyn over the PMOS rows
-    else:
-        _bus(cell, col_x(s1), col_x(s1), Y_PDYN)   # (keeper-less test copies) m1.5 around the mcon
-    if not hs and sz.keeper:
-        # X to the keeper gate along 2.89
-        mos.mcon(cell, x_last, ROW_HI)
-        cell.add("li1", x_last - H, ROW_HI - H, gate_x(s3) + H, ROW_HI + H)
-
-    # --- S4 (HS): N1 (X | kg), P1 (VPWR | kg) on CLKD; kg to the keeper gate on 2.89
+def _control(sz, hs):
+    """NMOS and PMOS islands of the output inverter (and N1/P1)."""
+    nf = sz.inv.nf
+    n = D.Island("n", ["VGND" if i % 2 == 0 else "X" for i in range(nf + 1)], [D.Gate("dyn", sz.inv.wn) for _ in range(nf)])
+    p = D.Island("p", ["X" if i % 2 == 0 else "VPWR" for i in range(nf + 1)], [D.Gate("dyn", sz.inv.wp) for _ in range(nf)])
     if hs:
-        w1, _ = sz.n1p1
-        ny1, py1 = mos.n_rows(w1), mos.p_rows(w1)
-        mos.diff_island(cell, s4, s4 + 1, *ny1)
-        mos.diff_island(cell, s4, s4 + 1, *py1)
-        mos.column(cell, s4, *ny1, mcon_ys=(Y_XN,))
-        mos.column(cell, s4, *py1, to_rail=T.HEIGHT)
-        mos.column(cell, s4 + 1, *ny1, mcon_ys=(Y_XN,))
-        y_kp = py1[0] - H                       # just below the one-contact diffusion
-        mos.column(cell, s4 + 1, *py1, mcon_ys=(y_kp,))
-        _gate(cell, gate_x(s4), ROW_LO, ny=ny1, py=py1)
-        _pad(cell, gate_x(s4), ROW_LO, pin="CLKD")
-        _vert(cell, col_x(s4 + 1), Y_XN, y_kp)
-        _bus(cell, x_last, col_x(s4), Y_XN, pin="X")   # X to N1
-        mos.mcon(cell, col_x(s4 + 1), ROW_HI)
-        if sz.keeper:
-            cell.add("li1", gate_x(s3) - H, ROW_HI - H, col_x(s4 + 1) + H, ROW_HI + H)
-        cell.labels.append(("kg", "li1", gate_x(s3), ROW_HI))
-    cell.labels.append(("dyn", "li1", col_x(s1), ROW_MID))
+        if nf % 2 == 0:
+            raise ValueError(f"inverter: HS needs an odd finger count (N1 shares an X column), got {nf}")
+        n.nets.append("kg")
+        n.gates.append(D.Gate("CLKD", sz.n1p1[0]))
+        p.nets.append("kg")
+        p.gates.append(D.Gate("CLKD", sz.n1p1[0]))
+    return n, p
+
+
+def _precharge_keeper(sz, kgate):
+    """PMOS island: precharge fingers VPWR|CLK|dyn|CLK|VPWR...|dyn, then the keeper dyn|kgate|VPWR."""
+    nf = sz.precharge_nf
+    if nf % 2 == 0:
+        raise ValueError(f"precharge: the finger count must be odd (it ends on the dyn column), got {nf}")
+    nets = ["VPWR" if i % 2 == 0 else "dyn" for i in range(nf + 1)]
+    gates = [D.Gate("CLK", sz.w_precharge) for _ in range(nf)]
+    if sz.keeper:
+        nets.append("VPWR")
+        gates.append(D.Gate(kgate, sz.keeper[0]))
+    return D.Island("p", nets, gates)
+
+
+def draw(cell, family, sz):
+    hs, d1 = family == "HS", family == "D1"
+    roles, ins = pulldown_plan(sz.stacks)
+    tr = tracks(D.snap(D.N_Y0 + sz.w_pulldown))
+    nets = [("f" if d1 else "VGND") if r == "low" else r for r in roles]
+    gates = [D.Gate(a, sz.w_pulldown, lvt=True) for a in ins]
+    if d1:                                       # the foot first: ... VGND | CLK | f, pull-down-high fingers
+        ff = sz.foot_nf
+        nets = ["f" if (ff - i) % 2 == 0 else "VGND" for i in range(ff)] + nets
+        gates = [D.Gate("CLK", sz.w_foot, lvt=True) for _ in range(ff)] + gates
+    pd = D.Island("n", nets, gates)
+    n_pd = len(gates)
+    ctl_n, ctl_p = _control(sz, hs)
+    pk = _precharge_keeper(sz, "kg" if hs else "X")
+
+    # ---------------------------------------------------------------- placement
+    D.place(pd, D.EDGE)
+    i_pk_dyn = sz.precharge_nf                   # the precharge/keeper dyn column
+    D.place(pk, 0.0)
+    pk_left, pk_right = pk.xs[i_pk_dyn] - pk.xs[0], pk.xs[-1] - pk.xs[i_pk_dyn]
+    # its dyn column over a contacted pull-down column (its met1 then drops to the
+    # dyn bus without passing beside a pin on both sides), far enough right for
+    # the precharge fingers; past the pull-down when none is
+    first_dyn = pd.xs[nets.index("dyn")]
+    cands = [x for x, n in zip(pd.xs, nets) if n != "mid" and x >= max(first_dyn, D.EDGE + pk_left) - 1e-9]
+    x_pre_dyn = cands[0] if cands else D.snap(max(pd.xs[-1] + D.ISLAND_GAP, D.EDGE + pk_left))
+    # the inverter's first PMOS column must be ISLAND_GAP past the precharge/keeper island
+    x_ctl_min = x_pre_dyn + pk_right + D.ISLAND_GAP
+    share = nets[-1] == "VGND" and pd.xs[-1] >= x_ctl_min - 1e-9
+    if share:
+        pd.nets += ctl_n.nets[1:]
+        pd.gates += ctl_n.gates
+        D.place(pd, D.EDGE, partner=ctl_p, first=n_pd)
+        ctl_xs, ctl_nets = pd.xs[n_pd:], pd.nets[n_pd:]
+        islands_n = [pd]
+    else:
+        D.place(ctl_n, D.snap(max(pd.xs[-1] + D.ISLAND_GAP, x_ctl_min)), partner=ctl_p, first=0)
+        ctl_xs, ctl_nets = ctl_n.xs, ctl_n.nets
+        islands_n = [pd, ctl_n]
+    ctl_g = ctl_p.gates                          # the paired gates (x shared by N and P)
+    inv_g = ctl_g[:sz.inv.nf]
+    D.place(pk, D.snap(x_pre_dyn - pk_left))
+
+    x_last = ctl_xs[-1]
+    flag_end = D.snap(x_last + 0.5) if hs else x_last
+    right = max(x_last + D.END_EXT, flag_end + H) + D.EDGE - D.END_EXT
+    W = draw_frame(cell, math.ceil(right / T.SITE_W - 1e-9))
+    cell.add("npc", 0, D.snap(tr["T1"] - H - 0.1), W, D.snap(tr["U2"] + H + 0.1))
+
+    # ---------------------------------------------------------------- diffusion, gates, pads
+    for isl in islands_n + [pk, ctl_p]:
+        D.draw_diffusion(cell, isl)
+        D.lvtn(cell, isl)
+    k = 0
+    for g in pd.gates[:n_pd]:
+        if g.net == "CLK":                       # D1 foot: poly up to the U bar
+            D.gate_poly(cell, pd, g, y_hi=tr["U"] + PAD_HY)
+            continue
+        row = tr["T1"] if k % 2 == 0 else tr["T2"]
+        D.gate_poly(cell, pd, g, y_hi=row)
+        D.pad(cell, g.x, row, pin=g.net)
+        k += 1
+    pre_g = pk.gates[:sz.precharge_nf]
+    for g in pre_g:
+        D.gate_poly(cell, pk, g, y_lo=tr["U"])
+    clk_x = pd.gates[0].x if d1 else pre_g[0].x  # D1: the bar bridges to the foot fingers
+    _hbar(cell, clk_x, pre_g[-1].x, tr["U"])
+    D.pad(cell, clk_x, tr["U"], pin="CLK", use="clock")
+    if sz.keeper:
+        gk = pk.gates[-1]
+        D.gate_poly(cell, pk, gk, y_lo=tr["U2"])
+        gate_contact(cell, gk.x, tr["U2"])
+    y_p_top = ctl_p.y(sz.inv.wp)[1]
+    for g in inv_g:                              # N and P inverter fingers: one poly each
+        cell.add("poly", D.snap(g.x - GATE_HALF), D.snap(D.N_Y0 - ENDCAP), D.snap(g.x + GATE_HALF), D.snap(y_p_top + ENDCAP))
+    _hbar(cell, inv_g[0].x, inv_g[-1].x, tr["U2"])
+    gate_contact(cell, inv_g[0].x, tr["U2"])
+    if hs:
+        g1 = ctl_g[-1]
+        cell.add("poly", D.snap(g1.x - GATE_HALF), D.snap(D.N_Y0 - ENDCAP), D.snap(g1.x + GATE_HALF), D.snap(D.P_Y1 + ENDCAP))
+        D.pad(cell, g1.x, tr["U"], pin="CLKD", use="clock", li_x=(g1.x - D.PAD_LI, flag_end))
+
+    # ---------------------------------------------------------------- NMOS columns
+    y_dyn = Y_DYN_D1 if d1 else Y_DYN
+    for isl in islands_n:
+        for c, (x, net) in enumerate(zip(isl.xs, isl.nets)):
+            y0, y1 = D.column_y(isl, c)
+            if net == "VGND":
+                D.contacts(cell, x, y0, y1, to=0.0)
+            elif net == "dyn":
+                D.contacts(cell, x, y0, y1, mcon_ys=(y_dyn,))
+            elif net == "f":
+                D.contacts(cell, x, y0, y1, mcon_ys=(Y_F,))
+            elif net in ("X", "kg"):
+                D.contacts(cell, x, y0, y1, mcon_ys=(Y_XN,))
+    dyn_xs = [x for x, n in zip(pd.xs, pd.nets) if n == "dyn"]
+    x_v = ctl_xs[0]                              # the inverter's first (VGND) column: dyn climbs over it
+    D.hbus(cell, dyn_xs[0], x_v, y_dyn)
+    D.vbus(cell, x_v, y_dyn, tr["U"], thin=True, land=(False, True))
+    mcon(cell, x_v, tr["U"])                     # then li1 up to U2 and over to the inverter pad
+    cell.add("li1", D.snap(x_v - H), D.snap(tr["U"] - H), D.snap(x_v + H), D.snap(tr["U2"] + H))
+    cell.add("li1", D.snap(x_v - H), D.snap(tr["U2"] - H), D.snap(inv_g[0].x + H + 0.08), D.snap(tr["U2"] + H))
     if d1:
-        cell.labels.append(("f", "li1", col_x(s1), Y_F))
+        f_xs = [x for x, n in zip(pd.xs, pd.nets) if n == "f"]
+        D.hbus(cell, f_xs[0], f_xs[-1], Y_F)
+
+    # ---------------------------------------------------------------- PMOS columns
+    y_ptop = D.snap(D.P_Y1 - LICON_DIFF_END - H)    # mcon row near the top of the PMOS
+    p_dyn = [x for x, n in zip(pk.xs, pk.nets) if n == "dyn"]
+    for c, (x, net) in enumerate(zip(pk.xs, pk.nets)):
+        y0, y1 = D.column_y(pk, c)
+        if net == "VPWR":
+            D.contacts(cell, x, y0, y1, to=T.HEIGHT)
+        else:
+            D.contacts(cell, x, y0, y1, mcon_ys=(y_ptop,))
+    if len(p_dyn) > 1:
+        D.hbus(cell, p_dyn[0], p_dyn[-1], y_ptop)
+    D.vbus(cell, x_pre_dyn, y_dyn, y_ptop, thin=True, land=(False, True))  # precharge/keeper drain to the dyn bus
+    x_p, kg_p = [], None
+    for c, (x, net) in enumerate(zip(ctl_p.xs, ctl_p.nets)):
+        y0, y1 = D.column_y(ctl_p, c)
+        if net == "VPWR":
+            D.contacts(cell, x, y0, y1, to=T.HEIGHT)
+        elif net == "X":
+            ym = D.snap(y0 + LICON_DIFF_END + H)
+            D.contacts(cell, x, y0, y1, mcon_ys=(ym,), to=tr["R"] if (not hs and c == 0) else None)
+            D.vbus(cell, x, tr["XBUS"], ym, pin="X", land=(False, True))
+            x_p.append(x)
+        elif net == "kg":
+            kg_p = D.snap(y0 + LICON_DIFF_END + H)
+            D.contacts(cell, x, y0, y1, mcon_ys=(kg_p,), to=tr["R"])
+    x_n = [x for x, n in zip(ctl_xs, ctl_nets) if n == "X"]
+    for x in x_n:
+        D.vbus(cell, x, Y_XN, tr["XBUS"], pin="X", thin=True, land=(True, False))
+    D.hbus(cell, min(x_n + x_p), max(x_n + x_p), tr["XBUS"], pin="X")
+    if hs:                                       # kg: N1 drain up to P1 drain
+        D.vbus(cell, ctl_xs[-1], Y_XN, kg_p, thin=True)
+        cell.labels.append(("kg", "li1", pk.gates[-1].x, tr["R"]))   # at the keeper gate's end of the route
+    if sz.keeper:                                # keeper gate <- X or kg along R
+        gk = pk.gates[-1]
+        src = ctl_xs[-1] if hs else ctl_xs[0]
+        cell.add("li1", D.snap(gk.x - H), D.snap(tr["R"] - H), D.snap(src + H), D.snap(tr["R"] + H))
+        cell.add("li1", D.snap(gk.x - H), D.snap(tr["U2"] - H), D.snap(gk.x + H), D.snap(tr["R"] + H))
+    cell.labels.append(("dyn", "li1", dyn_xs[0], y_dyn))
+    if d1:
+        cell.labels.append(("f", "li1", f_xs[0], Y_F))
     return cell
+
+
+def _hbar(cell, x0, x1, y):
+    """Poly bar joining gates x0..x1 at a pad row."""
+    cell.add("poly", D.snap(x0 - GATE_HALF), D.snap(y - PAD_HY), D.snap(x1 + GATE_HALF), D.snap(y + PAD_HY))

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import stages
 from ..build import build_all_specs
 from ..cells import catalog
-from . import arrays, klayout_drc, magic, netgen, noise, simulate, xor
+from . import arrays, klayout_drc, magic, netgen, noise, precharge, simulate, xor
 from .lefcheck import check_lef_pins
 from .tools import HD_GDS, check_pdk
 
@@ -158,6 +158,9 @@ def _signoff(out, jobs, corners, specs):
         # one process per cell and corner: a DC sweep over many cells converges as the slowest of them
         nm_futs = {(b.layout.name, c): pool.submit(tm.wrap("ngspice noise margin", noise.measure), [b], pex, c, os.path.join(spice_dir, b.layout.name))
                    for b in dom for c in NM_CORNERS}
+        pre_futs = {(b.layout.name, c): pool.submit(tm.wrap("ngspice precharge", precharge.measure), b, pex[b.layout.name], c,
+                                                    os.path.join(spice_dir, b.layout.name))
+                    for b in dom for c in corners}
         for n, f in lvs_futs.items():
             ok, final = f.result()
             report["cells"][n]["lvs"] = final
@@ -168,6 +171,9 @@ def _signoff(out, jobs, corners, specs):
             for n, (bad, count) in simulate.compare(g, expect, *f.result(), c).items():
                 report["cells"][n][f"sim_{c}"] = {"vectors": len(simulate.vectors(next(b for b in g if b.layout.name == n))),
                                                  "checks": count, "failures": bad}
+        for (n, c), f in pre_futs.items():
+            t, _ = f.result()
+            report["cells"][n].setdefault("precharge_ns", {})[c] = t
         for (n, c), f in nm_futs.items():
             report["cells"][n].setdefault("nm", {})[c] = f.result()[n]
         report["arrays"]["klayout_tapped"] = f_kl_t.result()
@@ -225,6 +231,8 @@ def verdict(r):
                 return False
         if "nm" in c and not noise.passes(c["nm"][NM_SIGNOFF]["all"], NM_SIGNOFF):
             return False
+        if any(t is None or t > precharge.PHASE for t in c.get("precharge_ns", {}).values()):
+            return False
     a = r["arrays"]
     return (a["magic_drc_abutment"] == 0 and not a["klayout_tapped"] and not a["klayout_abutment"]
             and not a["kit_equal"])
@@ -232,13 +240,15 @@ def verdict(r):
 
 def summary(r):
     lines = [f"idle-keeper sign-off: {'PASS' if r.get('pass') else 'FAIL'} ({len(r['cells'])} cells, {r['seconds']} s)", "",
-             f"{'cell':<18} {'DRC':>4} {'LVS':<8} {'sim checks passed':<24} {'NM all/single (V) tt ss leak':<34} XOR LEF"]
+             f"{'cell':<18} {'DRC':>4} {'LVS':<8} {'sim checks passed':<24} {'NM all/single (V) tt ss leak':<34} "
+             f"{'pre (ns)':<12} XOR LEF"]
     for n, c in r["cells"].items():
         lvs = c.get("lvs", "?")
         lvs = "match" if lvs.endswith("match uniquely.") else "conn ok" if lvs.startswith("Connectivity match") else "FAIL"
         sims = " ".join(f"{k[4:]}:{v['checks'] - len(v['failures'])}/{v['checks']}" for k, v in c.items() if k.startswith("sim_"))
         nm = " ".join(_nm(c["nm"].get(k, {})) for k in NM_CORNERS) if "nm" in c else "-"
-        lines.append(f"{n:<18} {c.get('magic_drc', '?'):>4} {lvs:<8} {sims or '-':<24} {nm:<34} "
+        pre = "/".join("none" if t is None else f"{t:.3f}" for t in c.get("precharge_ns", {}).values()) or "-"
+        lines.append(f"{n:<18} {c.get('magic_drc', '?'):>4} {lvs:<8} {sims or '-':<24} {nm:<34} {pre:<12} "
                      f"{'ok' if not c.get('mag_xor') else c['mag_xor']!s:<3} {'ok' if not c.get('lef_pins') else c['lef_pins']}")
     a = r["arrays"]
     lines += ["", f"abutment array: {a['abutment_cells']} placements, Magic DRC {a['magic_drc_abutment']}",

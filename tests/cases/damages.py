@@ -27,6 +27,8 @@ ROWS = [
     # simulation
     ("wrong expected output", "logic compare after extraction", "test_damaged::test_logic_compare_flags_a_wrong_output"),
     ("OR16 without keeper", "noise margin at the leakage-worst corner", "test_domino::test_undersized_keeper_fails_the_noise_margin"),
+    ("HS OR8 x24 with a one-finger minimum precharge", "precharge time at ss (the node not at 90% VDD within the phase)",
+     "test_domino::test_undersized_precharge_is_caught"),
     ("HS keeper-gate link cut", "netgen LVS and the logic simulation", "test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation"),
     ("model library copy missing a device", "ngspice refuses the deck", "test_models::test_a_device_left_out_is_refused"),
     ("a DLYCLK of two stages", "CLKD-after-X cover check", "test_clkd::test_a_short_dlyclk_is_caught"),

@@ -128,6 +128,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | a kit cell passed off as ours | kit XOR | `test_damaged::test_kit_xor_finds_a_copied_kit_cell` |
 | wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
+| HS OR8 x24 with a one-finger minimum precharge | precharge time at ss (the node not at 90% VDD within the phase) | `test_domino::test_undersized_precharge_is_caught` |
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
 | model library copy missing a device | ngspice refuses the deck | `test_models::test_a_device_left_out_is_refused` |
 | a DLYCLK of two stages | CLKD-after-X cover check | `test_clkd::test_a_short_dlyclk_is_caught` |
@@ -171,8 +172,10 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - Liberty per corner in `lib/`, from extracted netlists: [docs/characterization.md](docs/characterization.md).
 - Clock cost of every domino cell: [docs/clock_cost.md](docs/clock_cost.md).
 - 3-stage OR8 chain, CD vs HS vs kit cells: [docs/or8_chain.md](docs/or8_chain.md).
-- Datasheet per cell: `build/cells/<cell>/<cell>.md` with `<cell>.png` (written by
-  `make docs/clock_cost.md` after a test run).
+- Datasheet per cell: `build/cells/<cell>/<cell>.md` (the build's: pins, devices) and
+  `build/datasheets/<cell>.md` (written by the characterize stage: sign-off results, pin
+  capacitance, delays, energy, noise margin, precharge time, sizing), each with
+  `build/cells/<cell>/<cell>.png`.
 - The routed block: `make flow` (or `make test`) leaves `build/flow/block.png` (what a
   user sees: the routed block) and `build/flow/tapped_row.png` (one tapped row), and
   `build/flow/report.json`.

@@ -13,13 +13,37 @@ fan-in 4, 8, 16 at drive 1, 2, 4, 8; the CLI builds any fan-in 2..32 and drive 1
 
 | device | D1 | CD (D2) | HS | model | size |
 |---|---|---|---|---|---|
-| pull-down, one per input: dyn -> f/VGND, gate Ai | yes (to f) | yes (to VGND) | yes (to VGND) | nfet_01v8_lvt | 0.84 / 0.15 |
-| foot: f -> VGND, gate CLK | yes | - | - | nfet_01v8_lvt | 1.50 / 0.15 |
-| precharge: VPWR -> dyn, gate CLK | yes | yes | yes | pfet_01v8_hvt | 0.84 / 0.15 |
+| pull-down, one per input: dyn -> f/VGND, gate Ai | yes (to f) | yes (to VGND) | yes (to VGND) | nfet_01v8_lvt | 0.82 / 0.15 (AND-OR stacks 1.00) |
+| foot: f -> VGND, gate CLK | yes | - | - | nfet_01v8_lvt | 2 x 0.82 / 0.15 |
+| precharge: VPWR -> dyn, gate CLK | yes | yes | yes | pfet_01v8_hvt | by drive (below), odd fingers |
 | keeper: VPWR -> dyn | gate X | gate X | gate kg | pfet_01v8_hvt | 0.42 / 0.15 (sized below) |
 | output inverter dyn -> X | yes | yes | yes | nfet_01v8 / pfet_01v8_hvt | 0.50 / 1.00 um per drive unit, in fingers |
 | N1: X -> kg, gate CLKD | - | - | yes | nfet_01v8 | 0.42 / 0.15 (minimum) |
 | P1: VPWR -> kg, gate CLKD | - | - | yes | pfet_01v8_hvt | 0.42 / 0.15 (minimum) |
+
+## Sizing per drive (cells/domino.py)
+
+The rule is logical effort on the domino node: every device that loads or drives `dyn`
+grows with what it must drive.
+
+- Pull-down: one lvt device per input, 0.82 um (the row: its top at y 1.20 sets the
+  channel tracks); AND-OR stack devices 1.00 um.
+- Output inverter: 0.50 / 1.00 um (N / P) per drive unit, P twice N because X rises on
+  evaluate; split into fingers no taller than the pull-down (N) and the PMOS row (P,
+  1.49 um over an OR, 1.31 over an AND-OR); an odd count for HS, whose N1 shares the
+  inverter's last X column.
+- Precharge: the load on `dyn` (inverter gate width, half the pull-down drain width,
+  the keeper) divided by 12 (`PRE_EFFORT`), in odd fingers.  The sign-off measures
+  the precharge time on the extracted netlist (`verify/precharge.py`: CLK 50% falling
+  to `dyn` at 90% VDD from a fully discharged node) at tt and ss for every domino cell
+  and fails a cell above the 1 ns precharge phase of the stated 2 ns cycle; measured
+  0.31-0.39 ns at tt and 0.42-0.61 ns at ss from x1 to x24 (HS OR8, CD OR16, D1 OR16,
+  HS AO22).  A copy of HS OR8 x24 with the old one-finger 0.42 um precharge does not
+  reach 90% within the phase (tests/test_domino.py).
+- Keeper, N1, P1: the minimum device (below); D1 foot: two 0.82 um fingers.
+
+Drives 3, 6, 12 and 24 of HS OR8 and CD OR16 go through the whole sign-off in CI
+(tests/test_drives.py); input capacitance per drive is in each cell's datasheet.
 
 Pins: `A0..A(n-1)`, `CLK`, `CLKD` (HS only), `X`, supplies.  The evaluate path (pull-down,
 foot) is lvt; precharge devices are `nfet_01v8`/`pfet_01v8_hvt`.  The template has hvtp
@@ -80,16 +104,40 @@ Vectors: exhaustive for fan-in up to 8; for 16 all-zero, 16 one-hot, 16 all-but-
 and 64 random (seeded).  Expected values come from running the Verilog model in
 iverilog, not from Python.
 
-## Layout
+## Layout: the dense plan
 
-See the module docstring of `layout/domino.py`: pull-down block first (NMOS only, input
-contacts staggered on the 2.21 and 2.89 channel tracks so neighbouring gates 0.46 apart
-can both be contacted), then the control slots S1 (precharge, D1 foot), S2 (output
-inverter), S3 (keeper), S4 (HS N1/P1).  lvt diffusion starts at y = 0.38 so its lvtn
-keeps 0.4 um from the lvtn of a flipped row (the abutment array found lvtn.2 at 0.36).
-Devices of different widths never share a diffusion column.  The PMOS half above the
-pull-down block is empty: packing the control devices there is the obvious area
-improvement.
+![HS OR8 x4](domino_hs_or8_4.png)
+
+`layout/domino.py` on the primitives of `layout/dense.py` (islands of transistors at
+free x positions, width steps at shared columns, pads on channel tracks); the picture
+is HS OR8 x4 (`make docs/domino_hs_or8_4.png`), 6.90 x 5.44 um.
+
+- NMOS half: the pull-down island (lvt; D1's two foot fingers first), then, on the same
+  diffusion when the pull-down ends on a VGND column, the output inverter's NMOS
+  fingers and HS's N1.  Where two gates of different widths share a column the
+  narrower gate sits 0.245 um from it instead of 0.23 (the wider diffusion runs 0.25
+  past its own gate, poly.7, and keeps 0.075 from the other gate's poly, poly.4); an
+  lvt gate and a non-lvt neighbour keep 0.565 um centre to centre (Magic's lvtn.3b).
+- PMOS half: the precharge fingers and the keeper over the pull-down, sharing the dyn
+  column that stands over a pull-down column; the inverter's PMOS fingers over its
+  NMOS fingers, mirrored (X over VGND, VPWR over X) so that P1 shares the last VPWR
+  column right over N1 and one CLKD poly serves both.
+- Channel, bottom to top: T1/T2 the input pins (staggered 0.44, poly.2 euclidean and
+  li.3), U (0.48 above T2, so a pad may sit right over an input pad) the CLK pin
+  (precharge fingers joined by a poly bar; D1's foot bridged into it) and the CLKD pin
+  (with an li1 flag past the kg column where a router can land a via), a met1 X bus, U2
+  the keeper and inverter pads, R an li1 route from X (D1, CD) or kg (HS) to the keeper
+  gate; the PMOS start 0.275 above R.
+- Nets: dyn on met1 (a bus over the pull-down's NMOS, a vertical over the inverter's
+  first VGND column up to U and li1 on to the inverter pad, a vertical down from the
+  precharge/keeper dyn column), VGND/VPWR columns li1 to their rails, X on met1
+  verticals to the X bus (the pin), kg on a met1 vertical from N1 to P1.
+- Two NMOS rows for the pull-down were worked out and not drawn: the pads of two rows
+  of gates 0.46 apart need 1.9 um of the 2.0 um the NMOS half has (four staggered pad
+  tracks), and the upper row's source and drain connections would have to cross the
+  pad band, where every column is 0.23 from a pin, so no li1 or met1 track passes
+  and no router can reach the pins beside a met1 vertical.  The single row with the
+  control devices packed over and beside it halves the old areas (docs/vs_kit.md).
 
 ## Asymmetric AND-OR: HS AO21 and AO22
 

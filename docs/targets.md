@@ -4,9 +4,9 @@ Targets set in the issues that the project has not met, with the value measured 
 
 | issue | target | limit | measured | where |
 |---|---|---|---|---|
-| 8 | HS OR8 x4 area | <= 20 um2 | 60.06 um2 | lib/idlekeeper.lef SIZE |
-| 8 | HS OR16 x4 area | <= 35 um2 | 80.08 um2 | lib/idlekeeper.lef SIZE |
-| 8 | HS OR4 x1 area | <= 15 um2 | 45.04 um2 | lib/idlekeeper.lef SIZE |
+| 8 | HS OR8 x4 area | <= 20 um2 | 37.54 um2 | lib/idlekeeper.lef SIZE |
+| 8 | HS OR16 x4 area | <= 35 um2 | 57.56 um2 | lib/idlekeeper.lef SIZE |
+| 8 | HS OR4 x1 area | <= 15 um2 | 22.52 um2 | lib/idlekeeper.lef SIZE |
 | 8 | INV x1 area / sky130_fd_sc_hd__inv_1 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
 | 8 | INV x2 area / sky130_fd_sc_hd__inv_2 area | <= 1.5 x | 2.667 x | LEF SIZE, ours and the kit's |
 | 8 | INV x4 area / sky130_fd_sc_hd__inv_4 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |

@@ -49,3 +49,28 @@ a stage share one poly bar in the channel with one contact.  Drains connect N to
 met1; sources run li1 to the rails.  Consecutive stages share a source column when their
 finger widths are equal; otherwise the next stage starts two columns on (a width step
 beside a gate would break poly.4 or poly.7).
+
+## Domino cells: the dense plan
+
+![HS OR8 x4](domino_hs_or8_4.png)
+
+Domino cells use the same rails, wells, implants and site, and place their devices
+with `idlekeeper/layout/dense.py` instead of the stage columns above: islands of
+transistors whose columns sit at free x positions (not on the 0.46 pitch), so devices
+of different widths share a column (a width step) and a gap between islands costs 0.56
+um, not a whole site.  The numbers, each with its rule:
+
+| item | value | rule |
+|---|---|---|
+| NMOS diffusion | grows up from y = 0.38 (lvt: its lvtn keeps 0.20 from the row edge) | lvtn.2 across a flipped row |
+| PMOS diffusion | grows down from y = 5.04, bottom at least 0.275 above the R track | licon.14 / li.3 |
+| column to gate | 0.23; 0.245 on the narrow side of a width step | licon.11; poly.7 + poly.4 |
+| wider diffusion past a shared column | 0.095 | poly.7 (0.25 past its gate) |
+| island to island | 0.56 between facing end columns | difftap.3 |
+| lvt gate to a non-lvt neighbour | 0.565 centre to centre | lvtn.3b (Magic, 0.415 in S/D) |
+| first column from the cell edge | 0.28 | half of difftap.3 + 0.145 |
+| pad to diffusion | 0.275 centre to edge | licon.14 |
+| neighbouring pads | 0.44 apart in y (adjacent gates); 0.48 right over another pad | poly.2 (euclidean), li.3 |
+| channel tracks over an OR pull-down | T1 1.475, T2 1.915 (input pins), U 2.395 (CLK, CLKD pins), X bus 2.795 (met1), U2 2.835 (keeper, inverter pads), R 3.275 (li1 route), PMOS from 3.55 | as above |
+
+See docs/domino.md ("Layout: the dense plan") for what sits where.
