@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean README.md
+.PHONY: lib signoff characterize flow test update-lib clean README.md release
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,11 @@ docs/targets.md: $(VENV)/.ok
 # the Liberty needs the sign-off's extraction: run `make test` (or signoff + characterize) first
 update-lib:
 	cp $(OUT)/lib/idlekeeper.lef $(OUT)/lib/idlekeeper__*.lib lib/
+
+# cut a release: needs a passing flow stage in $(OUT), lib/ equal to it, and no
+# figure on the list of figures not yet met (docs/targets.md)
+release: $(VENV)/.ok
+	$(PY) -m idlekeeper.release --out $(OUT) --version $(VERSION)
 
 characterize: signoff
 	$(PY) -m idlekeeper characterize --out $(OUT) --jobs $(JOBS)

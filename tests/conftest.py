@@ -52,3 +52,13 @@ def arc_report(liberty, build_dir):
     """The sampled re-simulation the characterize stage ran (char/arc_check.json)."""
     with open(os.path.join(build_dir, "char", "arc_check.json")) as f:
         return json.load(f)
+
+
+@pytest.fixture(scope="session")
+def flow(build_dir, liberty):
+    """The routed block of this session, on the tt Liberty characterized in it."""
+    from idlekeeper.flow import orfs
+    from idlekeeper.flow.run import main
+    main(build_dir)
+    with open(orfs.paths(build_dir)["report"]) as f:
+        return json.load(f)

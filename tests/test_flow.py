@@ -4,7 +4,6 @@ and damaged copies that each check must flag."""
 import json
 import os
 import re
-import shutil
 
 import klayout.db as db
 import pytest
@@ -15,15 +14,6 @@ from idlekeeper.template import row
 
 OUT = os.environ.get("IK_OUT", "build")
 LIB_CELLS = orfs.library_cells()
-
-
-@pytest.fixture(scope="session")
-def flow(build_dir, liberty):
-    """The routed block, with the tt Liberty characterized in this run."""
-    from idlekeeper.flow.run import main
-    main(OUT)
-    with open(orfs.paths(OUT)["report"]) as f:
-        return json.load(f)
 
 
 @pytest.fixture(scope="session")

@@ -163,6 +163,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | a bad fan-in | build refuses | `test_domino::test_bad_fanin_is_refused` |
 | a block library without a cell | the block generator refuses | `test_flow::test_block_without_a_cell_is_refused` |
 | an unknown corner | sign-off refuses | `test_views::test_unknown_corner_is_refused` |
+| a release without a passing flow stage, or while a figure is listed, or of a version already tagged, or with a stale lib/ | the release stage refuses | `test_release::test_release_is_refused_while_figures_are_listed` |
+| a release version that is not MAJOR.MINOR.PATCH | the release stage refuses | `test_release::test_bad_version_is_refused` |
 | a target figure met while listed, or missed while not listed | the list of figures not yet met (docs/targets.md) | `test_targets::test_a_changed_figure_changes_the_list` |
 
 <!-- end of damage table -->

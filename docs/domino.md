@@ -132,12 +132,19 @@ is HS OR8 x4 (`make docs/domino_hs_or8_4.png`), 6.90 x 5.44 um.
   first VGND column up to U and li1 on to the inverter pad, a vertical down from the
   precharge/keeper dyn column), VGND/VPWR columns li1 to their rails, X on met1
   verticals to the X bus (the pin), kg on a met1 vertical from N1 to P1.
-- Two NMOS rows for the pull-down were worked out and not drawn: the pads of two rows
-  of gates 0.46 apart need 1.9 um of the 2.0 um the NMOS half has (four staggered pad
-  tracks), and the upper row's source and drain connections would have to cross the
-  pad band, where every column is 0.23 from a pin, so no li1 or met1 track passes
-  and no router can reach the pins beside a met1 vertical.  The single row with the
-  control devices packed over and beside it halves the old areas (docs/vs_kit.md).
+- Two NMOS rows for the pull-down were worked out and not drawn.  Independent gates in
+  both rows: the pads of two rows of gates 0.46 apart need four staggered tracks, 1.9
+  um of the 2.0 um the NMOS half has.  The variant that fits gives every odd position
+  one gate through both rows (an input with two devices) and the even positions a gate
+  per row, pads on two tracks between the rows and one above: 11 positions for 16
+  inputs instead of 16.  But the rows are then 0.46 and 0.55 um high (0.82 now), so the
+  inputs of the lower row pull the node down about half as hard; the upper row's
+  sources and drains cannot cross the pad band (every column there is 0.23 from a pin,
+  so no li1 track passes and a met1 track leaves no room for a router's via), so they
+  need two met1 buses in the row and a met1 vertical at each end of the pull-down; and
+  the precharge pads over the upper row's pins lift the PMOS to y 4.3 over the
+  pull-down.  Counted on the drawn HS OR16 x4 (57.6 um2) it would save about 8 um2 and
+  on OR8 x4 about 4 um2, for three input classes of different speed: not taken.
 
 ## Asymmetric AND-OR: HS AO21 and AO22
 
