@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean README.md
+.PHONY: lib signoff characterize flow test update-lib clean README.md docs/vs_kit.md docs/or8_chain.md
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -53,6 +53,10 @@ flow: lib
 # the table of damages and bad inputs (tests/cases/damages.py)
 README.md: $(VENV)/.ok tests/cases/damages.py
 	$(PY) -m idlekeeper.views.readme $@
+
+# our domino cells beside the kit's best static composite (needs the build's Liberty: after `make test`)
+docs/vs_kit.md: $(VENV)/.ok
+	$(PY) -m idlekeeper.characterize.vs_kit $(OUT) $@
 
 docs/or8_chain.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.chain $(OUT) $@
