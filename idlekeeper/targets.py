@@ -48,6 +48,24 @@ def measure(out):
     for d in (1, 2, 4, 8):
         m[f"area_inv_{d}_vs_kit"] = _ratio(ours[f"ik_inv_{d}"], kit[f"sky130_fd_sc_hd__inv_{d}"])
         m[f"area_buf_{d}_vs_kit"] = _ratio(ours[f"ik_buf_{d}"], kit[f"sky130_fd_sc_hd__buf_{d}"])
+    m.update(measure_vs_kit(out))
+    return m
+
+
+def measure_vs_kit(out):
+    """The comparison with the kit's composites (characterize/vs_kit.py, chain.py):
+    needs the build's Liberty (characterize stage) and, for the chain, its
+    extracted netlists and the sign-off (the chain is simulated, or read from
+    <out>/chain/chain.json when that was made from the same decks and netlists)."""
+    from .characterize import chain, vs_kit
+    m = {}
+    if not all(os.path.isfile(os.path.join(out, "lib", f"idlekeeper__{c}.lib")) for c in vs_kit.CORNERS.values()):
+        return m
+    m["domino_smaller_than_kit"] = vs_kit.summary(vs_kit.compare(out))["count_not_smaller"]
+    r = chain.run(out, os.path.abspath(os.path.join(out, "chain")))
+    rat = chain.ratios(r)
+    m["chain_rise_vs_kit"] = round(max(v[0] for v in rat.values()), 3)
+    m["chain_worst_vs_kit"] = round(max(v[1] for v in rat.values()), 3)
     return m
 
 
@@ -58,11 +76,13 @@ TARGETS = [
     *[Target(f"area_{c}_{d}_vs_kit", 8, f"{c.upper()} x{d} area / sky130_fd_sc_hd__{c}_{d} area", 1.5, "x",
              "LEF SIZE, ours and the kit's") for c in ("inv", "buf") for d in (1, 2, 4, 8)],
     Target("domino_smaller_than_kit", 8, "every domino cell smaller than the kit's best composite of the same "
-           "function and drive", None, "", "not measured yet (docs/vs_kit.md is to come)"),
+           "function and drive: domino cells not smaller", 0, "cells",
+           "docs/vs_kit.md (characterize/vs_kit.py: LEF areas, kit best composite at tt and at ss)"),
     Target("chain_rise_vs_kit", 8, "3-stage OR8 FO3 chain, HS evaluate delay / kit best composite rise, tt and ss, "
-           "RC extraction, matched input capacitance", None, "x", "not measured yet (target 0.7)"),
-    Target("chain_worst_vs_kit", 8, "the same, HS evaluate delay / kit composite worst edge", None, "x",
-           "not measured yet (target 0.3)"),
+           "RC extraction, matched input capacitance", 0.7, "x",
+           "docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; extraction with C only (no R yet)"),
+    Target("chain_worst_vs_kit", 8, "the same, HS evaluate delay / kit composite worst edge", 0.3, "x",
+           "docs/or8_chain.md, the larger of tt and ss; extraction with C only (no R yet)"),
     Target("energy_static_vs_kit", 9, "internal energy of INV/BUF/CLKBUF / kit same drive at the kit's mid "
            "table point", None, "x", "not measured yet (target 1.5; the Liberty still counts the load energy)"),
     Target("six_corners_in_budget", 9, "characterization at six corners within the 60 min 2-core CI budget",

@@ -38,6 +38,12 @@ ROWS = [
      "test_liberty::test_sampling_catches_a_single_point_at_the_stated_rate"),
     ("the data BUF used as a clock buffer", "rise/fall balance check", "test_liberty::test_balance_check_flags_a_skewed_buffer"),
     ("a domino input arriving just before CLK falls", "OpenSTA setup_falling", "test_liberty::test_late_domino_input_is_flagged"),
+    # comparison with the kit
+    ("the kit's Liberty with the worst-edge tables of a kit composite's last cell removed",
+     "docs/vs_kit.md: the composite is flagged (edge missing) and no longer chosen; the chosen worst edge or ratio moves",
+     "test_vs_kit::test_missing_worst_edge_of_a_kit_composite_is_flagged_and_changes_the_choice"),
+    ("a matched kit composite's X fall not measured in the OR8 chain", "the chain's ratios refuse to be computed",
+     "test_vs_kit::test_chain_refuses_an_unmeasured_kit_edge"),
     # routed block
     ("a domino cell flipped onto the wrong rails", "rail check", "test_flow::test_damaged_vgnd_on_vdd_rail"),
     ("rows not alternating", "row check", "test_flow::test_damaged_rows_not_alternating"),

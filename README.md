@@ -136,6 +136,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | +30% at any one table point | sampled arc re-simulation, at the rate the sampler states (tested) | `test_liberty::test_sampling_catches_a_single_point_at_the_stated_rate` |
 | the data BUF used as a clock buffer | rise/fall balance check | `test_liberty::test_balance_check_flags_a_skewed_buffer` |
 | a domino input arriving just before CLK falls | OpenSTA setup_falling | `test_liberty::test_late_domino_input_is_flagged` |
+| the kit's Liberty with the worst-edge tables of a kit composite's last cell removed | docs/vs_kit.md: the composite is flagged (edge missing) and no longer chosen; the chosen worst edge or ratio moves | `test_vs_kit::test_missing_worst_edge_of_a_kit_composite_is_flagged_and_changes_the_choice` |
+| a matched kit composite's X fall not measured in the OR8 chain | the chain's ratios refuse to be computed | `test_vs_kit::test_chain_refuses_an_unmeasured_kit_edge` |
 | a domino cell flipped onto the wrong rails | rail check | `test_flow::test_damaged_vgnd_on_vdd_rail` |
 | rows not alternating | row check | `test_flow::test_damaged_rows_not_alternating` |
 | a supply pin unconnected | rail check | `test_flow::test_damaged_supply_pin_unconnected` |
@@ -170,7 +172,11 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 
 - Liberty per corner in `lib/`, from extracted netlists: [docs/characterization.md](docs/characterization.md).
 - Clock cost of every domino cell: [docs/clock_cost.md](docs/clock_cost.md).
-- 3-stage OR8 chain, CD vs HS vs kit cells: [docs/or8_chain.md](docs/or8_chain.md).
+- 3-stage OR8 chain, CD vs HS vs kit composites (both edges, whole-cycle energy with the
+  clock pins): [docs/or8_chain.md](docs/or8_chain.md).
+- Every domino cell beside the kit's best static composite of the same function and drive
+  (area, input capacitance, delay at two points, both kit edges; from Liberty and LEF):
+  [docs/vs_kit.md](docs/vs_kit.md).
 - Datasheet per cell: `build/cells/<cell>/<cell>.md` with `<cell>.png` (written by
   `make docs/clock_cost.md` after a test run).
 - The routed block: `make flow` (or `make test`) leaves `build/flow/block.png` (what a
