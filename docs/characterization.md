@@ -62,7 +62,15 @@ costs the square, because each cell's events shorten every cell's time step).
 - OpenSTA `read_liberty` of every corner prints no `Warning`; yosys
   `read_liberty -lib` accepts every corner.  A Liberty with a table row cut short
   makes OpenSTA warn (so the check can fail).
-- One arc per cell (chosen from a hash of the cell name, at a table point of at
-  least 0.03 ns) re-simulated at tt by a bench of its own (`verify/arc_check.py`:
-  literal single-shot stimulus) within 10% of the table; the same check fails on a
-  Liberty with that value halved.
+- The characterize stage re-simulates, per cell and corner, three table points, one
+  from each third of the tables (index position (i/(n1-1) + j/(n2-1))/2: small slew
+  and load, middle, large), drawn with a seed that is printed (`IK_ARC_SEED=<n>`
+  repeats a run); each point checks the delay table and the transition table of its
+  edge with a bench of its own (`verify/arc_check.py`: literal single-shot stimulus,
+  all points of a cell on their own copies of it in one ngspice run) within 10%.
+  A +30% change at one point is caught by a run with probability 1/|its stratum|
+  (`arc_check.catch_rate`; tests check the sampler's rate over 4000 seeds and that a
+  sampled point changed by 30% fails at tt, ss and ff, in a delay and in a
+  transition table); a whole table or row changed is caught every run.  Not
+  re-simulated: points below 0.03 ns, setup constraints, power.  The stage fails
+  (and the flow will not start) when a point is off.
