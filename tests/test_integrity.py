@@ -323,3 +323,14 @@ def test_paths_with_spaces_and_byte_identical_output(tmp_path):
     libs = [f"lib/idlekeeper__{c}.lib" for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")]
     _, mismatch, errors = filecmp.cmpfiles(outs[0], outs[1], libs, shallow=False)
     assert not mismatch and not errors
+
+
+def test_the_flow_sees_a_folder_with_a_space_through_a_link(tmp_path):
+    """make splits its variables at spaces: the flow runs ORFS on a link to the folder."""
+    from idlekeeper.flow import orfs
+    d = tmp_path / "with space"
+    d.mkdir()
+    link = orfs.spaceless(str(d))
+    assert " " not in link and os.path.samefile(link, d)
+    assert orfs.spaceless(str(d)) == link                    # the same link again
+    assert orfs.spaceless(str(tmp_path)) == str(tmp_path)    # no space: the folder itself
