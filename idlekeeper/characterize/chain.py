@@ -2,7 +2,7 @@
 gates, each stage driving fan-out 3 (one input of each of three OR8 gates of
 the next stage), CD versus HS, beside an OR8 built from kit cells (two
 sky130_fd_sc_hd__or4_4 into an or2_4, from the kit's SPICE netlist, referenced
-in place).  Our cells are the Magic-extracted netlists with parasitic C; the
+in place).  Our cells are the Magic-extracted netlists with R and C; the
 kit cells are its schematic netlists (no parasitics), which favours the kit.
 
 Per chain: stage 1 (one gate, A0 driven), stage 2 (three gates on stage 1's X),

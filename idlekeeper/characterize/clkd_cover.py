@@ -2,7 +2,7 @@
 rises; CLKD must come after an evaluating cell's X has risen, or N1 passes a
 still-low X to the keeper gate and the keeper fights the evaluation.
 
-Bench (extracted netlists with parasitic C): CLK (50 ps edge) drives the HS
+Bench (extracted netlists with R and C): CLK (50 ps edge) drives the HS
 cell's CLK and an ik_dlyclk_<d>, whose X is the cell's CLKD and also carries
 EXTRA_CLKD_PINS more CLKD pins (the cell's own pin capacitance from the Liberty,
 as lumped C).  A0 rises 0.1 ns after CLK (the earliest arrival the sign-off

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import stages
 from ..build import build_all_specs
 from ..cells import catalog
-from . import arrays, klayout_drc, magic, netgen, noise, simulate, xor
+from . import arrays, klayout_drc, magic, netgen, noise, rc, simulate, xor
 from .lefcheck import check_lef_pins
 from .tools import HD_GDS, check_pdk
 
@@ -87,6 +87,7 @@ def _signoff(out, jobs, corners, specs):
     os.makedirs(work, exist_ok=True)
     builts = build_all_specs(specs)      # topologies, vectors, kinds: not the layouts checked
     names = [b.layout.name for b in builts]
+    kind_of = {b.layout.name: b.kind for b in builts}
     tap, tap_base = _tap_files(builts, out, work)
     gds_of = {n: _cell_paths(out, n)[1] + ".gds" for n in names}
     mag_of = {n: _cell_paths(out, n)[1] + ".mag" for n in names}
@@ -115,7 +116,7 @@ def _signoff(out, jobs, corners, specs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = []
         for i, ch in enumerate(chunks):
-            cells = [(n, _cell_paths(out, n)[0], gds_of[n]) for n in ch]
+            cells = [(n, _cell_paths(out, n)[0], gds_of[n], kind_of[n] not in NO_DEVICES) for n in ch]
             futs.append(pool.submit(tm.wrap("magic extract (cells)", magic.run_batch), f"extract{i}", work, cells))
             drc = [(tapped[n].name, os.path.join(magdir, tapped[n].name + ".mag")) for n in ch]
             write = [(n, _cell_paths(out, n)[1] + ".frommag.gds") for n in ch]
@@ -145,9 +146,14 @@ def _signoff(out, jobs, corners, specs):
             if b.kind in NO_DEVICES:
                 continue
             lvs_futs[n] = pool.submit(tm.wrap("netgen", netgen.lvs), base + ".lvs.spice", base + ".cdl", n, base + ".lvs.txt")
-        # logic after extraction and noise margins: ngspice batches in parallel
+        # logic after extraction and noise margins: ngspice batches in parallel,
+        # on the R+C netlists (.pex.spice); the nodes they probe must be the
+        # domino node and the keeper gate (verify/rc.py)
         logic = [b for b in builts if b.kind in ("logic", "tie", "domino")]
         dom = [b for b in builts if b.kind == "domino"]
+        for b in dom:
+            report["cells"][b.layout.name]["rc_nodes"] = rc.label_nodes(
+                _cell_paths(out, b.layout.name)[1] + ".pex.spice", ["dyn"] + (["kg"] if "CLKD" in b.clocks else []))
         pex = {b.layout.name: _cell_paths(out, b.layout.name)[1] + ".pex.spice" for b in logic}
         models = [_cell_paths(out, b.layout.name)[1] + ".v" for b in logic]
         expect = simulate.oracle(logic, models, os.path.join(work, "oracle"))
@@ -195,7 +201,7 @@ def _signoff(out, jobs, corners, specs):
     print(summary(report))
     made = [os.path.join(work, "report.json"), os.path.join(work, "report.txt")]
     made += [_cell_paths(out, b.layout.name)[1] + ext for b in builts if b.kind not in NO_DEVICES
-             for ext in (".pex.spice", ".lvs.spice")]
+             for ext in (".pex.spice", ".pexc.spice", ".pexr.spice", ".lvs.spice")]
     return report, made
 
 
@@ -223,6 +229,8 @@ def verdict(r):
         for k, v in c.items():
             if k.startswith("sim_") and v["failures"]:
                 return False
+        if c.get("rc_nodes"):
+            return False
         if "nm" in c and not noise.passes(c["nm"][NM_SIGNOFF]["all"], NM_SIGNOFF):
             return False
     a = r["arrays"]
@@ -244,6 +252,9 @@ def summary(r):
     lines += ["", f"abutment array: {a['abutment_cells']} placements, Magic DRC {a['magic_drc_abutment']}",
               f"KLayout sky130A_mr.drc (feol, beol, offgrid): tapped cells {sum(a['klayout_tapped'].values())} "
               f"{a['klayout_tapped'] or ''}, abutment array {sum(a['klayout_abutment'].values())} {a['klayout_abutment'] or ''}",
+              "R+C netlists, domino node (and HS keeper gate) at its label: " +
+              (", ".join(f"{n}: {'; '.join(c['rc_nodes'])}" for n, c in r["cells"].items() if c.get("rc_nodes"))
+               or f"ok in {sum('rc_nodes' in c for c in r['cells'].values())} cells"),
               f"kit XOR (diff, poly, li1, met1): {a['kit_compared']} same-width comparisons, {len(a['kit_equal'])} equal",
               "tool time summed over processes (s): " + ", ".join(f"{k} {v}" for k, v in r.get("process_seconds", {}).items())]
     return "\n".join(lines) + "\n"

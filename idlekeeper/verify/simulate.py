@@ -1,6 +1,6 @@
 """Logic after extraction: the Verilog model (run in iverilog) gives the
 expected outputs; ngspice runs every vector on the Magic-extracted netlist
-with parasitic C.  Static cells: one vector per 2 ns period.  Domino cells:
+with R and C (extresist; the domino node probed at its label's node).  Static cells: one vector per 2 ns period.  Domino cells:
 one precharge/evaluate cycle per vector."""
 import bisect
 import itertools

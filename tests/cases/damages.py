@@ -28,6 +28,10 @@ ROWS = [
     ("wrong expected output", "logic compare after extraction", "test_damaged::test_logic_compare_flags_a_wrong_output"),
     ("OR16 without keeper", "noise margin at the leakage-worst corner", "test_domino::test_undersized_keeper_fails_the_noise_margin"),
     ("HS keeper-gate link cut", "netgen LVS and the logic simulation", "test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation"),
+    ("the domino node's resistors in the shipped HS OR8 R+C netlist made 1 Mohm", "logic simulation after extraction (X)",
+     "test_rc::test_domino_node_resistor_of_1_megohm_fails_the_logic_check"),
+    ("the domino node's label node renamed in the R+C netlist", "probe-node check of the R+C netlist (sign-off)",
+     "test_rc::test_probe_node_renamed_away_is_caught"),
     ("model library copy missing a device", "ngspice refuses the deck", "test_models::test_a_device_left_out_is_refused"),
     ("a DLYCLK of two stages", "CLKD-after-X cover check", "test_clkd::test_a_short_dlyclk_is_caught"),
     # Liberty

@@ -82,8 +82,12 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - netgen LVS of Magic's extraction (of the shipped GDS) against the hand-written
   topology in the shipped CDL (`Circuits match uniquely`); TAP and FILL (no devices) get
   a connectivity check from the extraction.
-- ngspice on the Magic-extracted netlist with parasitic C at tt (25 C, 1.80 V) and ss
-  (100 C, 1.60 V): every vector of the Verilog model, whose expected outputs come from
+- ngspice on the Magic-extracted netlist with R and C at tt (25 C, 1.80 V) and ss
+  (100 C, 1.60 V): Magic `extresist` in the same batch as the LVS extraction, each net's
+  capacitance to substrate rescaled to the plain extraction's total (extresist counts
+  coupling twice, Magic issue #550; [docs/rc_vs_c.md](docs/rc_vs_c.md) compares C only,
+  as written and corrected); the domino node and the HS keeper gate the benches probe
+  are checked to be the labelled nodes of their nets' resistor networks.  Every vector of the Verilog model, whose expected outputs come from
   iverilog running the shipped per-cell `.v`; output above 0.9 VDD or below 0.1 VDD at
   the end of a 2 ns period with 10 fF load.  Ties: the same check on their one vector.
   Domino: one precharge/evaluate cycle per vector, output held through evaluate, node
@@ -129,6 +133,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
+| the domino node's resistors in the shipped HS OR8 R+C netlist made 1 Mohm | logic simulation after extraction (X) | `test_rc::test_domino_node_resistor_of_1_megohm_fails_the_logic_check` |
+| the domino node's label node renamed in the R+C netlist | probe-node check of the R+C netlist (sign-off) | `test_rc::test_probe_node_renamed_away_is_caught` |
 | model library copy missing a device | ngspice refuses the deck | `test_models::test_a_device_left_out_is_refused` |
 | a DLYCLK of two stages | CLKD-after-X cover check | `test_clkd::test_a_short_dlyclk_is_caught` |
 | a table row with a value missing | OpenSTA read_liberty warning | `test_liberty::test_opensta_flags_a_broken_table` |
@@ -169,6 +175,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 ## Views and reports
 
 - Liberty per corner in `lib/`, from extracted netlists: [docs/characterization.md](docs/characterization.md).
+- C-only against R+C extraction, one cell per family (delay, noise margin, netlist size,
+  ngspice time): [docs/rc_vs_c.md](docs/rc_vs_c.md).
 - Clock cost of every domino cell: [docs/clock_cost.md](docs/clock_cost.md).
 - 3-stage OR8 chain, CD vs HS vs kit cells: [docs/or8_chain.md](docs/or8_chain.md).
 - Datasheet per cell: `build/cells/<cell>/<cell>.md` with `<cell>.png` (written by

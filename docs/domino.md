@@ -54,7 +54,7 @@ specify block declares `CLK => X` and `Ai => X`.
 
 NM (the paper's definition): the DC input voltage that drops the domino node by 10% of
 VDD during evaluate.  Bench (`idlekeeper/verify/noise.py`, on the Magic-extracted
-netlist with parasitic C): `CLK` (and `CLKD`) at VDD, domino node started high
+netlist with R and C, probed at the `dyn` label's node): `CLK` (and `CLKD`) at VDD, domino node started high
 (`.nodeset`), inputs swept 0..VDD in 5 mV steps; reported for all inputs together
 (the figure the sizing must meet) and for `A0` alone.  Corners: tt (25 C, 1.80 V),
 ss (100 C, 1.60 V) and the leakage-worst corner `leak`: ff models, 100 C (the hottest
