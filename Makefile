@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean README.md
+.PHONY: lib signoff characterize flow test update-lib clean README.md docs/rc_vs_c.md
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -59,3 +59,7 @@ docs/or8_chain.md: $(VENV)/.ok
 
 docs/clkd_cover.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.clkd_cover $(OUT) $@
+
+# C-only against R+C extraction, one cell per family (after `make test`)
+docs/rc_vs_c.md: $(VENV)/.ok
+	IK_JOBS=$(JOBS) $(PY) -m idlekeeper.characterize.rc_report $(OUT) $@

@@ -1,7 +1,9 @@
 # Characterization and Liberty
 
 `python -m idlekeeper characterize --out build` (part of `make test`) reads the
-Magic-extracted netlists with parasitic C that the sign-off wrote and writes
+Magic-extracted netlists with R and C (`<cell>.pex.spice`: `extresist`, with each
+net's capacitance to substrate rescaled to the plain extraction's total, see
+`verify/rc.py` and [rc_vs_c.md](rc_vs_c.md)) that the sign-off wrote and writes
 `build/lib/idlekeeper__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60` and
 `ff_n40C_1v95`.  `make update-lib` copies them to `lib/`; the tests require the
 committed files to equal the regenerated ones.
@@ -66,3 +68,34 @@ costs the square, because each cell's events shorten every cell's time step).
   least 0.03 ns) re-simulated at tt by a bench of its own (`verify/arc_check.py`:
   literal single-shot stimulus) within 10% of the table; the same check fails on a
   Liberty with that value halved.
+
+## R+C extraction (issue 8, item 4): state on branch `rc`
+
+Measured on the standard set, 2 cores (`taskset -c 2,3`, `JOBS=2`):
+
+- The sign-off on the R+C netlists **fails** on two cells at ss (100 C, 1.60 V); every
+  other check of every cell passes, and both cells pass at tt.
+  - `ik_d1dom_or16_1`: X is 1.398 V 0.6 ns into evaluate (0.5 ns after the input
+    rises), below 0.9 VDD = 1.44 V, for the one-hot vectors; C only: 1.477 V.
+  - `ik_hsdom_or16_8`: the domino node is 1.431 V 50 ps before precharge ends (needs
+    1.44 V) after the all-but-one vectors; C only: 1.479 V.  The precharge PMOS is
+    0.84 um for every fan-in and drive.
+  Nothing was loosened; fixing either is a sizing decision (precharge width, D1 OR16
+  x1 evaluate path), not part of this change.
+- So the characterize stage refuses to run and `lib/` still holds the Liberty made
+  from the C-only netlists.  Characterizing the R+C netlists directly (outside the
+  stage, for measurement only) gave tables that the sampled arc re-simulation accepts
+  (513 points, 0 off by more than 10%).
+- Runtime, the same job on the C-only and the R+C netlist run side by side:
+  characterization at tt of all 59 cells 293 s -> 473 s of ngspice (x1.61); logic
+  check at tt of the 42 domino cells 78 s -> 120 s (x1.54); noise margin at leak
+  42 s -> 83 s (x1.97).  Magic: extraction of all 64 cells 2.6 s -> 5-7 s (summed
+  over the two processes).  [rc_vs_c.md](rc_vs_c.md) has the delays, the noise
+  margins and the netlist sizes.
+- `taskset -c 2,3 make test OUT=/tmp/rc-build2 JOBS=2` on this state: 2 failed (the
+  two ss logic checks above), 634 passed, 103 errors (every test that needs the
+  characterize or flow stage: they refuse after the failed sign-off), 938 s wall, so
+  without the characterization and the routed block.  The sign-off alone took 553 s
+  (C only, same machine, busier: 616 s); the characterization run outside the stage
+  1193 s (C only 1081 s at a higher machine load; the side-by-side figures above are
+  the comparable ones).
