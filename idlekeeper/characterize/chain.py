@@ -2,7 +2,7 @@
 gates, each stage driving fan-out 3 (one input of each of three OR8 gates of
 the next stage), CD versus HS, beside OR8s built from kit cells (from the
 kit's SPICE netlist, referenced in place).  Our cells are the Magic-extracted
-netlists with parasitic C (no R); the kit cells are its schematic netlists (no
+netlists with R and C; the kit cells are its schematic netlists (no
 parasitics), which favours the kit.
 
 Per chain: stage 1 (one gate, its input driven), stage 2 (three gates on stage

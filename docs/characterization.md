@@ -1,7 +1,9 @@
 # Characterization and Liberty
 
 `python -m idlekeeper characterize --out build` (part of `make test`) reads the
-Magic-extracted netlists with parasitic C that the sign-off wrote and writes
+Magic-extracted netlists with R and C (`<cell>.pex.spice`: `extresist`, with each
+net's capacitance to substrate rescaled to the plain extraction's total, see
+`verify/rc.py` and [rc_vs_c.md](rc_vs_c.md)) that the sign-off wrote and writes
 `build/lib/idlekeeper__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60` and
 `ff_n40C_1v95`.  `make update-lib` copies them to `lib/`; the tests require the
 committed files to equal the regenerated ones.
@@ -74,3 +76,20 @@ costs the square, because each cell's events shorten every cell's time step).
   transition table); a whole table or row changed is caught every run.  Not
   re-simulated: points below 0.03 ns, setup constraints, power.  The stage fails
   (and the flow will not start) when a point is off.
+
+## R+C extraction
+
+Every simulation (logic check, noise margin, precharge time, characterization, arc
+re-simulation, the chain and cover benches) reads `<cell>.pex.spice`, the netlist with
+R and C: Magic's `extresist` (tolerance 10) after `extract do resistance`
+(`verify/magic.py`).  Magic 8.3.629's `extresist` counts each coupling capacitor
+between labelled nets twice (once as coupling, once more to substrate on each net:
+Magic issue #550; on the old HS OR8 x1 the domino node carried 5.43 fF against 2.98 fF
+from plain extraction), so `verify/rc.py:correct` writes `.pex.spice` from Magic's
+`.pexr.spice` with each net's capacitance to substrate scaled so that the net's total
+equals the plain extraction's (`.pexc.spice`, kept for the comparison); the R network is
+kept as Magic wrote it.  A test checks the per-net totals on every cell, and the
+sign-off checks on every domino cell that the probed nodes (`dyn`, `kg`) reach every
+terminal of their net through resistors of that net only.  C only against R+C, one
+cell per family: [rc_vs_c.md](rc_vs_c.md).
+
