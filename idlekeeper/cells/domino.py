@@ -15,7 +15,8 @@ from .topology import SUPPLIES, Circuit
 # Sizing rule (docs/domino.md, "Sizing per drive"):
 #  - pull-down: one lvt device per input, W_PULLDOWN (an OR) or W_STACK (a device
 #    of a two-high AND-OR stack); fixed by the row: its top sets the channel tracks
-#  - output inverter: INV_WN / INV_WP per drive unit (X rises on evaluate: P twice N),
+#  - output inverter: INV_WN / INV_WP per drive unit (X rises on evaluate: P twice N;
+#    D1, whose foot is in series, INV_WP_D1),
 #    in fingers no taller than the pull-down (N) and the PMOS row (P); odd for HS
 #  - precharge: the dyn node's load over PRE_EFFORT: (inverter gate width + half
 #    the pull-down drain width + keeper) / PRE_EFFORT, in odd fingers; so the node
@@ -27,6 +28,7 @@ W_STACK = 1.00          # AND-OR stack devices (two in series)
 PRE_EFFORT = 12.0       # dyn load / precharge width (the node charges within 0.65 ns at ss, a test)
 W_FOOT = 1.50           # D1 foot, total (lvt)
 INV_WN, INV_WP = 0.50, 1.00   # output inverter per drive unit (high-skew: X rises on evaluate)
+INV_WP_D1 = 1.45              # D1: the foot is in series with every input; skewed further (X at 0.9 VDD in time at ss, R+C)
 MIN_DEVICE = (W_MIN, L)       # N1 and P1 of HS: exactly the smallest models' bin
 
 # Keeper (W, L) per family and fan-in: the smallest keeper whose noise margin on
@@ -66,8 +68,8 @@ def _per(total, nf):
     return max(W_MIN, math.ceil(total / nf * 100 - 1e-9) / 100)
 
 
-def output_stage(drive, wn_max, wp_max, odd):
-    wn, wp = INV_WN * drive, INV_WP * drive
+def output_stage(drive, wn_max, wp_max, odd, wp_unit=INV_WP):
+    wn, wp = INV_WN * drive, wp_unit * drive
     nf = max(_fingers(wn, wn_max, odd), _fingers(wp, wp_max, odd))
     return Stage(nf, _per(wn, nf), _per(wp, nf))
 
@@ -96,7 +98,7 @@ def sizes(family, fanin, drive, keeper=None, stacks=None):
         raise ValueError("stacks: the layout draws stacks of at most two devices")
     w_pd = W_PULLDOWN if max(len(s) for s in stacks) == 1 else W_STACK
     wp_max = p_w_max(w_pd)
-    inv = output_stage(drive, w_pd, wp_max, odd=family == "HS")
+    inv = output_stage(drive, w_pd, wp_max, odd=family == "HS", wp_unit=INV_WP_D1 if family == "D1" else INV_WP)
     n = sum(len(s) for s in stacks)
     load = inv.nf * (inv.wn + inv.wp) + 0.5 * n * w_pd + (k[0] if k else 0)
     pre_nf = _fingers(load / PRE_EFFORT, wp_max, odd=True)
