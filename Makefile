@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean README.md release docs/vs_kit.md docs/or8_chain.md docs/rc_vs_c.md
+.PHONY: lib signoff characterize flow test update-lib clean README.md release docs/vs_kit.md docs/or8_chain.md docs/rc_vs_c.md docs/clkd_cover.md docs/or8_evaluate_delay.md docs/clock_cost.md docs/targets.md
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -80,9 +80,9 @@ TARGETS = [
            "docs/vs_kit.md (characterize/vs_kit.py: LEF areas, kit best composite at tt and at ss)"),
     Target("chain_rise_vs_kit", 8, "3-stage OR8 FO3 chain, HS evaluate delay / kit best composite rise, tt and ss, "
            "RC extraction, matched input capacitance", 0.7, "x",
-           "docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; extraction with C only (no R yet)"),
+           "docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; R+C extraction"),
     Target("chain_worst_vs_kit", 8, "the same, HS evaluate delay / kit composite worst edge", 0.3, "x",
-           "docs/or8_chain.md, the larger of tt and ss; extraction with C only (no R yet)"),
+           "docs/or8_chain.md, the larger of tt and ss; R+C extraction"),
     Target("energy_static_vs_kit", 9, "internal energy of INV/BUF/CLKBUF / kit same drive at the kit's mid "
            "table point", None, "x", "not measured yet (target 1.5; the Liberty still counts the load energy)"),
     Target("six_corners_in_budget", 9, "characterization at six corners within the 60 min 2-core CI budget",

@@ -16,8 +16,8 @@ Targets set in the issues that the project has not met, with the value measured 
 | 8 | BUF x4 area / sky130_fd_sc_hd__buf_4 area | <= 1.5 x | 2.667 x | LEF SIZE, ours and the kit's |
 | 8 | BUF x8 area / sky130_fd_sc_hd__buf_8 area | <= 1.5 x | 1.833 x | LEF SIZE, ours and the kit's |
 | 8 | every domino cell smaller than the kit's best composite of the same function and drive: domino cells not smaller | <= 0 cells | 41 cells | docs/vs_kit.md (characterize/vs_kit.py: LEF areas, kit best composite at tt and at ss) |
-| 8 | 3-stage OR8 FO3 chain, HS evaluate delay / kit best composite rise, tt and ss, RC extraction, matched input capacitance | <= 0.7 x | 1.163 x | docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; extraction with C only (no R yet) |
-| 8 | the same, HS evaluate delay / kit composite worst edge | <= 0.3 x | 0.545 x | docs/or8_chain.md, the larger of tt and ss; extraction with C only (no R yet) |
+| 8 | 3-stage OR8 FO3 chain, HS evaluate delay / kit best composite rise, tt and ss, RC extraction, matched input capacitance | <= 0.7 x | 1.28 x | docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; R+C extraction |
+| 8 | the same, HS evaluate delay / kit composite worst edge | <= 0.3 x | 0.619 x | docs/or8_chain.md, the larger of tt and ss; R+C extraction |
 | 9 | internal energy of INV/BUF/CLKBUF / kit same drive at the kit's mid table point | - | not measured | not measured yet (target 1.5; the Liberty still counts the load energy) |
 | 9 | characterization at six corners within the 60 min 2-core CI budget | - | not measured | not measured yet (three corners characterized) |
 | 11 | a user's 100-instance block from Verilog to signed-off GDS on 2 cores | - | not measured | not measured yet (target 5; no `idlekeeper flow` for a user's design yet) |
