@@ -28,6 +28,8 @@ runs, all at once (`JOBS=$(nproc)` by default).
 | `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR and LEF checks; test arrays |
 | `idlekeeper/characterize/` | ngspice benches, Liberty writer/reader, clock-cost table, datasheets, OR8 chain |
 | `idlekeeper/flow/`, `flow/` | OpenROAD-flow-scripts platform for our SITE, the block that uses every cell, its checks ([flow/README.md](flow/README.md)) |
+| `idlekeeper/stages.py`, `procs.py` | stage verdicts (build -> signoff -> characterize -> flow -> release), the out-folder lock; tool processes in their own groups, the watchdog, SIGINT/SIGTERM |
+| `idlekeeper/targets.py`, `release.py` | the list of figures not yet met ([docs/targets.md](docs/targets.md)); `make release` |
 | `tests/` | pytest: sign-off per cell, Liberty, flow, views, damaged copies that must fail |
 | `lib/` | committed LEF and Liberty (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); CI checks they equal the regenerated ones (`make update-lib`) |
 
@@ -38,8 +40,14 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
 - Domino OR, three families x fan-in 4, 8, 16 x drive 1, 2, 4, 8 (any fan-in 2..32 and
   drive 1..24 from the CLI): `ik_d1dom_or<n>_<d>` (footed), `ik_cddom_or<n>_<d>`
   (footless, D2), `ik_hsdom_or<n>_<d>` (HS: keeper gate through minimum N1/P1 on
-  `CLKD`).  Topologies, sizing, noise margin and timing choices: [docs/domino.md](docs/domino.md);
-  evaluate delay of OR8: [docs/or8_evaluate_delay.md](docs/or8_evaluate_delay.md).
+  `CLKD`).  Drawn in the dense plan (`layout/dense.py`, `layout/domino.py`: precharge
+  and keeper over the pull-down, the output inverter and N1/P1 on the pull-down's
+  diffusion; HS OR8 x4 is 6.90 x 5.44 um, was 11.04) and sized per drive by a stated
+  rule (precharge from the domino node's load; measured to charge the node within the
+  precharge phase at tt and ss in the sign-off).  Topologies, sizing, layout, noise
+  margin and timing choices: [docs/domino.md](docs/domino.md); beside the kit's best
+  static composites: [docs/vs_kit.md](docs/vs_kit.md); evaluate delay of OR8:
+  [docs/or8_evaluate_delay.md](docs/or8_evaluate_delay.md).
 - Asymmetric AND-OR in HS style: `ik_hsdom_ao21_<d>` and `ik_hsdom_ao22_<d>` at x1, x2,
   x4 (A1/B1 next to the domino node, A2/B2 next to VGND; docs/domino.md).  MHS was
   tried and measured not to enter standby in this process (docs/domino.md).
