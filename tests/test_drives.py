@@ -6,7 +6,7 @@ from idlekeeper.geom.check import check_cell
 from idlekeeper.verify.single import check_one
 
 
-@pytest.mark.parametrize("fam, drive", [("INV", 3), ("BUF", 6), ("INV", 13)])
+@pytest.mark.parametrize("fam, drive", [("INV", 3), ("BUF", 6), ("INV", 13), ("INV", 16), ("BUF", 24)])
 def test_any_drive_from_the_cli_signs_off(tmp_path, fam, drive):
     """Drives outside the standard set are as clean as the standard ones."""
     b = catalog.build(fam, drive)

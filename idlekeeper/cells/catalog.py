@@ -139,7 +139,7 @@ def build(name, drive, fanin=None, keeper=None):
         static.inverter_chain(lay, st, "A", "X")
     elif fam.kind == "tie":
         high = fam.name == "TIEHI"
-        st = sizing.tie_stage()
+        st = sizing.tie_stage(high)
         circ = (topology.tiehi if high else topology.tielo)(cname, st)
         static.tie(lay, st, high)
     elif fam.name == "TAP":

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 
 from ..tech.rules import W_MIN
-from ..template.row import N_W_MAX, P_W_MAX
+from ..template.row import STATIC_N_W_MAX, STATIC_P_W_MAX
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt"
@@ -37,8 +37,9 @@ def check_drive(drive):
 
 
 def _stage(wn, wp):
-    """Total widths split into the fewest fingers that fit the rows."""
-    nf = max(math.ceil(wn / N_W_MAX - 1e-9), math.ceil(wp / P_W_MAX - 1e-9))
+    """Total widths split into the fewest fingers that fit the static rows
+    (single tall fingers up to STATIC_N_W_MAX / STATIC_P_W_MAX, docs/template.md)."""
+    nf = max(math.ceil(wn / STATIC_N_W_MAX - 1e-9), math.ceil(wp / STATIC_P_W_MAX - 1e-9))
     return Stage(nf, _per_finger(wn, nf), _per_finger(wp, nf))
 
 
@@ -80,5 +81,9 @@ def dlyclk_stages(drive):
     return tuple(Stage(1, W_MIN, W_MIN) for _ in range(DLY_STAGES)) + (inverter_stage(drive),)
 
 
-def tie_stage():
-    return Stage(1, W_MIN, W_MIN)
+def tie_stage(high):
+    """One finger: the diode-connected device at the minimum, the output device
+    (PMOS of TIEHI, NMOS of TIELO) as tall as the row allows, at no cost in width."""
+    if high:
+        return Stage(1, W_MIN, STATIC_P_W_MAX)
+    return Stage(1, STATIC_N_W_MAX, W_MIN)

@@ -26,6 +26,27 @@ P_W_MAX = 1.90                   # widest PMOS finger: diff bottom at 3.14
 CHANNEL_TRACKS = (2.21, 2.55, 2.89)
 GATE_CONTACT_TRACKS = (2.21, 2.55)   # licon.14 keeps poly contacts 0.19 from diff
 
+# Static stages (INV, BUF, CLKBUF, DLYCLK, TIE: layout/static.py, docs/template.md
+# "Static stages").  Fingers as tall as the rules allow, gate contacts in two bands
+# between N and P; the domino constants above are not used by static cells.
+STATIC_N_Y0 = 0.30               # NMOS diff bottom (drain li 0.17 from the VGND li rail: li.3)
+STATIC_GATE_Y = (2.58, 2.10)     # poly-contact licon centres: upper band, lower band
+#   upper: licon top 2.665, 0.235 from the PMOS diff at 2.90 (licon.9 + psdm.5a in Magic)
+#   lower: pad 0.21 below the upper pad (poly.2; pads 0.27 high, licon.8 / licon.8a)
+STATIC_N_Y1 = 1.825              # NMOS diff top at most: lower licon bottom 2.015 - 0.19 (licon.14)
+STATIC_P_Y0 = 2.90               # PMOS diff bottom at least: nwell edge 2.72 + 0.18 (difftap.8, hvtp.4)
+STATIC_P_Y1 = 5.17               # PMOS diff top (top licon 5.105: its li 0.17 below the VPWR li rail)
+STATIC_N_W_MAX = round(STATIC_N_Y1 - STATIC_N_Y0, 3)   # 1.525
+STATIC_P_W_MAX = round(STATIC_P_Y1 - STATIC_P_Y0, 3)   # 2.27
+STATIC_EDGE = 0.135              # diff to the cell edge: half of difftap.3 (0.27) for any neighbour
+STATIC_GATE_PITCH = 0.43         # licon 0.17 + 2 x licon.11 0.055 + gate 0.15
+STATIC_STEP_PITCH = 0.475        # across a shared column where finger heights differ:
+                                 # gate 0.15 + poly.4 0.075 + poly.7 0.25
+STATIC_END = 0.125               # diff past an end column centre: licon.5a 0.04 + 0.085
+STATIC_BAR_Y = 1.19              # met1 bar joining the drain columns of a stage (a met1 track)
+STATIC_PIN_Y = 2.55              # input pin: mcon on this met1 track ...
+STATIC_PIN_M1_Y = (2.04, 3.06)   # ... under a met1 pin strip (three met1 tracks) over a source column
+
 NWELL_Y0 = MID                   # nwell from the row middle ...
 NWELL_EXT = 0.19                 # ... past the top edge and both sides
 PWELL_LABEL_H = 0.34             # small pwell box carrying the VNB label
