@@ -50,15 +50,29 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
   x4, which makes HS's `CLKD` from `CLK` (six stages; measured to rise after every HS
   OR16's X at tt, ss and ff: [docs/clkd_cover.md](docs/clkd_cover.md)).  Static devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
 
-| cell | ours (um x um = um2) | sky130_fd_sc_hd (um2) |
-|---|---|---|
-| inv x1 | 1.38 x 5.44 = 7.51 | inv_1 1.38 x 2.72 = 3.75 |
-| inv x2 | 1.84 x 5.44 = 10.01 | inv_2 1.38 x 2.72 = 3.75 |
-| inv x4 | 2.30 x 5.44 = 12.51 | inv_4 2.30 x 2.72 = 6.26 |
-| inv x8 | 3.22 x 5.44 = 17.52 | inv_8 4.14 x 2.72 = 11.26 |
+| cell | ours (um x um = um2) | sky130_fd_sc_hd (um x um = um2) | ours / kit |
+|---|---|---|---|
+| inv x1 | 1.38 x 5.44 = 7.51 | inv_1 1.38 x 2.72 = 3.75 | 2.00 |
+| inv x2 | 1.38 x 5.44 = 7.51 | inv_2 1.38 x 2.72 = 3.75 | 2.00 |
+| inv x4 | 1.38 x 5.44 = 7.51 | inv_4 2.30 x 2.72 = 6.26 | 1.20 |
+| inv x8 | 2.30 x 5.44 = 12.51 | inv_8 4.14 x 2.72 = 11.26 | 1.11 |
+| buf x1 | 1.38 x 5.44 = 7.51 | buf_1 1.38 x 2.72 = 3.75 | 2.00 |
+| buf x2 | 1.84 x 5.44 = 10.01 | buf_2 1.84 x 2.72 = 5.00 | 2.00 |
+| buf x4 | 2.30 x 5.44 = 12.51 | buf_4 2.76 x 2.72 = 7.51 | 1.67 |
+| buf x8 | 3.22 x 5.44 = 17.52 | buf_8 5.52 x 2.72 = 15.01 | 1.17 |
+| clkbuf x2 | 1.84 x 5.44 = 10.01 | clkbuf_2 1.84 x 2.72 = 5.00 | 2.00 |
+| clkbuf x4 | 2.30 x 5.44 = 12.51 | clkbuf_4 2.76 x 2.72 = 7.51 | 1.67 |
+| clkbuf x8 | 4.14 x 5.44 = 22.52 | clkbuf_8 5.06 x 2.72 = 13.76 | 1.64 |
+| clkbuf x16 | 7.36 x 5.44 = 40.04 | clkbuf_16 9.20 x 2.72 = 25.02 | 1.60 |
+| tiehi x1 | 1.38 x 5.44 = 7.51 | conb_1 1.38 x 2.72 = 3.75 | 2.00 |
+| tielo x1 | 1.38 x 5.44 = 7.51 | conb_1 1.38 x 2.72 = 3.75 | 2.00 |
 
-Our row is twice as tall as hd's: the static cells pay that height; the domino cells
-with wide pull-down networks are what the tall row is for.
+Our row is twice as tall as hd's.  Static cells use that height for single tall fingers
+(NMOS up to 1.525 um, PMOS up to 2.27 um, on a 0.43 um gate pitch), so a drive adds width
+only once the fingers are at that limit; the narrowest cell is 3 sites, which is why x1
+and x2 cost 2x the kit's area (why 2 sites cannot hold an inverter, and the table
+before/after: [docs/template.md](docs/template.md#static-stages)).  The domino cells with
+wide pull-down networks are what the tall row is for.
 
 ## Sign-off (what `make test` checks)
 

@@ -15,11 +15,11 @@ from the GDS by KLayout (`make docs/template.png`):
 | VPWR rail | the same, centred on y = 5.44 | |
 | nwell | y 2.72 .. 5.63, x -0.19 .. W+0.19 (past the top edge and both sides, so abutting and flipped neighbours merge) | difftap.8, nwell.1 |
 | nsdm / psdm / hvtp | nsdm y 0..2.72, psdm and hvtp y 2.72..5.44, exactly the cell width (no overhang, so the TAP's swapped implants never overlap a neighbour's) | nsd/psd.5a, hvtp.4 |
-| NMOS rows | diffusion grows up from y = 0.36, finger W <= 1.50 um | |
-| PMOS rows | diffusion grows down from y = 5.04, finger W <= 1.90 um | |
-| channel | li1 tracks at y = 2.21, 2.55, 2.89; poly contacts only at 2.21 and 2.55 (licon.14 keeps them 0.19 from diffusion); npc band y 2.025..2.735 across the cell | |
-| columns | source/drain contacts at x = (c+1)*0.46, gates at x = (c+1)*0.46 + 0.23 | |
-| pins | inputs on li1 over the gate contact (x on 0.23 + k*0.46, y on 0.17 + k*0.34 track centres); outputs on met1 over the drain columns (x = k*0.46) and, for tie cells, li1 | reachable from met1 through mcon |
+| NMOS rows (domino) | diffusion grows up from y = 0.36, finger W <= 1.50 um | static stages: see "Static stages" |
+| PMOS rows (domino) | diffusion grows down from y = 5.04, finger W <= 1.90 um | |
+| channel (domino) | li1 tracks at y = 2.21, 2.55, 2.89; poly contacts only at 2.21 and 2.55 (licon.14 keeps them 0.19 from diffusion); npc band y 2.025..2.735 across the cell | |
+| columns (domino) | source/drain contacts at x = (c+1)*0.46, gates at x = (c+1)*0.46 + 0.23 | static stages use a 0.43 gate pitch |
+| pins | inputs on li1 over the gate contact (domino: x on 0.23 + k*0.46, y on 0.17 + k*0.34 track centres; static: see below); outputs on met1 over the drain columns (x = k*0.46) and, for tie cells, li1 | reachable from met1 through mcon |
 | VPB / VNB | VPB is a pin on nwell (top 0.34 um); VNB a pin on the substrate (122/16 pin + 64/59 label, which is how Magic names the substrate node) | |
 
 ## Supplies and row flipping
@@ -42,10 +42,98 @@ neighbouring rows can never meet corner to corner.  Tap distance: at most 14 um 
 to centre (`TAP_DISTANCE`); Magic's LU.2/LU.3 (every diffusion within 15 um of a tap)
 then hold with margin, and the sign-off arrays put a TAP every 7 um.
 
-## Stage layout
+## Static stages
 
-A static stage is a row of columns S D S D ... with gates between them; all fingers of
-a stage share one poly bar in the channel with one contact.  Drains connect N to P in
-met1; sources run li1 to the rails.  Consecutive stages share a source column when their
-finger widths are equal; otherwise the next stage starts two columns on (a width step
-beside a gate would break poly.4 or poly.7).
+INV, BUF, CLKBUF, DLYCLK and the tie cells (`idlekeeper/layout/static.py`, sizes from
+`idlekeeper/cells/sizing.py`) use the whole height of the row: every finger is one
+poly gate from the NMOS to the PMOS, as tall as the sizing asks, up to the limits
+below.  A drive adds width only when the fingers are at these limits.  The numbers
+are the `STATIC_*` constants of `template/row.py`; the domino constants above are
+not used by static cells.
+
+| item | value | rule |
+|---|---|---|
+| NMOS diffusion | y 0.30 .. at most 1.825: finger W <= 1.525 um | bottom: the drain li1 over its lowest licon keeps 0.17 from the VGND li1 rail (li.3, li.5); top: 0.19 below the lower gate contact (licon.14) |
+| PMOS diffusion | y at least 2.90 .. 5.17: finger W <= 2.27 um | bottom: nwell (from 2.72) encloses it by 0.18 (difftap.8), as hvtp does its gate (hvtp.4); top: the li1 of the top licon (at most 5.105) keeps 0.17 from the VPWR li1 rail |
+| gate contacts | two bands, licon centres y 2.58 (upper) and 2.10 (lower); poly pads 0.33 x 0.27 | upper licon top 2.665 is 0.235 from the PMOS (Magic's licon.9 + psdm.5a); lower pad 0.21 below the upper pad (poly.2, pads per licon.8 / licon.8a); NMOS top 0.19 below the lower licon (licon.14) |
+| npc | one rectangle over the contacts, 0.10 around each poly licon | licon.15; kept inside the cell |
+| gate pitch | 0.43 um: licon 0.17 + 2 x 0.055 + gate 0.15 | licon.1, licon.11, poly.1a |
+| end column | diffusion 0.04 past the licon in x, 0.06 in y | licon.5a, licon.5c; with licon.11 the diffusion runs 0.265 past an end gate (poly.7 asks 0.25) |
+| cell edge | diffusion at least 0.135 from the left and right edge | half of difftap.3 (0.27), so any two cells may abut |
+| shared column, heights differ | gate pitch 0.475: the taller diffusion starts 0.25 before its gate and 0.075 after the shorter stage's gate; licons of the shared column only where both diffusions are | poly.7, poly.4, licon.5a |
+| diffusion of two islands | 0.27 apart | difftap.3 |
+| rails | NMOS drain met1 from y 0.38, PMOS drain met1 up to 5.06 | m1.2 to the 0.48 rail |
+
+Columns are S D S ... or D S D ... (a choice per stage); stage k's contact sits on its
+first gate in band k % 2 (upper for the first stage), and the link from stage k-1's
+last drain to it is li1 in that band, so it passes the contacts of stage k-1 (in the
+other band) without meeting them.  Drains join N to P in met1 (output pins on the last
+stage's drain met1; a met1 bar at y 1.19 joins the drains of a multi-finger stage);
+sources run li1 to the rails.  A stage shares its first column with the stage before
+when both are sources: on the 0.43 pitch when the finger heights are equal, on 0.475
+when they differ; otherwise it starts a new island.  `layout/static.py` tries every
+choice of S-first / D-first per stage and keeps the narrowest (ties: the first stage
+starting with a source).  A contact on a gate 0.43 from another stage's gate is moved
+0.03 off the gate centre, away from it (poly.2: pad edge 0.22 from that gate).  The
+input pin is the li1 over the first stage's contact and a met1 strip (y 2.04 .. 3.06,
+three met1 tracks) over a source column of the first stage, joined through an mcon on
+the track y 2.55 and li1 in the band.  That column has no met1 of its own and is 0.43
+from the nearest drain met1 (0.2 um of space), so a via1 on the strip keeps 0.185 from
+it; when the first stage starts with a drain the strip sits between two drain columns
+and is reached from met2.  (With the pin on li1 alone, the detailed router of the block
+dropped its via stacks against the drain met1 of CTS's clock buffers and did not converge:
+10 shorts left after 10 iterations.)  Gates are off the 0.46 site grid: the pitch is 0.43.
+
+Finger counts: INV xd has 0.65d / 1.0d um (N / P), so x1 and x2 are one finger (x2:
+1.30 / 2.00), x4 two and x8 four fingers of 1.30 / 2.00; the PMOS limit decides
+(ceil(d / 2.27)).  A cell is `ceil((islands + 0.27 gaps + 2 x 0.135) / 0.46)` sites:
+one island of n fingers on one pitch is 0.25 + 0.43 n wide, so n = 1 and n = 2 both
+take 3 sites, n = 4 takes 5.
+
+**The narrowest INV x1 is 3 sites (1.38 um), not 2.**  One finger needs a contacted
+source and drain: 0.04 + 0.17 + 0.055 + 0.15 + 0.055 + 0.17 + 0.04 = 0.68 um of
+diffusion (licon.5a, licon.1, licon.11, poly.1a), and 0.135 to each cell edge
+(difftap.3 against any neighbour): 0.95 um > 0.92 um.  A device turned on its side
+(gate along x) needs W + 2 x 0.13 of poly (poly.8) kept 0.105 from the edge (poly.2
+against a neighbour's poly), W <= 0.45, less than the 0.65 / 1.0 of x1.  3 sites then
+hold two fingers exactly (0.25 + 2 x 0.43 + 0.27 = 1.38), which is why x2 and x4 are
+as wide as x1.
+
+**BUF x4 is 5 sites, 0.015 um over 4.**  Its first stage (x1, 0.65 / 1.00, a third of
+the second as the sizing says; the kit's buf_4 has the same first stage) is shorter
+than the second stage's fingers (1.30 / 2.00), so the shared column between them needs
+the 0.475 pitch: 0.25 + 0.475 + 0.43 + 2 x 0.215 + 0.27 = 1.855 um > 1.84.  With a
+first stage of x2 (same height as the second stage's fingers) it would take 4 sites
+(1.333 x the kit) at twice the input capacitance; not done.  BUF x1 and x2 have the
+same lower bound as INV x1 (3 sites; x2 needs the 0.475 step: 1.425 um, 4 sites).
+
+The tie cells keep the diode-connected device at the minimum (0.42) and draw the
+output device as tall as the row allows (TIEHI PMOS 2.27, TIELO NMOS 1.525) in the
+same 3 sites.
+
+Areas before (the 0.46-pitch layout with 1.50 / 1.90 fingers) and after, and the ratio
+to sky130_fd_sc_hd's cell of the same drive (hd cells are 2.72 um tall, ours 5.44):
+
+| cell | before (um2) | after (um2) | kit, same drive (um2) | before / kit | after / kit |
+|---|---|---|---|---|---|
+| inv x1 | 1.38 x 5.44 = 7.51 | 1.38 x 5.44 = 7.51 | inv_1: 1.38 x 2.72 = 3.75 | 2.00 | 2.00 |
+| inv x2 | 1.84 x 5.44 = 10.01 | 1.38 x 5.44 = 7.51 | inv_2: 1.38 x 2.72 = 3.75 | 2.67 | 2.00 |
+| inv x4 | 2.30 x 5.44 = 12.51 | 1.38 x 5.44 = 7.51 | inv_4: 2.30 x 2.72 = 6.26 | 2.00 | 1.20 |
+| inv x8 | 3.22 x 5.44 = 17.52 | 2.30 x 5.44 = 12.51 | inv_8: 4.14 x 2.72 = 11.26 | 1.56 | 1.11 |
+| inv x16 (outside the standard set) | 5.06 x 5.44 = 27.53 | 4.14 x 5.44 = 22.52 | inv_16: 7.36 x 2.72 = 20.02 | 1.37 | 1.12 |
+| buf x1 | 2.76 x 5.44 = 15.01 | 1.38 x 5.44 = 7.51 | buf_1: 1.38 x 2.72 = 3.75 | 4.00 | 2.00 |
+| buf x2 | 3.22 x 5.44 = 17.52 | 1.84 x 5.44 = 10.01 | buf_2: 1.84 x 2.72 = 5.00 | 3.50 | 2.00 |
+| buf x4 | 3.68 x 5.44 = 20.02 | 2.30 x 5.44 = 12.51 | buf_4: 2.76 x 2.72 = 7.51 | 2.67 | 1.67 |
+| buf x8 | 5.06 x 5.44 = 27.53 | 3.22 x 5.44 = 17.52 | buf_8: 5.52 x 2.72 = 15.01 | 1.83 | 1.17 |
+| buf x24 (outside the standard set) | 10.12 x 5.44 = 55.05 | 7.36 x 5.44 = 40.04 | - | - | - |
+| clkbuf x2 | 3.22 x 5.44 = 17.52 | 1.84 x 5.44 = 10.01 | clkbuf_2: 1.84 x 2.72 = 5.00 | 3.50 | 2.00 |
+| clkbuf x4 | 4.14 x 5.44 = 22.52 | 2.30 x 5.44 = 12.51 | clkbuf_4: 2.76 x 2.72 = 7.51 | 3.00 | 1.67 |
+| clkbuf x8 | 5.52 x 5.44 = 30.03 | 4.14 x 5.44 = 22.52 | clkbuf_8: 5.06 x 2.72 = 13.76 | 2.18 | 1.64 |
+| clkbuf x16 | 10.58 x 5.44 = 57.56 | 7.36 x 5.44 = 40.04 | clkbuf_16: 9.20 x 2.72 = 25.02 | 2.30 | 1.60 |
+| dlyclk x1 | 8.28 x 5.44 = 45.04 | 4.60 x 5.44 = 25.02 | - | - | - |
+| dlyclk x2 | 8.74 x 5.44 = 47.55 | 4.60 x 5.44 = 25.02 | - | - | - |
+| dlyclk x4 | 9.20 x 5.44 = 50.05 | 5.06 x 5.44 = 27.53 | - | - | - |
+| tiehi x1 | 1.38 x 5.44 = 7.51 | 1.38 x 5.44 = 7.51 | conb_1: 1.38 x 2.72 = 3.75 | 2.00 | 2.00 |
+| tielo x1 | 1.38 x 5.44 = 7.51 | 1.38 x 5.44 = 7.51 | conb_1: 1.38 x 2.72 = 3.75 | 2.00 | 2.00 |
+
+DLYCLK has no cell of the same function in the kit.
