@@ -134,7 +134,6 @@ def draw(cell, family, sz):
     flag_end = D.snap(x_last + 0.5) if hs else x_last
     right = max(x_last + D.END_EXT, flag_end + H) + D.EDGE - D.END_EXT
     W = draw_frame(cell, math.ceil(right / T.SITE_W - 1e-9))
-    cell.add("npc", 0, D.snap(tr["T1"] - H - 0.1), W, D.snap(tr["U2"] + H + 0.1))
 
     # ---------------------------------------------------------------- diffusion, gates, pads
     for isl in islands_n + [pk, ctl_p]:
@@ -230,6 +229,12 @@ def draw(cell, family, sz):
         src = ctl_xs[-1] if hs else ctl_xs[0]
         cell.add("li1", D.snap(gk.x - H), D.snap(tr["R"] - H), D.snap(src + H), D.snap(tr["R"] + H))
         cell.add("li1", D.snap(gk.x - H), D.snap(tr["U2"] - H), D.snap(gk.x + H), D.snap(tr["R"] + H))
+    # npc around every poly contact (licon.15), its ends at least 0.3 from the cell
+    # edges so a neighbour's npc keeps npc.2 (0.27) whatever it draws
+    pads = [r for r in cell.rects if r.layer == "licon1" and r.y0 >= round((tr["T1"] - H) * 1000) - 1
+            and r.y1 <= round((tr["U2"] + H) * 1000) + 1]
+    cell.add("npc", D.snap(min(r.x0 for r in pads) / 1000 - 0.1), D.snap(tr["T1"] - H - 0.1),
+             D.snap(max(r.x1 for r in pads) / 1000 + 0.1), D.snap(tr["U2"] + H + 0.1))
     cell.labels.append(("dyn", "li1", dyn_xs[0], y_dyn))
     if d1:
         cell.labels.append(("f", "li1", f_xs[0], Y_F))
