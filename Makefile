@@ -20,7 +20,7 @@ signoff: lib
 
 # the tests, then the list of figures not yet met (printed whatever the tests say)
 test: lib
-	IK_OUT=$(OUT) IK_JOBS=$(JOBS) $(PY) -m pytest -q -ra tests; s=$$?; \
+	IK_OUT=$(OUT) IK_JOBS=$(JOBS) $(PY) -m pytest -q -ra --durations=30 tests; s=$$?; \
 	$(PY) -m idlekeeper.targets $(OUT); exit $$s
 
 docs/targets.md: $(VENV)/.ok

@@ -71,7 +71,8 @@ def clkbuf_stages(drive):
     return (clock_stage(max(1, round(drive / 4))), clock_stage(drive))
 
 
-DLY_STAGES = 5   # minimum inverters before the output stage (an even chain in all)
+DLY_STAGES = 7   # minimum inverters before the output stage (an even chain in all); 5 left the
+                 # routed block's CLKD 25 ps early at an HS root once the tables came from R+C netlists
 
 
 def dlyclk_stages(drive):

@@ -127,13 +127,14 @@ def summary(path, name="dyn"):
 # totals on every cell.
 
 def _caps(path):
-    """[(line index, a, b, farad)] of the C cards."""
+    """[(line index, a, b, farad)] of the C cards, in node order (so sums over
+    them do not depend on the order Magic wrote them in)."""
     out = []
     for k, line in enumerate(open(path).read().splitlines()):
         f = line.split()
         if f and f[0][:1] in "Cc" and len(f) >= 4:
             out.append((k, f[1], f[2], _farad(f[3])))
-    return out
+    return sorted(out, key=lambda c: (min(c[1], c[2]), max(c[1], c[2]), c[3]))
 
 
 def _farad(s):
@@ -163,6 +164,34 @@ def net_caps(path):
     return tot
 
 
+def _canonical(lines):
+    """R and C cards sorted by their nodes and renumbered: Magic writes them in
+    an order that changes from run to run, and ngspice's last digits (the
+    leakage operating points) follow the order; sorted, the netlist and the
+    Liberty made from it are byte-identical between builds."""
+    cards = {"R": [], "C": []}
+    keep = []
+    for line in lines:
+        f = line.split()
+        kind = f[0][:1].upper() if f else ""
+        if kind in cards and len(f) >= 4 and not line.startswith("*"):
+            a, b = sorted(f[1:3])
+            cards[kind].append((a, b, f[3], f[4:]))
+            keep.append(kind)
+        else:
+            keep.append(line)
+    out, it = [], {k: iter(sorted(v)) for k, v in cards.items()}
+    num = {"R": 0, "C": 0}
+    for item in keep:
+        if item in ("R", "C"):
+            a, b, val, rest = next(it[item])
+            out.append(" ".join([f"{item}{num[item]}", a, b, val] + rest))
+            num[item] += 1
+        else:
+            out.append(item)
+    return out
+
+
 def correct(raw, plain, dst, sub="VNB"):
     """Write `dst`: the extresist netlist `raw` with each net's capacitance to
     `sub` scaled so that the net's total is the plain extraction's (`plain`).
@@ -180,6 +209,7 @@ def correct(raw, plain, dst, sub="VNB"):
         if n is not None:
             f = lines[k].split()
             lines[k] = " ".join([f[0], a, b, f"{c * factor[n] * 1e15:.6g}f"] + f[4:])
+    lines = _canonical(lines)
     lines.insert(1, f"* R+C: Magic extresist; capacitance to {sub} per net rescaled to the plain extraction's total "
                     "(extresist counts coupling twice, magic issue #550; idlekeeper/verify/rc.py)")
     tmp = f"{dst}.part"
