@@ -55,7 +55,7 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
   4, 8 sites.
 - Clock cells: `ik_clkbuf_<d>` at x2, x4, x8, x16 (P/N 3.4: rise and fall within 15% at
   tt for clock-tree input slews up to 0.15 ns, a test), and `ik_dlyclk_<d>` at x1, x2,
-  x4, which makes HS's `CLKD` from `CLK` (six stages; measured to rise after every HS
+  x4, which makes HS's `CLKD` from `CLK` (eight stages; measured to rise after every HS
   OR16's X at tt, ss and ff: [docs/clkd_cover.md](docs/clkd_cover.md)).  Static devices `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
 
 | cell | ours (um x um = um2) | sky130_fd_sc_hd (um x um = um2) | ours / kit |

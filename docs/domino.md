@@ -57,13 +57,15 @@ while `CLKD` is low P1 holds the keeper off; after it rises N1 passes X to the k
 gate (the contention-free start of evaluation of the paper).  The simulations use
 `CLKD` = `CLK` + 0.25 ns.
 
-`ik_dlyclk_<d>` makes `CLKD` from `CLK`: five minimum inverters (0.42 / 0.42 um, slow on
-purpose) and an output inverter of drive d, six stages in all.  CLKD must rise after an
+`ik_dlyclk_<d>` makes `CLKD` from `CLK`: seven minimum inverters (0.42 / 0.42 um, slow on
+purpose) and an output inverter of drive d, eight stages in all (six until the tables
+came from R+C netlists: then the routed block's CLK -> CLKD check, OpenSTA with SPEF,
+found CLKD 25 ps early at an HS OR16 root).  CLKD must rise after an
 evaluating cell's X has risen, or N1 passes a still-low X to the keeper gate and the
 keeper fights the evaluation.  [clkd_cover.md](clkd_cover.md) measures it on extracted
 netlists for every DLYCLK drive against every HS OR16 (the slowest evaluate path) at tt,
 ss and ff, and tests/test_clkd.py requires CLKD after X in every case; a DLYCLK with two
-stages instead of six is caught (CLKD 121 ps, X 288 ps at tt).  The first version had
+stages instead of eight is caught (on the first layout: CLKD 121 ps, X 288 ps at tt).  The first version had
 four stages: it covered ss but not tt (CLKD 253 ps, X 284 ps), because the minimum hvt
 PMOS slows more from tt to ss than the evaluate path does.
 
