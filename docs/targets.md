@@ -8,13 +8,10 @@ Targets set in the issues that the project has not met, with the value measured 
 | 8 | HS OR16 x4 area | <= 35 um2 | 57.56 um2 | lib/idlekeeper.lef SIZE |
 | 8 | HS OR4 x1 area | <= 15 um2 | 22.52 um2 | lib/idlekeeper.lef SIZE |
 | 8 | INV x1 area / sky130_fd_sc_hd__inv_1 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
-| 8 | INV x2 area / sky130_fd_sc_hd__inv_2 area | <= 1.5 x | 2.667 x | LEF SIZE, ours and the kit's |
-| 8 | INV x4 area / sky130_fd_sc_hd__inv_4 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
-| 8 | INV x8 area / sky130_fd_sc_hd__inv_8 area | <= 1.5 x | 1.556 x | LEF SIZE, ours and the kit's |
-| 8 | BUF x1 area / sky130_fd_sc_hd__buf_1 area | <= 1.5 x | 4 x | LEF SIZE, ours and the kit's |
-| 8 | BUF x2 area / sky130_fd_sc_hd__buf_2 area | <= 1.5 x | 3.5 x | LEF SIZE, ours and the kit's |
-| 8 | BUF x4 area / sky130_fd_sc_hd__buf_4 area | <= 1.5 x | 2.667 x | LEF SIZE, ours and the kit's |
-| 8 | BUF x8 area / sky130_fd_sc_hd__buf_8 area | <= 1.5 x | 1.833 x | LEF SIZE, ours and the kit's |
+| 8 | INV x2 area / sky130_fd_sc_hd__inv_2 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
+| 8 | BUF x1 area / sky130_fd_sc_hd__buf_1 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
+| 8 | BUF x2 area / sky130_fd_sc_hd__buf_2 area | <= 1.5 x | 2 x | LEF SIZE, ours and the kit's |
+| 8 | BUF x4 area / sky130_fd_sc_hd__buf_4 area | <= 1.5 x | 1.667 x | LEF SIZE, ours and the kit's |
 | 8 | every domino cell smaller than the kit's best composite of the same function and drive: domino cells not smaller | <= 0 cells | 41 cells | docs/vs_kit.md (characterize/vs_kit.py: LEF areas, kit best composite at tt and at ss) |
 | 8 | 3-stage OR8 FO3 chain, HS evaluate delay / kit best composite rise, tt and ss, RC extraction, matched input capacitance | <= 0.7 x | 1.28 x | docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; R+C extraction |
 | 8 | the same, HS evaluate delay / kit composite worst edge | <= 0.3 x | 0.619 x | docs/or8_chain.md, the larger of tt and ss; R+C extraction |
