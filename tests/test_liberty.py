@@ -1,5 +1,7 @@
-"""Liberty: readable without warnings, equal to the committed files, one arc
-per cell re-simulated within 10%, a halved delay caught."""
+"""Liberty: readable without warnings, equal to the committed files, sampled
+arcs re-simulated within 10%, a +30% point caught; content a user relies on
+(supplies, coverage, monotonic tables, internal energy, leakage states); the
+domino timing checks in OpenSTA."""
 import os
 import re
 import subprocess
@@ -13,7 +15,7 @@ from idlekeeper.characterize.libparse import parse
 from idlekeeper.verify import arc_check
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CORNERS = tuple(LIBERTY_CORNERS)
 TIMED = [c for c in CELLS if catalog.family(SPECS[c][0]).kind in ("logic", "domino")]
 
 

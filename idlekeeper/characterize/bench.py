@@ -1,184 +1,301 @@
-"""ngspice benches for Liberty tables: one ngspice process per cell and corner
-runs the whole slew x load grid (alterparam + reset, so the model library is
-loaded once), pin capacitances (AC) and, in the first run, energy per cycle
-and leakage states.
+"""ngspice benches for the Liberty tables.  One ngspice process per cell and
+corner loads the model library once and runs every point of the slew x load
+grid as its own `tran` (the sources' PWL times and the load are `alter`ed
+between runs), then the leakage operating points.
 
 Thresholds: delays 50% -> 50%, transitions 20% -> 80%; an input ramp of
-0 -> VDD in slew/0.6 has a 20-80% slew equal to the index value."""
+0 -> VDD in slew/0.6 has a 20-80% slew equal to the index value.
+
+Every point's timeline is built here, in Python, from the point's slew and
+load: each edge waits until the previous one has settled (SETTLE), so a slow
+input ramp or a heavy load never runs into the next edge (docs/characterization.md).
+
+Static cells: one cycle per sensitized case of every input (cells/logic.py:
+the side inputs set, then the input rises and falls).  Domino cells: one
+precharge/evaluate cycle per measured input (the input rises 0.1 ns after
+CLK, HS's CLKD rises only after X has settled, the input falls, then CLK
+falls: the precharge arc), a cycle for the CLK-rise arc (D1: input high
+during precharge; footless: input ramp together with the CLK ramp), and, in
+the first-load run of every slew, an idle cycle (only the clocks toggle).
+
+Energies are the supply charge times VDD over windows that tile the cycle;
+liberty.py turns them into internal energy."""
 import os
 import re
 
+from ..cells import logic
 from ..verify import simulate
 from ..verify.simulate import CORNERS, SPICE_LIB
 
-SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)          # ns, input transition index_1
-LOADS = (0.0005, 0.002, 0.006, 0.015, 0.04)   # pF per unit drive, index_2 (times the drive)
-CYCLE = 5.0                                    # ns per domino cycle
-FAST = 0.03                                    # ns, edges that are not the measured ones
-CLKD_DELAY = 0.25                              # ns
-ENERGY_SLEW, ENERGY_LOAD = 1, 2                # grid point of the energy / leakage run
-LIBERTY_CORNERS = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss", "ff_n40C_1v95": "ff"}
+# index_1, input transition (ns): the kit's
+SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+# index_1 of the domino data arcs (ns): up to DATA_MAX_SLEW, the max_transition of
+# a domino data pin.  Past it the evaluate delay falls with slower input ramps (the
+# pull-down turns on near its threshold, far below 50% VDD): docs/characterization.md
+DATA_SLEWS = (0.01, 0.0230506, 0.0531329, 0.0807, 0.122474, 0.186, 0.282311)   # the kit's first five, two between
+DATA_MAX_SLEW = DATA_SLEWS[-1]
+# index_2, output load (pF) per drive unit: the kit's inv_1 index
+LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284)
+FAST = 0.03           # ns: edges that are not the measured ones
+CLKD_DELAY = 0.25     # ns: CLKD falls this long after CLK (HS)
+IN_AFTER_CLK = 0.1    # ns: a domino input starts rising this long after CLK rises
+TMAX_NS, TMAX_PER_PF = 0.002, 0.5   # largest time step: 2 ps + 0.5 ns/pF x load per drive unit, about a
+                                    # tenth of the fastest output edge into it (10 ps steps put 10-15 ps edges 4-10% off)
+CAP_POINT = (2, 2)    # grid point of the pin-capacitance measurements (0.053 ns)
+SETUP_LOAD = 2        # load index of the setup/hold measurements (about FO4)
+LIBERTY_CORNERS = {   # Liberty name -> simulate.CORNERS key (the kit's names)
+    "tt_025C_1v80": "tt", "ss_100C_1v60": "ss", "ff_n40C_1v95": "ff",
+    "tt_100C_1v80": "tt_hot", "ss_n40C_1v60": "ss_cold", "ff_100C_1v95": "leak",
+}
 
 
 def loads(b):
-    return tuple(round(l * max(1, b.drive), 6) for l in LOADS)
+    return tuple(round(l * max(1, b.drive), 7) for l in LOADS)
 
 
-def _ramp(t, slew, v0, v1):
-    """PWL points of a ramp starting at t (ns) with 20-80% slew `slew` (ns or param)."""
-    return [(t, v0), (f"{t}n+{slew}/0.6", v1)]
+def settle(load_per_drive):
+    """ns an output needs to finish a transition into this load (per drive
+    unit): the slowest of our x1 outputs (HS x1) makes 12 ns/pF 20-80%, so
+    about 25 ns/pF to settle (16 ns/pF moved the next edge's delay by 13%)."""
+    return round(0.4 + 24.0 * load_per_drive, 4)
 
 
-def _pwl(name, node, pts, vdd):
-    """PWL source; its t=0 value is the parameter v0_<name> (0 unless a
-    leakage state sets it), which is what `op` sees."""
-    body = " ".join(f"{'{'}{t if isinstance(t, str) else f'{t}n'}{'}'} {v * vdd:.4g}" for t, v in pts)
-    return f"V{name} {node} 0 PWL(0 {{v0_{name.lower()}}} {body}) AC 0"
+def ramp(slew):
+    return round(slew / 0.6, 6)
+
+
+class Source:
+    """A PWL source built edge by edge (times in ns)."""
+
+    def __init__(self, name, node, v0=0.0):
+        self.name, self.node, self.pts = name, node, [(0.0, v0)]
+
+    @property
+    def level(self):
+        return self.pts[-1][1]
+
+    def edge(self, t, v, dur=FAST):
+        if v != self.level:
+            self.pts += [(t, self.level), (t + dur, v)]
+
+    def pwl(self, vdd):
+        return " ".join(f"{t:.5g}n {v * vdd:.4g}" for t, v in self.pts)
 
 
 def measured_inputs(b):
-    """Inputs with their own tables: every input of an AND-OR cell; of an OR
-    only A0 and A(n-1) (the others carry the nearer one's tables)."""
+    """Domino inputs with their own tables: every input of an AND-OR cell; of
+    an OR only A0 and A(n-1) (the others carry the nearer one's tables)."""
     ins = b.data_inputs
     if any(len(st) > 1 for st in b.stacks):
         return list(ins)
     return [ins[0]] + ([ins[-1]] if len(ins) > 1 else [])
 
 
-def domino_bench(b, vdd):
-    """Cycles of CYCLE ns: one per measured input (the first also measures the
-    CLK fall), then D1's CLK rise arc (quiet for the others), a quiet cycle (all
-    inputs 0) and one with all inputs 1.  The last two (energy) are simulated in
-    the first run only.  A measured input's stack partners rise 1.5 ns into its
-    cycle (precharge) so that it alone switches X."""
-    ins = b.data_inputs
+def static_cases(b):
+    """[(pin, output, sense, side assignment)] of a static cell, in a fixed order."""
+    out = []
+    for o in b.outputs:
+        for p in b.inputs:
+            for sense, sides in sorted(logic.arcs(b.function[o], b.inputs, p).items()):
+                out += [(p, o, sense, side) for side in sides]
+    return out
+
+
+class Point:
+    """The stimulus and the measurements of one grid point."""
+
+    def __init__(self, b, vdd, i, j):
+        self.b, self.vdd, self.i, self.j = b, vdd, i, j
+        self.r = ramp(SLEWS[i])                 # static inputs, clock edges
+        self.rd = ramp(DATA_SLEWS[i])           # domino data inputs
+        self.w = settle(LOADS[j])
+        self.src = {p: Source(p, f"in_{p}") for p in b.inputs}
+        self.meas = []
+        self.t = 0.0
+
+    def _cross(self, name, node, val, edge, td):
+        return f"v({node}) VAL={val * self.vdd:.4g} TD={td:.5g}n {edge}=1"
+
+    def delay(self, key, trig, trig_edge, targ, targ_edge, td, at=0.5):
+        self.meas.append(f"meas tran ik_{key} TRIG {self._cross(key, trig, 0.5, trig_edge, td)} "
+                         f"TARG {self._cross(key, targ, at, targ_edge, td)}")
+
+    def transition(self, key, node, edge, td):
+        a, z = (0.2, 0.8) if edge == "RISE" else (0.8, 0.2)
+        self.meas.append(f"meas tran ik_{key} TRIG {self._cross(key, node, a, edge, td)} "
+                         f"TARG {self._cross(key, node, z, edge, td)}")
+
+    def energy(self, key, t0, t1):
+        self.meas.append(f"meas tran ik_{key} INTEG i(VDD) FROM={t0:.5g}n TO={t1:.5g}n")
+
+    def charge(self, key, pin, t0, t1):
+        self.meas.append(f"meas tran ik_{key} INTEG i(V{pin}) FROM={t0:.5g}n TO={t1:.5g}n")
+
+    def suffix(self):
+        return f"_{self.i}_{self.j}"
+
+    @property
+    def cap_point(self):
+        return (self.i, self.j) == CAP_POINT
+
+
+def static_point(p):
+    """One cycle per sensitized case: side inputs set, W, the input rises,
+    W, the input falls, W."""
+    b, r, w, s = p.b, p.r, p.w, p.suffix()
+    o_node = "x"
+    capped = set()
+    for k, (pin, o, sense, side) in enumerate(static_cases(b)):
+        t0 = p.t
+        for q, v in side.items():
+            p.src[q].edge(t0, v)
+        p.src[pin].edge(t0, 0)
+        tr, tf = t0 + w, t0 + w + r + w
+        p.src[pin].edge(tr, 1, r)
+        p.src[pin].edge(tf, 0, r)
+        p.t = tf + r + w
+        out_on_rise = "RISE" if sense == "positive_unate" else "FALL"
+        out_on_fall = "FALL" if out_on_rise == "RISE" else "RISE"
+        for key, td, in_edge, out_edge in ((f"c{k}_inrise", tr, "RISE", out_on_rise),
+                                           (f"c{k}_infall", tf, "FALL", out_on_fall)):
+            p.delay(key + "_delay" + s, f"in_{pin}", in_edge, o_node, out_edge, td)
+            p.transition(key + "_tran" + s, o_node, out_edge, td)
+        p.energy(f"c{k}_inrise_energy" + s, tr, tf)
+        p.energy(f"c{k}_infall_energy" + s, tf, p.t)
+        if p.cap_point and pin not in capped:
+            capped.add(pin)
+            p.charge(f"q_rise_{pin}", pin, tr, tr + r + 0.05)
+            p.charge(f"q_fall_{pin}", pin, tf, tf + r + 0.05)
+
+
+def domino_point(p):
+    b, r, rd, w, s = p.b, p.r, p.rd, p.w, p.suffix()
+    pre = r + w + 0.3                      # precharge phase: a CLK fall ramp, X falls, the node recharges
+    clk = p.src["CLK"]
+    clkd = p.src.get("CLKD")
     measured = measured_inputs(b)
-    m = len(measured)
-    n_cyc = m + 3
-    d1 = "CLKD" not in b.clocks and b.family.name == "D1"
-    clk = []
-    for c in range(n_cyc):
-        t = c * CYCLE
-        if c == m and d1:
-            clk += _ramp(t + 2.0, "sl", 0, 1)
+    if p.j == 0:                           # idle cycle: only the clocks, both with the index slew
+        t0 = p.t
+        tcr = t0 + pre
+        clk.edge(tcr, 1, r)
+        tcf = tcr + 2 * r + 0.6
+        if clkd:
+            clkd.edge(tcr + r + CLKD_DELAY, 1, r)
+        clk.edge(tcf, 0, r)
+        end = tcf + pre + CLKD_DELAY + r
+        if clkd:
+            clkd.edge(tcf + CLKD_DELAY, 0, r)
+        p.energy(f"idle_rise_energy_{p.i}", tcr, tcf)
+        p.energy(f"idle_fall_energy_{p.i}", tcf, end)
+        if p.i == CAP_POINT[0]:
+            for c, tc in (("CLK", tcr), ("CLKD", tcr + r + CLKD_DELAY)):
+                if c in p.src:
+                    td = tcf - tcr
+                    p.charge(f"q_rise_{c}", c, tc, tc + r + 0.05)
+                    p.charge(f"q_fall_{c}", c, tc + td, tc + td + r + 0.05)
+        p.t = end
+    cycles = [(a, False) for a in measured] + [(measured[0], True)]
+    d1 = b.family.name == "D1"
+    for c, (a, clock_arc) in enumerate(cycles):
+        t0 = p.t
+        tcr = t0 + pre
+        side = b.side_inputs(a)
+        for q in side:                     # stack partners: high just before CLK rises
+            p.src[q].edge(tcr - 0.1, 1)
+        if clock_arc:
+            # CLK rises with the index slew and an input already high: D1's
+            # input through the precharge (its foot is off); a footless cell's
+            # input crosses 50% with CLK (it must not be high in precharge)
+            ta = tcr - 0.1 - FAST if d1 else tcr + r / 2 - FAST / 2
+            p.src[a].edge(ta, 1)
+            clk.edge(tcr, 1, r)
+            trig, td = "in_CLK", tcr
+            tx = max(tcr + r, ta + FAST) + w
         else:
-            clk += [(t + 2.0, 0), (t + 2.0 + FAST, 1)]
-        clk += _ramp(t + 4.2, "sl" if c <= m else f"{FAST}n", 1, 0)
-    src = [_pwl("CLK", "clk", clk, vdd)]
-    if "CLKD" in b.clocks:
-        pts = []
-        for c in range(n_cyc):
-            t = c * CYCLE
-            pts += [(t + 2.0 + CLKD_DELAY, 0), (t + 2.0 + CLKD_DELAY + FAST, 1),
-                    (t + 4.2 + CLKD_DELAY, 1), (t + 4.2 + CLKD_DELAY + FAST, 0)]
-        src.append(_pwl("CLKD", "clkd", pts, vdd))
-    for a in ins:
-        pts = []
-        for c, mi in enumerate(measured):
-            t = c * CYCLE
-            if a == mi:
-                pts += _ramp(t + 2.1, "sl", 0, 1) + [(t + 4.0, 1), (t + 4.0 + FAST, 0)]
-            elif a in b.side_inputs(mi):
-                pts += [(t + 1.5, 0), (t + 1.5 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
-        if d1 and a == ins[0]:
-            t = m * CYCLE
-            pts += [(t + 1.5, 0), (t + 1.5 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
-        t = (m + 2) * CYCLE
-        pts += [(t + 2.1, 0), (t + 2.1 + FAST, 1), (t + 4.0, 1), (t + 4.0 + FAST, 0)]
-        src.append(_pwl(a, f"in_{a}", pts, vdd))
-    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    first = measured[0]
-    meas = {
-        f"{first}_rise": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1",
-        f"{first}_x90": f"TRIG v(in_{first}) VAL={h} RISE=1 TARG v(x) VAL={0.9 * vdd:.4g} RISE=1",
-        f"{first}_rtran": f"TRIG v(x) VAL={lo} RISE=1 TARG v(x) VAL={hi} RISE=1",
-        "clkfall_fall": f"TRIG v(clk) VAL={h} FALL=1 TARG v(x) VAL={h} FALL=1",
-        "clkfall_ftran": f"TRIG v(x) VAL={hi} FALL=1 TARG v(x) VAL={lo} FALL=1",
-    }
-    for c, a in enumerate(measured[1:], start=2):
-        r = 1 + sum(a in b.side_inputs(e) for e in measured[:c - 1])   # its rises as a side input before
-        meas[f"{a}_rise"] = f"TRIG v(in_{a}) VAL={h} RISE={r} TARG v(x) VAL={h} RISE={c}"
-        meas[f"{a}_rtran"] = f"TRIG v(x) VAL={lo} RISE={c} TARG v(x) VAL={hi} RISE={c}"
-    if d1:
-        meas["clkrise_rise"] = f"TRIG v(clk) VAL={h} RISE={m + 1} TARG v(x) VAL={h} RISE={m + 1}"
-        meas["clkrise_rtran"] = f"TRIG v(x) VAL={lo} RISE={m + 1} TARG v(x) VAL={hi} RISE={m + 1}"
-    t3, t4 = (m + 1) * CYCLE, (m + 2) * CYCLE
-    energy = {"e_idle": (t3, t3 + CYCLE), "e_all": (t4, t4 + CYCLE)}   # whole cycles (ns)
-    nodes = {a: f"in_{a}" for a in ins}
-    nodes.update({"CLK": "clk", "CLKD": "clkd", "X": "x"})
-    tstop = (m + (1 if d1 else 0)) * CYCLE
-    return src, nodes, meas, energy, tstop, n_cyc * CYCLE
+            clk.edge(tcr, 1)
+            ta = tcr + IN_AFTER_CLK
+            p.src[a].edge(ta, 1, rd)
+            trig, td = f"in_{a}", ta
+            tx = ta + rd + w                # X has settled: HS's CLKD may rise
+        if clkd:
+            clkd.edge(tx, 1)
+        tfa = tx + 0.1
+        for q in (a, *side):
+            p.src[q].edge(tfa, 0)
+        tcf = tfa + 0.1
+        first = c == 0
+        clk.edge(tcf, 0, r if first else FAST)
+        if clkd:
+            clkd.edge(tcf + CLKD_DELAY, 0)
+        p.t = tcf
+        key = "clkrise" if clock_arc else a.lower()
+        p.delay(f"{key}_rise" + s, trig, "RISE", "x", "RISE", td)
+        p.transition(f"{key}_rtran" + s, "x", "RISE", td)
+        p.energy(f"{key}_energy" + s, td, tcf)
+        if not clock_arc and p.j == SETUP_LOAD:
+            p.delay(f"{key}_x90" + s, trig, "RISE", "x", "RISE", td, at=0.9)
+            p.delay(f"{key}_dyn90" + s, trig, "RISE", "xc.dyn", "FALL", td, at=0.9)
+        if not clock_arc and p.cap_point:
+            p.charge(f"q_rise_{a}", a, ta, ta + rd + 0.05)
+            p.charge(f"q_fall_{a}", a, tfa, tfa + FAST + 0.05)
+        if first:                           # the precharge arc: CLK falls with the index slew
+            p.delay("clkfall_fall" + s, "in_CLK", "FALL", "x", "FALL", tcf)
+            p.transition("clkfall_ftran" + s, "x", "FALL", tcf)
+            p.energy("clkfall_energy" + s, tcf, tcf + pre - 0.15)
+    p.t += pre + 0.05
 
 
-def static_bench(b, vdd):
-    """A rises at 0.5 ns, falls at 3.5 ns (both with the index slew)."""
-    a, o = b.inputs[0], b.outputs[0]
-    src = [_pwl(a, f"in_{a}", _ramp(0.5, "sl", 0, 1) + _ramp(3.5, "sl", 1, 0), vdd)]
-    inv = b.function[o].startswith("!")
-    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    out_r, out_f = ("FALL", "RISE") if inv else ("RISE", "FALL")
-    meas = {
-        f"{a}_{'fall' if inv else 'rise'}": f"TRIG v(in_{a}) VAL={h} RISE=1 TARG v(x) VAL={h} {out_r}=1",
-        f"{a}_{'rise' if inv else 'fall'}": f"TRIG v(in_{a}) VAL={h} FALL=1 TARG v(x) VAL={h} {out_f}=1",
-        f"{a}_rtran": f"TRIG v(x) VAL={lo} RISE=1 TARG v(x) VAL={hi} RISE=1",
-        f"{a}_ftran": f"TRIG v(x) VAL={hi} FALL=1 TARG v(x) VAL={lo} FALL=1",
-    }
-    energy = {"e_toggle": (0.3, 6.5)}
-    return src, {a: f"in_{a}", o: "x"}, meas, energy, 6.5, 6.5
+def grid_point(b, vdd, i, j):
+    p = Point(b, vdd, i, j)
+    (domino_point if b.kind == "domino" else static_point)(p)
+    return p
 
 
 def leakage_states(b):
-    """{state: {source: 0|1}} held for the DC leakage operating points."""
+    """{state: {pin: 0|1}} for the DC leakage operating points.  Static: every
+    input state.  Domino: precharged, evaluate with all inputs low (the node
+    held high by the keeper), evaluate with the first stack high, evaluate with
+    all inputs high."""
     if b.kind == "domino":
-        ins = {a: 0 for a in b.data_inputs}
+        ins0 = {a: 0 for a in b.data_inputs}
         clk0 = {c: 0 for c in b.clocks}
         clk1 = {c: 1 for c in b.clocks}
-        return {"precharged": {**clk0, **ins}, "evaluate_all0": {**clk1, **ins},
-                "evaluate_all1": {**clk1, **{a: 1 for a in b.data_inputs}}}
-    return {f"{b.inputs[0]}{v}": {b.inputs[0]: v} for v in (0, 1)} if b.inputs else {"static": {}}
-
-
-def tie_bench(b, vdd):
-    """No inputs: leakage only."""
-    return [], {b.outputs[0]: "x"}, {}, {}, 0, 0
+        first = {a: 1 for a in b.stacks[0]}
+        return {"precharged": {**clk0, **ins0}, "evaluate_low": {**clk1, **ins0},
+                "evaluate_first": {**clk1, **ins0, **first},
+                "evaluate_high": {**clk1, **{a: 1 for a in b.data_inputs}}}
+    import itertools
+    return {"".join(map(str, bits)): dict(zip(b.inputs, bits))
+            for bits in itertools.product((0, 1), repeat=len(b.inputs))}
 
 
 def deck(b, pex, corner):
     model, temp, vdd = CORNERS[corner]
-    bench = {"domino": domino_bench, "tie": tie_bench}.get(b.kind, static_bench)
-    src, nodes, meas, energy, tstop, tfull = bench(b, vdd)
     ld = loads(b)
-    v0 = " ".join(f"v0_{p.lower()}=0" for p in b.inputs)
+    nodes = {p: f"in_{p}" for p in b.inputs}
+    nodes.update({o: "x" for o in b.outputs})
     lines = [f"* idle-keeper characterization {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}",
-             f".temp {temp}", f".param sl={SLEWS[ENERGY_SLEW]}n cl={ld[ENERGY_LOAD]}p {v0}",
-             f"VDD vdd 0 {vdd}", f'.include "{pex}"', *src,
-             simulate._instance(b, pex, "c", nodes), "CL x 0 {cl}", ".control", "set noaskquit"]
-    # pin capacitance: AC at the t=0 operating point (CLK low: precharged / inputs low)
-    pins = [p for p in b.inputs]
-    for p in pins:
-        lines += [f"alter @V{p}[acmag]=1", "ac lin 1 1meg 1meg",
-                  f"let ik_cap_{p} = abs(imag(i(V{p})))/(2*pi*1e6)", f"print ik_cap_{p}", f"alter @V{p}[acmag]=0"]
-    for i, s in enumerate(SLEWS if meas else ()):
-        for j, l in enumerate(ld):
-            lines += [f"alterparam sl={s}n", f"alterparam cl={l}p", "reset"]
-            full = i == ENERGY_SLEW and j == ENERGY_LOAD
-            lines.append(f"tran 2p {tfull if full else tstop}n 0 10p")  # tmax 10 ps: transitions within ~5% of 2 ps steps
-            for k, m in meas.items():
-                lines.append(f"meas tran ik_{k}_{i}_{j} {m}")
-            if full:
-                for k, (t0, t1) in energy.items():
-                    lines.append(f"meas tran ik_{k} INTEG i(VDD) FROM={t0}n TO={t1}n")
+             f".temp {temp}", f"VDD vdd 0 {vdd}", f'.include "{pex}"']
+    lines += [f"V{p} in_{p} 0 PWL(0 0 1n 0)" for p in b.inputs]
+    lines += [simulate._instance(b, pex, "c", nodes), f"CL x 0 {ld[0]}p"]
+    if b.kind == "domino":        # the evaluate-state operating points start from a precharged node
+        lines.append(f".nodeset v(xc.dyn)={vdd}")
+    lines += [".control", "set noaskquit"]
+    if b.kind != "tie":
+        for i in range(len(SLEWS)):
+            for j in range(len(LOADS)):
+                p = grid_point(b, vdd, i, j)
+                lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
+                lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
     for state, vals in leakage_states(b).items():
-        lines += [f"alterparam v0_{p.lower()}={v * vdd}" for p, v in vals.items()]
-        lines += ["reset", "op", f"let ik_leak_{state} = -i(VDD)*{vdd}", f"print ik_leak_{state}"]
+        lines += [f"alter @V{q}[pwl] = [ 0 {v * vdd:.4g} 1n {v * vdd:.4g} ]" for q, v in vals.items()]
+        lines += ["op", f"let ik_leak_{state} = -i(VDD)*{vdd}", f"print ik_leak_{state}"]
     lines += ["quit", ".endc", ".end"]
-    if b.kind == "domino":  # start the evaluate-state operating points from a precharged node
-        lines.insert(7, f".nodeset v(xc.dyn)={vdd}")
     return "\n".join(lines) + "\n", vdd
 
 
 def run(b, pex, corner, workdir):
-    """Raw measurements: {name: value} (delays s, charges C, capacitances F)."""
+    """Raw measurements: {name: value} (delays s, charges C, energies J)."""
     text, vdd = deck(b, pex, corner)
     path = os.path.join(workdir, f"char_{b.layout.name}_{corner}.sp")
     rc, log = simulate.run_deck(text, path, workdir)

@@ -1,18 +1,32 @@
-"""Liberty (NLDM) from characterization measurements.
+"""Liberty (NLDM) from the characterization measurements (bench.py).
 
-Modelling (docs/characterization.md): static cells as usual.  Domino cells:
-  CLK, CLKD: clock pins (clock : true).
-  Ai -> X: combinational, positive_unate, rise tables only (evaluate).
-  CLK -> X: falling_edge (precharge: X falls after CLK falls), fall tables;
-            D1 also rising_edge (X rises after CLK rises with an input high).
-  Ai vs CLK: setup_falling, rise_constraint over the input slew: an input must
-            rise this long before CLK falls for X to reach 90% VDD before the
-            precharge starts (measured with A0 at the FO4-like load index).
-  OR: inputs other than A0 and A(n-1) carry the tables of the nearer of the two
-  (both measured); the re-simulation check picks inputs at random.  AND-OR:
-  every input measured, with its stack partners high.
-Units: ns, pF, V, nW; internal power in pJ per event."""
-from .bench import ENERGY_LOAD, LOADS, SLEWS, loads
+Modelling (docs/characterization.md):
+  Static cells: one timing group per input and sense (positive_unate /
+    negative_unate; XOR and MUX select inputs have both), each table the
+    slowest of the sensitized cases of that sense.
+  Domino cells: CLK, CLKD clock pins.
+    Ai -> X: combinational, positive_unate, rise tables (the evaluate edge);
+      index_1 up to DATA_MAX_SLEW, the pin's max_transition.  OR inputs other
+      than A0 and A(n-1) carry the nearer measured end's tables.
+    CLK -> X: falling_edge (precharge), and rising_edge (X rises when CLK
+      rises with an input already high).
+    Ai vs CLK: setup_falling (X at 90% VDD before CLK falls below 90% VDD);
+      footless cells also hold_rising (the node starts falling only after CLK
+      is above 90% VDD, so the precharge device is off); HS also
+      setup_rising against CLKD (X at 90% before CLKD reaches 10%).
+  Internal energy: the supply energy of the edge's window minus C_L VDD^2 / 2
+    (the energy STA adds as switching power for each edge of the output net):
+    positive on rising outputs, about -C_L VDD^2 / 2 on falling ones, as the
+    kit's tables.  CLK's own energy (only the clocks toggling; HS's CLKD edges
+    included) is the CLK pin's internal power, and the X arcs of CLK carry only
+    what a switching output adds to it.
+Units: ns, pF, V, nW; internal energy in pJ."""
+from . import bench
+from .bench import DATA_MAX_SLEW, DATA_SLEWS, LOADS, SETUP_LOAD, SLEWS, loads
+
+MAX_TRANSITION = 1.5      # ns, every pin (domino data pins: DATA_MAX_SLEW)
+CAP_LIMIT_SLEW = 3        # index of the input slew at which max_capacitance is read (0.122 ns)
+CLK_RAMP_90_50 = 0.4 / 0.6   # slew -> time a ramp takes from 90% (10%) to 50%
 
 HEADER = """library ({name}) {{
   technology (cmos);
@@ -32,6 +46,10 @@ HEADER = """library ({name}) {{
     voltage : {vdd};
   }}
   default_operating_conditions : {corner};
+  voltage_map (VPWR, {vdd});
+  voltage_map (VGND, 0);
+  voltage_map (VPB, {vdd});
+  voltage_map (VNB, 0);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -43,138 +61,265 @@ HEADER = """library ({name}) {{
   slew_derate_from_library : 1;
   default_max_transition : {maxtran};
   default_fanout_load : 1;
-  default_input_pin_cap : 0.002;
+  default_input_pin_cap : 0;
   default_output_pin_cap : 0;
-  default_inout_pin_cap : 0.002;
+  default_inout_pin_cap : 0;
   default_leakage_power_density : 0;
   default_cell_leakage_power : 0;
-  lu_table_template (ik_slew_load) {{
+  lu_table_template (ik_delay) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
-  lu_table_template (ik_setup) {{
-    variable_1 : constrained_pin_transition;
+  power_lut_template (ik_energy) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{slews}");
+    index_2 ("{loads}");
+  }}
+  power_lut_template (ik_pin_energy) {{
+    variable_1 : input_transition_time;
     index_1 ("{slews}");
   }}
+  lu_table_template (ik_constraint) {{
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("{slews}");
+    index_2 ("{data_slews}");
+  }}
 """
+
+PG_PINS = """    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+"""
+SUPPLY = '      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n'
 
 
 def num(v, unit=1.0):
     return f"{v / unit:.5g}"
 
 
-def _table(kind, values, cell_loads):
-    rows = ", \\\n          ".join('"' + ", ".join(num(v, 1e-9) for v in row) + '"' for row in values)
-    return (f"        {kind} (ik_slew_load) {{\n          index_2 (\"{', '.join(num(l) for l in cell_loads)}\");\n"
-            f"          values ({rows});\n        }}\n")
+def _row(values, unit=1.0):
+    return '"' + ", ".join(num(v, unit) for v in values) + '"'
 
 
-def _grid(m, key):
-    """5x5 values of measurement key.  Every point must have been measured;
-    transitions must be positive (a delay may be negative: a slow input ramp
-    can cross 50% after a light output does)."""
-    rows = [[m.get(f"{key}_{i}_{j}") for j in range(len(LOADS))] for i in range(len(SLEWS))]
+def _table(kind, template, rows, index_1=None, index_2=None, unit=1e-9):
+    idx = ""
+    if index_1 is not None:
+        idx += f"          index_1 ({_row(index_1)});\n"
+    if index_2 is not None:
+        idx += f"          index_2 ({_row(index_2)});\n"
+    body = ", \\\n          ".join(_row(r, unit) for r in rows)
+    return f"        {kind} ({template}) {{\n{idx}          values ({body});\n        }}\n"
+
+
+def grid(m, key, n1=len(SLEWS), n2=len(LOADS)):
+    """n1 x n2 values of measurement key_<i>_<j>; every point must be measured."""
+    rows = [[m.get(f"{key}_{i}_{j}") for j in range(n2)] for i in range(n1)]
     if any(v is None for row in rows for v in row):
         raise ValueError(f"characterization: {key} has unmeasured points")
-    if key.endswith("tran") and any(v <= 0 for row in rows for v in row):
-        raise ValueError(f"characterization: {key} has non-positive transitions")
     return rows
 
 
-def _timing(related, sense, ttype, tables, cell_loads):
-    out = [f"      timing () {{", f"        related_pin : \"{related}\";"]
+def _max(*grids):
+    return [[max(vals) for vals in zip(*rows)] for rows in zip(*grids)]
+
+
+def _mean(*grids):
+    return [[sum(vals) / len(vals) for vals in zip(*rows)] for rows in zip(*grids)]
+
+
+def internal(energy_grid, cell_loads, vdd, minus=None):
+    """Internal energy (J) from the supply-charge integrals (C, negative when
+    VDD delivers): -Q VDD - C_L VDD^2 / 2, less `minus` (per input-slew row)."""
+    return [[-q * vdd - l * 1e-12 * vdd * vdd / 2 - (minus[i] if minus else 0)
+             for q, l in zip(row, cell_loads)] for i, row in enumerate(energy_grid)]
+
+
+def _timing(related, sense, ttype, tables, cell_loads, index_1=SLEWS):
+    out = ["      timing () {", f"        related_pin : \"{related}\";"]
     if sense:
         out.append(f"        timing_sense : {sense};")
     out.append(f"        timing_type : {ttype};")
-    body = "".join(_table(k, v, cell_loads) for k, v in tables)
+    body = "".join(_table(k, "ik_delay", v, index_1, cell_loads) for k, v in tables)
     return "\n".join(out) + "\n" + body + "      }\n"
 
 
-def _setup(m, a):
-    """Setup of a data input against CLK falling: A 50% -> X 90%, per input slew."""
-    vals = [m.get(f"{a}_x90_{i}_{ENERGY_LOAD}") for i in range(len(SLEWS))]
-    if any(v is None or v <= 0 for v in vals):
-        raise ValueError(f"characterization: {a}_x90 has unmeasured points")
-    return ("      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_falling;\n"
-            f"        rise_constraint (ik_setup) {{\n          values (\"{', '.join(num(v, 1e-9) for v in vals)}\");\n"
-            "        }\n      }\n")
+def _power(related, tables, cell_loads, index_1=SLEWS):
+    rel = f"        related_pin : \"{related}\";\n" if related else ""
+    body = "".join(_table(k, "ik_energy", v, index_1, cell_loads, 1e-12) for k, v in tables)
+    return f"      internal_power () {{\n{rel}{body}      }}\n"
 
 
-def _when(state, b):
-    if b.kind == "domino":
-        clk = " & ".join(b.clocks)
-        nclk = " & ".join(f"!{c}" for c in b.clocks)
-        ins0 = " & ".join(f"!{a}" for a in b.data_inputs)
-        ins1 = " & ".join(b.data_inputs)
-        return {"precharged": f"{nclk} & {ins0}", "evaluate_all0": f"{clk} & {ins0}",
-                "evaluate_all1": f"{clk} & {ins1}"}[state]
-    a = b.inputs[0]
-    return a if state.endswith("1") else f"!{a}"
+def _constraint(related, ttype, values):
+    return (f"      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {ttype};\n"
+            + _table("rise_constraint", "ik_constraint", values) + "      }\n")
+
+
+def max_capacitance(tran_grids, cell_loads):
+    """The load at which the slowest output transition reaches MAX_TRANSITION
+    with a CAP_LIMIT_SLEW input (linear in load between table points), at most
+    the last load index."""
+    row = [max(g[CAP_LIMIT_SLEW][j] for g in tran_grids) * 1e9 for j in range(len(cell_loads))]
+    for j in range(1, len(row)):
+        if row[j] >= MAX_TRANSITION:
+            f = (MAX_TRANSITION - row[j - 1]) / (row[j] - row[j - 1])
+            return cell_loads[j - 1] + f * (cell_loads[j] - cell_loads[j - 1])
+    return cell_loads[-1]
+
+
+def _input_pin(p, m, vdd, extra="", max_tran=MAX_TRANSITION, clock=False, body="", measured_as=None):
+    """measured_as: the input whose capacitance this one has (an OR's inner inputs)."""
+    q = (measured_as or p).lower()
+    qr, qf = abs(m[f"q_rise_{q}"]) / vdd, abs(m[f"q_fall_{q}"]) / vdd
+    return (f"    pin ({p}) {{\n      direction : input;\n" + ("      clock : true;\n" if clock else "")
+            + SUPPLY + f"      capacitance : {num((qr + qf) / 2, 1e-12)};\n"
+            f"      rise_capacitance : {num(qr, 1e-12)};\n      fall_capacitance : {num(qf, 1e-12)};\n"
+            f"      max_transition : {num(max_tran)};\n{extra}{body}    }}\n")
+
+
+def _when(vals):
+    return "&".join(p if v else f"!{p}" for p, v in vals.items())
+
+
+def leakage(b, m):
+    states = bench.leakage_states(b)
+    leak = {s: m[f"leak_{s.lower()}"] for s in states}
+    out = [f"    cell_leakage_power : {num(sum(leak.values()) / len(leak) * 1e9)};"]
+    for s, vals in states.items():
+        if vals:
+            out.append(f"    leakage_power () {{\n      when : \"{_when(vals)}\";\n      value : {num(leak[s] * 1e9)};\n    }}")
+    return out
+
+
+def static_cell(b, m, vdd, L):
+    o_pins = []
+    cases = bench.static_cases(b)
+    ins = [_input_pin(p, m, vdd, clock=p in b.family.clock_pins) for p in b.inputs]
+    for o in b.outputs:
+        timing, power, trans = [], [], []
+        for p in b.inputs:
+            by_sense = {}
+            for k, (pin, out, sense, side) in enumerate(cases):
+                if pin == p and out == o:
+                    by_sense.setdefault(sense, []).append(k)
+            rise_e, fall_e = [], []
+            for sense, ks in sorted(by_sense.items()):
+                r_in, f_in = ("inrise", "infall") if sense == "positive_unate" else ("infall", "inrise")
+                tabs = [("cell_rise", _max(*(grid(m, f"c{k}_{r_in}_delay") for k in ks))),
+                        ("rise_transition", _max(*(grid(m, f"c{k}_{r_in}_tran") for k in ks))),
+                        ("cell_fall", _max(*(grid(m, f"c{k}_{f_in}_delay") for k in ks))),
+                        ("fall_transition", _max(*(grid(m, f"c{k}_{f_in}_tran") for k in ks)))]
+                trans += [tabs[1][1], tabs[3][1]]
+                timing.append(_timing(p, sense, "combinational", tabs, L).rstrip("\n"))
+                rise_e += [internal(grid(m, f"c{k}_{r_in}_energy"), L, vdd) for k in ks]
+                fall_e += [internal(grid(m, f"c{k}_{f_in}_energy"), L, vdd) for k in ks]
+            power.append(_power(p, [("rise_power", _mean(*rise_e)), ("fall_power", _mean(*fall_e))], L).rstrip("\n"))
+        o_pins.append(f"    pin ({o}) {{\n      direction : output;\n      function : \"{b.function[o]}\";\n" + SUPPLY
+                      + f"      max_capacitance : {num(max_capacitance(trans, L))};\n"
+                      f"      max_transition : {num(MAX_TRANSITION)};\n" + "\n".join(power + timing) + "\n    }\n")
+    return ins + o_pins
+
+
+def _measured_source(b, a):
+    """The measured input whose tables input `a` carries (itself, or an OR's nearer end)."""
+    measured = bench.measured_inputs(b)
+    if a in measured:
+        return a
+    ins = b.data_inputs
+    return measured[0] if ins.index(a) < len(ins) / 2 else measured[-1]
+
+
+def domino_cell(b, m, vdd, L):
+    footless = b.family.name != "D1" and (b.family.style or b.family.name) != "D1"
+    idle_rise = [-m[f"idle_rise_energy_{i}"] * vdd for i in range(len(SLEWS))]
+    idle_fall = [-m[f"idle_fall_energy_{i}"] * vdd for i in range(len(SLEWS))]
+    pins = []
+    for a in b.data_inputs:
+        src = _measured_source(b, a).lower()
+        x90 = [m[f"{src}_x90_{i}_{SETUP_LOAD}"] for i in range(len(DATA_SLEWS))]
+        dyn90 = [m[f"{src}_dyn90_{i}_{SETUP_LOAD}"] for i in range(len(DATA_SLEWS))]
+        checks = [_constraint("CLK", "setup_falling",
+                              [[x + CLK_RAMP_90_50 * s * 1e-9 for x in x90] for s in SLEWS])]
+        if footless:
+            checks.append(_constraint("CLK", "hold_rising",
+                                      [[CLK_RAMP_90_50 * s * 1e-9 - d for d in dyn90] for s in SLEWS]))
+        if "CLKD" in b.clocks:
+            checks.append(_constraint("CLKD", "setup_rising",
+                                      [[x + CLK_RAMP_90_50 * s * 1e-9 for x in x90] for s in SLEWS]))
+        pins.append(_input_pin(a, m, vdd, "".join(checks), max_tran=DATA_MAX_SLEW, measured_as=src))
+    for c in b.clocks:
+        pins.append(_input_pin(c, m, vdd, clock=True, body=_pin_power_1d(idle_rise, idle_fall) if c == "CLK" else ""))
+    timing, power, trans = [], [], []
+    for a in b.data_inputs:
+        src = _measured_source(b, a).lower()
+        rise, rtran = grid(m, f"{src}_rise", len(DATA_SLEWS)), grid(m, f"{src}_rtran", len(DATA_SLEWS))
+        if a.lower() == src:
+            trans.append(rtran)
+        timing.append(_timing(a, "positive_unate", "combinational",
+                              [("cell_rise", rise), ("rise_transition", rtran)], L, DATA_SLEWS).rstrip("\n"))
+        power.append(_power(a, [("rise_power", internal(grid(m, f"{src}_energy", len(DATA_SLEWS)), L, vdd))],
+                            L, DATA_SLEWS).rstrip("\n"))
+    ftran, crtran = grid(m, "clkfall_ftran"), grid(m, "clkrise_rtran")
+    trans += [ftran, crtran]
+    timing.append(_timing("CLK", None, "falling_edge",
+                          [("cell_fall", grid(m, "clkfall_fall")), ("fall_transition", ftran)], L).rstrip("\n"))
+    timing.append(_timing("CLK", None, "rising_edge",
+                          [("cell_rise", grid(m, "clkrise_rise")), ("rise_transition", crtran)], L).rstrip("\n"))
+    power.append(_power("CLK", [("rise_power", internal(grid(m, "clkrise_energy"), L, vdd, idle_rise)),
+                                ("fall_power", internal(grid(m, "clkfall_energy"), L, vdd, idle_fall))], L).rstrip("\n"))
+    pins.append(f"    pin (X) {{\n      direction : output;\n      function : \"{b.function['X']}\";\n" + SUPPLY
+                + f"      max_capacitance : {num(max_capacitance(trans, L))};\n"
+                f"      max_transition : {num(MAX_TRANSITION)};\n" + "\n".join(power + timing) + "\n    }\n")
+    return pins
+
+
+def _pin_power_1d(rise, fall):
+    return ("      internal_power () {\n" + _table("rise_power", "ik_pin_energy", [rise], SLEWS, unit=1e-12)
+            + _table("fall_power", "ik_pin_energy", [fall], SLEWS, unit=1e-12) + "      }\n")
 
 
 def cell(b, m, vdd):
+    """The Liberty group of one characterized cell."""
     L = loads(b)
-    name = b.layout.name
     area = b.layout.width / 1000 * b.layout.height / 1000
-    leak = {k[5:]: v for k, v in m.items() if k.startswith("leak_")}
-    out = [f"  cell ({name}) {{", f"    area : {area:.4f};",
-           f"    cell_leakage_power : {num(sum(leak.values()) / max(1, len(leak)) * 1e9)};"]
-    for state, v in leak.items():
-        if b.inputs:
-            out.append(f"    leakage_power () {{\n      when : \"{_when(state, b)}\";\n      value : {num(v * 1e9)};\n    }}")
+    out = [f"  cell ({b.layout.name}) {{", f"    area : {area:.4f};", *leakage(b, m), PG_PINS.rstrip("\n")]
     if b.kind == "tie":
-        out.append(f"    pin ({b.outputs[0]}) {{\n      direction : output;\n      function : \"{b.function[b.outputs[0]]}\";\n    }}")
-        return "\n".join(out) + "\n  }\n"
-    for p in b.inputs:
-        c = num(m[f"cap_{p.lower()}"], 1e-12)
-        if b.kind == "domino" and p in b.data_inputs:
-            out.append(f"    pin ({p}) {{\n      direction : input;\n      capacitance : {c};\n{_setup(m, b.data_inputs[0].lower())}    }}")
-            continue
-        clock = "      clock : true;\n" if p in b.clocks or p in b.family.clock_pins else ""
-        power = ""
-        if b.kind == "domino" and p == "CLK":
-            e = num(-m["e_idle"] * vdd / 2, 1e-12)
-            power = (f"      internal_power () {{\n        rise_power (scalar) {{ values (\"{e}\"); }}\n"
-                     f"        fall_power (scalar) {{ values (\"{e}\"); }}\n      }}\n")
-        out.append(f"    pin ({p}) {{\n      direction : input;\n{clock}      capacitance : {c};\n{power}    }}")
-    o = b.outputs[0]
-    out.append(f"    pin ({o}) {{\n      direction : output;\n      function : \"{b.function[o]}\";\n"
-               f"      max_capacitance : {num(L[-1])};")
-    if b.kind == "domino":
-        first, last = b.data_inputs[0], b.data_inputs[-1]
-        for k, a in enumerate(b.data_inputs):
-            if f"{a.lower()}_rise_0_0" in m:       # measured on its own
-                src = a
-            else:                                  # an OR's inner input: the nearer measured end
-                src = first if k < len(b.data_inputs) / 2 else last
-            out.append(_timing(a, "positive_unate", "combinational",
-                               [("cell_rise", _grid(m, f"{src.lower()}_rise")),
-                                ("rise_transition", _grid(m, f"{src.lower()}_rtran"))], L).rstrip("\n"))
-        out.append(_timing("CLK", None, "falling_edge",
-                           [("cell_fall", _grid(m, "clkfall_fall")), ("fall_transition", _grid(m, "clkfall_ftran"))], L).rstrip("\n"))
-        if "clkrise_rise_0_0" in m:
-            out.append(_timing("CLK", None, "rising_edge",
-                               [("cell_rise", _grid(m, "clkrise_rise")), ("rise_transition", _grid(m, "clkrise_rtran"))], L).rstrip("\n"))
-        e = num(-(m["e_all"] - m["e_idle"]) * vdd, 1e-12)
-        out.append(f"      internal_power () {{\n        related_pin : \"{first}\";\n"
-                   f"        rise_power (scalar) {{ values (\"{e}\"); }}\n        fall_power (scalar) {{ values (\"0\"); }}\n      }}")
+        o = b.outputs[0]
+        out.append(f"    pin ({o}) {{\n      direction : output;\n      function : \"{b.function[o]}\";\n{SUPPLY}    }}")
     else:
-        a = b.inputs[0]
-        inv = b.function[o].startswith("!")
-        out.append(_timing(a, "negative_unate" if inv else "positive_unate", "combinational",
-                           [("cell_rise", _grid(m, f"{a.lower()}_rise")), ("rise_transition", _grid(m, f"{a.lower()}_rtran")),
-                            ("cell_fall", _grid(m, f"{a.lower()}_fall")), ("fall_transition", _grid(m, f"{a.lower()}_ftran"))],
-                           L).rstrip("\n"))
-        e = num(-m["e_toggle"] * vdd / 2, 1e-12)
-        out.append(f"      internal_power () {{\n        related_pin : \"{a}\";\n"
-                   f"        rise_power (scalar) {{ values (\"{e}\"); }}\n        fall_power (scalar) {{ values (\"{e}\"); }}\n      }}")
-    out.append("    }")
+        out += [t.rstrip("\n") for t in (domino_cell if b.kind == "domino" else static_cell)(b, m, vdd, L)]
     return "\n".join(out) + "\n  }\n"
 
 
+def physical_cell(b):
+    """TAP and FILL: area and supplies only."""
+    return (f"  cell ({b.layout.name}) {{\n    area : {b.layout.width * b.layout.height / 1e6:.4f};\n"
+            f"    cell_leakage_power : 0;\n{PG_PINS}  }}\n")
+
+
 def library(name, corner_name, temp, vdd, cells_text):
-    head = HEADER.format(name=name, corner=corner_name, temp=temp, vdd=vdd, maxtran=SLEWS[-1] * 1.5,
-                         slews=", ".join(num(s) for s in SLEWS), loads=", ".join(num(l) for l in LOADS))
+    head = HEADER.format(name=name, corner=corner_name, temp=temp, vdd=vdd, maxtran=num(MAX_TRANSITION),
+                         slews=", ".join(num(s) for s in SLEWS), loads=", ".join(num(l) for l in LOADS),
+                         data_slews=", ".join(num(s) for s in DATA_SLEWS))
     return head + "".join(cells_text) + "}\n"
+

@@ -6,6 +6,7 @@ import sys
 
 from ..cells import catalog
 from ..views import datasheet
+from . import bench
 from .libparse import parse, table
 
 TT = "tt_025C_1v80"
@@ -20,37 +21,55 @@ def _pin(cell, name):
     return p[0] if p else None
 
 
-def _scalar(g, kind):
-    return float(g.find(kind)[0].attrs["values"][0]) if g.find(kind) else 0.0
+SLEW_I, LOAD_J = 2, 2    # the report point: input slew 0.053 ns, load 0.0036 pF per drive unit
+
+
+def _power(pin, related, kind):
+    """The table value of `kind` (rise_power/fall_power) at the report point, pJ."""
+    for g in pin.find("internal_power"):
+        if g.attrs.get("related_pin") == related and g.find(kind):
+            i2, v = table(g.find(kind)[0])
+            return v[0][SLEW_I] if i2 is None else v[SLEW_I][LOAD_J]     # input pins: over slew only
+    return 0.0
+
+
+def cycle_energy(cell, vdd, load_pf):
+    """(idle, switching) energy per domino cycle in pJ from the Liberty: the
+    CLK pin's rise and fall energies; with A0 -> X rise and CLK -> X fall
+    added, and the load's C V^2 (the switching energy STA adds)."""
+    clk = _pin(cell, "CLK")
+    idle = _power(clk, None, "rise_power") + _power(clk, None, "fall_power")
+    x, a0 = _pin(cell, "X"), cell.find("pin")[0].args[0]
+    sw = idle + _power(x, a0, "rise_power") + _power(x, "CLK", "fall_power") + load_pf * vdd * vdd
+    return idle, sw
 
 
 def clock_cost(out):
     """Per domino cell at tt: CLK and CLKD capacitance (fF) and energy per cycle (fJ),
     without and with the output switching."""
     lib = _lib(out)
+    vdd = float(lib.attrs["nom_voltage"])
     rows = []
     for f, d, fi in catalog.standard_set():
         b = catalog.build(f, d, fi)
         if b.kind != "domino":
             continue
         c = lib.find("cell", b.layout.name)[0]
-        clk = _pin(c, "CLK")
-        clkd = _pin(c, "CLKD")
-        ip = clk.find("internal_power")[0]
-        e_idle = _scalar(ip, "rise_power") + _scalar(ip, "fall_power")
-        xp = _pin(c, "X").find("internal_power")[0]
-        e_sw = e_idle + _scalar(xp, "rise_power")
+        clk, clkd = _pin(c, "CLK"), _pin(c, "CLKD")
+        idle, sw = cycle_energy(c, vdd, bench.loads(b)[LOAD_J])
         rows.append((b.layout.name, f, len(b.data_inputs), d, float(clk.attrs["capacitance"]) * 1e3,
-                     float(clkd.attrs["capacitance"]) * 1e3 if clkd else None, e_idle * 1e3, e_sw * 1e3))
+                     float(clkd.attrs["capacitance"]) * 1e3 if clkd else None, idle * 1e3, sw * 1e3))
     return rows
 
 
 def clock_cost_md(out):
     lines = ["# Clock cost of the domino cells (tt_025C_1v80)", "",
-             "Generated from lib/idlekeeper__tt_025C_1v80.lib by `make docs/clock_cost.md`.  Capacitance: AC at the "
-             "precharge operating point.  Energy per cycle from VDD over one 5 ns precharge/evaluate cycle: idle "
-             "(all inputs low, only the clocks toggle) and switching (all inputs rise during evaluate, X rises and is "
-             "precharged back).  Input slew 0.05 ns, load 0.006 pF per drive unit.", "",
+             "Generated from lib/idlekeeper__tt_025C_1v80.lib by `make docs/clock_cost.md`.  Capacitance: the "
+             "charge the pin takes on its edges over VDD (mean of rise and fall).  Energy per cycle from the Liberty's "
+             f"internal energy at input slew {bench.SLEWS[SLEW_I]:g} ns (data {bench.DATA_SLEWS[SLEW_I]:g} ns) and load "
+             f"{bench.LOADS[LOAD_J]:g} pF per drive unit: idle (all inputs low, only the clocks toggle: CLK's rise and "
+             "fall energy, HS's CLKD included) and switching (A0 rises during evaluate, X rises and is precharged back: "
+             "idle plus the two X arcs plus the load's C VDD^2).", "",
              "| cell | family | fan-in | drive | CLK (fF) | CLKD (fF) | energy idle (fJ) | energy switching (fJ) |",
              "|---|---|---|---|---|---|---|---|"]
     for n, f, fi, d, cclk, cclkd, ei, es in clock_cost(out):
@@ -70,7 +89,7 @@ def datasheets(out, specs=None):
         n = b.layout.name
         c = lib.find("cell", n)[0]
         res = rep["cells"].get(n, {})
-        extra = [f"area {float(c.attrs['area']):.2f} um2, leakage {float(c.attrs['cell_leakage_power']):.3g} nW (tt, mean of states)"]
+        extra = [f"area {float(c.attrs['area']):.2f} um2, leakage {float(c.attrs['cell_leakage_power']):.3g} nW (tt, mean of the `when` states)"]
         caps = [f"{p.args[0]} {float(p.attrs['capacitance']) * 1e3:.2f} fF" for p in c.find("pin") if "capacitance" in p.attrs]
         if caps:
             extra.append("pin capacitance (tt): " + ", ".join(caps))
@@ -79,15 +98,15 @@ def datasheets(out, specs=None):
                 for g in t.groups:
                     if g.kind.startswith("cell_"):
                         i2, v = table(g)
+                        slew = g.attrs["index_1"][0].split(",")[SLEW_I].strip()
                         extra.append(f"{t.attrs['related_pin']}->{p.args[0]} {t.attrs['timing_type']} {g.kind} (ns), "
-                                     f"slew 0.15 ns, loads {', '.join(f'{x:g}' for x in i2)} pF: "
-                                     + ", ".join(f"{x:.3f}" for x in v[2]))
+                                     f"slew {slew} ns, loads {', '.join(f'{x:g}' for x in i2)} pF: "
+                                     + ", ".join(f"{x:.3f}" for x in v[SLEW_I]))
                         break
         if b.kind == "domino":
-            xp = _pin(c, "X").find("internal_power")
-            cp = _pin(c, "CLK").find("internal_power")
-            e_idle = _scalar(cp[0], "rise_power") + _scalar(cp[0], "fall_power")
-            extra.append(f"energy per cycle (tt): idle {e_idle * 1e3:.1f} fJ, switching {(e_idle + _scalar(xp[0], 'rise_power')) * 1e3:.1f} fJ")
+            idle, sw = cycle_energy(c, float(lib.attrs["nom_voltage"]), bench.loads(b)[LOAD_J])
+            extra.append(f"energy per cycle (tt, slew {bench.SLEWS[SLEW_I]:g} ns, load {bench.loads(b)[LOAD_J]:g} pF): "
+                         f"idle {idle * 1e3:.1f} fJ, switching {sw * 1e3:.1f} fJ")
             nm = res.get("nm", {})
             extra.append("noise margin all/single inputs (V): " + ", ".join(
                 f"{k} {v['all']:.3f}/{v['single']:.3f}" for k, v in nm.items() if v.get("all") is not None))

@@ -70,8 +70,7 @@ def _characterize(out, jobs, specs, seed):
             texts = []
             for b in builts:
                 if b.kind in ("tap", "fill"):
-                    texts.append(f"  cell ({b.layout.name}) {{\n    area : {b.layout.width * b.layout.height / 1e6:.4f};\n"
-                                 f"    cell_leakage_power : 0;\n  }}\n")
+                    texts.append(liberty.physical_cell(b))
                     continue
                 m, _ = futs[(b.layout.name, lc)].result()
                 texts.append(liberty.cell(b, m, vdd))

@@ -49,7 +49,7 @@ KIT = "sky130_fd_sc_hd__"
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}     # ours and the kit's, same names
 # the two (input slew ns, output load pF per drive unit) points: both are index
 # points of our tables (bench.SLEWS, bench.LOADS), so our figures are table values
-POINTS = ((0.05, 0.002), (0.15, 0.015))
+POINTS = ((0.0531329, 0.00356533), (0.122474, 0.00952062))
 KIT_DRIVES = (1, 2, 4, 8)
 
 # candidate composites per function: levels from the inputs to X, each

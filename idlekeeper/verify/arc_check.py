@@ -17,6 +17,7 @@ power tables."""
 import os
 import random
 
+from ..cells import logic
 from ..characterize.libparse import parse, table
 from . import simulate
 from .simulate import CORNERS, SPICE_LIB
@@ -28,18 +29,18 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 
 
 def arcs(lib, cell):
-    """[(related_pin, timing_type, edge, index_1, index_2, delays, transitions or None)]."""
+    """[(related_pin, timing_type, edge, index_1, index_2, delays, transitions or None, timing_sense)]."""
     c = lib.find("cell", cell)[0]
-    i1 = [float(x) for x in lib.find("lu_table_template")[0].attrs["index_1"][0].split(",")]
     out = []
     for pin in c.find("pin"):
         for t in pin.find("timing"):
-            tabs = {g.kind: table(g) for g in t.groups if g.kind in EDGE_TABLES["rise"] + EDGE_TABLES["fall"]}
+            tabs = {g.kind: g for g in t.groups if g.kind in EDGE_TABLES["rise"] + EDGE_TABLES["fall"]}
             for edge, (dk, tk) in EDGE_TABLES.items():
                 if dk in tabs:
-                    i2, vals = tabs[dk]
+                    i1 = [float(x) for x in tabs[dk].attrs["index_1"][0].split(",")]
+                    i2, vals = table(tabs[dk])
                     out.append((t.attrs["related_pin"], t.attrs["timing_type"], edge, i1, i2, vals,
-                                tabs[tk][1] if tk in tabs else None))
+                                table(tabs[tk])[1] if tk in tabs else None, t.attrs.get("timing_sense")))
     return out
 
 
@@ -70,64 +71,92 @@ def catch_rate(arc_list, point):
     return 0.0
 
 
-def _point(b, pex, corner, arc, slew_ns, load_pf, k):
-    """Netlist lines of one point (nodes suffixed _k) and its two measurements."""
+def _settle(b, load_pf):
+    """ns for an output to settle into load_pf (generous: 30 ns/pF per drive unit)."""
+    return 0.5 + 30.0 * load_pf / max(1, b.drive)
+
+
+def _point(b, pex, corner, arc, slew_ns, load_pf, k, side):
+    """Netlist lines of one point (nodes suffixed _k), its two measurements and
+    the time it needs (ns).  Static arcs: `side` holds the other inputs."""
     _, _, vdd = CORNERS[corner]
     rel, ttype, edge = arc[0], arc[1], arc[2]
     ramp = slew_ns / 0.6
+    w = _settle(b, load_pf)
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     y = f"y_{k}"
     src, nodes = {}, {p: "0" for p in b.inputs}
     if b.kind == "domino":
         nodes.update({p: f"n_{p}_{k}" for p in b.inputs})
-        if rel != "CLK":                      # data arc: evaluate after a precharge
+        footless = b.family.name != "D1"
+        if rel not in b.clocks:               # data arc: evaluate after a precharge
             src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd})"
             src[rel] = f"PWL(0 0 1.1n 0 {1.1 + ramp:.4f}n {vdd})"
             for p in b.side_inputs(rel):      # AND-OR: its stack partners high from the start
                 src[p] = f"{vdd}"
             trig = f"v(n_{rel}_{k}) VAL={h} RISE=1"
-        elif ttype == "falling_edge":         # precharge arc: X high, then CLK falls
-            src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd} 2.7n {vdd} {2.7 + ramp:.4f}n 0)"
-            src[b.data_inputs[0]] = f"PWL(0 0 1.1n 0 1.13n {vdd} 2.5n {vdd} 2.53n 0)"
+            t_x = 1.1 + ramp + w
+        elif ttype == "falling_edge":         # precharge arc: X high and settled, then CLK falls
+            t_f = 1.5 + w
+            src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd} {t_f:.4f}n {vdd} {t_f + ramp:.4f}n 0)"
+            for p in (b.data_inputs[0], *b.side_inputs(b.data_inputs[0])):   # low again before CLK falls
+                src[p] = f"PWL(0 0 1.1n 0 1.13n {vdd} {t_f - 0.2:.4f}n {vdd} {t_f - 0.17:.4f}n 0)"
+            trig = f"v(n_CLK_{k}) VAL={h} FALL=1"
+            t_x = 1.4
+            w = w + ramp
+        else:                                 # rising_edge: an input high when CLK rises
+            src["CLK"] = f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})"
+            t_in = 1 + ramp / 2 - 0.015 if footless else 0.5   # footless: crossing 50% with CLK
+            src[b.data_inputs[0]] = f"PWL(0 0 {t_in:.4f}n 0 {t_in + 0.03:.4f}n {vdd})"
             for p in b.side_inputs(b.data_inputs[0]):
                 src[p] = f"{vdd}"
-            trig = f"v(n_CLK_{k}) VAL={h} FALL=1"
-        else:                                 # D1 rising_edge: input high in precharge
-            src["CLK"] = f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})"
-            src[b.data_inputs[0]] = f"PWL(0 0 0.5n 0 0.53n {vdd})"
             trig = f"v(n_CLK_{k}) VAL={h} RISE=1"
-        if "CLKD" in b.clocks:
-            src["CLKD"] = f"PWL(0 0 1.25n 0 1.28n {vdd} 2.95n {vdd} 2.98n 0)"
+            t_x = 1 + ramp + w
+        if "CLKD" in b.clocks:                # HS: CLKD rises once X has settled (and falls 0.25 ns after CLK)
+            fall = f" {t_f + 0.25:.4f}n {vdd} {t_f + 0.28:.4f}n 0" if ttype == "falling_edge" else ""
+            src["CLKD"] = f"PWL(0 0 {t_x:.4f}n 0 {t_x + 0.03:.4f}n {vdd}{fall})"
         for p in b.inputs:                    # every other input held low, never left floating
             src.setdefault(p, "0")
+        t_end = t_x + w + 0.5
     else:
-        a = b.inputs[0]
-        nodes = {a: f"n_in_{k}"}
-        inv = b.function[b.outputs[0]].startswith("!")
-        in_rises = (edge == "rise") != inv
+        a = rel
+        nodes.update({p: f"n_{p}_{k}" for p in side})
+        src.update({p: f"{vdd if v else 0}" for p, v in side.items()})
+        nodes[a] = f"n_in_{k}"
+        in_rises = (edge == "rise") == (arc[7] == "positive_unate")
         src[a] = (f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})" if in_rises else f"PWL(0 {vdd} 1n {vdd} {1 + ramp:.4f}n 0)")
         trig = f"v(n_in_{k}) VAL={h} {'RISE' if in_rises else 'FALL'}=1"
+        t_end = 1 + ramp + w
     nodes[b.outputs[0]] = y
     e = "RISE" if edge == "rise" else "FALL"
     a, z = (lo, hi) if edge == "rise" else (hi, lo)
     lines = [simulate._instance(b, pex, f"dut{k}", nodes), f"CY{k} {y} 0 {load_pf}p"]
-    lines += [f"V{p}_{k} {nodes[p]} 0 {w}" for p, w in src.items()]
+    lines += [f"V{p}_{k} {nodes[p]} 0 {w_}" for p, w_ in src.items()]
     meas = [f"meas tran ik_{b.layout.name}__delay__{k} TRIG {trig} TARG v({y}) VAL={h} {e}=1",
             f"meas tran ik_{b.layout.name}__tran__{k} TRIG v({y}) VAL={a} {e}=1 TARG v({y}) VAL={z} {e}=1"]
-    return lines, meas
+    return lines, meas, t_end
+
+
+def sides(b, arc):
+    """The side-input assignments a static arc's table is the slowest of
+    (cells/logic.py); [{}] for domino arcs."""
+    if b.kind == "domino":
+        return [{}]
+    return logic.arcs(b.function[b.outputs[0]], b.inputs, arc[0])[arc[7]]
 
 
 def _deck(b, pex, corner, points):
-    """points: [(arc, slew ns, load pF)], each on its own copy of the cell."""
+    """points: [(arc, slew ns, load pF, side)], each on its own copy of the cell."""
     model, temp, vdd = CORNERS[corner]
     lines = [f"* arc check {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}",
              f"VDD vdd 0 {vdd}", f'.include "{pex}"']
-    meas = []
-    for k, (arc, slew, load) in enumerate(points):
-        ln, ms = _point(b, pex, corner, arc, slew, load, k)
+    meas, t_end = [], 0
+    for k, (arc, slew, load, side) in enumerate(points):
+        ln, ms, t = _point(b, pex, corner, arc, slew, load, k, side)
         lines += ln
         meas += ms
-    lines += [".control", "tran 1p 6n", *meas, "quit", ".endc", ".end"]
+        t_end = max(t_end, t)
+    lines += [".control", f"tran 1p {t_end:.4f}n 0 3p", *meas, "quit", ".endc", ".end"]   # 3 ps steps: a third of the characterization's
     return "\n".join(lines) + "\n"
 
 
@@ -135,24 +164,33 @@ def _close(table, sim):
     return sim is not None and abs(sim - table) <= TOLERANCE * abs(table)
 
 
+def _slowest(values):
+    return None if any(v is None for v in values) else max(values)
+
+
 def check(b, lib_text, pex, corner, workdir, seed, points=None):
     """Re-simulate the sampled points (or the given [(arc index, i, j)]):
-    [{point, table and simulated delay/transition (ns), ok}]."""
+    [{point, table and simulated delay/transition (ns), ok}].  A static arc's
+    point is simulated under each of its side assignments, and the slowest
+    is compared (the table holds the slowest)."""
     arc_list = arcs(parse(lib_text), b.layout.name)
     picked = points if points is not None else sample(arc_list, seed, b.layout.name, corner)
-    todo = [(arc_list[a], arc_list[a][3][i], arc_list[a][4][j]) for a, i, j in picked]
+    todo, owner = [], []
+    for n, (a, i, j) in enumerate(picked):
+        for side in sides(b, arc_list[a]):
+            todo.append((arc_list[a], arc_list[a][3][i], arc_list[a][4][j], side))
+            owner.append(n)
     os.makedirs(workdir, exist_ok=True)
     got = simulate.ngspice(_deck(b, pex, corner, todo), os.path.join(workdir, f"arc_{b.layout.name}_{corner}.sp"), workdir)
     res = []
-    for k, (a, i, j) in enumerate(picked):
+    for n, (a, i, j) in enumerate(picked):
         arc = arc_list[a]
-        m = got.get((b.layout.name, k), {})
-        d = m.get("DELAY") * 1e9 if m.get("DELAY") is not None else None
-        t = m.get("TRAN") * 1e9 if m.get("TRAN") is not None else None
+        ms = [got.get((b.layout.name, k), {}) for k, o in enumerate(owner) if o == n]
+        d = _slowest([m.get("DELAY") * 1e9 if m.get("DELAY") is not None else None for m in ms])
+        t = _slowest([m.get("TRAN") * 1e9 if m.get("TRAN") is not None else None for m in ms])
         want_d, want_t = arc[5][i][j], (arc[6][i][j] if arc[6] else None)
         ok = _close(want_d, d) and (want_t is None or want_t < MIN_VALUE or _close(want_t, t))
-        res.append({"point": f"{arc[0]}->{b.outputs[0]} {arc[1]} {arc[2]} slew {arc[3][i]} ns load {arc[4][j]} pF",
+        res.append({"point": f"{arc[0]}->{b.outputs[0]} {arc[1]} {arc[7] or ''} {arc[2]} slew {arc[3][i]} ns load {arc[4][j]} pF",
                     "index": [a, i, j], "delay": [want_d, d], "transition": [want_t, t],
                     "catch_rate": round(catch_rate(arc_list, (a, i, j)), 4), "ok": ok})
     return res
-

@@ -16,6 +16,8 @@ CORNERS = {  # model corner, temperature (C), VDD (V)
     "ss": ("ss", 100, 1.60),
     "ff": ("ff", -40, 1.95),
     "leak": ("ff", 100, 1.95),   # leakage-worst: ff models, hottest corner temperature, highest VDD
+    "tt_hot": ("tt", 100, 1.80),
+    "ss_cold": ("ss", -40, 1.60),
 }
 PERIOD = 2.0e-9       # static: one vector per period; domino: 1 ns precharge + 1 ns evaluate
 EDGE = 50e-12
