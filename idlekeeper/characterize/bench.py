@@ -37,7 +37,7 @@ DATA_MAX_SLEW = DATA_SLEWS[-1]
 # index_2, output load (pF) per drive unit: the kit's inv_1 index
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284)
 FAST = 0.03           # ns: edges that are not the measured ones
-CLKD_DELAY = 0.25     # ns: CLKD falls this long after CLK (HS)
+CLKD_DELAY = 0.25     # ns: in the idle cycle CLKD follows CLK by this (HS)
 IN_AFTER_CLK = 0.1    # ns: a domino input starts rising this long after CLK rises
 TMAX_NS, TMAX_PER_PF = 0.002, 0.5   # largest time step: 2 ps + 0.5 ns/pF x load per drive unit, about a
                                     # tenth of the fastest output edge into it (10 ps steps put 10-15 ps edges 4-10% off)
@@ -225,8 +225,8 @@ def domino_point(p):
         tcf = tfa + 0.1
         first = c == 0
         clk.edge(tcf, 0, r if first else FAST)
-        if clkd:
-            clkd.edge(tcf + CLKD_DELAY, 0)
+        if clkd:                            # CLKD falls once X has settled: a CLKD edge inside
+            clkd.edge(tcf + r + w, 0)       # X's fall kicks it through N1 (a kink in the transition)
         p.t = tcf
         key = "clkrise" if clock_arc else a.lower()
         p.delay(f"{key}_rise" + s, trig, "RISE", "x", "RISE", td)

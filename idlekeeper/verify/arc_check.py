@@ -112,8 +112,11 @@ def _point(b, pex, corner, arc, slew_ns, load_pf, k, side):
                 src[p] = f"{vdd}"
             trig = f"v(n_CLK_{k}) VAL={h} RISE=1"
             t_x = 1 + ramp + w
-        if "CLKD" in b.clocks:                # HS: CLKD rises once X has settled (and falls 0.25 ns after CLK)
-            fall = f" {t_f + 0.25:.4f}n {vdd} {t_f + 0.28:.4f}n 0" if ttype == "falling_edge" else ""
+        if "CLKD" in b.clocks:                # HS: CLKD rises once X has settled (and falls once X has fallen)
+            fall = ""
+            if ttype == "falling_edge":
+                t_d = t_f + ramp + _settle(b, load_pf)
+                fall = f" {t_d:.4f}n {vdd} {t_d + 0.03:.4f}n 0"
             src["CLKD"] = f"PWL(0 0 {t_x:.4f}n 0 {t_x + 0.03:.4f}n {vdd}{fall})"
         for p in b.inputs:                    # every other input held low, never left floating
             src.setdefault(p, "0")
