@@ -31,8 +31,9 @@ def build_all_specs(specs):
 CELL_VIEWS = (".gds", ".mag", ".png", ".cdl", ".lef", ".v", ".md")
 
 
-def write_cell(b, out):
-    """Write one cell's views; return their paths."""
+def write_cell(b, out, delays=None):
+    """Write one cell's views; return their paths.  delays: specify_delays()
+    (the per-cell .v is the library .v's module for the cell)."""
     d = os.path.join(out, "cells", b.layout.name)
     os.makedirs(d, exist_ok=True)
     base = os.path.join(d, b.layout.name)
@@ -41,7 +42,7 @@ def write_cell(b, out):
     picture.render(base + ".gds", base + ".png", 500, 600)
     cdl.write_cdl([b.circuit], base + ".cdl")
     _write(base + ".lef", lef.library_lef([b]))
-    _write(base + ".v", verilog.library_verilog([b]))
+    _write(base + ".v", verilog.library_verilog([b], delays))
     _write(base + ".md", datasheet.datasheet(b))
     return [base + ext for ext in CELL_VIEWS]
 
@@ -71,12 +72,12 @@ def specify_delays(lib_path=COMMITTED_TT):
     return out
 
 
-def write_library(builts, out):
+def write_library(builts, out, delays=None):
     d = os.path.join(out, "lib")
     os.makedirs(d, exist_ok=True)
     paths = [os.path.join(d, f"idlekeeper{ext}") for ext in (".lef", ".v", ".cdl")]
     _write(paths[0], lef.library_lef(builts))
-    _write(paths[1], verilog.library_verilog(builts, specify_delays()))
+    _write(paths[1], verilog.library_verilog(builts, delays))
     cdl.write_cdl([b.circuit for b in builts], paths[2])
     return paths
 
@@ -89,11 +90,11 @@ def build(specs, out, library=True):
     os.makedirs(out, exist_ok=True)
     with stages.lock(out):
         stages.begin(out, "build")
-        files = []
+        files, delays = [], specify_delays()
         for b in builts:
-            files += write_cell(b, out)
+            files += write_cell(b, out, delays)
         if library:
-            files += write_library(builts, out)
+            files += write_library(builts, out, delays)
         stages.finish(out, "build", True, None, files,
                       {"specs": [list(s) for s in specs], "library": library,
                        "cells": [b.layout.name for b in builts], "rule_check": "clean (geom/check.py)"})

@@ -1,10 +1,17 @@
 """Every LEF pin rectangle must lie on a layout shape of the same layer that
-carries the same pin label (read back from the GDS, not from our model)."""
+carries the same pin label, and every signal pin's antenna areas must be
+those of the shapes (both read back from the GDS, not from our model); the
+antenna areas beside a transistor netlist (the hand-written CDL, Magic's
+extraction)."""
 import re
 
 import klayout.db as db
 
 from ..tech.layers import LAYERS, PIN_PURPOSE
+from ..views.antenna import gds_pin_areas
+
+ANTENNA_TOL = 5e-7     # um2: half the last digit the LEF writes (areas are exact to 1e-6)
+NETLIST_TOL = 1e-5     # um2: Magic prints ad/as to 6 significant digits, sharing a node's area among devices
 
 
 def lef_pins(lef_text, macro):
@@ -39,8 +46,75 @@ def lef_macros(lef_text):
     return out
 
 
+def lef_antenna(lef_text, macro):
+    """{signal pin: (direction, ANTENNAGATEAREA, ANTENNADIFFAREA)} (0.0 where absent)."""
+    m = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}\n", lef_text, re.S | re.M)
+    if not m:
+        raise ValueError(f"macro {macro} not in LEF")
+    out = {}
+    for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", m[1], re.S | re.M):
+        if re.search(r"USE (POWER|GROUND) ;", p[2]):
+            continue
+        area = {k: float(v) for k, v in re.findall(r"ANTENNA(GATE|DIFF)AREA (\S+) ;", p[2])}
+        out[p[1]] = (re.search(r"DIRECTION (\S+) ;", p[2])[1].lower(), area.get("GATE", 0.0), area.get("DIFF", 0.0))
+    return out
+
+
+def check_antenna(lef_text, gds_path, cell):
+    """Problems: a signal pin whose LEF antenna areas are not those of the GDS's
+    shapes, an input without gate area, an output without diffusion area."""
+    lef = lef_antenna(lef_text, cell)
+    shapes = gds_pin_areas(gds_path, cell, list(lef))
+    problems = []
+    for pin, (direction, gate, diff) in lef.items():
+        g, d = shapes[pin]
+        if abs(gate - g) > ANTENNA_TOL or abs(diff - d) > ANTENNA_TOL:
+            problems.append(f"{pin}: LEF antenna gate {gate} diff {diff} um2, the GDS's shapes {g} {d}")
+        if direction == "input" and gate <= 0:
+            problems.append(f"{pin}: input without ANTENNAGATEAREA")
+        if direction == "output" and diff <= 0:
+            problems.append(f"{pin}: output without ANTENNADIFFAREA")
+    return problems
+
+
+def netlist_areas(spice_text, cell):
+    """{net: (gate um2, diffusion um2)} of one subcircuit: W x L summed by gate
+    net, ad and as summed by drain and source net (X cards, W/L in um)."""
+    m = re.search(rf"^\.subckt {cell}\b.*?^\.ends", spice_text.replace("\n+", " "), re.S | re.M | re.I)
+    if not m:
+        raise ValueError(f"subckt {cell} not in netlist")
+    out = {}
+
+    def add(net, g=0.0, d=0.0):
+        g0, d0 = out.get(net, (0.0, 0.0))
+        out[net] = (g0 + g, d0 + d)
+    for line in m[0].splitlines():
+        if not line[:1].upper() == "X":
+            continue
+        words = line.split()
+        nets = words[1:5]
+        kv = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        mult = float(kv.get("m", kv.get("mult", 1)))
+        add(nets[1], g=float(kv["w"]) * float(kv["l"]) * mult)
+        add(nets[0], d=float(kv.get("ad", 0)) * mult)
+        add(nets[2], d=float(kv.get("as", 0)) * mult)
+    return out
+
+
+def compare_antenna(lef_text, cell, netlist, diff=True):
+    """Problems: a signal pin whose LEF areas differ from the netlist's sums
+    (netlist_areas); diff=False compares gate areas only (a CDL has no ad/as)."""
+    problems = []
+    for pin, (_, gate, dif) in lef_antenna(lef_text, cell).items():
+        g, d = netlist.get(pin, (0.0, 0.0))
+        if abs(gate - g) > NETLIST_TOL or (diff and abs(dif - d) > NETLIST_TOL):
+            problems.append(f"{pin}: LEF antenna gate {gate} diff {dif} um2, netlist {g:.6f} {d:.6f}")
+    return problems
+
+
 def check_lef_pins(lef_text, gds_path, cell):
-    """Return a list of problems; empty when every pin rect sits on its labelled shape."""
+    """Return a list of problems; empty when every pin rect sits on its labelled
+    shape and every signal pin has the antenna areas of the GDS (check_antenna)."""
     ly = db.Layout()
     ly.read(gds_path)
     top = ly.cell(cell)
@@ -60,7 +134,7 @@ def check_lef_pins(lef_text, gds_path, cell):
             named = [txt for txt, x, y in _labels(top, lidx) if pieces.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()]
             if name not in named:
                 problems.append(f"{name}: {layer} shape at {x0} {y0} carries labels {named}, not {name}")
-    return problems
+    return problems + check_antenna(lef_text, gds_path, cell)
 
 
 def _labels(top, lidx):

@@ -1,7 +1,9 @@
-"""LEF 5.8 macros from our shapes: SITE, pins on their shapes, OBS for the rest."""
+"""LEF 5.8 macros from our shapes: SITE, pins on their shapes with their
+antenna areas (views/antenna.py), OBS for the rest."""
 import klayout.db as db
 
 from ..template import row as T
+from .antenna import pin_areas
 
 CLASS = {"logic": "CORE", "domino": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 PIN_LAYER = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": "pwell"}
@@ -15,6 +17,12 @@ def _rect(x0, y0, x1, y1):
     return f"RECT {_f(x0)} {_f(y0)} {_f(x1)} {_f(y1)} ;"
 
 
+def antenna_lines(gate, diff):
+    """The kit's form: gate area of the gates the pin drives, diffusion area on its net (um2)."""
+    return ([f"    ANTENNAGATEAREA {gate:.6f} ;"] if gate > 0 else []) + \
+        ([f"    ANTENNADIFFAREA {diff:.6f} ;"] if diff > 0 else [])
+
+
 def site_lef():
     return (f"SITE {T.SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {T.SITE_W} BY {T.HEIGHT:.2f} ;\nEND {T.SITE}\n")
@@ -26,11 +34,13 @@ def macro(built):
     out = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} ;",
            f"  SIZE {_f(cell.width)} BY {_f(cell.height)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE} ;"]
     pin_boxes = {"li1": db.Region(), "met1": db.Region()}
+    antenna = pin_areas(cell)
     for name in cell.pin_names:
         pins = cell.pin(name)
         p0 = pins[0]
-        out += [f"  PIN {name}", f"    DIRECTION {p0.direction.upper()} ;", f"    USE {p0.use.upper()} ;",
-                "    PORT"]
+        out += [f"  PIN {name}", f"    DIRECTION {p0.direction.upper()} ;", f"    USE {p0.use.upper()} ;"]
+        out += antenna_lines(*antenna.get(name, (0.0, 0.0)))
+        out.append("    PORT")
         for layer in dict.fromkeys(p.layer for p in pins):
             out.append(f"      LAYER {PIN_LAYER[layer]} ;")
             for p in pins:

@@ -2,10 +2,19 @@
 
 Unpowered by default; `USE_POWER_PINS adds the supply ports as in the kit.
 Specify delays come from the committed tt Liberty (slew 0.05 ns, load index 1)
-when it exists; otherwise each path is declared with zero delay.
+when it exists; otherwise each path is declared with zero delay.  They are
+written as integer picoseconds under `timescale 1ps / 1ps: yosys keeps
+specify delays as integer parameters and warns on every real one.  iverilog
+resolves to 1 ps either way, so the simulated delays are those of the Liberty.
+
+The models read without a warning in yosys (`read_verilog`, `read_verilog
+-specify`, `read_slang`, then `proc; check`) and in iverilog; static cells are
+continuous assignments, each domino cell holds one explicit state element
+(domino_module).
 """
 
 SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
+HEAD = "// idle-keeper cells: behavioural models\n`timescale 1ps / 1ps\n\n"
 
 
 def _expr(fn):
@@ -16,57 +25,73 @@ def _portlist(names):
     return ",\n".join(f"    {n}" for n in names)
 
 
-def module(built, delays=None):
-    b, name = built, built.layout.name
-    if b.kind == "domino":
-        return domino_module(b, delays)
-    sig = list(b.outputs) + list(b.inputs)
+def _ps(ns):
+    return round(ns * 1000)
+
+
+def _specify(paths, delays):
+    """paths: [(input, output)]; delays: {(input, output): (rise ns, fall ns)}."""
+    lines = ["    specify"]
+    for i, o in paths:
+        r, f = (delays or {}).get((i, o), (0.0, 0.0))
+        lines.append(f"        ({i} => {o}) = ({_ps(r)}, {_ps(f)});")
+    return lines + ["    endspecify"]
+
+
+def _header(name, sig):
     lines = ["`celldefine", f"module {name} ("]
     if sig:
         lines += ["`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)), "`else", _portlist(sig), "`endif"]
     else:
         lines += ["`ifdef USE_POWER_PINS", _portlist(SUPPLY), "`endif"]
-    lines.append(");")
-    lines += [f"    output {o};" for o in b.outputs] + [f"    input {i};" for i in b.inputs]
-    lines += ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif"]
+    return lines + [");"]
+
+
+POWER_DECL = ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif"]
+
+
+def module(built, delays=None):
+    b, name = built, built.layout.name
+    if b.kind == "domino":
+        return domino_module(b, delays)
+    lines = _header(name, list(b.outputs) + list(b.inputs))
+    lines += [f"    output {o};" for o in b.outputs] + [f"    input {i};" for i in b.inputs] + POWER_DECL
     lines += [f"    assign {o} = {_expr(b.function[o])};" for o in b.outputs]
     if b.inputs and b.outputs:
-        lines.append("    specify")
-        for i in b.inputs:
-            for o in b.outputs:
-                r, f = (delays or {}).get((i, o), (0.0, 0.0))
-                lines.append(f"        ({i} => {o}) = ({r:.4f}, {f:.4f});")
-        lines.append("    endspecify")
+        lines += _specify([(i, o) for i in b.inputs for o in b.outputs], delays)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
 def library_verilog(builts, delays=None):
-    head = "// idle-keeper cells: behavioural models\n`timescale 1ns / 1ps\n\n"
-    return head + "\n".join(module(b, (delays or {}).get(b.layout.name)) for b in builts)
+    return HEAD + "\n".join(module(b, (delays or {}).get(b.layout.name)) for b in builts)
 
 
 def domino_module(b, delays=None):
     """Precharge (CLK = 0): X = 0.  Evaluate (CLK = 1): X rises as soon as the
-    pull-down function (an OR, or an AND-OR) is 1 and holds until the next precharge (the keeper), whatever the
-    inputs do afterwards; inputs must be monotonic rising during evaluate.
-    CLKD only times the HS keeper and has no logic effect."""
+    pull-down function (an OR, or an AND-OR) is 1 and holds until the next
+    precharge (the keeper), whatever the inputs do afterwards; inputs must be
+    monotonic rising during evaluate.  CLKD only times the HS keeper and has no
+    logic effect.
+
+    That is state: a set/reset latch, set by CLK & pull-down, cleared by ~CLK.
+    Written as a register set on the rising edge of `set` and cleared while CLK
+    is low.  `set` contains CLK, so it can rise only while CLK is high, and the
+    register is the latch exactly.  yosys reads it as one $adff (explicit state,
+    no warning), and iverilog and slang take it as written.  An `always @*` with an
+    incomplete `if` (the model before) and `always_latch` both get yosys's
+    "Latch inferred" warning.  A UDP would say the same, but yosys and slang
+    refuse UDPs."""
     name, data = b.layout.name, b.data_inputs
     sig = ["X", *data, *b.clocks]
-    any_in = _expr(b.function["X"])   # the pull-down conducts
-    lines = ["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(sig + list(SUPPLY)),
-             "`else", _portlist(sig), "`endif", ");", "    output X;"]
-    lines += [f"    input {i};" for i in data + b.clocks]
-    lines += ["`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+    lines = _header(name, sig) + ["    output X;"]
+    lines += [f"    input {i};" for i in data + b.clocks] + POWER_DECL
+    lines += [f"    wire set = CLK & {_expr(b.function['X'])};   // evaluate, and the pull-down conducts",
               "    reg x_q;",
-              "    always @(*) begin",
-              "        if (!CLK) x_q = 1'b0;",
-              f"        else if ({any_in}) x_q = 1'b1;",
-              "    end",
-              "    assign X = x_q;",
-              "    specify"]
-    for i in ("CLK", *data):
-        r, f = (delays or {}).get((i, "X"), (0.0, 0.0))
-        lines.append(f"        ({i} => X) = ({r:.4f}, {f:.4f});")
-    lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+              "    always @(posedge set or negedge CLK)",
+              "        if (!CLK) x_q <= 1'b0;   // precharge",
+              "        else x_q <= 1'b1;        // evaluated: held by the keeper",
+              "    assign X = x_q;"]
+    lines += _specify([(i, "X") for i in ("CLK", *data)], delays)
+    lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
