@@ -121,7 +121,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
   both went through Magic), every label (name, layer, position), and the `.mag` ports
   against the LEF pins (names, use, direction).  Every cell against every
   sky130_fd_sc_hd cell of the same width.
-- LEF pins on their labelled shapes; committed LEF equal to the regenerated LEF.
+- LEF pins on their labelled shapes, with the antenna areas (gate, diffusion) of the
+  shipped GDS's shapes; committed LEF equal to the regenerated LEF.
 - Liberty: the characterize stage re-simulates, per cell and corner, one point drawn
   from each third of its delay/transition tables (seeded, seed printed:
   `IK_ARC_SEED=<n>` repeats a run) with a bench of its own; all within 10%.  A +30%
@@ -151,6 +152,12 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | A and X swapped in a CDL | netgen LVS | `test_damaged::test_swapped_pin_in_cdl_is_caught` |
 | A1 and A2 of an AO21 swapped in the schematic | netgen LVS | `test_damaged::test_swapped_inputs_of_an_asymmetric_cell_are_caught` |
 | LEF pin moved off its shape | LEF pin check | `test_damaged::test_lef_pin_moved_off_its_shape_is_caught` |
+| an input's ANTENNAGATEAREA and an output's ANTENNADIFFAREA halved in the LEF | LEF pin check (antenna areas of the GDS's shapes), cross-checks with Magic's extraction and the CDL | `test_antenna::test_a_halved_antenna_area_is_caught` |
+| one gate dropped from the shapes the antenna area is counted on (INV x4) | gate-area cross-check with the CDL | `test_antenna::test_a_gate_dropped_from_the_count_is_caught` |
+| a domino model with an `always @*` latch (the model before) | yosys read check (Latch inferred) | `test_verilog::test_an_inferred_latch_is_flagged_by_yosys` |
+| a specify delay written as a real number | yosys read check (read_verilog -specify warning) | `test_verilog::test_a_real_valued_specify_delay_is_flagged_by_yosys` |
+| a domino model whose X follows the pull-down (no keeper) | iverilog precharge/evaluate/hold check; no state element in yosys | `test_verilog::test_a_domino_model_without_the_keeper_is_caught` |
+| a per-cell .v without the Liberty's specify delays (the build before) | per-cell .v equals the library module | `test_verilog::test_a_per_cell_model_without_delays_differs_from_the_library` |
 | a kit cell passed off as ours | kit XOR | `test_damaged::test_kit_xor_finds_a_copied_kit_cell` |
 | wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
@@ -202,6 +209,9 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 ## Views and reports
 
 - Liberty per corner in `lib/`, from extracted netlists: [docs/characterization.md](docs/characterization.md).
+- LEF antenna areas (from our shapes, beside the CDL, Magic's extraction and the kit) and
+  the Verilog models (yosys reads them without a warning; the domino state as an explicit
+  register): [docs/views.md](docs/views.md).
 - C-only against R+C extraction, one cell per family (delay, noise margin, netlist size,
   ngspice time): [docs/rc_vs_c.md](docs/rc_vs_c.md).
 - Clock cost of every domino cell: [docs/clock_cost.md](docs/clock_cost.md).
