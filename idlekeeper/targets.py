@@ -49,6 +49,46 @@ def measure(out):
         m[f"area_inv_{d}_vs_kit"] = _ratio(ours[f"ik_inv_{d}"], kit[f"sky130_fd_sc_hd__inv_{d}"])
         m[f"area_buf_{d}_vs_kit"] = _ratio(ours[f"ik_buf_{d}"], kit[f"sky130_fd_sc_hd__buf_{d}"])
     m.update(measure_vs_kit(out))
+    m.update(measure_liberty(out))
+    return m
+
+
+STATIC_VS_KIT = [("inv", (1, 2, 4, 8)), ("buf", (1, 2, 4, 8)), ("clkbuf", (2, 4, 8, 16))]
+CHAR_SHARE_MIN = 30      # minutes of the 60-minute 2-core CI budget the characterization may take
+
+
+def static_energy_ratios(out):
+    """{cell: our / the kit's internal energy per output cycle (rise_power +
+    fall_power)} of INV/BUF/CLKBUF at tt, at the kit cell's mid table point
+    (its 4th slew and load index; ours interpolated there)."""
+    from .characterize import vs_kit
+    ours_text = open(os.path.join(out, "lib", "idlekeeper__tt_025C_1v80.lib")).read()
+    kit_text = vs_kit._file(vs_kit.kit_liberty("tt"))
+    names = {f"ik_{c}_{d}": f"sky130_fd_sc_hd__{c}_{d}" for c, ds in STATIC_VS_KIT for d in ds}
+    ours = vs_kit.energy_tables(ours_text, set(names))
+    kit = vs_kit.energy_tables(kit_text, set(names.values()))
+    out_r = {}
+    for n, k in names.items():
+        kr, kf = kit[k]
+        s, l = kr.index_1[3], kr.index_2[3]
+        mine = vs_kit.lookup(ours[n][0], s, l)[0] + vs_kit.lookup(ours[n][1], s, l)[0]
+        out_r[n] = mine / (kr.values[3][3] + kf.values[3][3])
+    return out_r
+
+
+def measure_liberty(out):
+    """Figures of the Liberty (issue 9): the static cells' internal energy
+    against the kit's; the characterization's ngspice time at six corners,
+    spread over 2 cores (char/timing.json of the characterize stage)."""
+    m = {}
+    if os.path.isfile(os.path.join(out, "lib", "idlekeeper__tt_025C_1v80.lib")):
+        m["energy_static_vs_kit"] = round(max(static_energy_ratios(out).values()), 3)
+    timing = os.path.join(out, "char", "timing.json")
+    if os.path.isfile(timing):
+        import json
+        t = json.load(open(timing))
+        if len(t.get("corners", [])) == 6:
+            m["six_corners_in_budget"] = round(t["process_seconds"] / 2 / 60, 1)
     return m
 
 
@@ -83,10 +123,12 @@ TARGETS = [
            "docs/or8_chain.md (characterize/chain.py), the larger of tt and ss; R+C extraction"),
     Target("chain_worst_vs_kit", 8, "the same, HS evaluate delay / kit composite worst edge", 0.3, "x",
            "docs/or8_chain.md, the larger of tt and ss; R+C extraction"),
-    Target("energy_static_vs_kit", 9, "internal energy of INV/BUF/CLKBUF / kit same drive at the kit's mid "
-           "table point", None, "x", "not measured yet (target 1.5; the Liberty still counts the load energy)"),
-    Target("six_corners_in_budget", 9, "characterization at six corners within the 60 min 2-core CI budget",
-           None, "", "not measured yet (three corners characterized)"),
+    Target("energy_static_vs_kit", 9, "internal energy per output cycle of INV/BUF/CLKBUF / the kit's same cell "
+           "and drive at the kit's mid table point, the largest", 1.5, "x",
+           "targets.static_energy_ratios: tt Liberty, ours interpolated at the kit's (slew, load) index 3"),
+    Target("six_corners_in_budget", 9, "characterization at six corners: its ngspice time spread over 2 cores "
+           f"(its share of the 60 min 2-core CI budget)", CHAR_SHARE_MIN, "min",
+           "char/timing.json of the characterize stage: process seconds / 2"),
     Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores",
            None, "min", "not measured yet (target 5; no `idlekeeper flow` for a user's design yet)"),
     Target("vcd_or64_energy", 12, "VCD OR64 energy per cycle / HS OR64 tree at the same delay", None, "x",

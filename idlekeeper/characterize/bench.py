@@ -104,13 +104,14 @@ def static_cases(b):
 class Point:
     """The stimulus and the measurements of one grid point."""
 
-    def __init__(self, b, vdd, i, j):
+    def __init__(self, b, vdd, i, j, stretch=1):
         self.b, self.vdd, self.i, self.j = b, vdd, i, j
         self.r = ramp(SLEWS[i])                 # static inputs, clock edges
         self.rd = ramp(DATA_SLEWS[i])           # domino data inputs
-        self.w = settle(LOADS[j])
+        self.w = settle(LOADS[j]) * stretch
         self.src = {p: Source(p, f"in_{p}") for p in b.inputs}
         self.meas = []
+        self.guards = {}
         self.t = 0.0
 
     def _cross(self, name, node, val, edge, td):
@@ -130,6 +131,14 @@ class Point:
 
     def charge(self, key, pin, t0, t1):
         self.meas.append(f"meas tran ik_{key} INTEG i(V{pin}) FROM={t0:.5g}n TO={t1:.5g}n")
+
+    def settled(self, node, t, level):
+        """Guard: `node` must be past (1 - SETTLED) VDD (level 1) or below
+        SETTLED VDD (level 0) at t, else the point is run again with longer
+        settle times (run)."""
+        key = f"settled{len(self.guards)}{self.suffix()}"
+        self.guards[key] = level
+        self.meas.append(f"meas tran ik_{key} FIND v({node}) AT={t:.5g}n")
 
     def suffix(self):
         return f"_{self.i}_{self.j}"
@@ -156,6 +165,8 @@ def static_point(p):
         p.t = tf + r + w
         out_on_rise = "RISE" if sense == "positive_unate" else "FALL"
         out_on_fall = "FALL" if out_on_rise == "RISE" else "RISE"
+        p.settled(o_node, tf, int(out_on_rise == "RISE"))
+        p.settled(o_node, p.t, int(out_on_fall == "RISE"))
         for key, td, in_edge, out_edge in ((f"c{k}_inrise", tr, "RISE", out_on_rise),
                                            (f"c{k}_infall", tf, "FALL", out_on_fall)):
             p.delay(key + "_delay" + s, f"in_{pin}", in_edge, o_node, out_edge, td)
@@ -170,19 +181,17 @@ def static_point(p):
 
 def domino_point(p):
     b, r, rd, w, s = p.b, p.r, p.rd, p.w, p.suffix()
-    pre = r + w + 0.3                      # precharge phase: a CLK fall ramp, X falls, the node recharges
     clk = p.src["CLK"]
     clkd = p.src.get("CLKD")
     measured = measured_inputs(b)
+    tcr = p.t + 0.3                        # the first CLK rise (t = 0 starts precharged)
     if p.j == 0:                           # idle cycle: only the clocks, both with the index slew
-        t0 = p.t
-        tcr = t0 + pre
         clk.edge(tcr, 1, r)
         tcf = tcr + 2 * r + 0.6
         if clkd:
             clkd.edge(tcr + r + CLKD_DELAY, 1, r)
         clk.edge(tcf, 0, r)
-        end = tcf + pre + CLKD_DELAY + r
+        end = tcf + CLKD_DELAY + r + 0.3
         if clkd:
             clkd.edge(tcf + CLKD_DELAY, 0, r)
         p.energy(f"idle_rise_energy_{p.i}", tcr, tcf)
@@ -193,12 +202,10 @@ def domino_point(p):
                     td = tcf - tcr
                     p.charge(f"q_rise_{c}", c, tc, tc + r + 0.05)
                     p.charge(f"q_fall_{c}", c, tc + td, tc + td + r + 0.05)
-        p.t = end
+        tcr = end + 0.1
     cycles = [(a, False) for a in measured] + [(measured[0], True)]
     d1 = b.family.name == "D1"
     for c, (a, clock_arc) in enumerate(cycles):
-        t0 = p.t
-        tcr = t0 + pre
         side = b.side_inputs(a)
         for q in side:                     # stack partners: high just before CLK rises
             p.src[q].edge(tcr - 0.1, 1)
@@ -220,14 +227,15 @@ def domino_point(p):
         if clkd:
             clkd.edge(tx, 1)
         tfa = tx + 0.1
+        p.settled("x", tfa, 1)
         for q in (a, *side):
             p.src[q].edge(tfa, 0)
         tcf = tfa + 0.1
-        first = c == 0
-        clk.edge(tcf, 0, r if first else FAST)
-        if clkd:                            # CLKD falls once X has settled: a CLKD edge inside
-            clkd.edge(tcf + r + w, 0)       # X's fall kicks it through N1 (a kink in the transition)
-        p.t = tcf
+        fall = r if c == 0 else FAST        # the precharge arc: cycle 0's CLK falls with the index slew
+        clk.edge(tcf, 0, fall)
+        settled = tcf + fall + w            # X has fallen
+        if clkd:                            # CLKD falls once X has fallen: a CLKD edge inside
+            clkd.edge(settled, 0)           # X's fall kicks it through N1 (a kink in the transition)
         key = "clkrise" if clock_arc else a.lower()
         p.delay(f"{key}_rise" + s, trig, "RISE", "x", "RISE", td)
         p.transition(f"{key}_rtran" + s, "x", "RISE", td)
@@ -238,15 +246,17 @@ def domino_point(p):
         if not clock_arc and p.cap_point:
             p.charge(f"q_rise_{a}", a, ta, ta + rd + 0.05)
             p.charge(f"q_fall_{a}", a, tfa, tfa + FAST + 0.05)
-        if first:                           # the precharge arc: CLK falls with the index slew
+        if c == 0:
             p.delay("clkfall_fall" + s, "in_CLK", "FALL", "x", "FALL", tcf)
             p.transition("clkfall_ftran" + s, "x", "FALL", tcf)
-            p.energy("clkfall_energy" + s, tcf, tcf + pre - 0.15)
-    p.t += pre + 0.05
+            p.energy("clkfall_energy" + s, tcf, settled + 0.15)
+        tcr = settled + 0.3                 # the node recharged: the next CLK rise
+        p.settled("x", tcr, 0)
+    p.t = tcr
 
 
-def grid_point(b, vdd, i, j):
-    p = Point(b, vdd, i, j)
+def grid_point(b, vdd, i, j, stretch=1):
+    p = Point(b, vdd, i, j, stretch)
     (domino_point if b.kind == "domino" else static_point)(p)
     return p
 
@@ -269,7 +279,10 @@ def leakage_states(b):
             for bits in itertools.product((0, 1), repeat=len(b.inputs))}
 
 
-def deck(b, pex, corner):
+def deck(b, pex, corner, points=None, stretch=1):
+    """(deck text, vdd, names): the grid points given
+    (default all, then the leakage states too), their settle times x stretch.
+    The names: {(i, j): ([measurement names], {settle guard name: level})}."""
     model, temp, vdd = CORNERS[corner]
     ld = loads(b)
     nodes = {p: f"in_{p}" for p in b.inputs}
@@ -281,30 +294,55 @@ def deck(b, pex, corner):
     if b.kind == "domino":        # the evaluate-state operating points start from a precharged node
         lines.append(f".nodeset v(xc.dyn)={vdd}")
     lines += [".control", "set noaskquit"]
-    if b.kind != "tie":
-        for i in range(len(SLEWS)):
-            for j in range(len(LOADS)):
-                p = grid_point(b, vdd, i, j)
-                lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
-                lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
-    for state, vals in leakage_states(b).items():
-        lines += [f"alter @V{q}[pwl] = [ 0 {v * vdd:.4g} 1n {v * vdd:.4g} ]" for q, v in vals.items()]
-        lines += ["op", f"let ik_leak_{state} = -i(VDD)*{vdd}", f"print ik_leak_{state}"]
+    expected = {}
+    grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))] if b.kind != "tie" else []
+    for i, j in (grid if points is None else points):
+        p = grid_point(b, vdd, i, j, stretch)
+        lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
+        lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
+        expected[(i, j)] = ([re.match(r"meas tran ik_(\S+)", m)[1].lower() for m in p.meas], p.guards)
+    if points is None:
+        for state, vals in leakage_states(b).items():
+            lines += [f"alter @V{q}[pwl] = [ 0 {v * vdd:.4g} 1n {v * vdd:.4g} ]" for q, v in vals.items()]
+            lines += ["op", f"let ik_leak_{state} = -i(VDD)*{vdd}", f"print ik_leak_{state}"]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", vdd
+    return "\n".join(lines) + "\n", vdd, expected
 
 
-def run(b, pex, corner, workdir):
-    """Raw measurements: {name: value} (delays s, charges C, energies J)."""
-    text, vdd = deck(b, pex, corner)
-    path = os.path.join(workdir, f"char_{b.layout.name}_{corner}.sp")
-    rc, log = simulate.run_deck(text, path, workdir)
+def _measured(log):
     out = {}
     for m in re.finditer(r"^(ik_\S+)\s*=\s*(\S+)", log, re.M):
         try:
             out[m[1][3:].lower()] = float(m[2])
         except ValueError:
             pass
+    return out
+
+
+STRETCHES = (2, 4, 8)   # settle-time factors of the re-runs of points with a measurement missing
+SETTLED = 0.02          # x VDD: an output this close to its rail before the next edge has settled
+
+
+def run(b, pex, corner, workdir):
+    """Raw measurements: {name: value} (delays s, charges C, energies J).  A
+    point whose output had not finished an edge before the next one (a
+    measurement missing, or a settle guard short of its rail: a slow cell such
+    as DLYCLK, a slow corner) is run again alone with its settle times
+    doubled, up to STRETCHES[-1] times."""
+    text, vdd, expected = deck(b, pex, corner)
+    path = os.path.join(workdir, f"char_{b.layout.name}_{corner}.sp")
+    rc, log = simulate.run_deck(text, path, workdir)
+    out = _measured(log)
     if not out:
         raise RuntimeError(f"characterization measured nothing (rc={rc}); see {path}.log")
+    def unsettled(keys, guards):
+        return any(k not in out for k in keys) or any((out[g] / vdd < 1 - SETTLED) if lvl else (out[g] / vdd > SETTLED)
+                                                      for g, lvl in guards.items())
+    for stretch in STRETCHES:
+        todo = [pt for pt, (keys, guards) in expected.items() if unsettled(keys, guards)]
+        if not todo:
+            break
+        text, _, expected = deck(b, pex, corner, todo, stretch)
+        rc, log = simulate.run_deck(text, path[:-3] + f"_x{stretch}.sp", workdir)
+        out.update(_measured(log))
     return out, vdd

@@ -83,8 +83,12 @@ def _characterize(out, jobs, specs, seed):
         print(f"arc check: seed {seed} (repeat with IK_ARC_SEED={seed})")
         texts = {lc: open(p).read() for lc, p in zip(bench.LIBERTY_CORNERS, paths)}
         timed = [b for b in active if b.kind != "tie"]
-        afuts = {(b.layout.name, lc): pool.submit(arc_check.check, b, texts[lc], pex_path(out, b.layout.name), c,
-                                                  os.path.join(work, "arc", lc), seed)
+        def arc_job(b, lc, c):
+            t = time.time()
+            r = arc_check.check(b, texts[lc], pex_path(out, b.layout.name), c, os.path.join(work, "arc", lc), seed)
+            timing[f"arc {b.layout.name} {lc}"] = round(time.time() - t, 1)
+            return r
+        afuts = {(b.layout.name, lc): pool.submit(arc_job, b, lc, c)
                  for lc, c in bench.LIBERTY_CORNERS.items() for b in timed}
         arcs = {f"{n} {lc}": f.result() for (n, lc), f in afuts.items()}
     with open(os.path.join(work, "arc_check.json"), "w") as f:
@@ -92,7 +96,7 @@ def _characterize(out, jobs, specs, seed):
     bad = [f"{k}: {r['point']} delay {r['delay']} transition {r['transition']}" for k, rs in arcs.items() for r in rs if not r["ok"]]
     print(f"arc check: {sum(map(len, arcs.values()))} points re-simulated, {len(bad)} off by more than "
           f"{arc_check.TOLERANCE:.0%}" + "".join(f"\n  {x}" for x in bad[:20]))
-    report = {"seconds": round(time.time() - t0, 1), "processes": len(futs),
+    report = {"seconds": round(time.time() - t0, 1), "corners": list(bench.LIBERTY_CORNERS), "processes": len(timing),
               "process_seconds": round(sum(timing.values()), 1), "per_process": timing}
     with open(os.path.join(work, "timing.json"), "w") as f:
         json.dump(report, f, indent=1)

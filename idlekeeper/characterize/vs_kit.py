@@ -180,6 +180,18 @@ def libcells(text, names):
     return out
 
 
+def energy_tables(text, names):
+    """{cell: (rise_power Table, fall_power Table)} of the output pin's first
+    internal_power group (pJ), for the named cells of a Liberty text."""
+    out = {}
+    for name, body in _cell_texts(text, set(names)).items():
+        for p in parse(body).find("pin"):
+            if p.attrs.get("direction") == "output" and p.find("internal_power"):
+                ip = p.find("internal_power")[0]
+                out[name] = (_table(ip.find("rise_power")[0], {}), _table(ip.find("fall_power")[0], {}))
+    return out
+
+
 def _file(path):
     """A file's text; read again when it changed (size or mtime)."""
     st = os.stat(path)

@@ -4,78 +4,159 @@
 Magic-extracted netlists with R and C (`<cell>.pex.spice`: `extresist`, with each
 net's capacitance to substrate rescaled to the plain extraction's total, see
 `verify/rc.py` and [rc_vs_c.md](rc_vs_c.md)) that the sign-off wrote and writes
-`build/lib/idlekeeper__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60` and
-`ff_n40C_1v95`.  `make update-lib` copies them to `lib/`; the tests require the
-committed files to equal the regenerated ones.
+`build/lib/idlekeeper__<corner>.lib` at six corners, named as the kit names them:
+
+| Liberty | models | temperature | VDD |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 25 C | 1.80 V |
+| ss_100C_1v60 | ss | 100 C | 1.60 V |
+| ff_n40C_1v95 | ff | -40 C | 1.95 V |
+| tt_100C_1v80 | tt | 100 C | 1.80 V |
+| ss_n40C_1v60 | ss | -40 C | 1.60 V |
+| ff_100C_1v95 | ff | 100 C | 1.95 V (the leakage-worst corner of the noise margin) |
+
+`make update-lib` copies them to `lib/`; the tests require the committed files to
+equal the regenerated ones.
 
 ## Benches (`idlekeeper/characterize/bench.py`)
 
-Every ngspice run (sign-off, characterization, benches) loads a run-time copy of the
-kit's `combined` model library cut down to the four FETs we use
-(`idlekeeper/verify/models.py`, written to the temp folder, never to the repo): 0.6 s
-to load instead of 4.5-9 s, the same results (tests/test_models.py compares an
-extracted HS OR4 delay against the kit library at tt, ss and leak to 1e-6).
+One ngspice process per cell and corner loads a run-time copy of the kit's
+`combined` model library cut down to our four FETs (`verify/models.py`; 0.6 s to
+load) and runs every grid point as its own `tran`: between points the PWL times of
+every source and the load are `alter`ed.  Each point's timeline is built in Python
+from its slew and load, so that every edge waits until the edge before it has
+settled (`settle`: 0.4 ns + 24 ns/pF of load per drive unit; HS x1 makes 12 ns/pF
+20-80%), and a slow input ramp never runs into the next edge: that is what made the
+old 5x5 HS tables fall with slower inputs (CLKD rose 0.25 ns after CLK, inside slow
+input ramps) and go negative at ff.
 
-One ngspice process per cell and corner: the model library is loaded once and the
-whole grid runs with `alterparam` + `reset` (a process with many cells in one deck
-costs the square, because each cell's events shorten every cell's time step).
+- Grid: index_1 the kit's input transitions 0.01 ... 1.5 ns (7 points); domino data
+  inputs 0.01 ... 0.2823 ns (the kit's first five and two between), their pins'
+  `max_transition`.  index_2 the kit's inv_1 loads 0.0005 ... 0.1813 pF times the
+  drive.  Delays 50%-50%, transitions 20%-80%; an input ramp of 0 to VDD over
+  slew/0.6 has the index slew.
+- Time step at most 2 ps + 0.5 ns/pF times the load per drive unit (a tenth of the
+  fastest output edge into that load); 10 ps steps had put 10-15 ps edges 4-10% off
+  against 1 ps steps; this grid is within 1.2% of 1 ps steps on ik_inv_1 and 0.6% on
+  ik_hsdom_or8_1.
+- Static cells, any function: every input is measured under every assignment of the
+  other inputs that makes it switch the output (`cells/logic.py`), grouped by sense;
+  a timing group per input and sense (XOR and MUX select inputs have a
+  positive_unate and a negative_unate group, as the kit's), each table the slowest
+  of its assignments, the energy their mean.
+- Domino cells: one precharge/evaluate cycle per measured input (every input of an
+  AND-OR cell, with its stack partners high; A0 and A(n-1) of an OR, whose other
+  inputs carry the nearer end's tables): CLK rises, the input rises 0.1 ns later, HS's
+  CLKD rises once X has settled, the input falls, CLK falls (in the first cycle with
+  the index slew: the precharge arc), and CLKD falls once X has fallen (a CLKD edge
+  inside X's fall kicks X through N1 and put a kink into the transition).  Then a
+  cycle for the CLK-rise arc: D1 with the input high through the precharge (its foot
+  is off), a footless cell with the input crossing 50% together with CLK.  In the
+  first-load run of each slew, an idle cycle: only the clocks toggle, both with the
+  index slew.
+- Pin capacitance: the charge the pin's source delivers over its rising and its
+  falling edge divided by VDD (`rise_capacitance`, `fall_capacitance`;
+  `capacitance` their mean), at input slew 0.053 ns and load index 2, with the
+  other inputs in the arc's sensitizing state (Miller included).
+- Leakage: DC operating points.  Static cells: every input state.  Domino cells:
+  precharged (clocks and inputs low), evaluate with all inputs low (the keeper holds
+  the node high), evaluate with the first stack high, evaluate with all inputs high;
+  each a `leakage_power` group with its `when`, and `cell_leakage_power` their mean.
 
-- Grid: input transition 0.01, 0.05, 0.15, 0.4, 1.0 ns (20-80%) x output load
-  0.0005, 0.002, 0.006, 0.015, 0.04 pF times the drive.  Delays 50%-50%,
-  transitions 20%-80%.  An input ramp of 0 to VDD over slew/0.6 has the index slew.
-- Pin capacitance: AC at 1 MHz at the t = 0 operating point (clocks low: precharged,
-  inputs low), |Im(I)| / (2 pi f V).  CLK and CLKD are reported separately.
-- Energy per cycle: the supply charge over a whole 5 ns cycle times VDD, in the run
-  at slew 0.05 ns and load 0.006 pF per drive unit: idle cycle (only the clocks
-  toggle) and switching cycle (all inputs rise, X rises and is precharged back).
-- Leakage: DC operating points.  Domino: precharged (clocks low, inputs low),
-  evaluate with all inputs low (node held by the keeper; `.nodeset` starts it
-  high), evaluate with all inputs high.  Static: input low and high.
+## Energy
 
-## Modelling choices
+`internal_power` holds the supply energy of the edge's window less C_L VDD^2 / 2,
+the energy STA adds as switching power for every edge of the output net (OpenSTA:
+1/2 C V^2 per transition).  A rising output's value is positive, a falling one's
+about -C_L VDD^2 / 2: the kit's convention (its inv_1 at 0.18 pF: rise 0.298 pJ,
+fall -0.294 pJ), so that a whole output cycle (rise + fall) is the supply energy
+less C_L VDD^2.  Domino cells: X `rise_power` related to each data input (the
+evaluate window, from the input edge to CLK falling), X `fall_power` related to CLK
+(the precharge window, less the idle cycle's CLK-fall energy), X `rise_power`
+related to CLK (the CLK-rise arc, less the idle cycle's CLK-rise energy), and CLK's
+own `internal_power` (rise and fall, over its slew) from the idle cycle, with HS's
+CLKD edges included (CLKD has no power group of its own).  So STA's sum over a
+switching cycle is the cycle's supply energy, and over an idle one only CLK's.
+
+Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
+- every output's rise + fall internal energy grows with load by less than
+  0.2 VDD^2 per pF (adding the load's energy back, as the old Liberty did, gives
+  about 1 VDD^2 per pF: a damaged copy fails);
+- the method on the kit's own inverter: our bench and writer on
+  sky130_fd_sc_hd__inv_1's spice netlist (no parasitics) against the kit's Liberty
+  at tt, slew 0.053 ns, every load of its index: per output cycle within 3 fJ + 5%
+  of C_L VDD^2 (ours 2.3 fJ, the kit's 5.0 fJ at 0.5 fF; -2.3 and 4.4 fJ at 181 fF),
+  where leaving the load's energy in or adding it twice would miss by C_L VDD^2 / 2
+  or more.
+
+## Timing model
 
 - Static cells: `combinational` arcs with all four tables.
-- Domino `Ai -> X`: `combinational`, `positive_unate`, rise tables only (X rises on
-  evaluate; it falls only through precharge).  Measured after a precharge, with the
-  input rising 0.1 ns after CLK and, for HS, CLKD 0.25 ns after CLK.  A0 and A(n-1)
-  are measured; inputs in between carry the tables of the nearer end (their
-  transistors are the same; the re-simulation check picks inputs at random).  The
-  re-simulation of A8 of HS OR16 x2 once came out 14% fast: its bench had left the
-  other 15 inputs floating.  Held low, A0, A8 and A15 give 118.1, 118.1 and 118.2 ps
-  against the table's 118.3 ps.
-- Domino `CLK -> X`: `falling_edge` (precharge: X falls after CLK falls), fall
-  tables; D1 also `rising_edge` (X rises after CLK rises with an input already high).
-  CD and HS have no rising CLK arc: a footless cell must not see a high input in
-  precharge (its pull-down beats the precharge device there).
-- CLK and CLKD are `clock : true` pins.  Internal power: the idle cycle's energy is
-  split over CLK's two edges; the extra energy of a switching cycle is X's
-  `rise_power` with related pin A0.  Energies in pJ per event.
-- Domino `Ai` against `CLK`: `setup_falling`, a `rise_constraint` over the input
-  slew (template `ik_setup`): the time from Ai 50% to X 90% VDD, measured on A0 in
-  the same runs, at load index 2 (0.006 pF per drive unit, about FO4).  An input
-  that rises later than this before `CLK` falls does not get X to 90% before the
-  precharge starts; OpenSTA flags it as a setup violation (a test: HS OR4, an input
-  0.1 ns before CLK falls violates, one 0.1 ns after CLK rises meets it).
-- Not modelled: `CLKD -> X` timing (CLKD only gates the HS keeper; docs/clkd_cover.md
-  checks its order against X on extracted netlists).
+- Domino `Ai -> X`: `combinational`, `positive_unate`, rise tables (X rises on
+  evaluate; it falls only through precharge).
+- Domino `CLK -> X`: `falling_edge` (precharge: X falls after CLK falls) and
+  `rising_edge` (X rises after CLK rises with an input already high: D1's input
+  through the precharge; a footless cell's input arriving with CLK).
+- CLK and CLKD are `clock : true` pins.
+- Domino data inputs against the clocks (`rise_constraint`, template `ik_constraint`:
+  related pin transition (the kit's seven slews) x constrained pin transition (the
+  data slews)):
+  - `setup_falling` against CLK: X must reach 90% VDD before CLK falls below 90%
+    VDD (the precharge PMOS turns on): A 50% -> X 90% (measured at load index 2,
+    about FO4) plus the CLK ramp's 90% -> 50% time (0.4 x slew / 0.6).
+  - `hold_rising` against CLK, footless cells (CD, HS, HS AO): the input may rise
+    only so late that the node starts to fall (A 50% -> node 90%, measured) after
+    CLK is above 90% VDD, when the precharge device is off: the CLK ramp's 50% -> 90%
+    time less that delay.  An input rising in precharge because of clock skew (its
+    driver clocked earlier than this cell) or an early input delay is a hold
+    violation (a test: 0.2 ns before CLK fails, 0.1 ns after passes).  An input
+    launched by CLK's rising edge that arrives in the following precharge is caught
+    by `setup_falling` (its capture edge is that CLK fall).  D1 has no hold check: its
+    foot is off in precharge.
+  - `setup_rising` against CLKD, HS: X must reach 90% VDD before CLKD reaches 10%
+    (N1 turns on and the keeper gate follows X): A 50% -> X 90% plus CLKD's 10% ->
+    50% ramp time.  A test: CLKD 0.15 ns after the input fails, 0.45 ns passes.
+- Pins: `max_transition` 1.5 ns (the kit's), domino data pins 0.2823 ns.  Past it
+  the evaluate delay falls with slower input ramps (at 0.65 ns and 1.5 ns HS OR8 x1
+  gives 109 and 30 ps against 114 ps at 0.28 ns: the pull-down turns on near its
+  threshold, far below 50% VDD), so a domino input must be driven sharply; STA checks
+  it.  Outputs: `max_capacitance` is the load at which the slower output transition
+  reaches 1.5 ns with a 0.122 ns input (linear in load between table points), or the
+  last load index.
 
-## Checks
+## Table checks (`verify/libcheck.py`, every corner, each with a damaged copy)
 
-- OpenSTA `read_liberty` of every corner prints no `Warning`; yosys
-  `read_liberty -lib` accepts every corner.  A Liberty with a table row cut short
-  makes OpenSTA warn (so the check can fail).
-- The characterize stage re-simulates, per cell and corner, three table points, one
-  from each third of the tables (index position (i/(n1-1) + j/(n2-1))/2: small slew
-  and load, middle, large), drawn with a seed that is printed (`IK_ARC_SEED=<n>`
-  repeats a run); each point checks the delay table and the transition table of its
-  edge with a bench of its own (`verify/arc_check.py`: literal single-shot stimulus,
-  all points of a cell on their own copies of it in one ngspice run) within 10%.
-  A +30% change at one point is caught by a run with probability 1/|its stratum|
-  (`arc_check.catch_rate`; tests check the sampler's rate over 4000 seeds and that a
-  sampled point changed by 30% fails at tt, ss and ff, in a delay and in a
-  transition table); a whole table or row changed is caught every run.  Not
-  re-simulated: points below 0.03 ns, setup constraints, power.  The stage fails
-  (and the flow will not start) when a point is off.
+- supplies: `voltage_map` of VPWR, VGND, VPB, VNB; the four `pg_pin`s with their
+  types on every cell; `related_power_pin`/`related_ground_pin` on every signal pin;
+  capacitance, rise/fall capacitance and `max_transition` on inputs,
+  `max_capacitance` and `max_transition` on outputs.
+- coverage: 7 x 7 tables, index_1 from 0.01 ns to the related pin's
+  `max_transition`; `max_capacitance` where the transition reaches 1.5 ns.
+- monotonic: every delay and transition table non-decreasing in load; the data arcs'
+  transition tables and the domino cells' data-arc delay tables non-decreasing in
+  input slew to within 1% + 1 ps (where X no longer depends on the input slew the
+  table is flat, and a 1 ps step simulation moves our values that much) and positive.
+  Static delay tables are not held to slew monotonicity: past some slew the output
+  crosses 50% before the input does, as in the kit's (at ff_n40C_1v95, 457 of the
+  kit's 1343 cell_fall tables have negative values); nor are the CLK arcs of domino
+  cells (a slower CLK fall makes X fall a little faster: the precharge starts before
+  CLK reaches 50%).
+- energy, leakage: above.
+
+## Re-simulation of sampled points (`verify/arc_check.py`)
+
+The characterize stage re-simulates, per cell and corner, three table points, one
+from each third of the tables (index position (i/(n1-1) + j/(n2-1))/2: small slew
+and load, middle, large), drawn with a seed that is printed (`IK_ARC_SEED=<n>`
+repeats a run); each point checks the delay table and the transition table of its
+edge with a bench of its own (literal single-shot stimulus at 1 ps output steps and
+3 ps largest step; a static arc under each of its side assignments, the slowest
+compared) within 10%.  A +30% change at one point is caught by a run with
+probability 1/|its stratum| (`arc_check.catch_rate`; tests check the sampler's rate
+over 4000 seeds and that a sampled point changed by 30% fails at three corners, in a
+delay and in a transition table); a whole table or row changed is caught every run.
+Not re-simulated: points below 0.03 ns, constraints, power.  The stage fails (and
+the flow will not start) when a point is off.
 
 ## R+C extraction
 
@@ -92,4 +173,3 @@ kept as Magic wrote it.  A test checks the per-net totals on every cell, and the
 sign-off checks on every domino cell that the probed nodes (`dyn`, `kg`) reach every
 terminal of their net through resistors of that net only.  C only against R+C, one
 cell per family: [rc_vs_c.md](rc_vs_c.md).
-
