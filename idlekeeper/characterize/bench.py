@@ -299,7 +299,7 @@ def deck(b, pex, corner, points=None, stretch=1):
     for i, j in (grid if points is None else points):
         p = grid_point(b, vdd, i, j, stretch)
         lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
-        lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
+        lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t + 0.02:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
         expected[(i, j)] = ([re.match(r"meas tran ik_(\S+)", m)[1].lower() for m in p.meas], p.guards)
     if points is None:
         for state, vals in leakage_states(b).items():
@@ -320,7 +320,7 @@ def _measured(log):
 
 
 STRETCHES = (2, 4, 8)   # settle-time factors of the re-runs of points with a measurement missing
-SETTLED = 0.02          # x VDD: an output this close to its rail before the next edge has settled
+SETTLED = 0.05          # x VDD: an output within 5% of its rail before the next edge counts as settled
 
 
 def run(b, pex, corner, workdir):

@@ -31,7 +31,7 @@ runs, all at once (`JOBS=$(nproc)` by default).
 | `idlekeeper/stages.py`, `procs.py` | stage verdicts (build -> signoff -> characterize -> flow -> release), the out-folder lock; tool processes in their own groups, the watchdog, SIGINT/SIGTERM |
 | `idlekeeper/targets.py`, `release.py` | the list of figures not yet met ([docs/targets.md](docs/targets.md)); `make release` |
 | `tests/` | pytest: sign-off per cell, Liberty, flow, views, damaged copies that must fail |
-| `lib/` | committed LEF and Liberty (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); CI checks they equal the regenerated ones (`make update-lib`) |
+| `lib/` | committed LEF and Liberty at six corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95); CI checks they equal the regenerated ones (`make update-lib`) |
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
@@ -123,11 +123,20 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
   sky130_fd_sc_hd cell of the same width.
 - LEF pins on their labelled shapes, with the antenna areas (gate, diffusion) of the
   shipped GDS's shapes; committed LEF equal to the regenerated LEF.
-- Liberty: the characterize stage re-simulates, per cell and corner, one point drawn
-  from each third of its delay/transition tables (seeded, seed printed:
+- Liberty at six corners from the R+C netlists: 7 x 7 tables over the kit's slews
+  and loads (domino data pins to their 0.28 ns `max_transition`), internal energy
+  without the load's switching energy (checked on the kit's own inverter against
+  the kit's Liberty), `pg_pin`s and related supplies, rise/fall pin capacitance,
+  `max_capacitance` from the 1.5 ns slew limit, leakage per `when` state, and the
+  domino timing checks OpenSTA enforces (`setup_falling`, footless `hold_rising`,
+  HS `setup_rising` against CLKD, CLK-rise arcs).  Content checks
+  (`verify/libcheck.py`: supplies, coverage, monotonic tables, energy, leakage) on
+  every corner.  The characterize stage re-simulates, per cell and corner, one point
+  drawn from each third of its delay/transition tables (seeded, seed printed:
   `IK_ARC_SEED=<n>` repeats a run) with a bench of its own; all within 10%.  A +30%
   change of any one value is caught with the probability the sampler states
   (`verify/arc_check.py`, tested); committed Liberty equal to the regenerated one.
+  [docs/characterization.md](docs/characterization.md).
 - Two builds give byte-identical GDS, `.mag`, LEF, CDL, Verilog and Liberty (test), also
   in folders whose names have spaces.
 - Clock cells: CLKD from each DLYCLK rises after every HS OR16's X at tt, ss and ff
@@ -172,6 +181,13 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | +30% at any one table point | sampled arc re-simulation, at the rate the sampler states (tested) | `test_liberty::test_sampling_catches_a_single_point_at_the_stated_rate` |
 | the data BUF used as a clock buffer | rise/fall balance check | `test_liberty::test_balance_check_flags_a_skewed_buffer` |
 | a domino input arriving just before CLK falls | OpenSTA setup_falling | `test_liberty::test_late_domino_input_is_flagged` |
+| a cell's pg_pin VPB removed from the Liberty | Liberty supply check (verify/libcheck.py) | `test_liberty_content::test_supply_check_fails_without_a_pg_pin` |
+| max_capacitance of a BUF tripled | Liberty coverage check (transition at max_capacitance) | `test_liberty_content::test_coverage_check_fails_on_an_inflated_max_capacitance` |
+| two points of a domino delay row swapped | Liberty monotonic check | `test_liberty_content::test_monotonic_check_fails_on_two_swapped_points` |
+| the load's C VDD^2 / 2 added back to every internal energy of a cell | Liberty energy check (slope with load) | `test_liberty_content::test_energy_check_fails_with_the_load_energy_added_back` |
+| a leakage state of a domino cell removed | Liberty leakage check | `test_liberty_content::test_leakage_check_fails_with_a_state_missing` |
+| a footless domino input rising 0.2 ns before CLK (in precharge) | OpenSTA hold_rising of the input against CLK | `test_liberty_content::test_footless_input_rising_in_precharge_fails_hold` |
+| CLKD rising 0.15 ns after an HS input | OpenSTA setup_rising of the input against CLKD | `test_liberty_content::test_hs_input_after_clkd_fails_setup` |
 | the kit's Liberty with the worst-edge tables of a kit composite's last cell removed | docs/vs_kit.md: the composite is flagged (edge missing) and no longer chosen; the chosen worst edge or ratio moves | `test_vs_kit::test_missing_worst_edge_of_a_kit_composite_is_flagged_and_changes_the_choice` |
 | a matched kit composite's X fall not measured in the OR8 chain | the chain's ratios refuse to be computed | `test_vs_kit::test_chain_refuses_an_unmeasured_kit_edge` |
 | a domino cell flipped onto the wrong rails | rail check | `test_flow::test_damaged_vgnd_on_vdd_rail` |
