@@ -29,17 +29,19 @@ from ..verify.simulate import CORNERS, SPICE_LIB
 
 # index_1, input transition (ns): the kit's
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
-# index_1 of the domino data arcs (ns): up to DATA_MAX_SLEW, the max_transition of
-# a domino data pin.  Past it the evaluate delay falls with slower input ramps (the
-# pull-down turns on near its threshold, far below 50% VDD): docs/characterization.md
-DATA_SLEWS = (0.01, 0.0230506, 0.0531329, 0.0807, 0.122474, 0.186, 0.282311)   # the kit's first five, two between
+# index_1 of the domino data arcs (ns): the kit's 0.01, 0.023, 0.053 and 0.122 and three
+# between, up to DATA_MAX_SLEW, the max_transition of a domino data pin.  Past it the
+# evaluate delay falls with slower input ramps at ff (the pull-down turns on near its
+# threshold, far below 50% VDD; HS OR4 x1 at ff_100C_1v95: 60 ps at 0.122 ns, 44 ps at
+# 0.282 ns): docs/characterization.md
+DATA_SLEWS = (0.01, 0.0230506, 0.0531329, 0.0655, 0.0807, 0.0994, 0.122474)
 DATA_MAX_SLEW = DATA_SLEWS[-1]
 # index_2, output load (pF) per drive unit: the kit's inv_1 index
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284)
 FAST = 0.03           # ns: edges that are not the measured ones
 CLKD_DELAY = 0.25     # ns: in the idle cycle CLKD follows CLK by this (HS)
 IN_AFTER_CLK = 0.1    # ns: a domino input starts rising this long after CLK rises
-TMAX_NS, TMAX_PER_PF = 0.002, 0.5   # largest time step: 2 ps + 0.5 ns/pF x load per drive unit, about a
+TMAX_NS, TMAX_PER_PF = 0.002, 0.35  # largest time step: 2 ps + 0.35 ns/pF x load per drive unit, about a
                                     # tenth of the fastest output edge into it (10 ps steps put 10-15 ps edges 4-10% off)
 CAP_POINT = (2, 2)    # grid point of the pin-capacitance measurements (0.053 ns)
 SETUP_LOAD = 2        # load index of the setup/hold measurements (about FO4)

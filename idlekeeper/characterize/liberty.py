@@ -25,7 +25,7 @@ from . import bench
 from .bench import DATA_MAX_SLEW, DATA_SLEWS, LOADS, SETUP_LOAD, SLEWS, loads
 
 MAX_TRANSITION = 1.5      # ns, every pin (domino data pins: DATA_MAX_SLEW)
-CAP_LIMIT_SLEW = 3        # index of the input slew at which max_capacitance is read (0.122 ns)
+CAP_LIMIT_SLEW = 0.122474  # ns: the input slew at which max_capacitance is read (an index point of every table)
 CLK_RAMP_90_50 = 0.4 / 0.6   # slew -> time a ramp takes from 90% (10%) to 50%
 
 HEADER = """library ({name}) {{
@@ -175,11 +175,17 @@ def _constraint(related, ttype, values):
             + _table("rise_constraint", "ik_constraint", values) + "      }\n")
 
 
+def cap_limit_row(index_1):
+    """The row of a table whose input slew is CAP_LIMIT_SLEW."""
+    return next(i for i, x in enumerate(index_1) if abs(x - CAP_LIMIT_SLEW) < 1e-4)
+
+
 def max_capacitance(tran_grids, cell_loads):
-    """The load at which the slowest output transition reaches MAX_TRANSITION
-    with a CAP_LIMIT_SLEW input (linear in load between table points), at most
+    """tran_grids: [(index_1, transition grid)].  The load at which the slowest
+    output transition reaches MAX_TRANSITION with a CAP_LIMIT_SLEW input (linear in load between table points), at most
     the last load index."""
-    row = [max(g[CAP_LIMIT_SLEW][j] for g in tran_grids) * 1e9 for j in range(len(cell_loads))]
+    rows = [g[cap_limit_row(idx)] for idx, g in tran_grids]
+    row = [max(r[j] for r in rows) * 1e9 for j in range(len(cell_loads))]
     for j in range(1, len(row)):
         if row[j] >= MAX_TRANSITION:
             f = (MAX_TRANSITION - row[j - 1]) / (row[j] - row[j - 1])
@@ -229,7 +235,7 @@ def static_cell(b, m, vdd, L):
                         ("rise_transition", _max(*(grid(m, f"c{k}_{r_in}_tran") for k in ks))),
                         ("cell_fall", _max(*(grid(m, f"c{k}_{f_in}_delay") for k in ks))),
                         ("fall_transition", _max(*(grid(m, f"c{k}_{f_in}_tran") for k in ks)))]
-                trans += [tabs[1][1], tabs[3][1]]
+                trans += [(SLEWS, tabs[1][1]), (SLEWS, tabs[3][1])]
                 timing.append(_timing(p, sense, "combinational", tabs, L).rstrip("\n"))
                 rise_e += [internal(grid(m, f"c{k}_{r_in}_energy"), L, vdd) for k in ks]
                 fall_e += [internal(grid(m, f"c{k}_{f_in}_energy"), L, vdd) for k in ks]
@@ -274,13 +280,13 @@ def domino_cell(b, m, vdd, L):
         src = _measured_source(b, a).lower()
         rise, rtran = grid(m, f"{src}_rise", len(DATA_SLEWS)), grid(m, f"{src}_rtran", len(DATA_SLEWS))
         if a.lower() == src:
-            trans.append(rtran)
+            trans.append((DATA_SLEWS, rtran))
         timing.append(_timing(a, "positive_unate", "combinational",
                               [("cell_rise", rise), ("rise_transition", rtran)], L, DATA_SLEWS).rstrip("\n"))
         power.append(_power(a, [("rise_power", internal(grid(m, f"{src}_energy", len(DATA_SLEWS)), L, vdd))],
                             L, DATA_SLEWS).rstrip("\n"))
     ftran, crtran = grid(m, "clkfall_ftran"), grid(m, "clkrise_rtran")
-    trans += [ftran, crtran]
+    trans += [(SLEWS, ftran), (SLEWS, crtran)]
     timing.append(_timing("CLK", None, "falling_edge",
                           [("cell_fall", grid(m, "clkfall_fall")), ("fall_transition", ftran)], L).rstrip("\n"))
     timing.append(_timing("CLK", None, "rising_edge",

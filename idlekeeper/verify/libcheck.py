@@ -43,7 +43,7 @@ def coverage(text):
     (1.5 ns: the kit's range; domino data pins: bench.DATA_MAX_SLEW); max_capacitance
     within the load index and, unless it is the last index, where the output
     transition at CAP_LIMIT_SLEW reaches max_transition."""
-    from ..characterize.liberty import CAP_LIMIT_SLEW, MAX_TRANSITION
+    from ..characterize.liberty import MAX_TRANSITION, cap_limit_row
     bad = []
     for n, c in _cells(parse(text)).items():
         pins = {p.args[0]: p for p in c.find("pin")}
@@ -62,7 +62,7 @@ def coverage(text):
                     if i1[0] > 0.01 or abs(i1[-1] - float(rel.attrs["max_transition"])) > 1e-6:
                         bad.append(f"{where}: index_1 {i1[0]}..{i1[-1]} ns, pin max_transition {rel.attrs['max_transition']}")
                     if g.kind in TRANSITION and "max_capacitance" in p.attrs:
-                        trans_at_cap.append((i2, vals[CAP_LIMIT_SLEW]))
+                        trans_at_cap.append((i2, vals[cap_limit_row(i1)]))
             if trans_at_cap:
                 cap = float(p.attrs["max_capacitance"])
                 i2 = trans_at_cap[0][0]

@@ -124,7 +124,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - LEF pins on their labelled shapes, with the antenna areas (gate, diffusion) of the
   shipped GDS's shapes; committed LEF equal to the regenerated LEF.
 - Liberty at six corners from the R+C netlists: 7 x 7 tables over the kit's slews
-  and loads (domino data pins to their 0.28 ns `max_transition`), internal energy
+  and loads (domino data pins to their 0.1225 ns `max_transition`), internal energy
   without the load's switching energy (checked on the kit's own inverter against
   the kit's Liberty), `pg_pin`s and related supplies, rise/fall pin capacitance,
   `max_capacitance` from the 1.5 ns slew limit, leakage per `when` state, and the

@@ -31,14 +31,18 @@ old 5x5 HS tables fall with slower inputs (CLKD rose 0.25 ns after CLK, inside s
 input ramps) and go negative at ff.
 
 - Grid: index_1 the kit's input transitions 0.01 ... 1.5 ns (7 points); domino data
-  inputs 0.01 ... 0.2823 ns (the kit's first five and two between), their pins'
+  inputs 0.01 ... 0.1225 ns (the kit's first four and three between), their pins'
   `max_transition`.  index_2 the kit's inv_1 loads 0.0005 ... 0.1813 pF times the
   drive.  Delays 50%-50%, transitions 20%-80%; an input ramp of 0 to VDD over
   slew/0.6 has the index slew.
-- Time step at most 2 ps + 0.5 ns/pF times the load per drive unit (a tenth of the
-  fastest output edge into that load); 10 ps steps had put 10-15 ps edges 4-10% off
-  against 1 ps steps; this grid is within 1.2% of 1 ps steps on ik_inv_1 and 0.6% on
-  ik_hsdom_or8_1.
+- Time step at most 2 ps + 0.35 ns/pF times the load per drive unit (about a tenth
+  of the fastest output edge into that load); 10 ps steps had put 10-15 ps edges
+  4-10% off against 1 ps steps; 2 ps + 0.5 ns/pF was within 1.2% of 1 ps steps on
+  ik_inv_1, but left a 1% jitter in the heaviest-load column of the HS tables.
+- A point whose output has not settled before its next edge (a measurement missing,
+  or the output short of its rail by more than 5% VDD where the next edge starts: a
+  slow cell such as DLYCLK x1, a slow corner, HS x1 at the heaviest load) is run again
+  alone with its settle times doubled, up to eight times.
 - Static cells, any function: every input is measured under every assignment of the
   other inputs that makes it switch the output (`cells/logic.py`), grouped by sense;
   a timing group per input and sense (XOR and MUX select inputs have a
@@ -116,11 +120,11 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   - `setup_rising` against CLKD, HS: X must reach 90% VDD before CLKD reaches 10%
     (N1 turns on and the keeper gate follows X): A 50% -> X 90% plus CLKD's 10% ->
     50% ramp time.  A test: CLKD 0.15 ns after the input fails, 0.45 ns passes.
-- Pins: `max_transition` 1.5 ns (the kit's), domino data pins 0.2823 ns.  Past it
-  the evaluate delay falls with slower input ramps (at 0.65 ns and 1.5 ns HS OR8 x1
-  gives 109 and 30 ps against 114 ps at 0.28 ns: the pull-down turns on near its
-  threshold, far below 50% VDD), so a domino input must be driven sharply; STA checks
-  it.  Outputs: `max_capacitance` is the load at which the slower output transition
+- Pins: `max_transition` 1.5 ns (the kit's), domino data pins 0.1225 ns.  Past it
+  the evaluate delay falls with slower input ramps (HS OR4 x1 at ff_100C_1v95: 60 ps
+  at 0.122 ns, 55 ps at 0.186 ns, 44 ps at 0.282 ns; HS OR8 x1 at tt: 114 ps at
+  0.28 ns, 109 at 0.65 ns, 30 at 1.5 ns: the pull-down turns on near its threshold,
+  far below 50% VDD), so a domino input must be driven sharply; STA checks it.  Outputs: `max_capacitance` is the load at which the slower output transition
   reaches 1.5 ns with a 0.122 ns input (linear in load between table points), or the
   last load index.
 
