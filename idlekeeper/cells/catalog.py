@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..geom.shapes import Cell
 from ..layout import domino as domino_layout
-from ..layout import static
+from ..layout import gate_plans, static
 from . import domino, sizing, topology
 
 PREFIX = "ik"
@@ -39,6 +39,11 @@ FAMILIES = {f.name: f for f in [
            style="HS", stacks=(("A1", "A2"), ("B1",))),
     Family("HSAO22", "hsdom_ao22", (1, 2, 4), (), ("X",), {}, "domino", (), ("CLK", "CLKD"),
            style="HS", stacks=(("A1", "A2"), ("B1", "B2"))),
+    # static gates (layout/gate_plans.py), drawn at x1 and x2
+    Family("NAND2", "nand2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A&B)"}, "logic"),
+    Family("NOR2", "nor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A|B)"}, "logic"),
+    Family("AOI21", "aoi21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2)|B1)"}, "logic"),
+    Family("OAI21", "oai21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, "logic"),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -137,6 +142,13 @@ def build(name, drive, fanin=None, keeper=None):
         st = CHAINS[fam.name](drive)
         circ = topology.static_chain(cname, st, "A", "X")
         static.inverter_chain(lay, st, "A", "X")
+    elif fam.name in gate_plans.PLANS:
+        if drive not in fam.drives:
+            raise ValueError(f"drive: {fam.name} is drawn at drive {', '.join(map(str, fam.drives))}, got {drive}")
+        sz = sizing.gate_size(fam.name, drive)
+        circ = topology.GATES[fam.name](cname, sz)
+        gate_plans.PLANS[fam.name](lay, sz)
+        sizes = {"nf": sz.nf, "wn": sz.wn, "wp": sz.wp}
     elif fam.kind == "tie":
         high = fam.name == "TIEHI"
         st = sizing.tie_stage(high)

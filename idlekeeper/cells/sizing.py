@@ -88,3 +88,23 @@ def tie_stage(high):
     if high:
         return Stage(1, W_MIN, STATIC_P_W_MAX)
     return Stage(1, STATIC_N_W_MAX, W_MIN)
+
+
+# Static gates (NAND2, NOR2, AOI21, OAI21; XOR2, XNOR2, MUX2 are built from
+# them): every path from the output to a rail has the drive of INV xd, so a
+# device in a series stack of n is n times the inverter's device.  All gate
+# lines of a stage share one NMOS and one PMOS finger height (no width step
+# inside a diffusion island, docs/template.md "Static gates"), so a parallel
+# device beside a stack (AOI21's B1 NMOS, OAI21's B1 PMOS) is drawn as tall as
+# the stack's devices: twice what its drive needs.
+GATE_STACKS = {   # family: (NMOS devices in the longest series path, PMOS likewise)
+    "NAND2": (2, 1), "NOR2": (1, 2), "AOI21": (2, 2), "OAI21": (2, 2),
+}
+
+
+def gate_size(family, drive):
+    """Per-finger widths (a Stage: nf fingers per device, every gate line one
+    finger) of a NAND2/NOR2/AOI21/OAI21 of this drive."""
+    check_drive(drive)
+    sn, sp = GATE_STACKS[family]
+    return _stage(UNIT_WN * drive * sn, UNIT_WP * drive * sp)
