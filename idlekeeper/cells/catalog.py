@@ -44,6 +44,9 @@ FAMILIES = {f.name: f for f in [
     Family("NOR2", "nor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A|B)"}, "logic"),
     Family("AOI21", "aoi21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2)|B1)"}, "logic"),
     Family("OAI21", "oai21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, "logic"),
+    Family("XOR2", "xor2", (1, 2), ("A", "B"), ("X",), {"X": "(A^B)"}, "logic"),
+    Family("XNOR2", "xnor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A^B)"}, "logic"),
+    Family("MUX2", "mux2", (1, 2), ("A0", "A1", "S"), ("X",), {"X": "((A0&!S)|(A1&S))"}, "logic"),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -149,6 +152,17 @@ def build(name, drive, fanin=None, keeper=None):
         circ = topology.GATES[fam.name](cname, sz)
         gate_plans.PLANS[fam.name](lay, sz)
         sizes = {"nf": sz.nf, "wn": sz.wn, "wp": sz.wp}
+    elif fam.name in gate_plans.COMPOSITES:
+        if drive not in fam.drives:
+            raise ValueError(f"drive: {fam.name} is drawn at drive {', '.join(map(str, fam.drives))}, got {drive}")
+        if fam.name == "MUX2":
+            sz = sizing.mux_sizes(drive)
+            circ = topology.mux2(cname, sz)
+        else:
+            core, sz = sizing.xor_sizes(fam.name, drive)
+            circ = {"XOR2": topology.xor2, "XNOR2": topology.xnor2}[core](cname, sz, out=fam.outputs[0])
+        gate_plans.COMPOSITES[fam.name](lay, sz)
+        sizes = {f"stage{k}": {"nf": s.nf, "wn": s.wn, "wp": s.wp} for k, s in enumerate(sz)}
     elif fam.kind == "tie":
         high = fam.name == "TIEHI"
         st = sizing.tie_stage(high)

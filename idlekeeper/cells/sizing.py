@@ -108,3 +108,24 @@ def gate_size(family, drive):
     check_drive(drive)
     sn, sp = GATE_STACKS[family]
     return _stage(UNIT_WN * drive * sn, UNIT_WP * drive * sp)
+
+
+def xor_sizes(family, drive):
+    """XOR2 / XNOR2: at x1 two stages, a x1 NOR2 (XNOR2: NAND2) of A and B and
+    the x1 AOI21 (OAI21) of A, B and its output, which drives the pin; at x2
+    the other function's two stages and an INV x2 after them.  Returns
+    (core family, (first, second[, inverter]))."""
+    check_drive(drive)
+    if drive not in (1, 2):
+        raise ValueError(f"drive: {family} is drawn at drive 1 and 2, got {drive}")
+    core = family if drive == 1 else {"XOR2": "XNOR2", "XNOR2": "XOR2"}[family]
+    first, second = ("NOR2", "AOI21") if core == "XOR2" else ("NAND2", "OAI21")
+    sz = (gate_size(first, 1), gate_size(second, 1))
+    return core, sz + ((inverter_stage(drive),) if drive == 2 else ())
+
+
+def mux_sizes(drive):
+    """MUX2: S inverter x1, the AOI22 with the devices of a x1 two-stack
+    (NMOS 2 x 0.65, PMOS 2 x 1.00) and the output inverter of the drive."""
+    check_drive(drive)
+    return inverter_stage(1), _stage(2 * UNIT_WN, 2 * UNIT_WP), inverter_stage(drive)

@@ -65,52 +65,101 @@ def empty(name):
 
 # Static gates: sz is a sizing.Stage; every device has sz.nf fingers, and
 # each finger of a series stack has its own inner node (the layout draws x2 as
-# two mirrored stacks).  Series order: the input named first sits next to the output.
+# two mirrored stacks).  Series order: the input named first sits next to the
+# output.  The add_* functions put one gate's devices into a circuit (inner
+# nodes named with `tag`), so that XOR2, XNOR2 and MUX2 are written from them.
 
-def nand2(name, sz, a="A", b="B", out="Y"):
-    c = Circuit(name, [a, b, out, *SUPPLIES])
+def add_nand2(c, sz, a, b, out, tag="n"):
     for f in range(sz.nf):
-        c.nmos(out, a, f"n{f}", sz.wn)
-        c.nmos(f"n{f}", b, "VGND", sz.wn)
+        c.nmos(out, a, f"{tag}{f}", sz.wn)
+        c.nmos(f"{tag}{f}", b, "VGND", sz.wn)
         c.pmos(out, a, "VPWR", sz.wp)
         c.pmos(out, b, "VPWR", sz.wp)
-    return c
 
 
-def nor2(name, sz, a="A", b="B", out="Y"):
-    c = Circuit(name, [a, b, out, *SUPPLIES])
+def add_nor2(c, sz, a, b, out, tag="p"):
     for f in range(sz.nf):
         c.nmos(out, a, "VGND", sz.wn)
         c.nmos(out, b, "VGND", sz.wn)
-        c.pmos(out, a, f"p{f}", sz.wp)
-        c.pmos(f"p{f}", b, "VPWR", sz.wp)
-    return c
+        c.pmos(out, a, f"{tag}{f}", sz.wp)
+        c.pmos(f"{tag}{f}", b, "VPWR", sz.wp)
 
 
-def aoi21(name, sz):
-    """Y = !((A1 & A2) | B1): NMOS A1-A2 stack beside B1; PMOS A1 || A2 to k, then B1."""
-    c = Circuit(name, ["A1", "A2", "B1", "Y", *SUPPLIES])
+def add_aoi21(c, sz, a1, a2, b1, out, tag="n", k="k"):
+    """out = !((a1 & a2) | b1): NMOS a1-a2 stack beside b1; PMOS a1 || a2 from VPWR to k, then b1."""
     for f in range(sz.nf):
-        c.nmos("Y", "A1", f"n{f}", sz.wn)
-        c.nmos(f"n{f}", "A2", "VGND", sz.wn)
-        c.nmos("Y", "B1", "VGND", sz.wn)
-        c.pmos("k", "A1", "VPWR", sz.wp)
-        c.pmos("k", "A2", "VPWR", sz.wp)
-        c.pmos("Y", "B1", "k", sz.wp)
-    return c
+        c.nmos(out, a1, f"{tag}{f}", sz.wn)
+        c.nmos(f"{tag}{f}", a2, "VGND", sz.wn)
+        c.nmos(out, b1, "VGND", sz.wn)
+        c.pmos(k, a1, "VPWR", sz.wp)
+        c.pmos(k, a2, "VPWR", sz.wp)
+        c.pmos(out, b1, k, sz.wp)
 
 
-def oai21(name, sz):
-    """Y = !((A1 | A2) & B1): NMOS A1 || A2 to k, then B1; PMOS A1-A2 stack beside B1."""
-    c = Circuit(name, ["A1", "A2", "B1", "Y", *SUPPLIES])
+def add_oai21(c, sz, a1, a2, b1, out, tag="m", k="k"):
+    """out = !((a1 | a2) & b1): NMOS a1 || a2 from VGND to k, then b1; PMOS a1-a2 stack beside b1."""
     for f in range(sz.nf):
-        c.nmos("k", "A1", "VGND", sz.wn)
-        c.nmos("k", "A2", "VGND", sz.wn)
-        c.nmos("Y", "B1", "k", sz.wn)
-        c.pmos("Y", "A1", f"m{f}", sz.wp)
-        c.pmos(f"m{f}", "A2", "VPWR", sz.wp)
-        c.pmos("Y", "B1", "VPWR", sz.wp)
+        c.nmos(k, a1, "VGND", sz.wn)
+        c.nmos(k, a2, "VGND", sz.wn)
+        c.nmos(out, b1, k, sz.wn)
+        c.pmos(out, a1, f"{tag}{f}", sz.wp)
+        c.pmos(f"{tag}{f}", a2, "VPWR", sz.wp)
+        c.pmos(out, b1, "VPWR", sz.wp)
+
+
+def add_inv(c, st, a, out):
+    for _ in range(st.nf):
+        c.nmos(out, a, "VGND", st.wn)
+        c.pmos(out, a, "VPWR", st.wp)
+
+
+def _gate(add, pins):
+    def circuit(name, sz):
+        c = Circuit(name, [*pins, *SUPPLIES])
+        add(c, sz, *pins)
+        return c
+    return circuit
+
+
+GATES = {"NAND2": _gate(add_nand2, ("A", "B", "Y")), "NOR2": _gate(add_nor2, ("A", "B", "Y")),
+         "AOI21": _gate(add_aoi21, ("A1", "A2", "B1", "Y")), "OAI21": _gate(add_oai21, ("A1", "A2", "B1", "Y"))}
+
+
+def xor2(name, sz, out="X"):
+    """out = A ^ B: n1 = NOR2(A, B), out = AOI21(A1=A, A2=B, B1=n1) (sz: the
+    two stages' sizes); with a third size, an inverter after it."""
+    return _two_level(name, sz, add_nor2, add_aoi21, out)
+
+
+def xnor2(name, sz, out="Y"):
+    """out = !(A ^ B): n1 = NAND2(A, B), out = OAI21(A1=A, A2=B, B1=n1)."""
+    return _two_level(name, sz, add_nand2, add_oai21, out)
+
+
+def _two_level(name, sz, first, second, out):
+    c = Circuit(name, ["A", "B", out, *SUPPLIES])
+    core = out if len(sz) == 2 else "o"
+    first(c, sz[0], "A", "B", "n1", tag="p")
+    second(c, sz[1], "A", "B", "n1", core, tag="n")
+    if len(sz) == 3:
+        add_inv(c, sz[2], core, out)
     return c
 
 
-GATES = {"NAND2": nand2, "NOR2": nor2, "AOI21": aoi21, "OAI21": oai21}
+def mux2(name, sz):
+    """X = S ? A1 : A0: Sb = !S, m = AOI22(A0 & Sb, A1 & S), X = !m.
+    sz: (S inverter, AOI22 devices, output inverter)."""
+    inv_s, mid, inv_x = sz
+    c = Circuit(name, ["A0", "A1", "S", "X", *SUPPLIES])
+    add_inv(c, inv_s, "S", "Sb")
+    for a, s, tag in (("A0", "Sb", "x"), ("A1", "S", "y")):
+        for f in range(mid.nf):
+            c.nmos("m", a, f"{tag}{f}", mid.wn)
+            c.nmos(f"{tag}{f}", s, "VGND", mid.wn)
+    for f in range(mid.nf):
+        c.pmos("k", "A0", "VPWR", mid.wp)
+        c.pmos("k", "Sb", "VPWR", mid.wp)
+        c.pmos("m", "A1", "k", mid.wp)
+        c.pmos("m", "S", "k", mid.wp)
+    add_inv(c, inv_x, "m", "X")
+    return c
