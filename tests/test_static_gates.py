@@ -1,0 +1,215 @@
+"""The static gates (NAND2, NOR2, AOI21, OAI21, XOR2, XNOR2, MUX2): names, pins,
+function strings, sizing, and damaged copies that the sign-off must catch.
+Their sign-off in the standard set is tests/test_signoff.py."""
+import copy
+import dataclasses
+import itertools
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from idlekeeper.cells import catalog, sizing, topology
+from idlekeeper.geom.gds import write_gds
+from idlekeeper.verify import magic, simulate
+from idlekeeper.verify.single import check_one
+from idlekeeper.verify.tools import HD
+from idlekeeper.views import lef, verilog
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the truth of each function, written here by hand (not from the catalog)
+TRUTH = {
+    "NAND2": (("A", "B"), "Y", lambda A, B: not (A and B)),
+    "NOR2": (("A", "B"), "Y", lambda A, B: not (A or B)),
+    "AOI21": (("A1", "A2", "B1"), "Y", lambda A1, A2, B1: not ((A1 and A2) or B1)),
+    "OAI21": (("A1", "A2", "B1"), "Y", lambda A1, A2, B1: not ((A1 or A2) and B1)),
+    "XOR2": (("A", "B"), "X", lambda A, B: A != B),
+    "XNOR2": (("A", "B"), "Y", lambda A, B: A == B),
+    "MUX2": (("A0", "A1", "S"), "X", lambda A0, A1, S: A1 if S else A0),
+}
+KIT_NAME = {"NAND2": "nand2", "NOR2": "nor2", "AOI21": "aoi21", "OAI21": "oai21", "XOR2": "xor2", "XNOR2": "xnor2", "MUX2": "mux2"}
+KIT_CELL = dict(KIT_NAME, AOI21="a21oi", OAI21="o21ai")   # the kit's cell of the same function
+
+
+def _liberty_eval(expr, values):
+    """A Liberty function string (! & | ^ and parentheses) evaluated in Python."""
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"v[{m[0]!r}]", expr)
+    py = py.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    return bool(eval(py, {"v": values}))
+
+
+@pytest.mark.parametrize("fam", list(TRUTH))
+def test_in_the_standard_set_with_the_kit_names_and_pins(fam):
+    ins, out, _ = TRUTH[fam]
+    assert [(f, d) for f, d, _ in catalog.standard_set() if f == fam] == [(fam, 1), (fam, 2)]
+    for d in (1, 2):
+        b = catalog.build(fam, d)
+        assert b.layout.name == f"ik_{KIT_NAME[fam]}_{d}"
+        assert b.inputs == ins and b.outputs == (out,)
+        assert set(b.layout.pin_names) == {*ins, out, "VGND", "VPWR", "VPB", "VNB"}
+        assert b.circuit.ports == [*ins, out, "VGND", "VNB", "VPB", "VPWR"]
+        assert {d.model for d in b.circuit.devices} == {sizing.NMOS, sizing.PMOS}
+        # each input pin: li1 over its gate contact and a met1 strip, as the inverter chains
+        for p in ins:
+            assert {s.layer for s in b.layout.pin(p)} == {"li1", "met1"}
+
+
+@pytest.mark.parametrize("fam", list(TRUTH))
+def test_function_string_gives_the_truth_table(fam):
+    ins, out, truth = TRUTH[fam]
+    fn = catalog.family(fam).function[out]
+    for bits in itertools.product((False, True), repeat=len(ins)):
+        assert _liberty_eval(fn, dict(zip(ins, bits))) == truth(*bits), (fam, bits)
+
+
+def test_liberty_evaluator_tells_a_nor2_string_from_a_nand2():
+    """The control of the test above: a NOR2 string is not a NAND2."""
+    ins, _, truth = TRUTH["NAND2"]
+    assert any(_liberty_eval("!(A|B)", dict(zip(ins, bits))) != truth(*bits)
+               for bits in itertools.product((False, True), repeat=2))
+
+
+@pytest.mark.parametrize("fam", list(TRUTH))
+def test_every_input_vector_is_simulated(fam):
+    """The logic check after extraction runs all 2^n vectors of a static gate."""
+    b = catalog.build(fam, 1)
+    vecs = simulate.vectors(b)
+    assert len(vecs) == 2 ** len(b.inputs)
+    assert len({tuple(sorted(v.items())) for v in vecs}) == len(vecs)
+
+
+def _paths(circ, out, rail, model):
+    """Every path of devices of one model from `out` to `rail` (no net twice):
+    [[W, ...], ...]."""
+    devs = [d for d in circ.devices if d.model == model]
+    found = []
+
+    def walk(net, seen, ws):
+        if net == rail:
+            found.append(ws)
+            return
+        for d in devs:
+            for a, b in ((d.d, d.s), (d.s, d.d)):
+                if a == net and b not in seen:
+                    walk(b, seen | {b}, ws + [d.w])
+    walk(out, {out}, [])
+    return found
+
+
+@pytest.mark.parametrize("fam", ["NAND2", "NOR2", "AOI21", "OAI21"])
+@pytest.mark.parametrize("drive", [1, 2])
+def test_every_path_has_at_least_the_inverter_drive(fam, drive):
+    """Series-equivalent width 1 / sum(1/W) of every output-to-rail path, summed
+    over the fingers (nf parallel copies), is at least INV xd's device, and the
+    weakest path equals it."""
+    b = catalog.build(fam, drive)
+    nf = b.sizes["nf"]
+    for rail, model, unit in (("VGND", sizing.NMOS, sizing.UNIT_WN), ("VPWR", sizing.PMOS, sizing.UNIT_WP)):
+        eff = [nf / sum(1 / w for w in ws) for ws in _paths(b.circuit, "Y", rail, model)]
+        assert eff and min(eff) == pytest.approx(unit * drive, abs=0.011), (rail, eff)
+
+
+def test_a_gate_at_an_undrawn_drive_is_refused(tmp_path):
+    out = tmp_path / "x"
+    r = subprocess.run([sys.executable, "-m", "idlekeeper", "build", "--cell", "NAND2", "--drive", "4", "--out", str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and r.stdout == ""
+    assert r.stderr.count("\n") == 1 and "drive" in r.stderr, r.stderr
+    assert not out.exists()
+
+
+def _renamed(b, suffix):
+    lay, circ = copy.deepcopy(b.layout), copy.deepcopy(b.circuit)
+    lay.name = circ.name = b.layout.name + suffix
+    return lay, circ
+
+
+def test_series_nmos_swapped_in_the_schematic_is_caught(tmp_path):
+    """NAND2 schematic with A and B exchanged on the two series NMOS only (the
+    PMOS keep their order): the layout has A next to Y, LVS must fail."""
+    lay, circ = _renamed(catalog.build("NAND2", 1), "_swapn")
+    assert check_one(lay, circ, str(tmp_path / "ok"))["lvs_ok"]
+    circ.devices = [topology.Device(d.name, d.model, d.d, {"A": "B", "B": "A"}[d.g] if d.model == sizing.NMOS else d.g,
+                                    d.s, d.b, d.w, d.l) for d in circ.devices]
+    r = check_one(lay, circ, str(tmp_path / "bad"))
+    assert not r["lvs_ok"], r
+
+
+def test_input_pin_label_on_another_net_is_caught(tmp_path):
+    """AOI21's A1 pin shapes moved onto B1's strip and contact: the labels now
+    name the wrong net, LVS must fail."""
+    lay, circ = _renamed(catalog.build("AOI21", 1), "_pin")
+    b1 = lay.pin("B1")
+    lay.pins = [p for p in lay.pins if p.name != "A1"] + [dataclasses.replace(p, name="A1") for p in b1]
+    lay.rects += [p.rect for p in b1]
+    r = check_one(lay, circ, str(tmp_path))
+    assert not r["lvs_ok"], r
+
+
+def test_missing_contact_in_a_stack_is_caught(tmp_path):
+    """The licons of the NAND2 NMOS stack's VGND column removed: the stack
+    floats, LVS must fail."""
+    lay, circ = _renamed(catalog.build("NAND2", 1), "_nocut")
+    x0 = min(r.x0 for r in lay.rects if r.layer == "diff")
+    cuts = [r for r in lay.rects if r.layer == "licon1" and r.x0 - x0 < 300 and r.y1 < 2000]
+    assert len(cuts) >= 3
+    lay.rects = [r for r in lay.rects if r not in cuts]
+    r = check_one(lay, circ, str(tmp_path))
+    assert not r["lvs_ok"], r
+
+
+def test_wrong_function_string_is_caught_by_the_logic_check(tmp_path):
+    """The extracted NAND2 simulated on every vector against the Verilog model
+    of a NOR2 string: the vectors 01 and 10 must fail, the right string none."""
+    b = catalog.build("NAND2", 1)
+    n = b.layout.name
+    d = str(tmp_path / "cell")
+    os.makedirs(d)
+    write_gds(b.layout, os.path.join(d, n + ".gds"))
+    magic.run_batch("x", str(tmp_path), [(n, d, os.path.join(d, n + ".gds"))])
+    times, waves = simulate.run_corner([b], {n: os.path.join(d, n + ".pex.spice")}, "tt", str(tmp_path / "sim"))
+    bad = {}
+    for tag, fn in (("right", "!(A&B)"), ("wrong", "!(A|B)")):
+        c = copy.copy(b)
+        c.function = {"Y": fn}
+        v = str(tmp_path / f"{tag}.v")
+        with open(v, "w") as f:
+            f.write(verilog.library_verilog([c]))
+        expect = simulate.oracle([c], [v], str(tmp_path / tag))
+        bad[tag] = simulate.compare([b], expect, times, waves, "tt")[n][0]
+    assert bad["right"] == []
+    assert sorted(k for k, *_ in bad["wrong"]) == [1, 2]
+
+
+def _lef_size(text, macro):
+    m = re.search(rf"^MACRO {macro}\n(?:.*\n)*?\s+SIZE (\S+) BY (\S+) ;", text, re.M)
+    return float(m[1]), float(m[2])
+
+
+def area_rows():
+    """Rows of the area table (docs/template.md, README.md): our LEF SIZE
+    beside the kit LEF's SIZE of the cell of the same function and drive."""
+    kit = open(os.path.join(HD, "lef", "sky130_fd_sc_hd.lef")).read()
+    rows = []
+    for fam in TRUTH:
+        for d in (1, 2):
+            b = catalog.build(fam, d)
+            w, h = _lef_size(lef.macro(b), b.layout.name)
+            kn = f"{KIT_CELL[fam]}_{d}"
+            kw, kh = _lef_size(kit, f"sky130_fd_sc_hd__{kn}")
+            rows.append(f"| {KIT_NAME[fam]} x{d} | {w:.2f} x {h:.2f} = {w * h:.2f} | {kn} {kw:.2f} x {kh:.2f} = {kw * kh:.2f} "
+                        f"| {w * h / (kw * kh):.2f} |")
+    return rows
+
+
+@pytest.mark.parametrize("doc", ["docs/template.md", "README.md"])
+def test_area_table_in_the_docs_is_what_the_lefs_say(doc):
+    text = open(os.path.join(ROOT, doc)).read().splitlines()
+    assert [r for r in area_rows() if r not in text] == []
+
+
+if __name__ == "__main__":   # print the rows for the docs
+    print("\n".join(area_rows()))

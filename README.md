@@ -35,7 +35,7 @@ runs, all at once (`JOBS=$(nproc)` by default).
 
 One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV --drive 3 --out /tmp/x`.
 
-## Cells (this state: 64)
+## Cells (this state: 78)
 
 - Domino OR, three families x fan-in 4, 8, 16 x drive 1, 2, 4, 8 (any fan-in 2..32 and
   drive 1..24 from the CLI): `ik_d1dom_or<n>_<d>` (footed), `ik_cddom_or<n>_<d>`
@@ -53,6 +53,12 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
   tried and measured not to enter standby in this process (docs/domino.md).
 - INV and BUF at x1, x2, x4, x8 (any drive 1..24), TIEHI, TIELO, TAP, FILL at 1, 2,
   4, 8 sites.
+- Static gates for the logic around the domino blocks, at x1 and x2: `ik_nand2_<d>`,
+  `ik_nor2_<d>`, `ik_aoi21_<d>`, `ik_oai21_<d>` (Y), `ik_xor2_<d>` (X), `ik_xnor2_<d>` (Y),
+  `ik_mux2_<d>` (A0, A1, S; X).  Every output-to-rail path has the drive of INV of the same
+  drive; XOR2, XNOR2 and MUX2 are complex gates (NOR2/NAND2 + AOI21/OAI21; INV + AOI22 +
+  INV), not transmission gates.  Layout, sizing and the choice:
+  [docs/template.md](docs/template.md#static-gates).
 - Clock cells: `ik_clkbuf_<d>` at x2, x4, x8, x16 (P/N 3.4: rise and fall within 15% at
   tt for clock-tree input slews up to 0.15 ns, a test), and `ik_dlyclk_<d>` at x1, x2,
   x4, which makes HS's `CLKD` from `CLK` (eight stages; measured to rise after every HS
@@ -74,6 +80,20 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
 | clkbuf x16 | 7.36 x 5.44 = 40.04 | clkbuf_16 9.20 x 2.72 = 25.02 | 1.60 |
 | tiehi x1 | 1.38 x 5.44 = 7.51 | conb_1 1.38 x 2.72 = 3.75 | 2.00 |
 | tielo x1 | 1.38 x 5.44 = 7.51 | conb_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nand2 x1 | 1.38 x 5.44 = 7.51 | nand2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nand2 x2 | 2.30 x 5.44 = 12.51 | nand2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| nor2 x1 | 1.38 x 5.44 = 7.51 | nor2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nor2 x2 | 2.30 x 5.44 = 12.51 | nor2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| aoi21 x1 | 1.84 x 5.44 = 10.01 | a21oi_1 1.84 x 2.72 = 5.00 | 2.00 |
+| aoi21 x2 | 3.22 x 5.44 = 17.52 | a21oi_2 3.22 x 2.72 = 8.76 | 2.00 |
+| oai21 x1 | 1.84 x 5.44 = 10.01 | o21ai_1 1.84 x 2.72 = 5.00 | 2.00 |
+| oai21 x2 | 3.22 x 5.44 = 17.52 | o21ai_2 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x1 | 3.22 x 5.44 = 17.52 | xor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x2 | 4.14 x 5.44 = 22.52 | xor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| xnor2 x1 | 3.22 x 5.44 = 17.52 | xnor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xnor2 x2 | 4.14 x 5.44 = 22.52 | xnor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| mux2 x1 | 5.06 x 5.44 = 27.53 | mux2_1 4.14 x 2.72 = 11.26 | 2.44 |
+| mux2 x2 | 5.06 x 5.44 = 27.53 | mux2_2 4.14 x 2.72 = 11.26 | 2.44 |
 
 Our row is twice as tall as hd's.  Static cells use that height for single tall fingers
 (NMOS up to 1.525 um, PMOS up to 2.27 um, on a 0.43 um gate pitch), so a drive adds width
@@ -150,9 +170,13 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | the only contact of a node removed | netgen LVS | `test_damaged::test_only_contact_of_a_node_removed_is_caught` |
 | A and X swapped in a CDL | netgen LVS | `test_damaged::test_swapped_pin_in_cdl_is_caught` |
 | A1 and A2 of an AO21 swapped in the schematic | netgen LVS | `test_damaged::test_swapped_inputs_of_an_asymmetric_cell_are_caught` |
+| NAND2 schematic with A and B exchanged on its two series NMOS (the PMOS unchanged) | netgen LVS | `test_static_gates::test_series_nmos_swapped_in_the_schematic_is_caught` |
+| AOI21's A1 pin shapes and label moved onto B1's net | netgen LVS | `test_static_gates::test_input_pin_label_on_another_net_is_caught` |
+| the contacts of a NAND2 NMOS stack's VGND column removed | netgen LVS | `test_static_gates::test_missing_contact_in_a_stack_is_caught` |
 | LEF pin moved off its shape | LEF pin check | `test_damaged::test_lef_pin_moved_off_its_shape_is_caught` |
 | a kit cell passed off as ours | kit XOR | `test_damaged::test_kit_xor_finds_a_copied_kit_cell` |
 | wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
+| a NAND2 given a NOR2 function string | logic check after extraction on every vector (01 and 10 fail) | `test_static_gates::test_wrong_function_string_is_caught_by_the_logic_check` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
 | HS OR8 x24 with a one-finger minimum precharge | precharge time at ss (the node not at 90% VDD within the phase) | `test_domino::test_undersized_precharge_is_caught` |
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
@@ -191,6 +215,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | two builds into one folder at once | folder lock: one builds, the other is refused or waits its turn | `test_integrity::test_two_builds_at_once_leave_one_whole_build` |
 | an unknown cell, drive 0, -2, 1000, a TAP of drive 2 | build refuses | `test_views::test_bad_input_names_the_parameter_and_writes_nothing` |
 | a bad fan-in | build refuses | `test_domino::test_bad_fanin_is_refused` |
+| a static gate at a drive it is not drawn at (NAND2 x4) | build refuses: one line naming drive, exit 2, nothing written | `test_static_gates::test_a_gate_at_an_undrawn_drive_is_refused` |
 | a block library without a cell | the block generator refuses | `test_flow::test_block_without_a_cell_is_refused` |
 | an unknown corner | sign-off refuses | `test_views::test_unknown_corner_is_refused` |
 | a release without a passing flow stage, or while a figure is listed, or of a version already tagged, or with a stale lib/ | the release stage refuses | `test_release::test_release_is_refused_while_figures_are_listed` |

@@ -138,6 +138,98 @@ to sky130_fd_sc_hd's cell of the same drive (hd cells are 2.72 um tall, ours 5.4
 
 DLYCLK has no cell of the same function in the kit.
 
+## Static gates
+
+![MUX2 x1](static_mux2_1.png)
+
+MUX2 x1 (`python -m idlekeeper picture docs/static_mux2_1.png --cell MUX2 --drive 1`):
+from the left the AOI22 half [A0, Sb], the S inverter, the AOI22 half [A1, S] and the
+output inverter [m]; k strapped in met1 under the VPWR rail, m in met1 over the NMOS and
+up its trunk, S joined in the upper band across the S inverter's supply column (its pin).
+
+NAND2, NOR2, AOI21, OAI21, XOR2, XNOR2 and MUX2 at x1 and x2 (`ik_nand2_1`, `ik_aoi21_2`,
+...; pins as the kit names them: A, B; A1, A2, B1; A0, A1, S; output Y for NAND2, NOR2,
+AOI21, OAI21 and XNOR2, X for XOR2 and MUX2), so that the logic around the domino blocks maps
+to this library alone.  `layout/gates.py` draws them in the static rows above (same
+diffusion limits, bands, gate pitch, cell edge); `layout/gate_plans.py` states, per cell,
+where every device and wire goes; `cells/topology.py` holds the hand-written netlists
+(the LVS reference) and `cells/sizing.py` the widths.  Devices `sky130_fd_pr__nfet_01v8`
+and `sky130_fd_pr__pfet_01v8_hvt`, as the other static cells.
+
+**Sizing.** Every path from the output to a rail has the drive of INV xd: a device in a
+series stack of n is n times the inverter's (NMOS 0.65 d, PMOS 1.00 d), so NAND2 x1 has
+NMOS 1.30 / PMOS 1.00, NOR2 x1 0.65 / 2.00, AOI21 and OAI21 x1 1.30 / 2.00 (a test walks
+every path of the netlist and checks that the weakest equals the inverter).  All gate
+lines of a diffusion island share one NMOS and one PMOS height (a width step needs the
+0.475 pitch), so AOI21's B1 NMOS and OAI21's B1 PMOS are as tall as the stack beside them:
+twice what their drive needs.  x2 is x1 mirrored about its last column: every device in
+two fingers, each series stack twice with its own inner node.
+
+**Gate contacts.** A pad turned on its side, 0.27 wide and 0.33 high (licon.8 0.05 on the
+sides, licon.8a 0.08 above and below; Magic checks licon.8a in either direction), keeps
+0.22 from the gate lines 0.43 away on both sides (poly.2 0.21): the middle input of three
+needs it; the inverter chains' 0.33-wide pad only fits where it can move 0.03 away from
+its one neighbour.  Neighbouring gate lines put their pads in different bands (corner to
+corner 0.219); two neighbouring gate lines of one input are joined by a poly bar in a band,
+which is their pad.
+
+**Wiring.** li1 in the two bands carries gate nets sideways under any met1; a column can
+take an mcon in a band only when neither gate line beside it has a pad of another net in
+that band (a pad's li1 ends 0.05 from the column's li1).  met1 joins drain columns: bars
+over the NMOS (OAI21's inner node at y 0.61, the output of NAND2 / AOI21 at its lowest
+NMOS mcon), bars over the PMOS (AOI21's inner node under the VPWR rail at 4.915), and
+trunks up a column through the middle.  An input pin is a met1 strip over a column whose
+middle is free (y 2.04 or 1.955 .. 3.06, on an mcon over the input's li1 in its band),
+0.43 from any other met1 in the middle, as the inverter chains' pins; the li1 over its
+gate contact is a pin shape too.  No met2.
+
+**XOR2, XNOR2, MUX2: complex gates, not transmission gates.**
+
+- XOR2 x1: n1 = NOR2(A, B), X = AOI21(A1 = A, A2 = B, B1 = n1) = !(A B + !(A + B)); XNOR2
+  x1: n1 = NAND2(A, B), Y = OAI21(A, B, n1).  10 devices in two islands (7 sites), the
+  function split the kit's xor2_1 also uses.
+- XOR2 x2 and XNOR2 x2: the other function's x1 core and an INV x2 after it (9 sites; a
+  doubled AOI21 would need 6 gate lines for A, B and n1 and 11 columns).  One inversion
+  more than x1.
+- MUX2: Sb = INV(S), m = AOI22(A0 Sb, A1 S), X = INV(m) at the drive; 12 devices (the kit's
+  mux2_1 has 12 too, with two separate PMOS stacks).  The AOI22 is split into its two
+  halves with the S inverter between them, so S reaches both its gates and Sb its gate in
+  a band without crossing anything: 11 sites.
+
+Why not transmission gates: a transmission-gate XOR or MUX passes an input through to the
+output, so the output's drive is the driving cell's and an input's capacitance depends
+on the load; every output here is driven by a stage of the cell, at the inverter's drive,
+which the Liberty tables (and the sensitizing inputs the bench derives from the function
+string) assume.  And a transmission gate has different nets on the NMOS and PMOS gate of
+one column, while a static gate line here is one poly from N to P: each would need a cut
+gate line with two contacts.
+
+**Area** (ours: LEF SIZE; kit: sky130_fd_sc_hd LEF, cell of the same function and drive;
+hd cells are 2.72 um tall, ours 5.44; `python tests/test_static_gates.py` prints these rows
+and a test checks them against both LEFs):
+
+| cell | ours (um x um = um2) | sky130_fd_sc_hd (um x um = um2) | ours / kit |
+|---|---|---|---|
+| nand2 x1 | 1.38 x 5.44 = 7.51 | nand2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nand2 x2 | 2.30 x 5.44 = 12.51 | nand2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| nor2 x1 | 1.38 x 5.44 = 7.51 | nor2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nor2 x2 | 2.30 x 5.44 = 12.51 | nor2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| aoi21 x1 | 1.84 x 5.44 = 10.01 | a21oi_1 1.84 x 2.72 = 5.00 | 2.00 |
+| aoi21 x2 | 3.22 x 5.44 = 17.52 | a21oi_2 3.22 x 2.72 = 8.76 | 2.00 |
+| oai21 x1 | 1.84 x 5.44 = 10.01 | o21ai_1 1.84 x 2.72 = 5.00 | 2.00 |
+| oai21 x2 | 3.22 x 5.44 = 17.52 | o21ai_2 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x1 | 3.22 x 5.44 = 17.52 | xor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x2 | 4.14 x 5.44 = 22.52 | xor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| xnor2 x1 | 3.22 x 5.44 = 17.52 | xnor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xnor2 x2 | 4.14 x 5.44 = 22.52 | xnor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| mux2 x1 | 5.06 x 5.44 = 27.53 | mux2_1 4.14 x 2.72 = 11.26 | 2.44 |
+| mux2 x2 | 5.06 x 5.44 = 27.53 | mux2_2 4.14 x 2.72 = 11.26 | 2.44 |
+
+Every cell is as wide as the kit's except MUX2 (11 sites against 9) and XOR2 / XNOR2 x2
+(9 against 13): the ratio is the row height.  The kit's x1 gates have smaller devices
+(nand2_1: NMOS 0.65 in series, so half our pull-down; mux2_1: 0.42 inside); ours give
+every path the inverter's drive in the same width.
+
 ## Domino cells: the dense plan
 
 ![HS OR8 x4](domino_hs_or8_4.png)
