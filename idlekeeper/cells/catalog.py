@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..geom.shapes import Cell
 from ..layout import domino as domino_layout
-from ..layout import gate_plans, static
+from ..layout import gate_plans, sequential, static
 from . import domino, sizing, topology
 
 PREFIX = "ik"
@@ -25,6 +25,7 @@ class Family:
     clock_pins: tuple = ()  # static cells: inputs marked `clock : true` in the Liberty
     style: str = ""         # AND-OR domino: the family whose devices it uses (HS)
     stacks: tuple = ()      # AND-OR domino: pull-down stacks, the input next to dyn first
+    sequence: str = ""      # sequential static cells: "latch" (verify/simulate.py checks a clocked sequence)
 
 
 FAMILIES = {f.name: f for f in [
@@ -47,6 +48,8 @@ FAMILIES = {f.name: f for f in [
     Family("XOR2", "xor2", (1, 2), ("A", "B"), ("X",), {"X": "(A^B)"}, "logic"),
     Family("XNOR2", "xnor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A^B)"}, "logic"),
     Family("MUX2", "mux2", (1, 2), ("A0", "A1", "S"), ("X",), {"X": "((A0&!S)|(A1&S))"}, "logic"),
+    # sequential cells: built on request (--cell DLXTP --drive 1), not in the standard set
+    Family("DLXTP", "dlxtp", (), ("D", "GATE"), ("Q",), {}, "logic", clock_pins=("GATE",), sequence="latch"),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -162,6 +165,13 @@ def build(name, drive, fanin=None, keeper=None):
             core, sz = sizing.xor_sizes(fam.name, drive)
             circ = {"XOR2": topology.xor2, "XNOR2": topology.xnor2}[core](cname, sz, out=fam.outputs[0])
         gate_plans.COMPOSITES[fam.name](lay, sz)
+        sizes = {f"stage{k}": {"nf": s.nf, "wn": s.wn, "wp": s.wp} for k, s in enumerate(sz)}
+    elif fam.name in sequential.PLANS:
+        if drive != 1:
+            raise ValueError(f"drive: {fam.name} is drawn at drive 1, got {drive}")
+        sz = sizing.latch_sizes(drive)
+        circ = topology.SEQUENTIAL[fam.name](cname, sz)
+        sequential.PLANS[fam.name](lay, sz)
         sizes = {f"stage{k}": {"nf": s.nf, "wn": s.wn, "wp": s.wp} for k, s in enumerate(sz)}
     elif fam.kind == "tie":
         high = fam.name == "TIEHI"

@@ -129,3 +129,11 @@ def mux_sizes(drive):
     (NMOS 2 x 0.65, PMOS 2 x 1.00) and the output inverter of the drive."""
     check_drive(drive)
     return inverter_stage(1), _stage(2 * UNIT_WN, 2 * UNIT_WP), inverter_stage(drive)
+
+
+def latch_sizes(drive):
+    """DLXTP: the four inner NAND2 at NAND2 x1 (NMOS 1.30 in series, PMOS
+    1.00: the row height is free; with 0.65 / 0.65 Q took 0.8 ns from GATE at
+    ss), the output inverter of the drive."""
+    check_drive(drive)
+    return gate_size("NAND2", 1), inverter_stage(drive)

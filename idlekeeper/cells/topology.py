@@ -163,3 +163,17 @@ def mux2(name, sz):
         c.pmos("m", "S", "k", mid.wp)
     add_inv(c, inv_x, "m", "X")
     return c
+
+
+def dlxtp(name, sz):
+    """D latch, transparent while GATE is high: n1 = NAND(D, GATE),
+    n2 = NAND(n1, GATE), q1 = NAND(q2, n1), q2 = NAND(q1, n2), Q = !q2."""
+    nand, inv = sz
+    c = Circuit(name, ["D", "GATE", "Q", *SUPPLIES])
+    for a, b, out, tag in (("D", "GATE", "n1", "a"), ("n1", "GATE", "n2", "b"), ("q2", "n1", "q1", "c"), ("q1", "n2", "q2", "d")):
+        add_nand2(c, nand, a, b, out, tag=tag)
+    add_inv(c, inv, "q2", "Q")
+    return c
+
+
+SEQUENTIAL = {"DLXTP": dlxtp}

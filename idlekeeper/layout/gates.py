@@ -190,13 +190,18 @@ class Gate:
         mos.mcon(self.cell, x, y)
         self.m1(net, x - M1_HW, y - M1_CAP, x + M1_HW, y + M1_CAP)
 
-    def pin(self, net, i, band, pad_x):
+    def pin(self, net, i, band, pad_x, pad_band=None):
         """Input pin: li1 in the band from the pad to column i, an mcon there
-        and a met1 strip over the column; the pad's li1 is a pin shape too."""
+        and a met1 strip over the column; the pad's li1 is a pin shape too.
+        pad_band: the pad's band when it is not the mcon's (li1 then runs up
+        or down column i from one band to the other)."""
         y, x = BAND[band], self.cols[i]
-        self.li(band, pad_x, x)
+        yp = BAND[pad_band or band]
+        self.li(pad_band or band, pad_x, x)
+        if yp != y:
+            self.cell.add("li1", x - H, min(y, yp) - H, x + H, max(y, yp) + H)
         mos.mcon(self.cell, x, y)
-        self.cell.add_pin(net, "li1", _snap(pad_x - H - LI_END), y - H, _snap(pad_x + H + LI_END), y + H, "input")
+        self.cell.add_pin(net, "li1", _snap(pad_x - H - LI_END), yp - H, _snap(pad_x + H + LI_END), yp + H, "input")
         self.cell.add_pin(net, "met1", x - M1_HW, min(PIN_Y[0], y - M1_CAP), x + M1_HW, max(PIN_Y[1], y + M1_CAP), "input")
 
     def finish(self):

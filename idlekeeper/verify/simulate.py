@@ -1,7 +1,8 @@
 """Logic after extraction: the Verilog model (run in iverilog) gives the
 expected outputs; ngspice runs every vector on the Magic-extracted netlist
 with R and C (extresist; the domino node probed at its label's node).  Static cells: one vector per 2 ns period.  Domino cells:
-one precharge/evaluate cycle per vector."""
+one precharge/evaluate cycle per vector.  Sequential cells (a latch): a clocked
+sequence, the outputs checked at set times within each step (sequence())."""
 import bisect
 import itertools
 import os
@@ -28,9 +29,36 @@ HIGH, LOW = 0.9, 0.1  # logic 1 above 0.9 VDD, 0 below 0.1 VDD
 RANDOM_VECTORS = 64
 
 
+# Sequential cells: a clocked sequence of steps, one per PERIOD.  Latch step
+# (d, g, d2): D = d at 0.1 ns, GATE high from 0.5 to 1.4 ns when g, D = d2 at
+# 1.6 ns; Q checked at 1.35 ns (through the pulse, or held) and at 1.95 ns
+# (held against D's change).  All eight steps, the first with a pulse so that
+# Q is known.  (DLXTP's GATE -> Q rise, to 0.9 VDD: 0.68 ns at ss.)
+LATCH_STEPS = [(0, 1, 1), (1, 0, 0), (1, 1, 0), (0, 0, 1), (1, 1, 1), (0, 1, 0), (1, 0, 1), (0, 0, 0)]
+LATCH_TIMES = {"d": 0.1e-9, "rise": 0.5e-9, "fall": 1.4e-9, "d2": 1.6e-9}
+LATCH_CHECKS = (1.35e-9, 1.95e-9)
+
+
+def sequence(b):
+    """(events [(t, pin, value)], check times) of a sequential cell."""
+    events, checks = [], []
+    for k, (d, g, d2) in enumerate(LATCH_STEPS):
+        t0 = k * PERIOD
+        T = LATCH_TIMES
+        events.append((t0 + T["d"], "D", d))
+        if g:
+            events += [(t0 + T["rise"], "GATE", 1), (t0 + T["fall"], "GATE", 0)]
+        events.append((t0 + T["d2"], "D", d2))
+        checks += [t0 + c for c in LATCH_CHECKS]
+    return events, checks
+
+
 def vectors(b):
     """Input vectors of the Verilog model: exhaustive up to 8 data inputs; for
-    wider gates all-zero, every one-hot, every all-but-one and 64 random ones."""
+    wider gates all-zero, every one-hot, every all-but-one and 64 random ones.
+    Sequential cells: the steps of their sequence."""
+    if b.family.sequence:
+        return [dict(zip(("D", "g", "D2"), st)) for st in LATCH_STEPS]
     ins = b.data_inputs
     if len(ins) <= 8:
         return [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
@@ -51,8 +79,14 @@ def oracle(builts, models, workdir):
         n = b.layout.name
         tb += [f"  reg {n}_{p};" for p in b.inputs] + [f"  wire {n}_{p};" for p in b.outputs]
         tb.append(f"  {n} u_{n} ({', '.join(f'.{p}({n}_{p})' for p in b.inputs + b.outputs)});")
+    for b in builts:
+        if b.family.sequence:
+            tb += _sequence_tb(b)
+    tb.append("  initial begin #1000000; $finish; end")
     tb.append("  initial begin")
     for b in builts:
+        if b.family.sequence:
+            continue
         n = b.layout.name
         outs = " ".join(f"{o}=%b" for o in b.outputs)
         args = ", ".join(f"{n}_{o}" for o in b.outputs)
@@ -64,7 +98,7 @@ def oracle(builts, models, workdir):
             tb += [f"    {n}_{p} = {v};" for p, v in vec.items()]
             tb.append("    #1;")
             tb.append(f'    $display("VEC {n} {k} {outs}", {args});')
-    tb += ["    $finish;", "  end", "endmodule"]
+    tb += ["  end", "endmodule"]
     tbp = os.path.join(workdir, "oracle_tb.v")
     with open(tbp, "w") as f:
         f.write("\n".join(l for l in tb if l) + "\n")
@@ -79,6 +113,22 @@ def oracle(builts, models, workdir):
     for m in re.finditer(r"^PRE (\S+) (\d+) (\S+)$", out, re.M):
         expect.setdefault((m[1], int(m[2])), {})["X@pre"] = m[3]
     return expect
+
+
+def _sequence_tb(b):
+    """An initial block of its own: the sequence's events, a $display of the
+    outputs at each check time."""
+    n = b.layout.name
+    events, checks = sequence(b)
+    todo = sorted([(t, 0, f"{n}_{p} = {v};") for t, p, v in events] + [(t, 1, k) for k, t in enumerate(checks)])
+    outs = " ".join(f"{o}=%b" for o in b.outputs)
+    args = ", ".join(f"{n}_{o}" for o in b.outputs)
+    lines, now = ["  initial begin"] + [f"    {n}_{p} = 0;" for p in b.inputs], 0.0
+    for t, kind, what in todo:
+        lines.append(f"    #{(t - now) * 1e9:.4f};")
+        now = t
+        lines.append(what if kind == 0 else f'    $display("VEC {n} {what} {outs}", {args});')
+    return lines + ["  end"]
 
 
 def subckt_ports(pex):
@@ -139,6 +189,16 @@ def _domino_stimulus(b, n, vecs, vdd, lines):
         lines.append(f"V{n}_{p} {n}_{p} 0 {_pwl(pts)}")
 
 
+def _sequence_stimulus(b, n, vdd, lines):
+    events, _ = sequence(b)
+    for p in b.inputs:
+        pts, v = [(0, 0)], 0
+        for t, q, val in sorted(e for e in events if e[1] == p):
+            pts += [(t, vdd * v), (t + EDGE, vdd * val)]
+            v = val
+        lines.append(f"V{n}_{p} {n}_{p} 0 {_pwl(pts)}")
+
+
 def deck(builts, pex_paths, corner):
     model, temp, vdd = CORNERS[corner]
     lines = [f"* idle-keeper logic check, corner {corner}", f".lib {SPICE_LIB} {model}",
@@ -147,7 +207,10 @@ def deck(builts, pex_paths, corner):
     for b in builts:
         n, vecs = b.layout.name, vectors(b)
         lines.append(f'.include "{pex_paths[n]}"')
-        (_domino_stimulus if b.kind == "domino" else _static_stimulus)(b, n, vecs, vdd, lines)
+        if b.family.sequence:
+            _sequence_stimulus(b, n, vdd, lines)
+        else:
+            (_domino_stimulus if b.kind == "domino" else _static_stimulus)(b, n, vecs, vdd, lines)
         sig += probes(b)
         lines.append(_instance(b, pex_paths[n], n, {p: f"{n}_{p}" for p in b.inputs + b.outputs}))
         lines += [f"C{n}_{o} {n}_{o} 0 {LOAD}" for o in b.outputs]
@@ -231,6 +294,8 @@ def measure(b, times, waves):
     n, half = b.layout.name, PERIOD / 2
     w = {k: Wave(times, v) for k, v in waves.items()}
     out = {}
+    if b.family.sequence:
+        return {k: {o: (w[f"{n}_{o}".lower()].at(t),) * 2 for o in b.outputs} for k, t in enumerate(sequence(b)[1])}
     for k in range(len(vectors(b))):
         t0 = k * PERIOD
         if b.kind == "domino":

@@ -20,6 +20,8 @@ def module(built, delays=None):
     b, name = built, built.layout.name
     if b.kind == "domino":
         return domino_module(b, delays)
+    if b.family.sequence:
+        return latch_module(b)
     sig = list(b.outputs) + list(b.inputs)
     lines = ["`celldefine", f"module {name} ("]
     if sig:
@@ -70,3 +72,13 @@ def domino_module(b, delays=None):
         lines.append(f"        ({i} => X) = ({r:.4f}, {f:.4f});")
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def latch_module(b):
+    """D latch (kit dlxtp): Q follows D while GATE is high and holds while it is low."""
+    name = b.layout.name
+    return "\n".join(["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(["Q", "D", "GATE", *SUPPLY]),
+                      "`else", _portlist(["Q", "D", "GATE"]), "`endif", ");", "    output Q;", "    input D, GATE;",
+                      "`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+                      "    reg q_r;", "    always @(*) if (GATE) q_r = D;", "    assign Q = q_r;",
+                      "endmodule", "`endcelldefine", ""])
