@@ -213,3 +213,67 @@ def test_area_table_in_the_docs_is_what_the_lefs_say(doc):
 
 if __name__ == "__main__":   # print the rows for the docs
     print("\n".join(area_rows()))
+
+
+# ---- the D latch (not in the standard set) ----------------------------------
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    """DLXTP built and signed off on its own: (out folder, report of the cell)."""
+    import json
+
+    from idlekeeper.build import build
+    from idlekeeper.verify.signoff import signoff
+    out = str(tmp_path_factory.mktemp("latch") / "build")
+    build([("DLXTP", 1, None)], out, library=False)
+    signoff(out, jobs=int(os.environ.get("IK_JOBS", 2)))
+    with open(os.path.join(out, "signoff", "report.json")) as f:
+        return out, json.load(f)["cells"]["ik_dlxtp_1"]
+
+
+def test_latch_sequence_has_every_step_and_starts_known():
+    steps = simulate.LATCH_STEPS
+    assert sorted(steps) == list(itertools.product((0, 1), repeat=3)) and steps[0][1] == 1
+    b = catalog.build("DLXTP", 1)
+    events, checks = simulate.sequence(b)
+    assert len(checks) == 2 * len(steps) == 2 * len(simulate.vectors(b))
+    assert not {t for t, *_ in events} & set(checks)
+
+
+def test_latch_passes_the_sign_off(latch):
+    _, c = latch
+    assert c["magic_drc"] == 0 and c["lvs"] == "Final result: Circuits match uniquely."
+    assert c["mag_xor"] == {} and c["lef_pins"] == []
+    for corner in ("tt", "ss"):
+        assert c[f"sim_{corner}"]["checks"] == 16 and c[f"sim_{corner}"]["failures"] == []
+
+
+def test_a_latch_that_does_not_hold_is_caught(latch, tmp_path):
+    """The extracted latch against the expectations of a buffer (Q = D): the
+    checks after D changed with GATE low must fail; against the latch model, none."""
+    out, _ = latch
+    b = catalog.build("DLXTP", 1)
+    n = b.layout.name
+    times, waves = simulate.run_corner([b], {n: os.path.join(out, "cells", n, n + ".pex.spice")}, "tt", str(tmp_path / "sim"))
+    right = simulate.oracle([b], [os.path.join(out, "cells", n, n + ".v")], str(tmp_path / "right"))
+    buf = str(tmp_path / "buf.v")
+    with open(buf, "w") as f:
+        f.write(f"module {n} (Q, D, GATE); output Q; input D, GATE; assign Q = D; endmodule\n")
+    wrong = simulate.oracle([b], [buf], str(tmp_path / "wrong"))
+    assert simulate.compare([b], right, times, waves, "tt")[n][0] == []
+    bad = simulate.compare([b], wrong, times, waves, "tt")[n][0]
+    held_against_d = [2 * k + 1 for k, (d, g, d2) in enumerate(simulate.LATCH_STEPS) if d2 != (d if g else None) and g]
+    assert bad and {k for k, *_ in bad} >= set(held_against_d)
+
+
+def test_latch_feedback_cut_is_caught(tmp_path):
+    """The mcon that takes q2 down to the q1 NAND's gate removed: LVS must fail."""
+    lay, circ = _renamed(catalog.build("DLXTP", 1), "_cut")
+    from idlekeeper.layout.gates import BAND
+    q2_drop = [r for r in lay.rects if r.layer == "mcon" and abs((r.y0 + r.y1) / 2000 - BAND["L"]) < 1e-6]
+    xs = sorted({r.x0 for r in q2_drop})
+    cut = [r for r in q2_drop if r.x0 == xs[2]]     # D pin, GATE pin, then q2 on column 5
+    assert len(cut) == 1
+    lay.rects.remove(cut[0])
+    r = check_one(lay, circ, str(tmp_path))
+    assert not r["lvs_ok"], r

@@ -177,6 +177,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | a kit cell passed off as ours | kit XOR | `test_damaged::test_kit_xor_finds_a_copied_kit_cell` |
 | wrong expected output | logic compare after extraction | `test_damaged::test_logic_compare_flags_a_wrong_output` |
 | a NAND2 given a NOR2 function string | logic check after extraction on every vector (01 and 10 fail) | `test_static_gates::test_wrong_function_string_is_caught_by_the_logic_check` |
+| the extracted D latch checked against a buffer's expectations (Q = D) | clocked-sequence logic check (Q held while GATE is low) | `test_static_gates::test_a_latch_that_does_not_hold_is_caught` |
+| the D latch's q2 feedback mcon to the q1 NAND removed | netgen LVS | `test_static_gates::test_latch_feedback_cut_is_caught` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
 | HS OR8 x24 with a one-finger minimum precharge | precharge time at ss (the node not at 90% VDD within the phase) | `test_domino::test_undersized_precharge_is_caught` |
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
