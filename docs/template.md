@@ -230,6 +230,58 @@ Every cell is as wide as the kit's except MUX2 (11 sites against 9) and XOR2 / X
 (nand2_1: NMOS 0.65 in series, so half our pull-down; mux2_1: 0.42 inside); ours give
 every path the inverter's drive in the same width.
 
+## Sequential cells: the D latch (not in the standard set)
+
+![DLXTP x1](static_dlxtp_1.png)
+
+`ik_dlxtp_1` (pins D, GATE, Q as the kit's dlxtp; `--cell DLXTP --drive 1`), drawn by
+`layout/sequential.py` with the gate engine: Q follows D while GATE is high and holds
+while it is low.  A gated SR latch of four NAND2 and an output inverter (18 devices,
+`cells/topology.py`): n1 = NAND(D, GATE), n2 = NAND(n1, GATE), q1 = NAND(q2, n1),
+q2 = NAND(q1, n2), Q = !q2.  Every stage is a complementary gate, so every gate line is
+one net from N to P (a clocked inverter or a transmission gate would need a gate line
+cut in two, with different nets on its NMOS and PMOS halves), and GATE falling cannot
+race: n1 and n2 both go high and the cross-coupled pair holds.  The inner NAND2 are NAND2
+x1 (NMOS 1.30 in series, PMOS 1.00; with 0.65 / 0.65 the GATE -> Q rise took 0.8 ns at
+ss), the output inverter INV x1.  12 sites (5.52 x 5.44 = 30.03 um2; the kit's dlxtp_1
+is 5.52 x 2.72 = 15.01 um2: 2.00).
+
+Islands [D, GATE, GATE, n1] (the n1 and n2 NAND2 sharing their VGND/VPWR column, GATE
+one poly pair), [q2, n1, n2, q1] (the q1 and q2 NAND2) and [q2] (the inverter).  The
+inner nets cross each other, so each NMOS tap has its mcon at y 1.50 and each PMOS tap
+at 3.40 (li1 runs up or down from the diffusion to them) and a net's trunk runs only
+between those two heights; long met1 then runs above the trunks under the VPWR rail
+(n1 from column 0 to 4, q2 from 9 to 5, on one track), below them over the NMOS (n2 at
+y 1.00 from column 3 to 7), or across the middle between two trunks (q1 at band U height),
+and comes down or up a free column to an mcon in a band.
+
+The sign-off checks it as every cell (DRC tapped and in an abutment array with the
+whole standard set, LVS, fidelity, LEF, kit XOR) and runs a clocked sequence instead of
+vectors (`verify/simulate.py`, `sequence()`): eight 2 ns steps, every combination of D
+before a GATE pulse, a pulse or none, and D after it (D at 0.1 ns, GATE high 0.5 to
+1.4 ns, D again at 1.6 ns), Q checked at 1.35 ns (through the pulse, or held) and at
+1.95 ns (held while D changed), against iverilog running the cell's Verilog model
+(`always @(*) if (GATE) q = D`) on the same events.  At ss GATE -> Q (0.9 VDD) measured
+0.68 ns, inside the 0.85 ns from GATE rising to the first check.
+
+It stays out of the standard set until the Liberty bench measures sequential cells;
+its characterization needs: GATE -> Q (rise and fall, with D settled before GATE
+rises) and D -> Q while GATE is high (both edges), each over input slew and load;
+setup and hold of D against GATE falling (the last D change that is still kept, and
+the first one that is not let through); the minimum GATE pulse width; pin
+capacitances of D and GATE; and a Liberty `latch` group (`enable : "GATE"`,
+`data_in : "D"`).
+
+**The D flip-flop with reset (dfrtp) is not drawn.**  The topology worked out is a
+reset-dominant master-slave pair of these latches: master n1 = NAND3(D, RESET_B, CLK_N),
+q2 = NAND3(n2, q1, RESET_B), slave likewise on CLK with RESET_B in its n1 and q2 NAND3,
+CLK_N = !CLK (44 devices); releasing RESET_B at either clock level changes no node.  Its
+wiring does not fit the three met1 channels above: CLK, CLK_N and RESET_B each reach
+both latches, and every order of the islands tried leaves a cycle of "must pass above"
+between two nets (for example the master's n1, whose run spans the master's GATE bar,
+and CLK_N, which must come down onto that bar); breaking it needs doglegs through
+device-free feed-through columns or a second routing metal inside the cell.
+
 ## Domino cells: the dense plan
 
 ![HS OR8 x4](domino_hs_or8_4.png)
