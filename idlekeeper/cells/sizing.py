@@ -137,3 +137,10 @@ def latch_sizes(drive):
     ss), the output inverter of the drive."""
     check_drive(drive)
     return gate_size("NAND2", 1), inverter_stage(drive)
+
+
+def flop_sizes(drive):
+    """DFRTP: every inner NAND2 and NAND3 with NMOS 1.30 (in series) and PMOS
+    1.00 (as the latch), the CLK inverter x1, the output inverter of the drive."""
+    check_drive(drive)
+    return gate_size("NAND2", 1), inverter_stage(1), inverter_stage(drive)

@@ -107,6 +107,16 @@ def add_oai21(c, sz, a1, a2, b1, out, tag="m", k="k"):
         c.pmos(out, b1, "VPWR", sz.wp)
 
 
+def add_nand3(c, sz, a, b, cc, out, tag="n"):
+    """NMOS stack out-a-b-cc-VGND, three PMOS from VPWR to out."""
+    for f in range(sz.nf):
+        c.nmos(out, a, f"{tag}{f}a", sz.wn)
+        c.nmos(f"{tag}{f}a", b, f"{tag}{f}b", sz.wn)
+        c.nmos(f"{tag}{f}b", cc, "VGND", sz.wn)
+        for g in (a, b, cc):
+            c.pmos(out, g, "VPWR", sz.wp)
+
+
 def add_inv(c, st, a, out):
     for _ in range(st.nf):
         c.nmos(out, a, "VGND", st.wn)
@@ -176,4 +186,24 @@ def dlxtp(name, sz):
     return c
 
 
-SEQUENTIAL = {"DLXTP": dlxtp}
+def dfrtp(name, sz):
+    """D flip-flop, rising edge, RESET_B low sets Q = 0: a master latch open
+    while CLK is low (gate cb = !CLK) and a slave open while CLK is high, each
+    the DLXTP latch with RESET_B in its first and last NAND (NAND3), so that
+    RESET_B forces both latches to 0 and its release changes no node.
+    Master: n1 = NAND3(RESET_B, D, cb), n2 = NAND(n1, cb), q1 = NAND(q2, n1),
+    q2 = NAND3(RESET_B, q1, n2); slave likewise from q1 on CLK (s1, s2, t1, t2);
+    Q = !t2."""
+    nand, inv_clk, inv_q = sz
+    c = Circuit(name, ["CLK", "D", "RESET_B", "Q", *SUPPLIES])
+    add_inv(c, inv_clk, "CLK", "cb")
+    for d, g, n1, n2, q1, q2, t in (("D", "cb", "n1", "n2", "q1", "q2", "m"), ("q1", "CLK", "s1", "s2", "t1", "t2", "s")):
+        add_nand3(c, nand, "RESET_B", d, g, n1, tag=f"{t}a")
+        add_nand2(c, nand, n1, g, n2, tag=f"{t}b")
+        add_nand2(c, nand, q2, n1, q1, tag=f"{t}c")
+        add_nand3(c, nand, "RESET_B", q1, n2, q2, tag=f"{t}d")
+    add_inv(c, inv_q, "t2", "Q")
+    return c
+
+
+SEQUENTIAL = {"DLXTP": dlxtp, "DFRTP": dfrtp}

@@ -38,6 +38,9 @@ N_BOT_BAR = 0.61                        # met1 bar over the lowest NMOS licon ro
 MCON_PITCH = 0.36                       # ct.1 + ct.2
 
 
+FEED = None                             # a feed-through column in an island list
+
+
 @dataclass(frozen=True)
 class Island:
     """One diffusion island: gate line k lies between columns k and k+1.
@@ -53,13 +56,23 @@ class Gate:
     """Columns, gate lines and their wiring for one cell."""
 
     def __init__(self, cell, islands, output):
+        """islands: Island, or FEED for a column without devices (a feed-through:
+        met1 may run down it from the top channel to the bottom one)."""
         self.cell, self.output = cell, output
         self.cols, self.gx, self.col_of, self.wn, self.wp = [], [], [], [], []
-        x = 0.0
+        x, feed = 0.0, False
         for k, isl in enumerate(islands):
+            if isl is FEED:
+                self.cols.append(self.cols[-1] + PITCH)
+                self.col_of.append((".", "."))
+                self.wn.append(0)
+                self.wp.append(0)
+                feed = True
+                continue
             assert len(isl.n) == len(isl.p) == len(isl.gates) + 1
             if k:
-                x = self.cols[-1] + 2 * T.STATIC_END + ISLAND_GAP
+                x = self.cols[-1] + (PITCH if feed else 2 * T.STATIC_END + ISLAND_GAP)
+            feed = False
             first = len(self.cols)
             for i in range(len(isl.n)):
                 self.cols.append(x + i * PITCH)
@@ -73,7 +86,8 @@ class Gate:
         off = _snap(T.STATIC_EDGE + T.STATIC_END + (W - 2 * T.STATIC_EDGE - span) / 2)
         self.cols = [_snap(c + off) for c in self.cols]
         self.gx = [_snap(g + off) for g in self.gx]
-        self.gate_net = [g for isl in islands for g in isl.gates]
+        self.gate_net = [g for isl in islands if isl is not FEED for g in isl.gates]
+        self.input_nets = set()     # nets whose every met1 shape is an input pin shape
         self.pads = []
         self.taps = {}
         self._draw_devices(islands)
@@ -82,6 +96,9 @@ class Gate:
     def _draw_devices(self, islands):
         c = 0
         for isl in islands:
+            if isl is FEED:
+                c += 1
+                continue
             x0, x1 = self.cols[c] - T.STATIC_END, self.cols[c + len(isl.n) - 1] + T.STATIC_END
             self.cell.add("diff", _snap(x0), T.STATIC_N_Y0, _snap(x1), round(T.STATIC_N_Y0 + isl.wn, 3))
             self.cell.add("diff", _snap(x0), round(T.STATIC_P_Y1 - isl.wp, 3), _snap(x1), T.STATIC_P_Y1)
@@ -146,6 +163,8 @@ class Gate:
         assert y0 >= M1_LO - 1e-9 and y1 <= M1_HI + 1e-9, (self.cell.name, net, y0, y1)
         if net == self.output:
             self.cell.add_pin(net, "met1", x0, y0, x1, y1, "output")
+        elif net in self.input_nets:
+            self.cell.add_pin(net, "met1", x0, y0, x1, y1, "input")
         else:
             self.cell.add("met1", x0, y0, x1, y1)
 
@@ -177,12 +196,20 @@ class Gate:
         assert self.gate_net[g] == self.gate_net[g + 1]
         y = BAND[band]
         self.cell.add("poly", self.gx[g] - GATE_HALF, y - BAR_HY, self.gx[g + 1] + GATE_HALF, y + BAR_HY)
-        return self.pad(g, band, at=self.cols[g + 1])
+        return self.pad(g, band, at=_snap((self.gx[g] + self.gx[g + 1]) / 2))
 
     def li(self, band, x0, x1):
         """li1 in a band from x0 to x1 (pad or column centres)."""
         y = BAND[band]
         self.cell.add("li1", _snap(min(x0, x1) - H - LI_END), y - H, _snap(max(x0, x1) + H + LI_END), y + H)
+
+    def link(self, band, pad_x, i):
+        """li1 in a band from a pad to an mcon on column i, ending at the mcon
+        (li.5 asks the 0.08 only past the pad's licon): it keeps 0.18 from a
+        poly pair's pad on the next column."""
+        y, x, sign = BAND[band], self.cols[i], (1 if self.cols[i] > pad_x else -1)
+        a, b = pad_x - sign * (H + LI_END), x + sign * H
+        self.cell.add("li1", _snap(min(a, b)), y - H, _snap(max(a, b)), y + H)
 
     def via(self, net, i, band):
         """An mcon on the band's li1 over column i, with its met1."""

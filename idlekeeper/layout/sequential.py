@@ -7,10 +7,11 @@ P_TAP (li1 down), so a trunk runs from N_TAP to P_TAP only; long met1 runs
 go above the trunks (TOP, under the VPWR rail) or below them (BOT, over the
 NMOS), and come down or up a free column to an mcon in a band.
 """
-from .gates import BAND, P_TOP_BAR, Gate, Island
+from .gates import BAND, FEED, N_BOT_BAR, P_TOP_BAR, Gate, Island
 
 N_TAP, P_TAP = 1.50, 3.40     # tap mcons: met1 0.14 from BOT and from an input strip (3.06)
 BOT, TOP = 1.00, P_TOP_BAR    # met1 channels below and above the trunks
+BOT_OUT, TOP_IN = N_BOT_BAR, 4.54   # the flop's second tracks: under BOT, under TOP
 
 
 def dlxtp(cell, sz):
@@ -63,4 +64,116 @@ def dlxtp(cell, sz):
     return g.finish()
 
 
-PLANS = {"DLXTP": dlxtp}
+def _reset_latch(g, c, h, din, gate, n):
+    """One latch of the flop: islands [RESET_B, din, gate | gate, n1] and
+    [q2, n1 | n2, q1, RESET_B] from column c and gate line h; n names its
+    nets (n1, n2, q1, q2).  Wired as DLXTP, but n1 goes under the trunks (the
+    gate bar's column 3 stays free above, for the clock to come down onto its
+    pad) and n2 starts from its NMOS column.  Returns the pad x of din's gate
+    (band U) and of the two RESET_B gates (band L)."""
+    n1, n2, q1, q2 = n
+    U, L = BAND["U"], BAND["L"]
+    pads = [g.pad(h, "L"), g.pad(h + 1, "U")]
+    g.pair(h + 2, "L")
+    # n1: N and P on column 0, P on column 2
+    g.tap(c, "n", ys=[N_TAP])
+    g.tap(c, "p", ys=[P_TAP])
+    g.tap(c + 2, "p", ys=[P_TAP])
+    g.bar(n1, P_TAP, c, c + 2)
+    g.vert(n1, c, BOT, P_TAP)
+    g.bar(n1, BOT, c, c + 4)
+    g.vert(n1, c + 4, BOT, U)
+    g.via(n1, c + 4, "U")
+    x4 = g.pad(h + 4, "U")
+    g.link("U", x4, c + 4)
+    g.li("U", x4, g.pad(h + 6, "U"))
+    # n2: P on column 4, N on column 5
+    g.tap(c + 4, "p", ys=[P_TAP])
+    g.tap(c + 5, "n", ys=[N_TAP])
+    g.bar(n2, P_TAP, c + 4, c + 5)
+    g.vert(n2, c + 5, BOT, P_TAP)
+    g.bar(n2, BOT, c + 5, c + 8)
+    g.vert(n2, c + 8, BOT, L)
+    g.via(n2, c + 8, "L")
+    g.link("L", g.pad(h + 7, "L"), c + 8)
+    # q1: N on column 6, P on column 7; across the middle to column 9
+    g.tap(c + 6, "n", ys=[N_TAP])
+    g.tap(c + 7, "p", ys=[P_TAP])
+    g.bar(q1, N_TAP, c + 6, c + 7)
+    g.vert(q1, c + 7, N_TAP, P_TAP)
+    g.bar(q1, U, c + 7, c + 9)
+    g.via(q1, c + 9, "U")
+    x8 = g.pad(h + 8, "U")
+    g.link("U", x8, c + 9)
+    # q2: N and P on column 11, P on column 9; over the trunks to column 6
+    g.tap(c + 11, "n", ys=[N_TAP])
+    g.tap(c + 11, "p", ys=[P_TAP])
+    g.tap(c + 9, "p", ys=[P_TAP])
+    g.bar(q2, P_TAP, c + 9, c + 11)
+    g.vert(q2, c + 11, N_TAP, TOP_IN)
+    g.bar(q2, TOP_IN, c + 6, c + 11)
+    g.vert(q2, c + 6, TOP_IN, L)
+    g.via(q2, c + 6, "L")
+    g.link("L", g.pad(h + 5, "L"), c + 6)
+    pads.append(g.pad(h + 9, "L"))
+    return pads[1], pads[0], pads[2], x8
+
+
+def dfrtp(cell, sz):
+    """Rising-edge D flip-flop with RESET_B (low: Q = 0).  Islands: the CLK
+    inverter [CLK] (columns 0, 1), the master latch (2..13), a feed-through
+    column (14), the slave latch (15..26), the output inverter [t2] (27, 28).
+    Channels: CLK over everything under the VPWR rail (TOP) down onto the
+    slave's gate bar; cb, q2 and t2 on the track below it; n1, n2 (and the
+    slave's) over the NMOS at BOT; RESET_B under them (BOT_OUT) with risers on
+    column 0, the feed-through and the slave's column 10 (each rise outside
+    every BOT span), and li1 in band L from there to its five gates; the
+    master's q1 in band U from its gate on to the slave's data gate."""
+    nand, inv_clk, inv_q = sz
+    I = lambda gates, n, p: Island(gates, n, p, nand.wn, nand.wp)
+    master = [I(("RESET_B", "D", "cb", "cb", "n1"), ("n1", ".", ".", "VGND", ".", "n2"), ("n1", "VPWR", "n1", "VPWR", "n2", "VPWR")),
+              I(("q2", "n1", "n2", "q1", "RESET_B"), ("q1", ".", "VGND", ".", ".", "q2"), ("VPWR", "q1", "VPWR", "q2", "VPWR", "q2"))]
+    slave = [I(("RESET_B", "q1", "CLK", "CLK", "s1"), ("s1", ".", ".", "VGND", ".", "s2"), ("s1", "VPWR", "s1", "VPWR", "s2", "VPWR")),
+             I(("t2", "s1", "s2", "t1", "RESET_B"), ("t1", ".", "VGND", ".", ".", "t2"), ("VPWR", "t1", "VPWR", "t2", "VPWR", "t2"))]
+    g = Gate(cell, [Island(("CLK",), ("VGND", "cb"), ("VPWR", "cb"), inv_clk.wn, inv_clk.wp), *master, FEED, *slave,
+                    Island(("t2",), ("VGND", "Q"), ("VPWR", "Q"), inv_q.wn, inv_q.wp)], "Q")
+    g.input_nets = {"CLK", "RESET_B"}
+    U, L = BAND["U"], BAND["L"]
+    M, F, S, Q = 2, 14, 15, 27       # first columns: master, feed-through, slave, output inverter
+    xd, rb0, rb1, xq1 = _reset_latch(g, M, 1, "D", "cb", ("n1", "n2", "q1", "q2"))
+    _, rb2, rb3, _ = _reset_latch(g, S, 11, "q1", "CLK", ("s1", "s2", "t1", "t2"))
+    g.pin("D", M + 2, "U", xd)
+    # the master's q1 on to the slave's data gate (band U over the feed-through)
+    g.li("U", xq1, g.gx[12])
+    # CLK: pin on column 0 (band U, up to TOP), over everything to the slave's bar (column S+3)
+    xk = g.pad(0, "U")
+    g.link("U", xk, 0)
+    g.via("CLK", 0, "U")
+    g.vert("CLK", 0, U, TOP)
+    g.bar("CLK", TOP, 0, S + 3)
+    g.vert("CLK", S + 3, TOP, L)
+    g.via("CLK", S + 3, "L")
+    g.cell.add_pin("CLK", "li1", xk - 0.165, U - 0.085, xk + 0.165, U + 0.085, "input")
+    # cb: the CLK inverter's drain (column 1) over TOP_IN down onto the master's bar (column M+3)
+    g.tap(1, "n", ys=[N_TAP])
+    g.tap(1, "p", ys=[P_TAP])
+    g.vert("cb", 1, N_TAP, TOP_IN)
+    g.bar("cb", TOP_IN, 1, M + 3)
+    g.vert("cb", M + 3, TOP_IN, L)
+    g.via("cb", M + 3, "L")
+    # RESET_B: BOT_OUT from column 0 to the slave's column 10, risers to band L
+    g.bar("RESET_B", BOT_OUT, 0, S + 10)
+    for col, lo, hi in ((0, rb0, rb0), (F, rb1, rb2), (S + 10, rb3, rb3)):
+        g.vert("RESET_B", col, BOT_OUT, L)
+        g.via("RESET_B", col, "L")
+        g.li("L", min(lo, g.cols[col]), max(hi, g.cols[col]))
+    g.cell.add_pin("RESET_B", "li1", rb0 - 0.165, L - 0.085, rb0 + 0.165, L + 0.085, "input")
+    # t2 to the output inverter's gate; Q
+    g.via("t2", S + 11, "U")
+    g.link("U", g.pad(21, "U"), S + 11)
+    yn, yp = g.tap(Q + 1, "n"), g.tap(Q + 1, "p")
+    g.vert("Q", Q + 1, yn[0], yp[0])
+    return g.finish()
+
+
+PLANS = {"DLXTP": dlxtp, "DFRTP": dfrtp}

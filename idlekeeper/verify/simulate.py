@@ -37,10 +37,19 @@ RANDOM_VECTORS = 64
 LATCH_STEPS = [(0, 1, 1), (1, 0, 0), (1, 1, 0), (0, 0, 1), (1, 1, 1), (0, 1, 0), (1, 0, 1), (0, 0, 0)]
 LATCH_TIMES = {"d": 0.1e-9, "rise": 0.5e-9, "fall": 1.4e-9, "d2": 1.6e-9}
 LATCH_CHECKS = (1.35e-9, 1.95e-9)
+# Flop step (d, r, d2): D = d at 0.1 ns, RESET_B low from 0.3 to 0.6 ns when r,
+# CLK high from 1.0 to 1.6 ns, D = d2 at 1.3 ns; Q checked at 0.9 ns (reset, or
+# held from the step before) and at 1.95 ns (d taken at the edge, kept against
+# d2).  All eight steps, the first with a reset.
+FLOP_STEPS = [(1, 1, 0), (1, 0, 0), (0, 0, 1), (1, 1, 1), (0, 1, 1), (0, 0, 0), (1, 0, 1), (0, 1, 0)]
+FLOP_TIMES = {"d": 0.1e-9, "reset": 0.3e-9, "release": 0.6e-9, "rise": 1.0e-9, "fall": 1.6e-9, "d2": 1.3e-9}
+FLOP_CHECKS = (0.9e-9, 1.95e-9)
 
 
 def sequence(b):
     """(events [(t, pin, value)], check times) of a sequential cell."""
+    if b.family.sequence == "flop":
+        return _flop_sequence()
     events, checks = [], []
     for k, (d, g, d2) in enumerate(LATCH_STEPS):
         t0 = k * PERIOD
@@ -53,12 +62,26 @@ def sequence(b):
     return events, checks
 
 
+def _flop_sequence():
+    events, checks, T = [], [], FLOP_TIMES      # every input starts at 0: RESET_B low until the first release
+    for k, (d, r, d2) in enumerate(FLOP_STEPS):
+        t0 = k * PERIOD
+        events.append((t0 + T["d"], "D", d))
+        if r:
+            events += [(t0 + T["reset"], "RESET_B", 0), (t0 + T["release"], "RESET_B", 1)]
+        events += [(t0 + T["rise"], "CLK", 1), (t0 + T["fall"], "CLK", 0), (t0 + T["d2"], "D", d2)]
+        checks += [t0 + c for c in FLOP_CHECKS]
+    return events, checks
+
+
 def vectors(b):
     """Input vectors of the Verilog model: exhaustive up to 8 data inputs; for
     wider gates all-zero, every one-hot, every all-but-one and 64 random ones.
     Sequential cells: the steps of their sequence."""
-    if b.family.sequence:
+    if b.family.sequence == "latch":
         return [dict(zip(("D", "g", "D2"), st)) for st in LATCH_STEPS]
+    if b.family.sequence == "flop":
+        return [dict(zip(("D", "reset", "D2"), st)) for st in FLOP_STEPS]
     ins = b.data_inputs
     if len(ins) <= 8:
         return [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]

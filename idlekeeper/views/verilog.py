@@ -21,7 +21,7 @@ def module(built, delays=None):
     if b.kind == "domino":
         return domino_module(b, delays)
     if b.family.sequence:
-        return latch_module(b)
+        return (latch_module if b.family.sequence == "latch" else flop_module)(b)
     sig = list(b.outputs) + list(b.inputs)
     lines = ["`celldefine", f"module {name} ("]
     if sig:
@@ -82,3 +82,13 @@ def latch_module(b):
                       "`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
                       "    reg q_r;", "    always @(*) if (GATE) q_r = D;", "    assign Q = q_r;",
                       "endmodule", "`endcelldefine", ""])
+
+
+def flop_module(b):
+    """D flip-flop (kit dfrtp): Q takes D at CLK rising; RESET_B low sets Q = 0 at once."""
+    name = b.layout.name
+    return "\n".join(["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(["Q", "CLK", "D", "RESET_B", *SUPPLY]),
+                      "`else", _portlist(["Q", "CLK", "D", "RESET_B"]), "`endif", ");", "    output Q;", "    input CLK, D, RESET_B;",
+                      "`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+                      "    reg q_r;", "    always @(posedge CLK or negedge RESET_B) if (!RESET_B) q_r <= 1'b0; else q_r <= D;",
+                      "    assign Q = q_r;", "endmodule", "`endcelldefine", ""])
