@@ -14,6 +14,23 @@ BOT, TOP = 1.00, P_TOP_BAR    # met1 channels below and above the trunks
 BOT_OUT, TOP_IN = N_BOT_BAR, 4.54   # the flop's second tracks: under BOT, under TOP
 
 
+def _net(g, net, n_cols, p_cols, trunk, lo, hi, run):
+    """An inner net: NMOS taps at N_TAP and PMOS taps at P_TAP, each row's taps
+    joined to the trunk column by a bar, the trunk from lo to hi, and run =
+    (y, column, band): met1 along y from the trunk to that column, then to an
+    mcon in the band."""
+    for row, cols, y in (("n", n_cols, N_TAP), ("p", p_cols, P_TAP)):
+        for i in cols:
+            g.tap(i, row, ys=[y])
+        if cols and cols != [trunk]:
+            g.bar(net, y, min(cols + [trunk]), max(cols + [trunk]))
+    g.vert(net, trunk, lo, hi)
+    y, col, band = run
+    g.bar(net, y, min(trunk, col), max(trunk, col))
+    g.vert(net, col, y, BAND[band])
+    g.via(net, col, band)
+
+
 def dlxtp(cell, sz):
     """Q = D while GATE is high, held while it is low.  n1 = NAND(D, GATE),
     n2 = NAND(n1, GATE), q1 = NAND(q2, n1), q2 = NAND(q1, n2), Q = INV(q2).
@@ -25,37 +42,19 @@ def dlxtp(cell, sz):
                     Island(("q2", "n1", "n2", "q1"), ("q1", ".", "VGND", ".", "q2"), ("VPWR", "q1", "VPWR", "q2", "VPWR"),
                            nand.wn, nand.wp),
                     Island(("q2",), ("VGND", "Q"), ("VPWR", "Q"), inv.wn, inv.wp)], "Q")
-    U, L = BAND["U"], BAND["L"]
+    U = BAND["U"]
     g.pin("D", 1, "L", g.pad(0, "L"))
     g.pin("GATE", 2, "L", g.pair(1, "U"), pad_band="U")
-    # each inner net: its NMOS and PMOS tap joined by a bar and a trunk
-    for net, n_col, p_col, trunk in (("n1", 0, 1, 0), ("n2", 4, 3, 3), ("q1", 5, 6, 6), ("q2", 9, 8, 9)):
-        g.tap(n_col, "n", ys=[N_TAP])
-        g.tap(p_col, "p", ys=[P_TAP])
-        other, y = (p_col, P_TAP) if trunk == n_col else (n_col, N_TAP)
-        g.bar(net, y, min(trunk, other), max(trunk, other))
-        g.vert(net, trunk, N_TAP, P_TAP)
-    # n1 over the top to column 4, down to band U: gates 3 and 5
-    g.vert("n1", 0, P_TAP, TOP)
-    g.bar("n1", TOP, 0, 4)
-    g.vert("n1", 4, TOP, U)
-    g.via("n1", 4, "U")
+    # inner nets: n1 over the top to column 4 (gates 3 and 5), n2 under the
+    # bottom to column 7 (gate 6), q1 across the middle to column 8 (gate 7),
+    # q2 over the top to column 5 (gate 4) and in band L to the inverter
+    _net(g, "n1", [0], [1], 0, N_TAP, TOP, (TOP, 4, "U"))
     g.li("U", g.pad(3, "U"), g.pad(5, "U"))
-    # n2 under the bottom to column 7, up to band L: gate 6
-    g.vert("n2", 3, BOT, N_TAP)
-    g.bar("n2", BOT, 3, 7)
-    g.vert("n2", 7, BOT, L)
-    g.via("n2", 7, "L")
+    _net(g, "n2", [4], [3], 3, BOT, P_TAP, (BOT, 7, "L"))
     g.li("L", g.cols[7], g.pad(6, "L"))
-    # q1 across the middle in band U height to column 8: gate 7
-    g.bar("q1", U, 6, 8)
-    g.via("q1", 8, "U")
+    _net(g, "q1", [5], [6], 6, N_TAP, P_TAP, (U, 8, "U"))
     g.li("U", g.cols[8], g.pad(7, "U"))
-    # q2 over the top to column 5, down to band L: gate 4; and in band L to the inverter
-    g.vert("q2", 9, P_TAP, TOP)
-    g.bar("q2", TOP, 5, 9)
-    g.vert("q2", 5, TOP, L)
-    g.via("q2", 5, "L")
+    _net(g, "q2", [9], [8], 9, N_TAP, TOP, (TOP, 5, "L"))
     g.li("L", g.cols[5], g.pad(4, "L"))
     g.via("q2", 9, "L")
     g.li("L", g.cols[9], g.pad(8, "L"))
@@ -64,56 +63,27 @@ def dlxtp(cell, sz):
     return g.finish()
 
 
-def _reset_latch(g, c, h, din, gate, n):
-    """One latch of the flop: islands [RESET_B, din, gate | gate, n1] and
-    [q2, n1 | n2, q1, RESET_B] from column c and gate line h; n names its
-    nets (n1, n2, q1, q2).  Wired as DLXTP, but n1 goes under the trunks (the
+def _reset_latch(g, c, h, n):
+    """The wiring of one latch of the flop, whose islands are [RESET_B, data,
+    gate | gate, n1] and [q2, n1 | n2, q1, RESET_B] from column c and gate
+    line h; n names its nets (n1, n2, q1, q2).  Wired as DLXTP, but n1 goes under the trunks (the
     gate bar's column 3 stays free above, for the clock to come down onto its
     pad) and n2 starts from its NMOS column.  Returns the pad x of din's gate
     (band U) and of the two RESET_B gates (band L)."""
     n1, n2, q1, q2 = n
-    U, L = BAND["U"], BAND["L"]
+    U = BAND["U"]
     pads = [g.pad(h, "L"), g.pad(h + 1, "U")]
     g.pair(h + 2, "L")
-    # n1: N and P on column 0, P on column 2
-    g.tap(c, "n", ys=[N_TAP])
-    g.tap(c, "p", ys=[P_TAP])
-    g.tap(c + 2, "p", ys=[P_TAP])
-    g.bar(n1, P_TAP, c, c + 2)
-    g.vert(n1, c, BOT, P_TAP)
-    g.bar(n1, BOT, c, c + 4)
-    g.vert(n1, c + 4, BOT, U)
-    g.via(n1, c + 4, "U")
+    _net(g, n1, [c], [c, c + 2], c, BOT, P_TAP, (BOT, c + 4, "U"))     # under the trunks, up column 4
     x4 = g.pad(h + 4, "U")
     g.link("U", x4, c + 4)
     g.li("U", x4, g.pad(h + 6, "U"))
-    # n2: P on column 4, N on column 5
-    g.tap(c + 4, "p", ys=[P_TAP])
-    g.tap(c + 5, "n", ys=[N_TAP])
-    g.bar(n2, P_TAP, c + 4, c + 5)
-    g.vert(n2, c + 5, BOT, P_TAP)
-    g.bar(n2, BOT, c + 5, c + 8)
-    g.vert(n2, c + 8, BOT, L)
-    g.via(n2, c + 8, "L")
+    _net(g, n2, [c + 5], [c + 4], c + 5, BOT, P_TAP, (BOT, c + 8, "L"))
     g.link("L", g.pad(h + 7, "L"), c + 8)
-    # q1: N on column 6, P on column 7; across the middle to column 9
-    g.tap(c + 6, "n", ys=[N_TAP])
-    g.tap(c + 7, "p", ys=[P_TAP])
-    g.bar(q1, N_TAP, c + 6, c + 7)
-    g.vert(q1, c + 7, N_TAP, P_TAP)
-    g.bar(q1, U, c + 7, c + 9)
-    g.via(q1, c + 9, "U")
+    _net(g, q1, [c + 6], [c + 7], c + 7, N_TAP, P_TAP, (U, c + 9, "U"))  # across the middle
     x8 = g.pad(h + 8, "U")
     g.link("U", x8, c + 9)
-    # q2: N and P on column 11, P on column 9; over the trunks to column 6
-    g.tap(c + 11, "n", ys=[N_TAP])
-    g.tap(c + 11, "p", ys=[P_TAP])
-    g.tap(c + 9, "p", ys=[P_TAP])
-    g.bar(q2, P_TAP, c + 9, c + 11)
-    g.vert(q2, c + 11, N_TAP, TOP_IN)
-    g.bar(q2, TOP_IN, c + 6, c + 11)
-    g.vert(q2, c + 6, TOP_IN, L)
-    g.via(q2, c + 6, "L")
+    _net(g, q2, [c + 11], [c + 9, c + 11], c + 11, N_TAP, TOP_IN, (TOP_IN, c + 6, "L"))
     g.link("L", g.pad(h + 5, "L"), c + 6)
     pads.append(g.pad(h + 9, "L"))
     return pads[1], pads[0], pads[2], x8
@@ -140,8 +110,8 @@ def dfrtp(cell, sz):
     g.input_nets = {"CLK", "RESET_B"}
     U, L = BAND["U"], BAND["L"]
     M, F, S, Q = 2, 14, 15, 27       # first columns: master, feed-through, slave, output inverter
-    xd, rb0, rb1, xq1 = _reset_latch(g, M, 1, "D", "cb", ("n1", "n2", "q1", "q2"))
-    _, rb2, rb3, _ = _reset_latch(g, S, 11, "q1", "CLK", ("s1", "s2", "t1", "t2"))
+    xd, rb0, rb1, xq1 = _reset_latch(g, M, 1, ("n1", "n2", "q1", "q2"))
+    _, rb2, rb3, _ = _reset_latch(g, S, 11, ("s1", "s2", "t1", "t2"))
     g.pin("D", M + 2, "U", xd)
     # the master's q1 on to the slave's data gate (band U over the feed-through)
     g.li("U", xq1, g.gx[12])
