@@ -218,17 +218,23 @@ if __name__ == "__main__":   # print the rows for the docs
 # ---- the D latch (not in the standard set) ----------------------------------
 
 @pytest.fixture(scope="module")
-def latch(tmp_path_factory):
-    """DLXTP built and signed off on its own: (out folder, report of the cell)."""
+def sequential(tmp_path_factory):
+    """DLXTP and DFRTP built and signed off on their own: (out folder, {cell: report})."""
     import json
 
     from idlekeeper.build import build
     from idlekeeper.verify.signoff import signoff
-    out = str(tmp_path_factory.mktemp("latch") / "build")
-    build([("DLXTP", 1, None)], out, library=False)
+    out = str(tmp_path_factory.mktemp("sequential") / "build")
+    build([("DLXTP", 1, None), ("DFRTP", 1, None)], out, library=False)
     signoff(out, jobs=int(os.environ.get("IK_JOBS", 2)))
     with open(os.path.join(out, "signoff", "report.json")) as f:
-        return out, json.load(f)["cells"]["ik_dlxtp_1"]
+        return out, json.load(f)["cells"]
+
+
+@pytest.fixture(scope="module")
+def latch(sequential):
+    out, cells = sequential
+    return out, cells["ik_dlxtp_1"]
 
 
 def test_latch_sequence_has_every_step_and_starts_known():
@@ -273,6 +279,63 @@ def test_latch_feedback_cut_is_caught(tmp_path):
     q2_drop = [r for r in lay.rects if r.layer == "mcon" and abs((r.y0 + r.y1) / 2000 - BAND["L"]) < 1e-6]
     xs = sorted({r.x0 for r in q2_drop})
     cut = [r for r in q2_drop if r.x0 == xs[2]]     # D pin, GATE pin, then q2 on column 5
+    assert len(cut) == 1
+    lay.rects.remove(cut[0])
+    r = check_one(lay, circ, str(tmp_path))
+    assert not r["lvs_ok"], r
+
+
+# ---- the D flip-flop with reset (not in the standard set) --------------------
+
+def test_flop_sequence_has_every_step_and_starts_with_reset():
+    steps = simulate.FLOP_STEPS
+    assert sorted(steps) == list(itertools.product((0, 1), repeat=3)) and steps[0][1] == 1
+    b = catalog.build("DFRTP", 1)
+    events, checks = simulate.sequence(b)
+    assert len(checks) == 2 * len(steps) == 2 * len(simulate.vectors(b))
+    assert not {t for t, *_ in events} & set(checks)
+    # RESET_B pulses low while Q is 1 (after a step that took D = 1)
+    assert any(r and steps[k - 1][0] for k, (_, r, _) in enumerate(steps) if k)
+
+
+def test_flop_passes_the_sign_off(sequential):
+    _, cells = sequential
+    c = cells["ik_dfrtp_1"]
+    assert c["magic_drc"] == 0 and c["lvs"] == "Final result: Circuits match uniquely."
+    assert c["mag_xor"] == {} and c["lef_pins"] == []
+    for corner in ("tt", "ss"):
+        assert c[f"sim_{corner}"]["checks"] == 16 and c[f"sim_{corner}"]["failures"] == []
+
+
+def test_a_flop_taking_the_falling_edge_is_caught(sequential, tmp_path):
+    """The extracted flop against a model that takes D when CLK falls (D has
+    changed by then): the checks after the edge in steps whose D changed must fail."""
+    out, _ = sequential
+    b = catalog.build("DFRTP", 1)
+    n = b.layout.name
+    times, waves = simulate.run_corner([b], {n: os.path.join(out, "cells", n, n + ".pex.spice")}, "tt", str(tmp_path / "sim"))
+    right = simulate.oracle([b], [os.path.join(out, "cells", n, n + ".v")], str(tmp_path / "right"))
+    fall = str(tmp_path / "fall.v")
+    with open(fall, "w") as f:
+        f.write(f"module {n} (Q, CLK, D, RESET_B); output Q; input CLK, D, RESET_B; reg q;\n"
+                "always @(negedge CLK or negedge RESET_B) if (!RESET_B) q <= 0; else q <= D;\n"
+                "assign Q = q; endmodule\n")
+    wrong = simulate.oracle([b], [fall], str(tmp_path / "wrong"))
+    assert simulate.compare([b], right, times, waves, "tt")[n][0] == []
+    bad = {k for k, *_ in simulate.compare([b], wrong, times, waves, "tt")[n][0]}
+    assert {2 * k + 1 for k, (d, r, d2) in enumerate(simulate.FLOP_STEPS) if d != d2} <= bad
+
+
+def test_flop_reset_riser_cut_is_caught(tmp_path):
+    """The mcon on the feed-through column that takes RESET_B up to the
+    master's second and the slave's first reset gate removed: LVS must fail."""
+    from idlekeeper.layout.gates import BAND
+    lay, circ = _renamed(catalog.build("DFRTP", 1), "_cut")
+    risers = sorted((r.x0 + r.x1) // 2 for r in (p.rect for p in lay.pin("RESET_B") if p.layer == "met1")
+                    if r.x1 - r.x0 < 300 and r.y1 - r.y0 > 1000)
+    assert len(risers) == 3
+    cut = [r for r in lay.rects if r.layer == "mcon" and (r.x0 + r.x1) // 2 == risers[1]
+           and abs((r.y0 + r.y1) / 2000 - BAND["L"]) < 1e-6]
     assert len(cut) == 1
     lay.rects.remove(cut[0])
     r = check_one(lay, circ, str(tmp_path))

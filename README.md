@@ -182,6 +182,8 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | a NAND2 given a NOR2 function string | logic check after extraction on every vector (01 and 10 fail) | `test_static_gates::test_wrong_function_string_is_caught_by_the_logic_check` |
 | the extracted D latch checked against a buffer's expectations (Q = D) | clocked-sequence logic check (Q held while GATE is low) | `test_static_gates::test_a_latch_that_does_not_hold_is_caught` |
 | the D latch's q2 feedback mcon to the q1 NAND removed | netgen LVS | `test_static_gates::test_latch_feedback_cut_is_caught` |
+| the extracted flop checked against a model that takes D at the falling CLK edge | clocked-sequence logic check | `test_static_gates::test_a_flop_taking_the_falling_edge_is_caught` |
+| the flop's RESET_B riser mcon on its feed-through column removed | netgen LVS | `test_static_gates::test_flop_reset_riser_cut_is_caught` |
 | OR16 without keeper | noise margin at the leakage-worst corner | `test_domino::test_undersized_keeper_fails_the_noise_margin` |
 | HS OR8 x24 with a one-finger minimum precharge | precharge time at ss (the node not at 90% VDD within the phase) | `test_domino::test_undersized_precharge_is_caught` |
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
