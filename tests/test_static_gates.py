@@ -289,7 +289,9 @@ def test_latch_feedback_cut_is_caught(tmp_path):
 
 def test_flop_sequence_has_every_step_and_starts_with_reset():
     steps = simulate.FLOP_STEPS
-    assert sorted(steps) == list(itertools.product((0, 1), repeat=3)) and steps[0][1] == 1
+    assert set(itertools.product((0, 1), repeat=3)) <= set(steps) and steps[0][1] == 1
+    # a reset while CLK is high, of a Q that the edge just set to 1
+    assert any(r == 2 and d for d, r, _ in steps)
     b = catalog.build("DFRTP", 1)
     events, checks = simulate.sequence(b)
     assert len(checks) == 2 * len(steps) == 2 * len(simulate.vectors(b))
@@ -304,7 +306,7 @@ def test_flop_passes_the_sign_off(sequential):
     assert c["magic_drc"] == 0 and c["lvs"] == "Final result: Circuits match uniquely."
     assert c["mag_xor"] == {} and c["lef_pins"] == []
     for corner in ("tt", "ss"):
-        assert c[f"sim_{corner}"]["checks"] == 16 and c[f"sim_{corner}"]["failures"] == []
+        assert c[f"sim_{corner}"]["checks"] == 2 * len(simulate.FLOP_STEPS) and c[f"sim_{corner}"]["failures"] == []
 
 
 def test_a_flop_taking_the_falling_edge_is_caught(sequential, tmp_path):
@@ -323,7 +325,7 @@ def test_a_flop_taking_the_falling_edge_is_caught(sequential, tmp_path):
     wrong = simulate.oracle([b], [fall], str(tmp_path / "wrong"))
     assert simulate.compare([b], right, times, waves, "tt")[n][0] == []
     bad = {k for k, *_ in simulate.compare([b], wrong, times, waves, "tt")[n][0]}
-    assert {2 * k + 1 for k, (d, r, d2) in enumerate(simulate.FLOP_STEPS) if d != d2} <= bad
+    assert {2 * k + 1 for k, (d, r, d2) in enumerate(simulate.FLOP_STEPS) if d != d2 and r != 2} <= bad
 
 
 def test_flop_reset_riser_cut_is_caught(tmp_path):

@@ -97,7 +97,7 @@ def dfrtp(cell, sz):
     slave's gate bar; cb, q2 and t2 on the track below it; n1, n2 (and the
     slave's) over the NMOS at BOT; RESET_B under them (BOT_OUT) with risers on
     column 0, the feed-through and the slave's column 10 (each rise outside
-    every BOT span), and li1 in band L from there to its five gates; the
+    every BOT span), and li1 in band L from there to its four gates; the
     master's q1 in band U from its gate on to the slave's data gate."""
     nand, inv_clk, inv_q = sz
     I = lambda gates, n, p: Island(gates, n, p, nand.wn, nand.wp)

@@ -37,12 +37,15 @@ RANDOM_VECTORS = 64
 LATCH_STEPS = [(0, 1, 1), (1, 0, 0), (1, 1, 0), (0, 0, 1), (1, 1, 1), (0, 1, 0), (1, 0, 1), (0, 0, 0)]
 LATCH_TIMES = {"d": 0.1e-9, "rise": 0.5e-9, "fall": 1.4e-9, "d2": 1.6e-9}
 LATCH_CHECKS = (1.35e-9, 1.95e-9)
-# Flop step (d, r, d2): D = d at 0.1 ns, RESET_B low from 0.3 to 0.6 ns when r,
+# Flop step (d, r, d2): D = d at 0.1 ns, RESET_B low from 0.3 to 0.6 ns when
+# r = 1 (CLK low) or from 1.2 to 1.45 ns when r = 2 (CLK high, after the edge),
 # CLK high from 1.0 to 1.6 ns, D = d2 at 1.3 ns; Q checked at 0.9 ns (reset, or
-# held from the step before) and at 1.95 ns (d taken at the edge, kept against
-# d2).  All eight steps, the first with a reset.
-FLOP_STEPS = [(1, 1, 0), (1, 0, 0), (0, 0, 1), (1, 1, 1), (0, 1, 1), (0, 0, 0), (1, 0, 1), (0, 1, 0)]
-FLOP_TIMES = {"d": 0.1e-9, "reset": 0.3e-9, "release": 0.6e-9, "rise": 1.0e-9, "fall": 1.6e-9, "d2": 1.3e-9}
+# held from the step before) and at 1.95 ns (d taken at the edge and kept
+# against d2, or reset).  All eight steps with r = 0 or 1, the first with a
+# reset, and a reset of a Q of 1 while CLK is high.
+FLOP_STEPS = [(1, 1, 0), (1, 0, 0), (0, 0, 1), (1, 1, 1), (0, 1, 1), (0, 0, 0), (1, 0, 1), (0, 1, 0), (1, 2, 1)]
+FLOP_TIMES = {"d": 0.1e-9, "rise": 1.0e-9, "fall": 1.6e-9, "d2": 1.3e-9}
+FLOP_RESETS = {1: (0.3e-9, 0.6e-9), 2: (1.2e-9, 1.45e-9)}
 FLOP_CHECKS = (0.9e-9, 1.95e-9)
 
 
@@ -68,7 +71,8 @@ def _flop_sequence():
         t0 = k * PERIOD
         events.append((t0 + T["d"], "D", d))
         if r:
-            events += [(t0 + T["reset"], "RESET_B", 0), (t0 + T["release"], "RESET_B", 1)]
+            low, high = FLOP_RESETS[r]
+            events += [(t0 + low, "RESET_B", 0), (t0 + high, "RESET_B", 1)]
         events += [(t0 + T["rise"], "CLK", 1), (t0 + T["fall"], "CLK", 0), (t0 + T["d2"], "D", d2)]
         checks += [t0 + c for c in FLOP_CHECKS]
     return events, checks

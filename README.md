@@ -59,9 +59,11 @@ One cell from the command line: `.venv/bin/python -m idlekeeper build --cell INV
   drive; XOR2, XNOR2 and MUX2 are complex gates (NOR2/NAND2 + AOI21/OAI21; INV + AOI22 +
   INV), not transmission gates.  Layout, sizing and the choice:
   [docs/template.md](docs/template.md#static-gates).  A D latch `ik_dlxtp_1` (four NAND2
-  and an inverter) is built on request (`--cell DLXTP --drive 1`) and passes the sign-off,
-  with a clocked-sequence logic check; it stays out of the standard set until the Liberty
-  bench measures sequential cells (docs/template.md, "Sequential cells").
+  and an inverter, 12 sites) and a D flip-flop with reset `ik_dfrtp_1` (two such latches
+  with RESET_B in NAND3, 29 sites) are built on request (`--cell DLXTP|DFRTP --drive 1`)
+  and pass the sign-off, with a clocked-sequence logic check; they stay out of the
+  standard set until the Liberty bench measures sequential cells (docs/template.md,
+  "Sequential cells").
 - Clock cells: `ik_clkbuf_<d>` at x2, x4, x8, x16 (P/N 3.4: rise and fall within 15% at
   tt for clock-tree input slews up to 0.15 ns, a test), and `ik_dlyclk_<d>` at x1, x2,
   x4, which makes HS's `CLKD` from `CLK` (eight stages; measured to rise after every HS

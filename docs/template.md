@@ -272,15 +272,49 @@ the first one that is not let through); the minimum GATE pulse width; pin
 capacitances of D and GATE; and a Liberty `latch` group (`enable : "GATE"`,
 `data_in : "D"`).
 
-**The D flip-flop with reset (dfrtp) is not drawn.**  The topology worked out is a
-reset-dominant master-slave pair of these latches: master n1 = NAND3(D, RESET_B, CLK_N),
-q2 = NAND3(n2, q1, RESET_B), slave likewise on CLK with RESET_B in its n1 and q2 NAND3,
-CLK_N = !CLK (44 devices); releasing RESET_B at either clock level changes no node.  Its
-wiring does not fit the three met1 channels above: CLK, CLK_N and RESET_B each reach
-both latches, and every order of the islands tried leaves a cycle of "must pass above"
-between two nets (for example the master's n1, whose run spans the master's GATE bar,
-and CLK_N, which must come down onto that bar); breaking it needs doglegs through
-device-free feed-through columns or a second routing metal inside the cell.
+## Sequential cells: the D flip-flop with reset (not in the standard set)
+
+![DFRTP x1](static_dfrtp_1.png)
+
+`ik_dfrtp_1` (pins CLK, D, RESET_B, Q as the kit's dfrtp; `--cell DFRTP --drive 1`): Q
+takes D when CLK rises; RESET_B low sets Q to 0 at once, whatever CLK does.  A
+master-slave pair of the latch above, reset-dominant: the master is open while CLK is
+low (its gate is CLK_N = !CLK, an inverter in the cell), the slave while CLK is high,
+and RESET_B enters the first and the last NAND of each latch as a third input
+(n1 = NAND3(RESET_B, D, CLK_N), n2 = NAND(n1, CLK_N), q1 = NAND(q2, n1),
+q2 = NAND3(RESET_B, q1, n2); the slave likewise from the master's q1 on CLK; Q = !t2).
+RESET_B low forces n1 = q2 = 1 and so q1 = 0 in both latches; its release, at either
+clock level, changes no node (q2 is held by q1 = 0, the slave's t2 also by s2 = 0 when CLK
+is high).  CLK rising closes the master one inverter delay after it opens the slave;
+CLK falling closes the slave first.  44 devices, the inner NAND2 and NAND3 with NMOS
+1.30 in series and PMOS 1.00.  29 sites (13.34 x 5.44 = 72.57 um2; the kit's dfrtp_1
+is 9.20 x 2.72 = 25.02 um2: 2.90).
+
+Islands: the CLK inverter, the master's two, one feed-through column (no devices), the
+slave's two, the output inverter.  Each latch is wired as DLXTP except that its n1 runs
+under the trunks (so that the column of its gate bar stays free above), with one more
+track on each side: CLK comes from its pin on column 0 along the top track over the whole
+cell and down onto the slave's gate bar (an mcon on the bar's poly contact); CLK_N, the
+master's q2 and the slave's t2 share the track below it; RESET_B runs under everything
+at y 0.61 and rises on column 0, the feed-through and the slave's column 10, each
+outside every span above it, to li1 in band L that reaches its four gates; the master's
+q1 reaches the slave's data gate in band U over the feed-through.  Without the
+feed-through there was no column between the latches where RESET_B could rise.
+
+Its clocked sequence (`verify/simulate.py`, `FLOP_STEPS`): nine 2 ns steps, every
+combination of D before the edge, a reset pulse while CLK is low or none, and D after
+the edge (D at 0.1 ns, RESET_B low 0.3 to 0.6 ns, CLK high 1.0 to 1.6 ns, D again at
+1.3 ns), and one reset while CLK is high (1.2 to 1.45 ns) of a Q the edge has just set;
+Q checked at 0.9 ns and 1.95 ns against iverilog running
+`always @(posedge CLK or negedge RESET_B)`.
+
+Its characterization needs: CLK -> Q (rise and fall) over input slew and load; setup
+and hold of D against CLK rising (both D edges); RESET_B -> Q (fall); recovery and
+removal of RESET_B's release against CLK rising; the minimum CLK high and low and
+RESET_B low pulse widths; pin capacitances; and a Liberty `ff` group
+(`next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"`).  The latch and the
+flop are signed off with the standard set (the abutment array includes them beside
+every cell) but stay out of it until the Liberty bench measures sequential cells.
 
 ## Domino cells: the dense plan
 
