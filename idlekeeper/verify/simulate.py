@@ -1,8 +1,9 @@
 """Logic after extraction: the Verilog model (run in iverilog) gives the
 expected outputs; ngspice runs every vector on the Magic-extracted netlist
 with R and C (extresist; the domino node probed at its label's node).  Static cells: one vector per 2 ns period.  Domino cells:
-one precharge/evaluate cycle per vector.  Sequential cells (a latch): a clocked
-sequence, the outputs checked at set times within each step (sequence())."""
+one precharge/evaluate cycle per vector.  Sequential cells (the latch, the
+flop): a clocked sequence, the outputs checked at set times within each step
+(sequence())."""
 import bisect
 import itertools
 import os
@@ -51,12 +52,13 @@ FLOP_CHECKS = (0.9e-9, 1.95e-9)
 
 def sequence(b):
     """(events [(t, pin, value)], check times) of a sequential cell."""
-    if b.family.sequence == "flop":
-        return _flop_sequence()
-    events, checks = [], []
+    return {"latch": _latch_sequence, "flop": _flop_sequence}[b.family.sequence]()
+
+
+def _latch_sequence():
+    events, checks, T = [], [], LATCH_TIMES
     for k, (d, g, d2) in enumerate(LATCH_STEPS):
         t0 = k * PERIOD
-        T = LATCH_TIMES
         events.append((t0 + T["d"], "D", d))
         if g:
             events += [(t0 + T["rise"], "GATE", 1), (t0 + T["fall"], "GATE", 0)]
