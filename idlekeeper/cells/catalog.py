@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..geom.shapes import Cell
 from ..layout import domino as domino_layout
-from ..layout import static
+from ..layout import gate_plans, sequential, static
 from . import domino, sizing, topology
 
 PREFIX = "ik"
@@ -25,6 +25,7 @@ class Family:
     clock_pins: tuple = ()  # static cells: inputs marked `clock : true` in the Liberty
     style: str = ""         # AND-OR domino: the family whose devices it uses (HS)
     stacks: tuple = ()      # AND-OR domino: pull-down stacks, the input next to dyn first
+    sequence: str = ""      # sequential static cells: "latch" (verify/simulate.py checks a clocked sequence)
 
 
 FAMILIES = {f.name: f for f in [
@@ -39,6 +40,17 @@ FAMILIES = {f.name: f for f in [
            style="HS", stacks=(("A1", "A2"), ("B1",))),
     Family("HSAO22", "hsdom_ao22", (1, 2, 4), (), ("X",), {}, "domino", (), ("CLK", "CLKD"),
            style="HS", stacks=(("A1", "A2"), ("B1", "B2"))),
+    # static gates (layout/gate_plans.py), drawn at x1 and x2
+    Family("NAND2", "nand2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A&B)"}, "logic"),
+    Family("NOR2", "nor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A|B)"}, "logic"),
+    Family("AOI21", "aoi21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2)|B1)"}, "logic"),
+    Family("OAI21", "oai21", (1, 2), ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, "logic"),
+    Family("XOR2", "xor2", (1, 2), ("A", "B"), ("X",), {"X": "(A^B)"}, "logic"),
+    Family("XNOR2", "xnor2", (1, 2), ("A", "B"), ("Y",), {"Y": "!(A^B)"}, "logic"),
+    Family("MUX2", "mux2", (1, 2), ("A0", "A1", "S"), ("X",), {"X": "((A0&!S)|(A1&S))"}, "logic"),
+    # sequential cells: built on request (--cell DLXTP --drive 1), not in the standard set
+    Family("DLXTP", "dlxtp", (), ("D", "GATE"), ("Q",), {}, "logic", clock_pins=("GATE",), sequence="latch"),
+    Family("DFRTP", "dfrtp", (), ("CLK", "D", "RESET_B"), ("Q",), {}, "logic", clock_pins=("CLK",), sequence="flop"),
     Family("TIEHI", "tiehi", (1,), (), ("HI",), {"HI": "1"}, "tie"),
     Family("TIELO", "tielo", (1,), (), ("LO",), {"LO": "0"}, "tie"),
     Family("TAP", "tap", (1,), (), (), {}, "tap"),
@@ -137,6 +149,31 @@ def build(name, drive, fanin=None, keeper=None):
         st = CHAINS[fam.name](drive)
         circ = topology.static_chain(cname, st, "A", "X")
         static.inverter_chain(lay, st, "A", "X")
+    elif fam.name in gate_plans.PLANS:
+        if drive not in fam.drives:
+            raise ValueError(f"drive: {fam.name} is drawn at drive {', '.join(map(str, fam.drives))}, got {drive}")
+        sz = sizing.gate_size(fam.name, drive)
+        circ = topology.GATES[fam.name](cname, sz)
+        gate_plans.PLANS[fam.name](lay, sz)
+        sizes = {"nf": sz.nf, "wn": sz.wn, "wp": sz.wp}
+    elif fam.name in gate_plans.COMPOSITES:
+        if drive not in fam.drives:
+            raise ValueError(f"drive: {fam.name} is drawn at drive {', '.join(map(str, fam.drives))}, got {drive}")
+        if fam.name == "MUX2":
+            sz = sizing.mux_sizes(drive)
+            circ = topology.mux2(cname, sz)
+        else:
+            core, sz = sizing.xor_sizes(fam.name, drive)
+            circ = {"XOR2": topology.xor2, "XNOR2": topology.xnor2}[core](cname, sz, out=fam.outputs[0])
+        gate_plans.COMPOSITES[fam.name](lay, sz)
+        sizes = {f"stage{k}": {"nf": s.nf, "wn": s.wn, "wp": s.wp} for k, s in enumerate(sz)}
+    elif fam.name in sequential.PLANS:
+        if drive != 1:
+            raise ValueError(f"drive: {fam.name} is drawn at drive 1, got {drive}")
+        sz = (sizing.latch_sizes if fam.sequence == "latch" else sizing.flop_sizes)(drive)
+        circ = topology.SEQUENTIAL[fam.name](cname, sz)
+        sequential.PLANS[fam.name](lay, sz)
+        sizes = {f"stage{k}": {"nf": s.nf, "wn": s.wn, "wp": s.wp} for k, s in enumerate(sz)}
     elif fam.kind == "tie":
         high = fam.name == "TIEHI"
         st = sizing.tie_stage(high)

@@ -88,3 +88,59 @@ def tie_stage(high):
     if high:
         return Stage(1, W_MIN, STATIC_P_W_MAX)
     return Stage(1, STATIC_N_W_MAX, W_MIN)
+
+
+# Static gates (NAND2, NOR2, AOI21, OAI21; XOR2, XNOR2, MUX2 are built from
+# them): every path from the output to a rail has the drive of INV xd, so a
+# device in a series stack of n is n times the inverter's device.  All gate
+# lines of a stage share one NMOS and one PMOS finger height (no width step
+# inside a diffusion island, docs/template.md "Static gates"), so a parallel
+# device beside a stack (AOI21's B1 NMOS, OAI21's B1 PMOS) is drawn as tall as
+# the stack's devices: twice what its drive needs.
+GATE_STACKS = {   # family: (NMOS devices in the longest series path, PMOS likewise)
+    "NAND2": (2, 1), "NOR2": (1, 2), "AOI21": (2, 2), "OAI21": (2, 2),
+}
+
+
+def gate_size(family, drive):
+    """Per-finger widths (a Stage: nf fingers per device, every gate line one
+    finger) of a NAND2/NOR2/AOI21/OAI21 of this drive."""
+    check_drive(drive)
+    sn, sp = GATE_STACKS[family]
+    return _stage(UNIT_WN * drive * sn, UNIT_WP * drive * sp)
+
+
+def xor_sizes(family, drive):
+    """XOR2 / XNOR2: at x1 two stages, a x1 NOR2 (XNOR2: NAND2) of A and B and
+    the x1 AOI21 (OAI21) of A, B and its output, which drives the pin; at x2
+    the other function's two stages and an INV x2 after them.  Returns
+    (core family, (first, second[, inverter]))."""
+    check_drive(drive)
+    if drive not in (1, 2):
+        raise ValueError(f"drive: {family} is drawn at drive 1 and 2, got {drive}")
+    core = family if drive == 1 else {"XOR2": "XNOR2", "XNOR2": "XOR2"}[family]
+    first, second = ("NOR2", "AOI21") if core == "XOR2" else ("NAND2", "OAI21")
+    sz = (gate_size(first, 1), gate_size(second, 1))
+    return core, sz + ((inverter_stage(drive),) if drive == 2 else ())
+
+
+def mux_sizes(drive):
+    """MUX2: S inverter x1, the AOI22 with the devices of a x1 two-stack
+    (NMOS 2 x 0.65, PMOS 2 x 1.00) and the output inverter of the drive."""
+    check_drive(drive)
+    return inverter_stage(1), _stage(2 * UNIT_WN, 2 * UNIT_WP), inverter_stage(drive)
+
+
+def latch_sizes(drive):
+    """DLXTP: the four inner NAND2 at NAND2 x1 (NMOS 1.30 in series, PMOS
+    1.00: the row height is free; with 0.65 / 0.65 Q took 0.8 ns from GATE at
+    ss), the output inverter of the drive."""
+    check_drive(drive)
+    return gate_size("NAND2", 1), inverter_stage(drive)
+
+
+def flop_sizes(drive):
+    """DFRTP: every inner NAND2 and NAND3 with NMOS 1.30 (in series) and PMOS
+    1.00 (as the latch), the CLK inverter x1, the output inverter of the drive."""
+    check_drive(drive)
+    return gate_size("NAND2", 1), inverter_stage(1), inverter_stage(drive)

@@ -54,6 +54,8 @@ def module(built, delays=None):
     b, name = built, built.layout.name
     if b.kind == "domino":
         return domino_module(b, delays)
+    if b.family.sequence:
+        return (latch_module if b.family.sequence == "latch" else flop_module)(b)
     lines = _header(name, list(b.outputs) + list(b.inputs))
     lines += [f"    output {o};" for o in b.outputs] + [f"    input {i};" for i in b.inputs] + POWER_DECL
     lines += [f"    assign {o} = {_expr(b.function[o])};" for o in b.outputs]
@@ -95,3 +97,23 @@ def domino_module(b, delays=None):
     lines += _specify([(i, "X") for i in ("CLK", *data)], delays)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def latch_module(b):
+    """D latch (kit dlxtp): Q follows D while GATE is high and holds while it is low."""
+    name = b.layout.name
+    return "\n".join(["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(["Q", "D", "GATE", *SUPPLY]),
+                      "`else", _portlist(["Q", "D", "GATE"]), "`endif", ");", "    output Q;", "    input D, GATE;",
+                      "`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+                      "    reg q_r;", "    always @(*) if (GATE) q_r = D;", "    assign Q = q_r;",
+                      "endmodule", "`endcelldefine", ""])
+
+
+def flop_module(b):
+    """D flip-flop (kit dfrtp): Q takes D at CLK rising; RESET_B low sets Q = 0 at once."""
+    name = b.layout.name
+    return "\n".join(["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", _portlist(["Q", "CLK", "D", "RESET_B", *SUPPLY]),
+                      "`else", _portlist(["Q", "CLK", "D", "RESET_B"]), "`endif", ");", "    output Q;", "    input CLK, D, RESET_B;",
+                      "`ifdef USE_POWER_PINS", "    inout VPWR, VGND, VPB, VNB;", "`endif",
+                      "    reg q_r;", "    always @(posedge CLK or negedge RESET_B) if (!RESET_B) q_r <= 1'b0; else q_r <= D;",
+                      "    assign Q = q_r;", "endmodule", "`endcelldefine", ""])

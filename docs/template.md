@@ -138,6 +138,184 @@ to sky130_fd_sc_hd's cell of the same drive (hd cells are 2.72 um tall, ours 5.4
 
 DLYCLK has no cell of the same function in the kit.
 
+## Static gates
+
+![MUX2 x1](static_mux2_1.png)
+
+MUX2 x1 (`python -m idlekeeper picture docs/static_mux2_1.png --cell MUX2 --drive 1`):
+from the left the AOI22 half [A0, Sb], the S inverter, the AOI22 half [A1, S] and the
+output inverter [m]; k strapped in met1 under the VPWR rail, m in met1 over the NMOS and
+up its trunk, S joined in the upper band across the S inverter's supply column (its pin).
+
+NAND2, NOR2, AOI21, OAI21, XOR2, XNOR2 and MUX2 at x1 and x2 (`ik_nand2_1`, `ik_aoi21_2`,
+...; pins as the kit names them: A, B; A1, A2, B1; A0, A1, S; output Y for NAND2, NOR2,
+AOI21, OAI21 and XNOR2, X for XOR2 and MUX2), so that the logic around the domino blocks maps
+to this library alone.  `layout/gates.py` draws them in the static rows above (same
+diffusion limits, bands, gate pitch, cell edge); `layout/gate_plans.py` states, per cell,
+where every device and wire goes; `cells/topology.py` holds the hand-written netlists
+(the LVS reference) and `cells/sizing.py` the widths.  Devices `sky130_fd_pr__nfet_01v8`
+and `sky130_fd_pr__pfet_01v8_hvt`, as the other static cells.
+
+**Sizing.** Every path from the output to a rail has the drive of INV xd: a device in a
+series stack of n is n times the inverter's (NMOS 0.65 d, PMOS 1.00 d), so NAND2 x1 has
+NMOS 1.30 / PMOS 1.00, NOR2 x1 0.65 / 2.00, AOI21 and OAI21 x1 1.30 / 2.00 (a test walks
+every path of the netlist and checks that the weakest equals the inverter).  All gate
+lines of a diffusion island share one NMOS and one PMOS height (a width step needs the
+0.475 pitch), so AOI21's B1 NMOS and OAI21's B1 PMOS are as tall as the stack beside them:
+twice what their drive needs.  x2 is x1 mirrored about its last column: every device in
+two fingers, each series stack twice with its own inner node.
+
+**Gate contacts.** A pad turned on its side, 0.27 wide and 0.33 high (licon.8 0.05 on the
+sides, licon.8a 0.08 above and below; Magic checks licon.8a in either direction), keeps
+0.22 from the gate lines 0.43 away on both sides (poly.2 0.21): the middle input of three
+needs it; the inverter chains' 0.33-wide pad only fits where it can move 0.03 away from
+its one neighbour.  Neighbouring gate lines put their pads in different bands (corner to
+corner 0.219); two neighbouring gate lines of one input are joined by a poly bar in a band,
+which is their pad.
+
+**Wiring.** li1 in the two bands carries gate nets sideways under any met1; a column can
+take an mcon in a band only when neither gate line beside it has a pad of another net in
+that band (a pad's li1 ends 0.05 from the column's li1).  met1 joins drain columns: bars
+over the NMOS (OAI21's inner node at y 0.61, the output of NAND2 / AOI21 at its lowest
+NMOS mcon), bars over the PMOS (AOI21's inner node under the VPWR rail at 4.915), and
+trunks up a column through the middle.  An input pin is a met1 strip over a column whose
+middle is free (y 2.04 or 1.955 .. 3.06, on an mcon over the input's li1 in its band),
+0.43 from any other met1 in the middle, as the inverter chains' pins; the li1 over its
+gate contact is a pin shape too.  No met2.
+
+**XOR2, XNOR2, MUX2: complex gates, not transmission gates.**
+
+- XOR2 x1: n1 = NOR2(A, B), X = AOI21(A1 = A, A2 = B, B1 = n1) = !(A B + !(A + B)); XNOR2
+  x1: n1 = NAND2(A, B), Y = OAI21(A, B, n1).  10 devices in two islands (7 sites), the
+  function split the kit's xor2_1 also uses.
+- XOR2 x2 and XNOR2 x2: the other function's x1 core and an INV x2 after it (9 sites; a
+  doubled AOI21 would need 6 gate lines for A, B and n1 and 11 columns).  One inversion
+  more than x1.
+- MUX2: Sb = INV(S), m = AOI22(A0 Sb, A1 S), X = INV(m) at the drive; 12 devices (the kit's
+  mux2_1 has 12 too, with two separate PMOS stacks).  The AOI22 is split into its two
+  halves with the S inverter between them, so S reaches both its gates and Sb its gate in
+  a band without crossing anything: 11 sites.
+
+Why not transmission gates: a transmission-gate XOR or MUX passes an input through to the
+output, so the output's drive is the driving cell's and an input's capacitance depends
+on the load; every output here is driven by a stage of the cell, at the inverter's drive,
+which the Liberty tables (and the sensitizing inputs the bench derives from the function
+string) assume.  And a transmission gate has different nets on the NMOS and PMOS gate of
+one column, while a static gate line here is one poly from N to P: each would need a cut
+gate line with two contacts.
+
+**Area** (ours: LEF SIZE; kit: sky130_fd_sc_hd LEF, cell of the same function and drive;
+hd cells are 2.72 um tall, ours 5.44; `python tests/test_static_gates.py` prints these rows
+and a test checks them against both LEFs):
+
+| cell | ours (um x um = um2) | sky130_fd_sc_hd (um x um = um2) | ours / kit |
+|---|---|---|---|
+| nand2 x1 | 1.38 x 5.44 = 7.51 | nand2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nand2 x2 | 2.30 x 5.44 = 12.51 | nand2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| nor2 x1 | 1.38 x 5.44 = 7.51 | nor2_1 1.38 x 2.72 = 3.75 | 2.00 |
+| nor2 x2 | 2.30 x 5.44 = 12.51 | nor2_2 2.30 x 2.72 = 6.26 | 2.00 |
+| aoi21 x1 | 1.84 x 5.44 = 10.01 | a21oi_1 1.84 x 2.72 = 5.00 | 2.00 |
+| aoi21 x2 | 3.22 x 5.44 = 17.52 | a21oi_2 3.22 x 2.72 = 8.76 | 2.00 |
+| oai21 x1 | 1.84 x 5.44 = 10.01 | o21ai_1 1.84 x 2.72 = 5.00 | 2.00 |
+| oai21 x2 | 3.22 x 5.44 = 17.52 | o21ai_2 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x1 | 3.22 x 5.44 = 17.52 | xor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xor2 x2 | 4.14 x 5.44 = 22.52 | xor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| xnor2 x1 | 3.22 x 5.44 = 17.52 | xnor2_1 3.22 x 2.72 = 8.76 | 2.00 |
+| xnor2 x2 | 4.14 x 5.44 = 22.52 | xnor2_2 5.98 x 2.72 = 16.27 | 1.38 |
+| mux2 x1 | 5.06 x 5.44 = 27.53 | mux2_1 4.14 x 2.72 = 11.26 | 2.44 |
+| mux2 x2 | 5.06 x 5.44 = 27.53 | mux2_2 4.14 x 2.72 = 11.26 | 2.44 |
+
+Every cell is as wide as the kit's except MUX2 (11 sites against 9) and XOR2 / XNOR2 x2
+(9 against 13): the ratio is the row height.  The kit's x1 gates have smaller devices
+(nand2_1: NMOS 0.65 in series, so half our pull-down; mux2_1: 0.42 inside); ours give
+every path the inverter's drive in the same width.
+
+## Sequential cells: the D latch (not in the standard set)
+
+![DLXTP x1](static_dlxtp_1.png)
+
+`ik_dlxtp_1` (pins D, GATE, Q as the kit's dlxtp; `--cell DLXTP --drive 1`), drawn by
+`layout/sequential.py` with the gate engine: Q follows D while GATE is high and holds
+while it is low.  A gated SR latch of four NAND2 and an output inverter (18 devices,
+`cells/topology.py`): n1 = NAND(D, GATE), n2 = NAND(n1, GATE), q1 = NAND(q2, n1),
+q2 = NAND(q1, n2), Q = !q2.  Every stage is a complementary gate, so every gate line is
+one net from N to P (a clocked inverter or a transmission gate would need a gate line
+cut in two, with different nets on its NMOS and PMOS halves), and GATE falling cannot
+race: n1 and n2 both go high and the cross-coupled pair holds.  The inner NAND2 are NAND2
+x1 (NMOS 1.30 in series, PMOS 1.00; with 0.65 / 0.65 the GATE -> Q rise took 0.8 ns at
+ss), the output inverter INV x1.  12 sites (5.52 x 5.44 = 30.03 um2; the kit's dlxtp_1
+is 5.52 x 2.72 = 15.01 um2: 2.00).
+
+Islands [D, GATE, GATE, n1] (the n1 and n2 NAND2 sharing their VGND/VPWR column, GATE
+one poly pair), [q2, n1, n2, q1] (the q1 and q2 NAND2) and [q2] (the inverter).  The
+inner nets cross each other, so each NMOS tap has its mcon at y 1.50 and each PMOS tap
+at 3.40 (li1 runs up or down from the diffusion to them) and a net's trunk runs only
+between those two heights; long met1 then runs above the trunks under the VPWR rail
+(n1 from column 0 to 4, q2 from 9 to 5, on one track), below them over the NMOS (n2 at
+y 1.00 from column 3 to 7), or across the middle between two trunks (q1 at band U height),
+and comes down or up a free column to an mcon in a band.
+
+The sign-off checks it as every cell (DRC tapped and in an abutment array with the
+whole standard set, LVS, fidelity, LEF, kit XOR) and runs a clocked sequence instead of
+vectors (`verify/simulate.py`, `sequence()`): eight 2 ns steps, every combination of D
+before a GATE pulse, a pulse or none, and D after it (D at 0.1 ns, GATE high 0.5 to
+1.4 ns, D again at 1.6 ns), Q checked at 1.35 ns (through the pulse, or held) and at
+1.95 ns (held while D changed), against iverilog running the cell's Verilog model
+(`always @(*) if (GATE) q = D`) on the same events.  At ss GATE -> Q (0.9 VDD) measured
+0.68 ns, inside the 0.85 ns from GATE rising to the first check.
+
+It stays out of the standard set until the Liberty bench measures sequential cells;
+its characterization needs: GATE -> Q (rise and fall, with D settled before GATE
+rises) and D -> Q while GATE is high (both edges), each over input slew and load;
+setup and hold of D against GATE falling (the last D change that is still kept, and
+the first one that is not let through); the minimum GATE pulse width; pin
+capacitances of D and GATE; and a Liberty `latch` group (`enable : "GATE"`,
+`data_in : "D"`).
+
+## Sequential cells: the D flip-flop with reset (not in the standard set)
+
+![DFRTP x1](static_dfrtp_1.png)
+
+`ik_dfrtp_1` (pins CLK, D, RESET_B, Q as the kit's dfrtp; `--cell DFRTP --drive 1`): Q
+takes D when CLK rises; RESET_B low sets Q to 0 at once, whatever CLK does.  A
+master-slave pair of the latch above, reset-dominant: the master is open while CLK is
+low (its gate is CLK_N = !CLK, an inverter in the cell), the slave while CLK is high,
+and RESET_B enters the first and the last NAND of each latch as a third input
+(n1 = NAND3(RESET_B, D, CLK_N), n2 = NAND(n1, CLK_N), q1 = NAND(q2, n1),
+q2 = NAND3(RESET_B, q1, n2); the slave likewise from the master's q1 on CLK; Q = !t2).
+RESET_B low forces n1 = q2 = 1 and so q1 = 0 in both latches; its release, at either
+clock level, changes no node (q2 is held by q1 = 0, the slave's t2 also by s2 = 0 when CLK
+is high).  CLK rising closes the master one inverter delay after it opens the slave;
+CLK falling closes the slave first.  44 devices, the inner NAND2 and NAND3 with NMOS
+1.30 in series and PMOS 1.00.  29 sites (13.34 x 5.44 = 72.57 um2; the kit's dfrtp_1
+is 9.20 x 2.72 = 25.02 um2: 2.90).
+
+Islands: the CLK inverter, the master's two, one feed-through column (no devices), the
+slave's two, the output inverter.  Each latch is wired as DLXTP except that its n1 runs
+under the trunks (so that the column of its gate bar stays free above), with one more
+track on each side: CLK comes from its pin on column 0 along the top track over the whole
+cell and down onto the slave's gate bar (an mcon on the bar's poly contact); CLK_N, the
+master's q2 and the slave's t2 share the track below it; RESET_B runs under everything
+at y 0.61 and rises on column 0, the feed-through and the slave's column 10, each
+outside every span above it, to li1 in band L that reaches its four gates; the master's
+q1 reaches the slave's data gate in band U over the feed-through.  Without the
+feed-through there was no column between the latches where RESET_B could rise.
+
+Its clocked sequence (`verify/simulate.py`, `FLOP_STEPS`): nine 2 ns steps, every
+combination of D before the edge, a reset pulse while CLK is low or none, and D after
+the edge (D at 0.1 ns, RESET_B low 0.3 to 0.6 ns, CLK high 1.0 to 1.6 ns, D again at
+1.3 ns), and one reset while CLK is high (1.2 to 1.45 ns) of a Q the edge has just set;
+Q checked at 0.9 ns and 1.95 ns against iverilog running
+`always @(posedge CLK or negedge RESET_B)`.
+
+Its characterization needs: CLK -> Q (rise and fall) over input slew and load; setup
+and hold of D against CLK rising (both D edges); RESET_B -> Q (fall); recovery and
+removal of RESET_B's release against CLK rising; the minimum CLK high and low and
+RESET_B low pulse widths; pin capacitances; and a Liberty `ff` group
+(`next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"`).  The latch and the
+flop are signed off with the standard set (the abutment array includes them beside
+every cell) but stay out of it until the Liberty bench measures sequential cells.
+
 ## Domino cells: the dense plan
 
 ![HS OR8 x4](domino_hs_or8_4.png)
