@@ -5,15 +5,18 @@ PY     := $(VENV)/bin/python
 OUT    := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib signoff characterize flow test update-lib clean README.md release docs/vs_kit.md docs/or8_chain.md docs/rc_vs_c.md docs/clkd_cover.md docs/or8_evaluate_delay.md docs/clock_cost.md docs/targets.md
+.PHONY: lib signoff characterize flow block test update-lib clean README.md release docs/vs_kit.md docs/or8_chain.md docs/rc_vs_c.md docs/clkd_cover.md docs/or8_evaluate_delay.md docs/clock_cost.md docs/targets.md
 
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# the cells and every view, then the library folder a user points at (build/lib:
+# merged GDS and CDL, LEF, Liberty per corner, Verilog, the ORFS platform folder)
 lib: $(VENV)/.ok
 	$(PY) -m idlekeeper build --all --out $(OUT)
+	$(PY) -m idlekeeper.flow.library $(OUT)
 
 signoff: lib
 	$(PY) -m idlekeeper signoff --out $(OUT) --jobs $(JOBS)
@@ -54,9 +57,23 @@ docs/or8_evaluate_delay.md: $(VENV)/.ok
 docs/clock_cost.md: $(VENV)/.ok
 	$(PY) -m idlekeeper.characterize.reports $(OUT) $@
 
-# the routed block that uses every cell (OpenROAD-flow-scripts); tests/test_flow.py runs it too
-flow: lib
+# the routed block that uses every cell (OpenROAD-flow-scripts): the flow stage,
+# after `make characterize`; tests/test_flow.py runs it too
+flow: $(VENV)/.ok
 	$(PY) -m idlekeeper.flow run --out $(OUT)
+
+# a block of your own after `make lib` (flow/README.md):
+#   make block DESIGN=tests/cases/rf16x8/ik_rf16x8_read
+# reads $(DESIGN).v (top: the file's name), $(DESIGN).sdc and, if there, $(DESIGN)_tb.v;
+# or give VERILOG=, TOP=, SDC=, TESTBENCH=, UTIL=, ASPECT=, CLOCK= yourself
+VERILOG   ?= $(DESIGN).v
+SDC       ?= $(DESIGN).sdc
+TOP       ?= $(notdir $(DESIGN))
+TESTBENCH ?= $(wildcard $(DESIGN)_tb.v)
+block: $(VENV)/.ok
+	$(PY) -m idlekeeper flow --out $(OUT) --verilog $(VERILOG) --top $(TOP) --sdc $(SDC) \
+	  $(if $(TESTBENCH),--testbench $(TESTBENCH)) $(if $(UTIL),--utilisation $(UTIL)) \
+	  $(if $(ASPECT),--aspect $(ASPECT)) $(if $(CLOCK),--clock-port $(CLOCK))
 
 # the table of damages and bad inputs (tests/cases/damages.py)
 README.md: $(VENV)/.ok tests/cases/damages.py

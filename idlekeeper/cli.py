@@ -67,6 +67,9 @@ def main(argv=None):
     cp.add_argument("--cell", required=True)
     cp.add_argument("--drive", type=int, default=1)
     cp.add_argument("--fanin", type=int)
+    f = sub.add_parser("flow", help="a structural Verilog block of our cells through ORFS to signed-off GDS")
+    from .flow import user
+    user.add_arguments(f)
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -93,6 +96,9 @@ def main(argv=None):
             ok = stages.read(a.out, "characterize")["pass"]
             print(f"characterize {'PASS' if ok else 'FAIL'} in {time.time() - t0:.1f} s")
             return 0 if ok else 1
+        elif a.cmd == "flow":
+            from .flow import user
+            return user.main(a)
         elif a.cmd == "picture":
             import tempfile
             from .geom.gds import write_gds

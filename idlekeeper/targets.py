@@ -49,7 +49,18 @@ def measure(out):
         m[f"area_inv_{d}_vs_kit"] = _ratio(ours[f"ik_inv_{d}"], kit[f"sky130_fd_sc_hd__inv_{d}"])
         m[f"area_buf_{d}_vs_kit"] = _ratio(ours[f"ik_buf_{d}"], kit[f"sky130_fd_sc_hd__buf_{d}"])
     m.update(measure_vs_kit(out))
+    m["user_block_5_min"] = measure_user_block(out)
     return m
+
+
+def measure_user_block(out):
+    """Minutes of tests/cases/rf16x8 (100 instances) through `idlekeeper flow`
+    under taskset on two cores, Verilog to signed-off GDS; run again unless the
+    report in <out>/blocks was made so on this library (flow/user.py).  None
+    when the block does not sign off: a time only counts for a clean block."""
+    from .flow import user
+    rep = user.timed_block(out)
+    return round(rep["total_wall_s"] / 60, 2) if rep.get("ok") else None
 
 
 def measure_vs_kit(out):
@@ -87,8 +98,10 @@ TARGETS = [
            "table point", None, "x", "not measured yet (target 1.5; the Liberty still counts the load energy)"),
     Target("six_corners_in_budget", 9, "characterization at six corners within the 60 min 2-core CI budget",
            None, "", "not measured yet (three corners characterized)"),
-    Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores",
-           None, "min", "not measured yet (target 5; no `idlekeeper flow` for a user's design yet)"),
+    Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores, "
+           "zero hand steps after `make lib`", 5.0, "min",
+           "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores: "
+           "<out>/blocks/ik_rf16x8_read/report.json total_wall_s (flow/user.py)"),
     Target("vcd_or64_energy", 12, "VCD OR64 energy per cycle / HS OR64 tree at the same delay", None, "x",
            "not measured yet (target 0.65; no VCD cell yet)"),
     Target("vcd_or64_nm", 12, "VCD OR64 noise margin / HS OR64 tree", None, "x",

@@ -119,9 +119,30 @@ def test_lvs_block(flow):
 
 
 def test_sta_reads_liberty_and_reports_path(flow):
+    for c, s in flow["sta"]["corners"].items():
+        assert s["liberty_warnings"] == [] and s["spef"], c
+        assert s["worst_max"]["endpoint"] and s["worst_max"]["slack_ns"] is not None, c
+
+
+def test_timing_met_at_every_corner(flow, liberty):
+    """Worst setup and hold slack >= 0 against the block's SDC at every
+    characterized corner, with the routed SPEF (the timing gate)."""
     s = flow["sta"]
-    assert s["liberty_warnings"] == [] and s["ok"]
-    assert s["worst_max"]["endpoint"] and s["worst_max"]["slack_ns"] is not None
+    assert sorted(s["corners"]) == sorted(liberty)
+    assert s["ok"] and s["worst_setup_slack_ns"] >= 0 and s["worst_hold_slack_ns"] >= 0, \
+        {c: (r["worst_max"]["slack_ns"], r["worst_min"]["slack_ns"]) for c, r in s["corners"].items()}
+
+
+def test_damaged_sdc_fast_clock_fails_timing(flow, files, tmp_path):
+    """The routed test block against its SDC with the clock period cut to a third."""
+    text = open(files["sdc_in"]).read()
+    damaged, n = re.subn(r"^set clk_period (\S+)", lambda m: f"set clk_period {float(m[1]) / 3:g}", text, flags=re.M)
+    assert n == 1
+    p = tmp_path / "fast.sdc"
+    p.write_text(damaged)
+    r = checks.sta_corners(flow["liberty"]["corners"], files["v"], str(p), orfs.TOP, files["spef"],
+                           str(tmp_path / "sta"))
+    assert not r["ok"] and r["worst_setup_slack_ns"] < 0
 
 
 def test_routed_netlist_simulates(flow):
@@ -269,6 +290,14 @@ def test_clkd_follows_clk_at_every_hs_cell(flow):
     assert r["ok"] and len(r["instances"]) >= 12, r["bad"] or r["instances"]
 
 
+def test_antenna_checked_when_the_lef_has_data(flow):
+    a = flow["antenna"]
+    if checks.lef_has_antenna(open(flow["files"]["lef"]).read()):
+        assert a["ran"] and a["ok"], a
+    else:
+        assert not a["ran"] and a["note"] == "no antenna data in the LEF" and "antenna" not in flow["failed"]
+
+
 def test_damaged_clkd_on_the_clk_net(flow, files, tmp_path):
     """Every CLKD tied to its own cell's CLK net: no lead, the check fails."""
     text = open(files["v"]).read()
@@ -283,5 +312,5 @@ def test_damaged_clkd_on_the_clk_net(flow, files, tmp_path):
     p = tmp_path / "clkd_on_clk.v"
     p.write_text(damaged)
     r = checks.clkd_order(flow["liberty"]["path"], str(p), files["sdc"], orfs.TOP, files["spef"],
-                          2.0, str(tmp_path / "clkd"))
+                          flow["clock"]["period_ns"], str(tmp_path / "clkd"))
     assert not r["ok"] and len(r["bad"]) == n[0], r["instances"][:2]

@@ -1,10 +1,15 @@
 # ORFS platform "idlekeeper": our 16-track library (SITE ik16site, 0.46 x 5.44 um)
-# on the kit's sky130A technology LEF.  Used from a run-time copy made by
-# `python -m idlekeeper.flow run` (PLATFORM_DIR=build/flow/platform); the
-# driver passes IK_LEF, IK_LIB and IK_GDS on the make command line.
+# on the kit's sky130A technology LEF.  `make lib` puts it, with run-time copies
+# of the sky130hd files it sources, in build/lib/platform (PLATFORM_DIR); the
+# library files are those of the folder above it unless IK_LEF, IK_LIB, IK_GDS
+# are given (`idlekeeper flow` passes them).
 export PROCESS = 130
 
 # ---- tech and library
+IK_LIB_DIR := $(abspath $(PLATFORM_DIR)/..)
+export IK_LEF ?= $(IK_LIB_DIR)/idlekeeper.lef
+export IK_LIB ?= $(IK_LIB_DIR)/idlekeeper__tt_025C_1v80.lib
+export IK_GDS ?= $(IK_LIB_DIR)/idlekeeper.gds
 export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF = $(IK_LEF)
 export LIB_FILES = $(IK_LIB) $(ADDITIONAL_LIBS)

@@ -26,6 +26,8 @@ them in turn; miss_w leaves through a BUF; TIEHI drives the output `tie_hi`;
 TIELO pads unused domino inputs (one per cell that needs padding); TAP and FILL
 cells are instantiated once each (the flow adds more).
 """
+import os
+import random
 from dataclasses import dataclass, field
 
 from ..cells import catalog
@@ -212,3 +214,57 @@ def verilog(b):
         lines.append(f"  {i.cell} {i.name} ({conns});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+TB = """`timescale 1ns/1ps
+module tb;
+  reg clk; reg [{hb}:0] t, tn;
+  wire {outs};
+  integer errors; integer k;
+  reg [{hb}:0] tags [0:{nv}];
+  {dut} dut (.clk(clk), .t(t), .tn(tn), {conns});
+  initial begin
+    errors = 0;
+    $readmemh("{vec}", tags);
+    clk = 0; t = 0; tn = 0;
+    for (k = 0; k <= {nv}; k = k + 1) begin
+      clk = 0; t = 0; tn = 0;
+      #2;
+      if ({anyhigh}) begin errors = errors + 1; $display("FAIL precharge vec %0d", k); end
+      clk = 1; #0.2;
+      t = tags[k]; tn = ~tags[k];
+      #1.6;
+      if (tie_hi !== 1'b1) begin errors = errors + 1; $display("FAIL vec %0d tie_hi=%b", k, tie_hi); end
+{checks}
+      t = 0; tn = 0; #0.2;
+    end
+    $display("IK_SIM_DONE vectors=%0d errors=%0d", {nv} + 1, errors);
+    $finish;
+  end
+endmodule
+"""
+
+
+def testbench(keys, bits, top, workdir, vectors=64, seed=1):
+    """Write the block's testbench (and its vectors) into workdir; returns its path.
+    Each vector is one precharge/evaluate cycle with dual-rail tag rails; miss_w must
+    equal (tag != K_w) at the end of evaluate and be 0 in precharge."""
+    os.makedirs(workdir, exist_ok=True)
+    rnd = random.Random(seed)
+    tags = list(keys) + [k ^ (1 << rnd.randrange(bits)) for k in keys]
+    tags += [rnd.randrange(1 << bits) for _ in range(vectors - len(tags))]
+    vec = os.path.abspath(os.path.join(workdir, "tags.hex"))
+    with open(vec, "w") as f:
+        f.write("\n".join(f"{v:0{(bits + 3) // 4}x}" for v in tags) + "\n")
+    outs = [f"miss{w}" for w in range(len(keys))]
+    checks = "\n".join(
+        f"      if (miss{w} !== (tags[k] != {bits}'h{k_:x})) begin errors = errors + 1; "
+        f"$display(\"FAIL vec %0d tag %h miss{w}=%b\", k, tags[k], miss{w}); end"
+        for w, k_ in enumerate(keys))
+    tb = TB.format(hb=bits - 1, outs=", ".join(outs + ["tie_hi"]), nv=len(tags) - 1, dut=top,
+                   conns=", ".join(f".{o}({o})" for o in outs + ["tie_hi"]), vec=vec,
+                   anyhigh=" | ".join(f"miss{w} !== 1'b0" for w in range(len(keys))) or "0", checks=checks)
+    path = os.path.abspath(os.path.join(workdir, "tb.v"))
+    with open(path, "w") as f:
+        f.write(tb)
+    return path

@@ -1,6 +1,5 @@
 """Checks on the routed block; each returns a dict with "ok" for report.json."""
 import os
-import random
 import re
 
 import klayout.db as db
@@ -127,6 +126,7 @@ puts "IK_END_LIBERTY"
 read_verilog {{{v}}}
 link_design {top}
 read_sdc {{{sdc}}}
+set_propagated_clock [all_clocks]
 {spef}
 puts "IK_BEGIN_MAX"
 report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
@@ -141,6 +141,10 @@ report_tns -digits 3
 
 
 def sta(lib, verilog, sdc, top, spef, workdir):
+    """OpenSTA on the routed netlist with the design's SDC (clocks propagated
+    through the tree CTS built) and the routed SPEF.  Passes only when the
+    Liberty reads without a warning, a constrained path exists, and the worst
+    setup (max) and hold (min) slacks are both >= 0."""
     os.makedirs(workdir, exist_ok=True)
     script = os.path.abspath(os.path.join(workdir, "sta.tcl"))
     with open(script, "w") as f:
@@ -167,23 +171,74 @@ def sta(lib, verilog, sdc, top, spef, workdir):
         return {"startpoint": s[1].strip() if s else None, "endpoint": e[1].strip() if e else None,
                 "arrival_ns": float(a[1]) if a else None}
 
-    return {"liberty": lib, "liberty_warnings": warnings, "spef": bool(spef and os.path.exists(spef)),
-            "worst_max": dict(ends(maxp), slack_ns=num("IK_WS_MAX")), "worst_min": dict(ends(minp), slack_ns=num("IK_WS_MIN")),
-            "max_path_report": maxp, "rc": rc, "log": os.path.join(workdir, "sta.log"),
-            "ok": rc == 0 and not warnings and bool(maxp) and "Startpoint" in maxp}
+    ws_max, ws_min = num("IK_WS_MAX"), num("IK_WS_MIN")
+    met = ws_max is not None and ws_min is not None and ws_max >= 0 and ws_min >= 0
+    return {"liberty": lib, "sdc": sdc, "liberty_warnings": warnings, "spef": bool(spef and os.path.exists(spef)),
+            "worst_max": dict(ends(maxp), slack_ns=ws_max), "worst_min": dict(ends(minp), slack_ns=ws_min),
+            "slack_met": met, "max_path_report": maxp, "min_path_report": minp, "rc": rc,
+            "log": os.path.join(workdir, "sta.log"),
+            "ok": rc == 0 and not warnings and "Startpoint" in maxp and met}
+
+
+def sta_corners(libs, verilog, sdc, top, spef, workdir):
+    """`sta` at every corner {corner: Liberty path}; passes when every corner does."""
+    res = {c: sta(p, verilog, sdc, top, spef, os.path.join(workdir, c)) for c, p in sorted(libs.items())}
+    failed = [c for c, r in res.items() if not r["ok"]]
+    worst = lambda k: min((r[k]["slack_ns"] for r in res.values() if r[k]["slack_ns"] is not None), default=None)
+    return {"corners": res, "failed_corners": failed, "worst_setup_slack_ns": worst("worst_max"),
+            "worst_hold_slack_ns": worst("worst_min"), "ok": bool(res) and not failed}
+
+
+# ---------------------------------------------------------------- antenna
+
+ANTENNA_TCL = """
+read_lef {{{tlef}}}
+read_lef {{{lef}}}
+read_def {{{def_}}}
+set n [check_antennas -report_file {{{rpt}}} -verbose]
+puts "IK_ANTENNA_VIOLATIONS $n"
+"""
+
+
+def lef_has_antenna(lef_text):
+    return bool(re.search(r"^\s*ANTENNA(GATE|DIFF)AREA\s", lef_text, re.M))
+
+
+def antenna(tech_lef, lef, def_path, workdir):
+    """OpenROAD check_antennas on the routed DEF with the kit's antenna rules
+    (technology LEF) and the cell LEF's ANTENNAGATEAREA/ANTENNADIFFAREA; not run
+    (ran: False) when the cell LEF has no antenna data."""
+    if not lef_has_antenna(open(lef).read()):
+        return {"ran": False, "note": "no antenna data in the LEF", "lef": lef, "ok": None}
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    rpt = os.path.join(workdir, "antenna.rpt")
+    script = os.path.join(workdir, "antenna.tcl")
+    with open(script, "w") as f:
+        f.write(ANTENNA_TCL.format(tlef=tech_lef, lef=os.path.abspath(lef), def_=os.path.abspath(def_path), rpt=rpt))
+    rc, out = run(["openroad", "-no_init", "-no_splash", "-exit", script], log=os.path.join(workdir, "antenna.log"))
+    n = re.search(r"^IK_ANTENNA_VIOLATIONS (\d+)", out, re.M)
+    nets = re.search(r"Found (\d+) net violations", out)
+    pins = re.search(r"Found (\d+) pin violations", out)
+    return {"ran": True, "lef": lef, "net_violations": int(nets[1]) if nets else None,
+            "pin_violations": int(pins[1]) if pins else None, "report": rpt, "rc": rc,
+            "log": os.path.join(workdir, "antenna.log"),
+            "ok": rc == 0 and bool(n) and int(n[1]) == 0 and bool(nets) and int(nets[1]) == 0}
 
 
 # ---------------------------------------------------------------- cells present
 
 
-def cells_present(library, placed_masters, netlist_cells, physical_only):
-    """Every library cell in the routed database; every cell with signal pins also
-    in the final Verilog (OpenROAD leaves physical-only cells out of it)."""
-    missing_db = sorted(set(library) - set(placed_masters))
-    missing_v = sorted(set(library) - set(physical_only) - set(netlist_cells))
+def cells_present(library, placed_masters, netlist_cells, physical_only, expected=None):
+    """Every expected cell (default: the whole library) in the routed database;
+    every one with signal pins also in the final Verilog (OpenROAD leaves
+    physical-only cells out of it); no placed cell from outside the library."""
+    expected = library if expected is None else expected
+    missing_db = sorted(set(expected) - set(placed_masters))
+    missing_v = sorted(set(expected) - set(physical_only) - set(netlist_cells))
     foreign = sorted(set(placed_masters) - set(library))
     return {"missing_in_database": missing_db, "missing_in_verilog": missing_v, "foreign_masters": foreign,
-            "library_cells": len(library), "ok": not missing_db and not missing_v and not foreign}
+            "expected_cells": len(expected), "ok": not missing_db and not missing_v and not foreign}
 
 
 def verilog_cells(path):
@@ -194,66 +249,27 @@ def verilog_cells(path):
 
 # ---------------------------------------------------------------- logic simulation
 
-TB = """`timescale 1ns/1ps
-module tb;
-  reg clk; reg [{hb}:0] t, tn;
-  wire {outs};
-  integer errors; integer k;
-  reg [{hb}:0] tags [0:{nv}];
-  {dut} dut (.clk(clk), .t(t), .tn(tn), {conns});
-  initial begin
-    errors = 0;
-    $readmemh("{vec}", tags);
-    clk = 0; t = 0; tn = 0;
-    for (k = 0; k <= {nv}; k = k + 1) begin
-      clk = 0; t = 0; tn = 0;
-      #2;
-      if ({anyhigh}) begin errors = errors + 1; $display("FAIL precharge vec %0d", k); end
-      clk = 1; #0.2;
-      t = tags[k]; tn = ~tags[k];
-      #1.6;
-      if (tie_hi !== 1'b1) begin errors = errors + 1; $display("FAIL vec %0d tie_hi=%b", k, tie_hi); end
-{checks}
-      t = 0; tn = 0; #0.2;
-    end
-    $display("IK_SIM_DONE vectors=%0d errors=%0d", {nv} + 1, errors);
-    $finish;
-  end
-endmodule
-"""
 
-
-def simulate(netlist, models, keys, bits, top, workdir, vectors=64, seed=1):
-    """iverilog on the routed netlist with our cell models: each vector is one
-    precharge/evaluate cycle with dual-rail tag rails; miss_w must equal (tag != K_w)
-    at the end of evaluate and 0 in precharge."""
+def simulate_testbench(netlist, models, testbench, workdir):
+    """iverilog of the routed netlist with our cell models and a testbench, which
+    ends by printing `IK_SIM_DONE vectors=<n> errors=<m>`: passes with n >= 1 and m = 0."""
     os.makedirs(workdir, exist_ok=True)
-    rnd = random.Random(seed)
-    tags = list(keys) + [k ^ (1 << rnd.randrange(bits)) for k in keys]
-    tags += [rnd.randrange(1 << bits) for _ in range(vectors - len(tags))]
-    vec = os.path.abspath(os.path.join(workdir, "tags.hex"))
-    with open(vec, "w") as f:
-        f.write("\n".join(f"{v:0{(bits + 3) // 4}x}" for v in tags) + "\n")
-    outs = [f"miss{w}" for w in range(len(keys))]
-    checks = "\n".join(
-        f"      if (miss{w} !== (tags[k] != {bits}'h{k_:x})) begin errors = errors + 1; "
-        f"$display(\"FAIL vec %0d tag %h miss{w}=%b\", k, tags[k], miss{w}); end"
-        for w, k_ in enumerate(keys))
-    tb = TB.format(hb=bits - 1, outs=", ".join(outs + ["tie_hi"]), nv=len(tags) - 1, dut=top,
-                   conns=", ".join(f".{o}({o})" for o in outs + ["tie_hi"]), vec=vec,
-                   anyhigh=" | ".join(f"miss{w} !== 1'b0" for w in range(len(keys))) or "0", checks=checks)
-    tbp = os.path.abspath(os.path.join(workdir, "tb.v"))
-    with open(tbp, "w") as f:
-        f.write(tb)
     exe = os.path.abspath(os.path.join(workdir, "tb.vvp"))
-    rc, out = run(["iverilog", "-o", exe, models, netlist, tbp], log=os.path.join(workdir, "iverilog.log"))
+    rc, out = run(["iverilog", "-o", exe, models, netlist, testbench], log=os.path.join(workdir, "iverilog.log"))
     if rc != 0:
-        return {"ok": False, "error": out[-2000:]}
+        return {"testbench": testbench, "ok": False, "error": out[-2000:]}
     rc, out = run(["vvp", "-n", exe], log=os.path.join(workdir, "vvp.log"))
     m = re.search(r"IK_SIM_DONE vectors=(\d+) errors=(\d+)", out)
     fails = [l for l in out.splitlines() if l.startswith("FAIL")][:10]
-    return {"vectors": int(m[1]) if m else 0, "errors": int(m[2]) if m else None, "first_failures": fails,
-            "ok": bool(m) and int(m[2]) == 0}
+    return {"testbench": testbench, "vectors": int(m[1]) if m else 0, "errors": int(m[2]) if m else None,
+            "first_failures": fails, "ok": rc == 0 and bool(m) and int(m[1]) >= 1 and int(m[2]) == 0}
+
+
+def simulate(netlist, models, keys, bits, top, workdir, vectors=64, seed=1):
+    """The test block's simulation (block.testbench) of the routed netlist."""
+    from .block import testbench
+    tb = testbench(keys, bits, top, workdir, vectors, seed)
+    return simulate_testbench(netlist, models, tb, workdir)
 
 
 # ---------------------------------------------------------------- CLKD after CLK

@@ -15,14 +15,17 @@ def _ident(s):
     return s[1:].strip() if s.startswith("\\") else s
 
 
-def parse_verilog(text):
+def parse_verilog(text, module=None):
     """Structural Verilog (OpenROAD write_verilog) -> (module, ports, instances).
-    ports: [(direction, name)] bit-blasted; instances: [(cell, name, {pin: net|None})]."""
+    ports: [(direction, name)] bit-blasted; instances: [(cell, name, {pin: net|None})].
+    The first module, or the one named `module`."""
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
-    m = re.search(r"\bmodule\s+(\S+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
-    if not m:
-        raise ValueError("no module in netlist")
+    found = [m for m in re.finditer(r"\bmodule\s+\\?([^\s(;#]+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+             if module is None or m[1] == module]
+    if not found:
+        raise ValueError(f"no module {module or ''} in netlist")
+    m = found[0]
     name, body = m[1], m[3]
     ports, insts, assigns = [], [], []
     for stmt in body.split(";"):

@@ -1,34 +1,25 @@
-"""Run OpenROAD-flow-scripts on the generated block with our platform.
+"""Run OpenROAD-flow-scripts on a block with our platform.
 
-Everything the run needs outside the repo is made here, under <out>/flow:
-the platform directory (our sources from flow/platform plus run-time copies of
-the few sky130hd files it sources), the block netlist, the merged GDS list."""
-import math
+The platform, the merged GDS and the Liberty come from the library folder
+(<out>/lib, library.py); the design config is flow/design/config.mk, told
+the netlist, top, SDC and floorplan on the make command line.  A run lives
+in its own folder: the inputs copied to <run>/design, ORFS's work in <run>/orfs."""
 import os
 import shutil
 import time
 
-from ..cells import catalog
-from ..template import row
-from . import block
 from .. import procs
-from ..verify.lefcheck import lef_macros
+from . import block, library
 
-REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+REPO = library.REPO
 FLOW_SRC = os.path.join(REPO, "flow")      # make-safe: see spaceless()
-FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-HD_PLATFORM = os.path.join(FLOW_HOME, "platforms", "sky130hd")
-# sky130hd files copied (never committed) into the run-time platform: name there -> name here
-HD_COPIES = {"setRC.tcl": "sky130hd_setRC.tcl", "sky130hd.lyt": "idlekeeper.lyt",
-             "fill.json": "fill.json", "rcx_patterns.rules": "rcx_patterns.rules"}
-TT_LIB = "idlekeeper__tt_025C_1v80.lib"
+FLOW_HOME = library.FLOW_HOME
+TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef",
+                        "sky130_fd_sc_hd__nom.tlef")
 PLATFORM = "idlekeeper"
-DESIGN = "tagcmp"
+DESIGN = "tagcmp"          # the test block's run (the flow stage)
 TOP = block.MODULE
-
-CORE_UTIL = 0.40          # target cell utilisation of the core (before taps and fill)
-MARGIN_SITES = 20         # die margin around the core: 20 sites = 9.2 um in x ...
-MARGIN_ROWS = 2           # ... and 2 rows = 10.88 um in y
+TAP = "ik_tap_1"
 
 
 def cores():
@@ -39,31 +30,30 @@ def cores():
         return os.cpu_count() or 1
 
 
-def paths(out):
-    f = os.path.abspath(os.path.join(out, "flow"))
+def run_paths(rundir, nickname, out):
+    """Files of a run in `rundir` on the library of the build `out`."""
+    f = os.path.abspath(rundir)
     work = os.path.join(f, "orfs")
+    lib = library.files(out)
     return {
-        "flow": f, "platform": os.path.join(f, "platform"), "design": os.path.join(f, "design"),
-        "work": work,
-        "results": os.path.join(work, "results", PLATFORM, DESIGN, "base"),
-        "logs": os.path.join(work, "logs", PLATFORM, DESIGN, "base"),
-        "reports": os.path.join(work, "reports", PLATFORM, DESIGN, "base"),
-        "lef": os.path.abspath(os.path.join(out, "lib", "idlekeeper.lef")),
-        "cdl": os.path.abspath(os.path.join(out, "lib", "idlekeeper.cdl")),
-        "verilog": os.path.abspath(os.path.join(out, "lib", "idlekeeper.v")),
-        "cells": os.path.abspath(os.path.join(out, "cells")),
+        "flow": f, "design": os.path.join(f, "design"), "work": work,
+        "results": os.path.join(work, "results", PLATFORM, nickname, "base"),
+        "logs": os.path.join(work, "logs", PLATFORM, nickname, "base"),
+        "reports": os.path.join(work, "reports", PLATFORM, nickname, "base"),
+        "lef": lib["lef"], "cdl": lib["cdl"], "verilog": lib["verilog"], "gds": lib["gds"],
+        "cells": lib["cells"], "platform": lib["platform"], "tech_lef": TECH_LEF,
         "report": os.path.join(f, "report.json"),
     }
 
 
+def paths(out):
+    """The test block's run: <out>/flow."""
+    return run_paths(os.path.join(out, "flow"), DESIGN, out)
+
+
 def library_cells():
+    from ..cells import catalog
     return [catalog.cell_name(catalog.family(f), d, fi) for f, d, fi in catalog.standard_set()]
-
-
-def liberty(out, lib=None):
-    """The Liberty STA and the flow use: the user's, else the tt Liberty the
-    characterize stage of this build wrote (its verdict is checked first)."""
-    return os.path.abspath(lib or os.path.join(out, "lib", TT_LIB))
 
 
 def spaceless(path):
@@ -82,58 +72,30 @@ def spaceless(path):
     return link
 
 
-def make_platform(out):
-    p = paths(out)
-    if os.path.exists(p["platform"]):
-        shutil.rmtree(p["platform"])
-    shutil.copytree(os.path.join(FLOW_SRC, "platform"), p["platform"])
-    for src, dst in HD_COPIES.items():
-        shutil.copy(os.path.join(HD_PLATFORM, src), os.path.join(p["platform"], dst))
-    return p["platform"]
-
-
-def floorplan(b, lef_path):
-    """Die and core (um) for the block: core on the site/row grid."""
-    macros = lef_macros(open(lef_path).read())
-    area = sum(macros[i.cell]["size"][0] * macros[i.cell]["size"][1] for i in b.insts)
-    core = area / CORE_UTIL
-    side = math.sqrt(core)
-    nx = math.ceil(side / row.SITE_W)
-    ny = math.ceil(core / (nx * row.SITE_W) / row.HEIGHT)
-    cw, ch = round(nx * row.SITE_W, 3), round(ny * row.HEIGHT, 3)
-    mx, my = round(MARGIN_SITES * row.SITE_W, 3), round(MARGIN_ROWS * row.HEIGHT, 3)
-    return {"cell_area_um2": round(area, 3), "core": (mx, my, round(mx + cw, 3), round(my + ch, 3)),
-            "die": (0, 0, round(2 * mx + cw, 3), round(2 * my + ch, 3)), "rows": ny, "sites": nx}
-
-
-def prepare(out, lib=None):
-    p = paths(out)
-    os.makedirs(p["design"], exist_ok=True)
-    libpath = liberty(out, lib)
-    make_platform(out)
-    b = block.generate()
-    netlist = os.path.join(p["design"], f"{TOP}.v")
-    with open(netlist, "w") as f:
-        f.write(block.verilog(b))
-    fp = floorplan(b, p["lef"])
-    gds = [os.path.join(p["cells"], c, c + ".gds") for c in library_cells()]
+def prepare(p, nickname, top, verilog, sdc, fp, liberty):
+    """Copy the inputs into the run's design folder; returns the make variables."""
+    if os.path.exists(p["design"]):
+        shutil.rmtree(p["design"])
+    os.makedirs(p["design"])
+    netlist = os.path.join(p["design"], f"{top}.v")
+    constraints = os.path.join(p["design"], f"{top}.sdc")
+    shutil.copy(verilog, netlist)
+    shutil.copy(sdc, constraints)
     fmt = lambda t: " ".join(f"{v:g}" for v in t)
-    mk = {
+    return {
         "DESIGN_CONFIG": os.path.join(spaceless(FLOW_SRC), "design", "config.mk"),
         "PLATFORM_DIR": p["platform"],
         "WORK_HOME": p["work"],
         "NUM_CORES": str(cores()),
         "TMPDIR": "/tmp",
-        "IK_LEF": p["lef"], "IK_LIB": libpath, "IK_GDS": " ".join(gds),
-        "IK_NETLIST": netlist, "IK_DIE_AREA": fmt(fp["die"]), "IK_CORE_AREA": fmt(fp["core"]),
+        "IK_LEF": p["lef"], "IK_LIB": liberty, "IK_GDS": p["gds"],
+        "IK_TOP": top, "IK_NICKNAME": nickname, "IK_NETLIST": netlist, "IK_SDC": constraints,
+        "IK_DIE_AREA": fmt(fp["die"]), "IK_CORE_AREA": fmt(fp["core"]),
     }
-    return {"paths": p, "make": mk, "block": b, "floorplan": fp, "netlist": netlist,
-            "liberty": libpath}
 
 
-def run(prep, target="finish", clean=True, log=None):
-    p, mk = prep["paths"], prep["make"]
-    if clean and os.path.exists(p["work"]):
+def run(p, mk, target="finish", log=None):
+    if os.path.exists(p["work"]):
         shutil.rmtree(p["work"])
     os.makedirs(p["work"], exist_ok=True)
     cmd = ["make", "-C", FLOW_HOME, target] + [f"{k}={v}" for k, v in mk.items()]

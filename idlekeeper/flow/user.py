@@ -1,0 +1,80 @@
+"""`idlekeeper flow`: a user's structural Verilog block through ORFS to a
+signed-off GDS on the library of a build (after `make lib`)."""
+import json
+import os
+
+from .design import Design
+
+
+def add_arguments(p):
+    p.add_argument("--verilog", required=True, help="structural Verilog of our cells (flat)")
+    p.add_argument("--top", required=True, help="the top module")
+    p.add_argument("--sdc", required=True, help="constraints, with a create_clock on a port")
+    p.add_argument("--utilisation", type=float, default=0.40,
+                   help="core utilisation by the netlist's cells, 0.05 .. 0.80 (default 0.40)")
+    p.add_argument("--aspect", type=float, default=1.0, help="core height / width, 0.2 .. 5 (default 1)")
+    p.add_argument("--clock-port", help="the domino clock port (default: the SDC's clock)")
+    p.add_argument("--testbench", help="Verilog testbench of the top; prints IK_SIM_DONE vectors=<n> errors=<m>")
+    p.add_argument("--out", default="build", help="the build whose library is used (default build)")
+    p.add_argument("--dir", help="run folder (default <out>/blocks/<top>)")
+
+
+def main(a):
+    """Returns the exit code: 0 every check passed, 1 a check failed (ValueError: bad input)."""
+    from .run import flow
+    if not a.dir and not (a.top or "").strip():
+        raise ValueError("top: empty")
+    d = Design(a.verilog, a.top, a.sdc, a.utilisation, a.aspect, a.clock_port, a.testbench)
+    rundir = a.dir or os.path.join(a.out, "blocks", a.top)
+    rep = flow(d, a.out, rundir)
+    print(json.dumps({"ok": rep["ok"], "failed": rep.get("failed"), "not_run": rep.get("not_run"),
+                      "report": os.path.join(rundir, "report.json"), "total_wall_s": rep.get("total_wall_s")}))
+    return 0 if rep["ok"] else 1
+
+
+# the issue-11 figure: a user's ~100-instance block, Verilog to signed-off GDS on two cores
+CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "tests", "cases")
+TIMED = os.path.join(CASES, "rf16x8", "ik_rf16x8_read")
+TIMED_CORES = 2
+
+
+def timed_run_dir(out):
+    return os.path.join(out, "blocks", os.path.basename(TIMED))
+
+
+def _current(out, rep):
+    """The report was made on the library now in `out` (build verdict and files)."""
+    from .. import stages
+    lib = rep.get("library") or {}
+    if not lib.get("digests") or not os.path.isfile(stages.path(out, "build")):
+        return False
+    if lib.get("build_verdict") != stages.digest_file(stages.path(out, "build")):
+        return False
+    for rel, want in lib["digests"].items():
+        p = os.path.join(out, rel)
+        if not os.path.isfile(p) or stages.digest_file(p) != want:
+            return False
+    return True
+
+
+def timed_block(out, rerun=False):
+    """The report of tests/cases/rf16x8 through `idlekeeper flow` under
+    `taskset` on two cores; run again unless the one in <out>/blocks was made
+    that way on the library now in `out`."""
+    import sys
+    from .. import procs
+    path = os.path.join(timed_run_dir(out), "report.json")
+    if not rerun and os.path.isfile(path):
+        with open(path) as f:
+            rep = json.load(f)
+        if rep.get("flow", {}).get("cores") == TIMED_CORES and _current(out, rep):
+            return rep
+    cpus = ",".join(map(str, sorted(os.sched_getaffinity(0))[:TIMED_CORES]))
+    cmd = ["taskset", "-c", cpus, sys.executable, "-m", "idlekeeper", "flow", "--out", out,
+           "--verilog", TIMED + ".v", "--top", os.path.basename(TIMED), "--sdc", TIMED + ".sdc",
+           "--testbench", TIMED + "_tb.v", "--dir", timed_run_dir(out)]
+    rc, log = procs.run(cmd, cwd=os.path.dirname(CASES))
+    if rc not in (0, 1) or not os.path.isfile(path):
+        raise RuntimeError(f"idlekeeper flow failed (rc={rc}): {log[-2000:]}")
+    with open(path) as f:
+        return json.load(f)

@@ -1,0 +1,15 @@
+# ik_rf16x8_read: one domino clock, evaluate while clk is high, precharge while
+# it is low.  The word lines come from an upstream domino decoder shortly after
+# clk rises; the data settle in precharge (launched at the falling edge); q is
+# taken before clk falls.  The period is what the block needs at the slowest
+# corner with margin (flow/README.md): 4 ns, of which the evaluate half holds the
+# clock tree's insertion delay, the HS AO22 -> OR8 -> BUF path and the 0.1 ns output delay.
+current_design ik_rf16x8_read
+set clk_period 4.0
+create_clock -name clk -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]] [get_ports clk]
+set_clock_uncertainty 0.05 [get_clocks clk]
+set_input_transition 0.1 [all_inputs]
+set_input_delay 0.1 -clock clk [get_ports {wl[*]}]
+set_input_delay 0.2 -clock clk -clock_fall [get_ports {d[*]}]
+set_output_delay 0.1 -clock clk -clock_fall [get_ports {q[*]}]
+set_load 0.01 [all_outputs]

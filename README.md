@@ -7,13 +7,17 @@ Magic, the kit's KLayout deck, netgen and ngspice.
 On a fresh machine of this kind (tools on PATH, `$PDK_ROOT`/`$PDK=sky130A` set):
 
 ```
-make lib     # builds every cell and view into build/ (creates .venv with pinned packages)
+make lib     # builds every cell and view into build/, the library folder build/lib (creates .venv with pinned packages)
 make test    # rebuilds, runs the whole sign-off (DRC, LVS, extraction, simulation, XOR) and the tests
 ```
 
 `.ci/run` calls `make test`.  Both use `-j`-free Python parallelism: the sign-off
 runs one Magic process per batch of cells, one ngspice process per corner, two KLayout
 runs, all at once (`JOBS=$(nproc)` by default).
+
+A block of your own on the library (structural Verilog of our cells and an SDC, to a
+signed-off GDS): `.venv/bin/python -m idlekeeper flow --verilog b.v --top b --sdc b.sdc`
+after `make lib`, or point ORFS at `build/lib/platform` ([flow/README.md](flow/README.md)).
 
 ## What is here
 
@@ -27,7 +31,7 @@ runs, all at once (`JOBS=$(nproc)` by default).
 | `idlekeeper/views/` | CDL, LEF, Verilog (with specify), datasheet, PNG pictures |
 | `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR and LEF checks; test arrays |
 | `idlekeeper/characterize/` | ngspice benches, Liberty writer/reader, clock-cost table, datasheets, OR8 chain |
-| `idlekeeper/flow/`, `flow/` | OpenROAD-flow-scripts platform for our SITE, the block that uses every cell, its checks ([flow/README.md](flow/README.md)) |
+| `idlekeeper/flow/`, `flow/` | OpenROAD-flow-scripts platform for our SITE, the library folder, `idlekeeper flow` for any block, the test block that uses every cell, the checks of a routed block ([flow/README.md](flow/README.md)) |
 | `idlekeeper/stages.py`, `procs.py` | stage verdicts (build -> signoff -> characterize -> flow -> release), the out-folder lock; tool processes in their own groups, the watchdog, SIGINT/SIGTERM |
 | `idlekeeper/targets.py`, `release.py` | the list of figures not yet met ([docs/targets.md](docs/targets.md)); `make release` |
 | `tests/` | pytest: sign-off per cell, Liberty, flow, views, damaged copies that must fail |
@@ -179,6 +183,14 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | a Liberty with a bad related_pin | block STA (read_liberty warning) | `test_flow::test_damaged_liberty_warns` |
 | a wrong key in the simulation | gate-level simulation of the block | `test_flow::test_damaged_simulation_wrong_key` |
 | every HS CLKD tied to its CLK net | CLK->CLKD order check with SPEF | `test_flow::test_damaged_clkd_on_the_clk_net` |
+| the test block's SDC with the clock period cut to a third | block STA timing gate (setup slack < 0) | `test_flow::test_damaged_sdc_fast_clock_fails_timing` |
+| a user block's SDC with a 0.6 ns clock | block STA timing gate: setup slack < 0 at every corner | `test_user_flow::test_damaged_sdc_fast_clock_fails_the_timing_gate` |
+| a user block's SDC holding q 1.5 ns after the capturing edge | block STA timing gate: hold slack < 0 | `test_user_flow::test_damaged_sdc_hold_requirement_fails_the_timing_gate` |
+| two data inputs of an AO22 swapped in a user block's routed netlist | the user's testbench on the routed netlist | `test_user_flow::test_damaged_netlist_with_swapped_data_fails_the_testbench` |
+| a LEF with antenna data whose gate areas are a thousandth of the real ones | antenna check (OpenROAD check_antennas) | `test_user_flow::test_damaged_antenna_data_tiny_gates_is_caught` |
+| a missing Verilog, SDC or testbench; an unknown top; a cell not ours; a pin a cell lacks; an SDC without a clock or that OpenSTA refuses; utilisation 0.95, 0, 'half'; aspect -1; a clock port not an input or not clocked | `idlekeeper flow`: one-line error naming the parameter, exit 2, nothing written | `test_user_flow::test_bad_input_of_the_user_flow_is_one_line_exit_2_nothing_written` |
+| a characterized Liberty in build/lib edited after the characterize stage passed | the library folder takes the committed lib/*.lib again (verdict digests) | `test_user_flow::test_library_liberty_changed_after_characterize_is_replaced_by_the_committed` |
+| `idlekeeper flow` on a folder never built | refused: no build verdict | `test_user_flow::test_user_flow_refused_without_a_build` |
 | a shipped file changed after the build passed | sign-off refuses (build digest) | `test_integrity::test_a_file_changed_after_the_build_is_refused` |
 | a build killed midway | no build verdict: sign-off refuses | `test_integrity::test_a_killed_build_leaves_no_verdict` |
 | a sign-off or characterize killed midway | no verdict: the next stage refuses; watchdog kills the tools | `test_integrity::test_a_stage_killed_midway_leaves_no_verdict_and_no_tools` |

@@ -1,56 +1,132 @@
 # OpenROAD flow for idle-keeper
 
+A block of your own, from structural Verilog of our cells to a signed-off GDS:
+
 ```
-make lib                                              # cells, LEF, CDL, Verilog into build/
-.venv/bin/python -m idlekeeper signoff --out build    # the stages the flow starts from ...
-.venv/bin/python -m idlekeeper characterize --out build
-.venv/bin/python -m idlekeeper.flow run --out build [--lib path/to.lib]
+make lib                                                    # cells, views and the library folder build/lib
+.venv/bin/python -m idlekeeper flow --verilog my_block.v --top my_block --sdc my_block.sdc \
+    [--testbench my_block_tb.v] [--utilisation 0.4] [--aspect 1] [--clock-port clk]
+# or: make block DESIGN=tests/cases/rf16x8/ik_rf16x8_read   (reads .v, .sdc and _tb.v)
+# results: build/blocks/my_block/report.json ("ok", "failed", "not_run"), 6_final.gds under orfs/results
 ```
 
-The flow is a stage (idlekeeper/stages.py): it refuses to start unless the
-characterize stage passed on the files now in `build/` (and the build is the whole
-standard set), and it writes `build/verdicts/flow.json`.  `--lib` defaults to the
-tt Liberty that stage wrote (`build/lib/idlekeeper__tt_025C_1v80.lib`).
+Bad input (a missing file, an unknown top, a cell that is not ours, a pin a cell does not
+have, a utilisation outside 0.05..0.80, an aspect outside 0.2..5, an SDC OpenSTA cannot
+read or without a `create_clock` on a port, a clock port that is not an input or not
+clocked, a missing testbench) is one line `idlekeeper: error: <parameter>: ...`, exit
+2, with nothing written.  Exit 1: the flow or a check failed (see `failed`).
 
-## What is here
+## The library folder (`make lib`)
 
-| path | what |
-|---|---|
-| `flow/platform/` | ORFS platform `idlekeeper`: `config.mk` (site `ik16site`, kit tech LEF `sky130_fd_sc_hd__nom.tlef` in place, our LEF/Liberty/GDS from the driver), `make_tracks.tcl`, `pdn.tcl` (met1 followpins 0.48 on our rails, met4/met5 straps), `global_connect.tcl`, `tapcell.tcl` (`ik_tap_1`, 14 um), `setRC.tcl`, `fastroute.tcl` |
-| `flow/design/` | design config of the test block, SDC, `preserve.tcl` (dont_touch on every instance), `release_clock_sinks.tcl` (lets CTS reconnect the clock sinks) |
-| `idlekeeper/flow/block.py` | the test block, generated from `catalog.standard_set()` so every cell is used |
-| `idlekeeper/flow/orfs.py` | run-time platform copy, floorplan size, the `make` call |
-| `idlekeeper/flow/checks.py`, `odbcheck.py`, `lvs.py`, `picture.py` | checks of the routed block |
+`make lib` builds the cells (`idlekeeper build --all`) and then completes `build/lib`
+(`idlekeeper/flow/library.py`): `idlekeeper.lef`, `idlekeeper.gds` (every built cell,
+merged), `idlekeeper.cdl`, `idlekeeper.v`, `idlekeeper__<corner>.lib` per corner, and
+`platform/`, a ready ORFS platform folder (`PLATFORM=idlekeeper PLATFORM_DIR=build/lib/platform`):
+our `flow/platform` sources plus the run-time copies of sky130hd's `setRC.tcl`,
+`sky130hd.lyt`, `fill.json` and `rcx_patterns.rules` (made at build time in build/,
+never in the repo); its `config.mk` reads the LEF, tt Liberty and GDS of the folder
+above it.  `build/lib/README.md` says which Liberty is there: the characterized one when
+the characterize stage passed on the files now in build/lib, else copies of the
+committed `lib/*.lib`.
 
-Nothing of `$FLOW_HOME/platforms/sky130hd` is in the repo: the driver copies
-`setRC.tcl` (sourced by ours), `sky130hd.lyt` (GDS merge), `fill.json` and
-`rcx_patterns.rules` into `build/flow/platform/` with our sources at each run.
+## Stage verdicts and a user's flow
 
-## The block (`ik_tagcmp`)
+The library stages (`idlekeeper/stages.py`) are build -> signoff -> characterize ->
+flow -> release.  `idlekeeper flow` is not one of them and writes no verdict: it
+refuses to start unless the **build** verdict passed on the files now on disk (so the
+LEF, CDL, Verilog and cell GDS it uses are the checked ones), and it re-packages the
+library folder at start (a file is rewritten only when it changes), taking the
+Liberty the characterize stage wrote only when that verdict passed on it, else the
+committed `lib/*.lib`.  Its report records what it used: the build verdict's digest,
+the digests of the LEF, GDS, CDL, Verilog and every Liberty, and `liberty.source`
+(`characterized` or `committed`).  Its verdict (`report.json` `ok`) is about those files.
 
-A two-way tag compare: the 16-bit tag arrives dual-rail in domino form (`t[i]`,
-`tn[i]` low in precharge, one of them rises in evaluate); way w compares it with
-a hard-wired key (0xA5C3, 0x5A3C) by choosing, per bit, the rail that is high on a
-mismatch.  `miss_w` is the OR of those 16 rails through a three-level domino tree
-rooted at an `ik_hsdom_or16_*`; every other domino cell is a level-1 or level-2
-node of one of the trees.  Rails enter through BUFs, the clock through the largest
-BUF (CTS then builds the tree from our BUFs), CLKD through a chain of all INVs,
-spare domino inputs go to TIELO, TIEHI drives `tie_hi`, one TAP and each FILL are
-instantiated too.  Every instance is dont_touch: the flow must place and route the
-cells as written (timing repair is limited accordingly: no pin swap, no cloning,
-no post-GRT repair; CTS may only insert buffers).
+The **flow stage** (`python -m idlekeeper.flow run --out build`, `make flow`) is the
+same flow on the test block `ik_tagcmp`; it refuses to start unless the characterize
+stage passed on the whole standard set, so the library's release is signed off on its
+own characterized Liberty.  It writes `build/flow/report.json` and `build/verdicts/flow.json`.
 
-## Checks (build/flow/report.json)
+## What the flow does
+
+- checks every input (`flow/design.py`; OpenSTA reads the netlist and SDC);
+- floorplans on our grid: core = the netlist's cell area / utilisation, width
+  and height at the aspect, rounded up to whole sites (0.46 um) and rows (5.44 um,
+  site `ik16site`), at least 30 um each way (one met4 and one met5 PDN strap), a
+  margin of 20 sites and 2 rows to the die;
+- runs ORFS to GDS (`flow/design/config.mk`): the netlist is placed and routed as
+  written (dont_touch on every instance and signal net: no resizing, buffering or
+  cloning of the cells under test); CTS builds the clock tree from our CLKBUFs and
+  leaves DLYCLK outputs alone (`release_clock_sinks.tcl`);
+- runs every check below on the routed block.
+
+## Checks (report.json)
 
 `drt` (0 violations in the log and in `5_route_drc.rpt`), `rails` (each VGND/VPWR
 iterm box on a VSS/VDD met1 rail of the odb and on no rail of the other net,
 connected to that net), `rows` (rows of `ik16site` alternate R0/MX from the
-bottom; each instance oriented as its row), `cells` (all 51 cells in the routed
-odb; all non-physical ones in `6_final.v`), `gds` (every cell of `6_final.gds` is
-the top, a routing via or one of our cells, XOR-equal to `build/cells/<c>/<c>.gds`),
-`magic_drc` (`drc(full)` on the flattened block), `kit_drc` (`sky130A_mr.drc`,
-feol beol offgrid), `lvs` (Magic extraction vs `6_final.v` + our CDL, netgen),
-`sta` (OpenSTA: any Warning from `read_liberty` fails; worst max/min path with the
-flow's SPEF), `simulation` (iverilog of `6_final.v` with our models: 64
-precharge/evaluate cycles, `miss_w == (tag != K_w)`), pictures `block.png` and
-`tapped_row.png`, and the flow wall time and per-stage times.
+bottom; each instance oriented as its row), `cells` (every cell and instance of the
+netlist in the routed odb, every cell with signal pins in `6_final.v`, no cell from
+outside the library), `gds` (every cell of `6_final.gds` is the top, a routing via or
+one of our cells, XOR-equal to `build/cells/<c>/<c>.gds`), `magic_drc` (`drc(full)` on
+the flattened block), `kit_drc` (`sky130A_mr.drc`, feol beol offgrid), `lvs` (Magic
+extraction vs `6_final.v` + our CDL, netgen), `sta` (OpenSTA at **every corner** whose
+Liberty is in the library folder, with the design's SDC, propagated clocks and the
+routed SPEF: any Warning from `read_liberty` fails, and so does a worst setup or hold
+slack below 0 at any corner), `clkd_order` (where HS cells are used: CLKD rises after
+the cell's X can have risen and while CLK is high, from OpenSTA with SPEF), `antenna`
+(OpenROAD `check_antennas` on the routed DEF with the kit's technology LEF rules, when
+the cell LEF has `ANTENNAGATEAREA`/`ANTENNADIFFAREA`; otherwise reported as not run:
+"no antenna data in the LEF"), `simulation` (when a testbench is given: iverilog of
+`6_final.v` with our models; the testbench prints `IK_SIM_DONE vectors=<n> errors=<m>`
+and passes with n >= 1, m = 0), pictures `block.png` and `tapped_row.png`, and the
+ORFS wall time and per-stage times.  `not_run` names the checks that did not apply.
+
+## The blocks
+
+**`ik_tagcmp`** (the flow stage; generated at run time from `catalog.standard_set()`
+by `idlekeeper/flow/block.py`, so a new cell joins it; SDC `flow/design/ik_tagcmp.sdc`):
+a two-way tag compare.  The 16-bit tag arrives dual-rail in domino form (`t[i]`,
+`tn[i]` low in precharge, one of them rises in evaluate); way w compares it with
+a hard-wired key (0xA5C3, 0x5A3C) by choosing, per bit, the rail that is high on a
+mismatch.  `miss_w` is the OR of those 16 rails through a three-level domino tree
+rooted at an `ik_hsdom_or16_*`; every other domino cell is a level-1 or level-2
+node of one of the trees.  Rails enter through BUFs, the clock through a chain of
+every CLKBUF, CLKD from the DLYCLKs, spare domino inputs go to TIELO, TIEHI drives
+`tie_hi`, one TAP and each FILL are instantiated too.  Its testbench (64
+precharge/evaluate cycles, `miss_w == (tag != K_w)`) is generated with it.
+
+**`ik_rf16x8_read`** (`tests/cases/rf16x8/`, written by hand as a user would): the
+read port of a 16 x 8 register file, 100 instances: per bit eight HS AO22 (one-hot
+domino word line on A1/B1, static data on A2/B2) and a D1 OR8, word lines in and q
+out through BUFs, four DLYCLKs (the clock tree is CTS's, from our CLKBUFs).  Its testbench runs 200 cycles.  It is
+the issue-11 figure: Verilog to signed-off GDS on two cores (`taskset`), measured by
+`idlekeeper/targets.py` (docs/targets.md lists it while above 5 min).
+
+## Timing: the clock periods
+
+The STA check is a gate: worst setup and hold slack >= 0 at every corner.  Both
+blocks' SDCs take the tag/word-line inputs shortly after `clk` rises at the port and
+want the outputs 0.1 ns before `clk` falls at the port, so the evaluate half period
+holds the whole clock insertion delay (the clock tree CTS builds from our CLKBUFs;
+in ik_tagcmp also the chain of one CLKBUF of each drive the block instantiates) plus
+the domino levels and the output BUF.  The test block's SDC had an arbitrary 2 ns
+period, which the routed block missed by 0.7 ns at tt and 1.4 ns at ss (arrival
+2.27 ns at ss: 1.4 ns of clock insertion, 0.9 ns of logic).  The periods are now
+chosen from those measurements with room for the slower corners being added to the
+Liberty: **ik_tagcmp 6 ns** (3 ns evaluate; 0.6 ns of slack at ss 100 C), **ik_rf16x8_read
+4 ns** (2 ns evaluate; one domino level less and no CLKBUF chain).  The check itself is
+unchanged in kind and stricter than before (every corner, hold too); the damaged SDCs
+in the tests (a third of the period, a 0.6 ns clock, a 1.5 ns hold requirement on q)
+fail it.
+
+## Files
+
+| path | what |
+|---|---|
+| `flow/platform/` | ORFS platform `idlekeeper`: `config.mk` (site `ik16site`, kit tech LEF `sky130_fd_sc_hd__nom.tlef` in place, our LEF/Liberty/GDS from the library folder), `make_tracks.tcl`, `pdn.tcl` (met1 followpins 0.48 on our rails, met4/met5 straps), `global_connect.tcl`, `tapcell.tcl` (`ik_tap_1`, 14 um), `setRC.tcl`, `fastroute.tcl` |
+| `flow/design/` | the design config every block uses (`config.mk`), `preserve.tcl` (dont_touch on every instance), `release_clock_sinks.tcl` (lets CTS reconnect the clock sinks), the test block's SDC |
+| `idlekeeper/flow/library.py` | the library folder |
+| `idlekeeper/flow/design.py`, `user.py` | input checks and floorplan; `idlekeeper flow` |
+| `idlekeeper/flow/orfs.py`, `run.py` | the ORFS call; the flow and its report |
+| `idlekeeper/flow/block.py` | the test block and its testbench |
+| `idlekeeper/flow/checks.py`, `odbcheck.py`, `lvs.py`, `picture.py` | checks of the routed block |
