@@ -69,8 +69,11 @@ def measure_vs_kit(out):
     extracted netlists and the sign-off (the chain is simulated, or read from
     <out>/chain/chain.json when that was made from the same decks and netlists)."""
     from .characterize import chain, vs_kit
+    from .flow.library import characterized
     m = {}
-    if not all(os.path.isfile(os.path.join(out, "lib", f"idlekeeper__{c}.lib")) for c in vs_kit.CORNERS.values()):
+    # the Liberty in <out>/lib is the build's own only when the characterize stage passed
+    # on it (`make lib` puts copies of the committed lib/*.lib there before that)
+    if not set(vs_kit.CORNERS.values()) <= set(characterized(out)):
         return m
     m["domino_smaller_than_kit"] = vs_kit.summary(vs_kit.compare(out))["count_not_smaller"]
     r = chain.run(out, os.path.abspath(os.path.join(out, "chain")))

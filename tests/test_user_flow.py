@@ -144,6 +144,21 @@ def test_bad_input_of_the_user_flow_is_one_line_exit_2_nothing_written(lib_out, 
     assert after == before
 
 
+def test_cell_without_timing_is_refused(tmp_path):
+    """INV x12 is in a build's LEF but not in the committed Liberty: no flow on it."""
+    from idlekeeper.build import build
+    out = str(tmp_path / "b")
+    build([("INV", 12, None), ("TAP", 1, None)], out, library=True)
+    v = tmp_path / "inv12.v"
+    v.write_text("module inv12 (clk, a, y);\n  input clk, a;\n  output y;\n  ik_inv_12 u0 (.A(a), .Y(y));\nendmodule\n")
+    sdc = tmp_path / "inv12.sdc"
+    sdc.write_text("create_clock -name clk -period 4 [get_ports clk]\n")
+    p = ik("flow", "--out", out, "--dir", str(tmp_path / "run"), "--verilog", str(v), "--top", "inv12", "--sdc", str(sdc))
+    assert p.returncode == 2 and p.stderr.startswith("idlekeeper: error: verilog: cell ik_inv_12 has no timing"), p.stderr
+    assert not (tmp_path / "run").exists() and sorted(os.listdir(os.path.join(out, "lib"))) == [
+        "idlekeeper.cdl", "idlekeeper.lef", "idlekeeper.v"]
+
+
 def test_user_flow_refused_without_a_build(tmp_path):
     p = ik("flow", "--out", str(tmp_path / "never"), "--dir", str(tmp_path / "run"), *GOOD)
     assert p.returncode == 2 and p.stderr.startswith("idlekeeper: error: build: no verdict"), p.stderr

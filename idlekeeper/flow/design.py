@@ -112,6 +112,10 @@ def validate(d, lef, lib):
             raise ValueError(f"{param}: {v} is outside {lo:g} .. {hi:g}")
     macros = lef_macros(open(lef).read())
     ports, insts = netlist(verilog, d.top, macros)
+    timed = set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', open(lib).read(), re.M))
+    untimed = sorted({c for c, _, _ in insts} - timed)
+    if untimed:
+        raise ValueError(f"verilog: cell {untimed[0]} has no timing in {lib}")
     inputs = [n for dirn, n in ports if dirn == "input"]
     clks = [c for c in clocks(lib, verilog, d.top, sdc) if c[2]]
     if not clks:

@@ -4,6 +4,7 @@ the flow stage, whose design is the test block ik_tagcmp."""
 import json
 import os
 import re
+import shutil
 import time
 
 from . import checks, design, library, lvs, odbcheck, orfs, picture
@@ -32,6 +33,14 @@ def stage_times(orfs_log):
         elif t and t[0] == "make:":
             break
     return out
+
+
+def cpu_seconds(orfs_log):
+    """User + system CPU seconds of every ORFS step (the lines `CPU time: user U sys S`)."""
+    if not os.path.exists(orfs_log):
+        return None
+    return round(sum(float(u) + float(s) for u, s in
+                     re.findall(r"CPU time: user ([\d.]+) sys ([\d.]+)", open(orfs_log).read())), 1)
 
 
 def physical_cells(macros):
@@ -174,14 +183,19 @@ def flow(d, out, rundir, nickname=None, lib=None, extra=None):
         macros = lef_macros(open(p["lef"]).read())
         fp = design.floorplan(info["instances"], macros, d.utilisation, d.aspect)
         mk = orfs.prepare(p, nickname, d.top, info["verilog"], info["sdc"], fp, liberty)
+        tb = None
+        if info["testbench"]:                 # the run keeps the testbench it used
+            tb = os.path.join(p["design"], "testbench_" + os.path.basename(info["testbench"]))
+            shutil.copy(info["testbench"], tb)
         ctx = {"paths": p, "top": d.top, "liberty": liberty, "corners": corners or pkg["liberty"],
                "liberty_source": "given (--lib)" if lib else pkg["liberty_source"],
                "library": library_record(out, pkg, v), "clock": info["clock"], "floorplan": fp,
                "netlist": mk["IK_NETLIST"], "sdc": mk["IK_SDC"], "instances": info["instances"],
-               "testbench": info["testbench"], "extra": extra or {}}
+               "testbench": tb, "extra": extra or {}}
         rc, wall, cmd, log = orfs.run(p, mk)
         timings = {"flow": {"rc": rc, "wall_s": round(wall, 1), "command": " ".join(cmd), "log": log,
-                            "stages_s": stage_times(log), "cores": orfs.cores()}}
+                            "stages_s": stage_times(log), "cpu_s": cpu_seconds(log), "cores": orfs.cores(),
+                            "load_average_at_end": os.getloadavg()}}
         rep = check(ctx, timings)
         if rc != 0:
             rep["ok"] = False

@@ -33,7 +33,8 @@ def main(a):
 
 
 # the issue-11 figure: a user's ~100-instance block, Verilog to signed-off GDS on two cores
-CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "tests", "cases")
+REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(REPO, "tests", "cases")
 TIMED = os.path.join(CASES, "rf16x8", "ik_rf16x8_read")
 TIMED_CORES = 2
 
@@ -42,9 +43,21 @@ def timed_run_dir(out):
     return os.path.join(out, "blocks", os.path.basename(TIMED))
 
 
+def _same_file(a, b):
+    if not (a and b and os.path.isfile(a) and os.path.isfile(b)):
+        return False
+    with open(a, "rb") as fa, open(b, "rb") as fb:
+        return fa.read() == fb.read()
+
+
 def _current(out, rep):
-    """The report was made on the library now in `out` (build verdict and files)."""
+    """The report was made from the block's files as they are now, on the library
+    now in `out` (build verdict and files)."""
     from .. import stages
+    files = rep.get("files") or {}
+    if not (_same_file(files.get("netlist_in"), TIMED + ".v") and _same_file(files.get("sdc_in"), TIMED + ".sdc")
+            and _same_file((rep.get("simulation") or {}).get("testbench"), TIMED + "_tb.v")):
+        return False
     lib = rep.get("library") or {}
     if not lib.get("digests") or not os.path.isfile(stages.path(out, "build")):
         return False
@@ -69,11 +82,13 @@ def timed_block(out, rerun=False):
             rep = json.load(f)
         if rep.get("flow", {}).get("cores") == TIMED_CORES and _current(out, rep):
             return rep
+    if os.path.isfile(path):
+        os.remove(path)
     cpus = ",".join(map(str, sorted(os.sched_getaffinity(0))[:TIMED_CORES]))
     cmd = ["taskset", "-c", cpus, sys.executable, "-m", "idlekeeper", "flow", "--out", out,
            "--verilog", TIMED + ".v", "--top", os.path.basename(TIMED), "--sdc", TIMED + ".sdc",
            "--testbench", TIMED + "_tb.v", "--dir", timed_run_dir(out)]
-    rc, log = procs.run(cmd, cwd=os.path.dirname(CASES))
+    rc, log = procs.run(cmd, cwd=REPO)
     if rc not in (0, 1) or not os.path.isfile(path):
         raise RuntimeError(f"idlekeeper flow failed (rc={rc}): {log[-2000:]}")
     with open(path) as f:

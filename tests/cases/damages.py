@@ -81,6 +81,8 @@ ROWS = [
     ("a characterized Liberty in build/lib edited after the characterize stage passed",
      "the library folder takes the committed lib/*.lib again (verdict digests)",
      "test_user_flow::test_library_liberty_changed_after_characterize_is_replaced_by_the_committed"),
+    ("a user block of a cell the Liberty does not time (INV x12)", "`idlekeeper flow` refuses: one line naming the cell, exit 2",
+     "test_user_flow::test_cell_without_timing_is_refused"),
     ("`idlekeeper flow` on a folder never built", "refused: no build verdict", "test_user_flow::test_user_flow_refused_without_a_build"),
     # stages, interrupts, bad input
     ("a shipped file changed after the build passed", "sign-off refuses (build digest)", "test_integrity::test_a_file_changed_after_the_build_is_refused"),
