@@ -204,6 +204,24 @@ def lef_has_antenna(lef_text):
     return bool(re.search(r"^\s*ANTENNA(GATE|DIFF)AREA\s", lef_text, re.M))
 
 
+def violating(rpt):
+    """[(net, pin, layer)] of the VIOLATED lines of a check_antennas report."""
+    out, net, pin, layer = [], None, None, None
+    if not os.path.exists(rpt):
+        return out
+    for line in open(rpt):
+        t = line.split()
+        if line.startswith("Net:"):
+            net = t[1]
+        elif t[:1] == ["Pin:"]:
+            pin = t[1]
+        elif t[:1] == ["Layer:"]:
+            layer = t[1]
+        elif "VIOLATED" in line and (net, pin, layer) not in out:
+            out.append((net, pin, layer))
+    return out
+
+
 def antenna(tech_lef, lef, def_path, workdir):
     """OpenROAD check_antennas on the routed DEF with the kit's antenna rules
     (technology LEF) and the cell LEF's ANTENNAGATEAREA/ANTENNADIFFAREA; not run
@@ -221,7 +239,7 @@ def antenna(tech_lef, lef, def_path, workdir):
     nets = re.search(r"Found (\d+) net violations", out)
     pins = re.search(r"Found (\d+) pin violations", out)
     return {"ran": True, "lef": lef, "net_violations": int(nets[1]) if nets else None,
-            "pin_violations": int(pins[1]) if pins else None, "report": rpt, "rc": rc,
+            "pin_violations": int(pins[1]) if pins else None, "violating": violating(rpt), "report": rpt, "rc": rc,
             "log": os.path.join(workdir, "antenna.log"),
             "ok": rc == 0 and bool(n) and int(n[1]) == 0 and bool(nets) and int(nets[1]) == 0}
 
