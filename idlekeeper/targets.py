@@ -55,32 +55,11 @@ def measure(out):
 
 def measure_user_block(out):
     """Minutes of tests/cases/rf16x8 (100 instances) through `idlekeeper flow`
-    under taskset on two cores, Verilog to signed-off GDS; run again unless the
-    report in <out>/blocks was made so on this library (flow/user.py).  None
-    when the block does not sign off: a time only counts for a clean block."""
+    under taskset on two cores, Verilog to signed-off GDS (flow/user.py): the
+    record `make docs/targets.md` wrote, while it was measured on the block, flow
+    sources and LEF here now and the block signed off; else not measured."""
     from .flow import user
-    rep = user.timed_block(out)
-    return round(rep["total_wall_s"] / 60, 2) if rep.get("ok") else None
-
-
-def measure_vs_kit(out):
-    """The comparison with the kit's composites (characterize/vs_kit.py, chain.py):
-    needs the build's Liberty (characterize stage) and, for the chain, its
-    extracted netlists and the sign-off (the chain is simulated, or read from
-    <out>/chain/chain.json when that was made from the same decks and netlists)."""
-    from .characterize import chain, vs_kit
-    from .flow.library import characterized
-    m = {}
-    # the Liberty in <out>/lib is the build's own only when the characterize stage passed
-    # on it (`make lib` puts copies of the committed lib/*.lib there before that)
-    if not set(vs_kit.CORNERS.values()) <= set(characterized(out)):
-        return m
-    m["domino_smaller_than_kit"] = vs_kit.summary(vs_kit.compare(out))["count_not_smaller"]
-    r = chain.run(out, os.path.abspath(os.path.join(out, "chain")))
-    rat = chain.ratios(r)
-    m["chain_rise_vs_kit"] = round(max(v[0] for v in rat.values()), 3)
-    m["chain_worst_vs_kit"] = round(max(v[1] for v in rat.values()), 3)
-    return m
+    return user.timed_minutes(out)
 
 
 TARGETS = [
@@ -103,8 +82,8 @@ TARGETS = [
            None, "", "not measured yet (three corners characterized)"),
     Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores, "
            "zero hand steps after `make lib`", 5.0, "min",
-           "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores: "
-           "<out>/blocks/ik_rf16x8_read/report.json total_wall_s (flow/user.py)"),
+           "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, "
+           "wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py)"),
     Target("vcd_or64_energy", 12, "VCD OR64 energy per cycle / HS OR64 tree at the same delay", None, "x",
            "not measured yet (target 0.65; no VCD cell yet)"),
     Target("vcd_or64_nm", 12, "VCD OR64 noise margin / HS OR64 tree", None, "x",
@@ -138,6 +117,10 @@ def table(measured):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2:          # writing the list: measure the timed figure again if stale
+        from .flow import user
+        if user.timed_minutes(sys.argv[1]) is None:
+            user.measure_and_record(sys.argv[1])
     text = table(measure(sys.argv[1]))
     if len(sys.argv) > 2:
         with open(sys.argv[2], "w") as f:

@@ -205,13 +205,28 @@ def test_user_block_records_its_library(rf, lib_out):
 
 
 def test_user_block_minutes_are_the_issue_11_figure(rf, lib_out):
-    """What idlekeeper/targets.py reads (docs/targets.md lists it while above 5 min):
-    the whole run, Verilog to signed-off GDS, on two cores."""
-    from idlekeeper import targets
-    assert targets.measure_user_block(lib_out) == round(rf["total_wall_s"] / 60, 2) > 0
+    """The record `make docs/targets.md` keeps: the run's wall time, two cores,
+    and the digests that make targets.py read it back (docs/targets.md lists it
+    while above 5 min)."""
+    r = user.record(rf, lib_out)
+    assert r["minutes"] == round(rf["total_wall_s"] / 60, 2) > 0 and r["cores"] == 2 and r["ok"]
+    assert {"tests/cases/rf16x8/ik_rf16x8_read.v", "flow/platform/config.mk", "flow/design/config.mk",
+            "<out>/lib/idlekeeper.lef"} <= set(r["inputs"])
 
 
 # ---------------------------------------------------------------- damaged copies
+
+
+def test_damaged_record_of_a_changed_sdc_is_not_read(rf, lib_out, tmp_path, monkeypatch):
+    """The timing record of a block whose SDC has changed since is no figure."""
+    r = user.record(rf, lib_out)
+    p = tmp_path / "timing.json"
+    monkeypatch.setattr(user, "RECORD", str(p))
+    p.write_text(json.dumps(r))
+    assert user.timed_minutes(lib_out) == r["minutes"]
+    r["inputs"]["tests/cases/rf16x8/ik_rf16x8_read.sdc"] = "0" * 64
+    p.write_text(json.dumps(r))
+    assert user.timed_minutes(lib_out) is None
 
 
 def _sdc(rf, tmp_path, text):

@@ -93,3 +93,53 @@ def timed_block(out, rerun=False):
         raise RuntimeError(f"idlekeeper flow failed (rc={rc}): {log[-2000:]}")
     with open(path) as f:
         return json.load(f)
+
+
+# The figure is a wall time, so it is kept in a short committed record, written by
+# `make docs/targets.md` from a run of this build and read back by targets.py while
+# the block, the flow sources and the library LEF are the ones it was measured on.
+RECORD = os.path.join(REPO, "flow", "user_block_timing.json")
+
+
+def record_inputs(out):
+    """{file: sha256} of what the measured run depends on: the block, the flow's
+    platform and design sources (not the test block's SDC), the library LEF of `out`."""
+    from .. import stages
+    files = [TIMED + ".v", TIMED + ".sdc", TIMED + "_tb.v"]
+    for d in ("platform", "design"):
+        src = os.path.join(REPO, "flow", d)
+        files += [os.path.join(src, n) for n in sorted(os.listdir(src)) if not n.endswith(".sdc")]
+    digests = {os.path.relpath(f, REPO): stages.digest_file(f) for f in files}
+    digests["<out>/lib/idlekeeper.lef"] = stages.digest_file(os.path.join(out, "lib", "idlekeeper.lef"))
+    return digests
+
+
+def record(rep, out):
+    from .run import cpu_seconds
+    f = rep["flow"]
+    return {"block": os.path.relpath(TIMED, REPO), "ok": rep["ok"], "failed": rep.get("failed"),
+            "minutes": round(rep["total_wall_s"] / 60, 2), "cores": f["cores"], "orfs_wall_s": f["wall_s"],
+            "detailed_route_s": f["stages_s"].get("5_2_route"), "orfs_cpu_s": f.get("cpu_s") or cpu_seconds(f["log"]),
+            "load_average_at_end": f.get("load_average_at_end"), "checks_s": rep.get("check_wall_s"),
+            "inputs": record_inputs(out)}
+
+
+def measure_and_record(out):
+    """Run (or reuse) the timed block on `out` and write the committed record."""
+    r = record(timed_block(out), out)
+    tmp = f"{RECORD}.{os.getpid()}.part"
+    with open(tmp, "w") as fh:
+        json.dump(r, fh, indent=1, sort_keys=True)
+        fh.write("\n")
+    os.replace(tmp, RECORD)
+    return r
+
+
+def timed_minutes(out):
+    """Minutes of the committed record when it was measured on what is here now
+    and the block signed off; else None (not measured)."""
+    if not os.path.isfile(RECORD):
+        return None
+    with open(RECORD) as fh:
+        r = json.load(fh)
+    return r["minutes"] if r.get("ok") and r.get("inputs") == record_inputs(out) else None

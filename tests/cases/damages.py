@@ -78,6 +78,8 @@ ROWS = [
      "or that OpenSTA refuses; utilisation 0.95, 0, 'half'; aspect -1; a clock port not an input or not clocked",
      "`idlekeeper flow`: one-line error naming the parameter, exit 2, nothing written",
      "test_user_flow::test_bad_input_of_the_user_flow_is_one_line_exit_2_nothing_written"),
+    ("the issue-11 timing record of a block whose SDC changed since", "targets.py reads no figure from it (digests)",
+     "test_user_flow::test_damaged_record_of_a_changed_sdc_is_not_read"),
     ("a characterized Liberty in build/lib edited after the characterize stage passed",
      "the library folder takes the committed lib/*.lib again (verdict digests)",
      "test_user_flow::test_library_liberty_changed_after_characterize_is_replaced_by_the_committed"),

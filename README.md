@@ -189,6 +189,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | two data inputs of an AO22 swapped in a user block's routed netlist | the user's testbench on the routed netlist | `test_user_flow::test_damaged_netlist_with_swapped_data_fails_the_testbench` |
 | a LEF with antenna data whose gate areas are a thousandth of the real ones | antenna check (OpenROAD check_antennas) | `test_user_flow::test_damaged_antenna_data_tiny_gates_is_caught` |
 | a missing Verilog, SDC or testbench; an unknown top; a cell not ours; a pin a cell lacks; an SDC without a clock or that OpenSTA refuses; utilisation 0.95, 0, 'half'; aspect -1; a clock port not an input or not clocked | `idlekeeper flow`: one-line error naming the parameter, exit 2, nothing written | `test_user_flow::test_bad_input_of_the_user_flow_is_one_line_exit_2_nothing_written` |
+| the issue-11 timing record of a block whose SDC changed since | targets.py reads no figure from it (digests) | `test_user_flow::test_damaged_record_of_a_changed_sdc_is_not_read` |
 | a characterized Liberty in build/lib edited after the characterize stage passed | the library folder takes the committed lib/*.lib again (verdict digests) | `test_user_flow::test_library_liberty_changed_after_characterize_is_replaced_by_the_committed` |
 | a user block of a cell the Liberty does not time (INV x12) | `idlekeeper flow` refuses: one line naming the cell, exit 2 | `test_user_flow::test_cell_without_timing_is_refused` |
 | `idlekeeper flow` on a folder never built | refused: no build verdict | `test_user_flow::test_user_flow_refused_without_a_build` |

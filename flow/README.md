@@ -119,6 +119,25 @@ unchanged in kind and stricter than before (every corner, hold too); the damaged
 in the tests (a third of the period, a 0.6 ns clock, a 1.5 ns hold requirement on q)
 fail it.
 
+## Measured (this machine, shared: load average ~25 on 8 cores during the runs)
+
+`ik_rf16x8_read` through `idlekeeper flow` under `taskset -c 0,1` (the issue-11
+figure, `idlekeeper/targets.py`): every check passed (antenna not run: no antenna
+data in the LEF), worst setup slack +0.63 ns (ss 100 C), +1.01 (tt), +1.18 (ff),
+worst hold slack +0.51 ns; **51.5 min** wall (ORFS 49.9 min, of which detailed
+route 45.4 min, checks 1.6 min); DRT's CPU time alone was 23 min, so the 5 min
+target is not met on two cores even without the load: it is on docs/targets.md.
+DRT starts with ~230 met1 spacing/short violations and spends its time on a few
+stubborn ones at our cells' full-height met1 pins and obstructions (output X strips,
+the static cells' input strips, the domino cells' vertical met1), and once at a
+CTS dummy load's unconnected output pin.
+
+With antenna data derived from the CDL (gate area W*L per input, 0.29 um per um of
+drain width per output; `tests/test_user_flow.py`), `check_antennas` flags two
+nets of that block, long met3 wires from input ports `d[84]`, `d[100]` to one x1
+AO22 input (side-area ratio 435 > 400): the library has no antenna diode cell yet
+(`SKIP_ANTENNA_REPAIR=1` in the platform).
+
 ## Files
 
 | path | what |
