@@ -127,6 +127,8 @@ data in the LEF), worst setup slack +0.63 ns (ss 100 C), +1.01 (tt), +1.18 (ff),
 worst hold slack +0.51 ns; **51.5 min** wall (ORFS 49.9 min, of which detailed
 route 45.4 min, checks 1.6 min); DRT's CPU time alone was 23 min, so the 5 min
 target is not met on two cores even without the load: it is on docs/targets.md.
+The figure is kept in `flow/user_block_timing.json` (written by `make docs/targets.md`
+when the block, the flow sources or the LEF changed since; read back by targets.py).
 DRT starts with ~230 met1 spacing/short violations and spends its time on a few
 stubborn ones at our cells' full-height met1 pins and obstructions (output X strips,
 the static cells' input strips, the domino cells' vertical met1), and once at a
@@ -148,4 +150,5 @@ AO22 input (side-area ratio 435 > 400): the library has no antenna diode cell ye
 | `idlekeeper/flow/design.py`, `user.py` | input checks and floorplan; `idlekeeper flow` |
 | `idlekeeper/flow/orfs.py`, `run.py` | the ORFS call; the flow and its report |
 | `idlekeeper/flow/block.py` | the test block and its testbench |
+| `flow/user_block_timing.json` | the issue-11 figure: the last timed run of `tests/cases/rf16x8` on two cores |
 | `idlekeeper/flow/checks.py`, `odbcheck.py`, `lvs.py`, `picture.py` | checks of the routed block |
