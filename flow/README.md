@@ -134,6 +134,12 @@ stubborn ones at our cells' full-height met1 pins and obstructions (output X str
 the static cells' input strips, the domino cells' vertical met1), and once at a
 CTS dummy load's unconnected output pin.
 
+`ik_tagcmp` through the same flow (the flow stage's design; here on the committed
+Liberty, this build having no sign-off): every check passed, worst setup slack
++0.63 ns (ss), +1.35 (tt), +1.69 (ff), worst hold slack +1.14 ns; CLKD leads the
+need by at least 0.17 ns at all 18 HS cells; 58 min wall on three cores under the
+same load (detailed route 48 min).
+
 With antenna data derived from the CDL (gate area W*L per input, 0.29 um per um of
 drain width per output; `tests/test_user_flow.py`), `check_antennas` flags two
 nets of that block, long met3 wires from input ports `d[84]`, `d[100]` to one x1
