@@ -50,6 +50,7 @@ def measure(out):
         m[f"area_buf_{d}_vs_kit"] = _ratio(ours[f"ik_buf_{d}"], kit[f"sky130_fd_sc_hd__buf_{d}"])
     m.update(measure_vs_kit(out))
     m.update(measure_liberty(out))
+    m["user_block_5_min"] = measure_user_block(out)
     return m
 
 
@@ -92,21 +93,13 @@ def measure_liberty(out):
     return m
 
 
-def measure_vs_kit(out):
-    """The comparison with the kit's composites (characterize/vs_kit.py, chain.py):
-    needs the build's Liberty (characterize stage) and, for the chain, its
-    extracted netlists and the sign-off (the chain is simulated, or read from
-    <out>/chain/chain.json when that was made from the same decks and netlists)."""
-    from .characterize import chain, vs_kit
-    m = {}
-    if not all(os.path.isfile(os.path.join(out, "lib", f"idlekeeper__{c}.lib")) for c in vs_kit.CORNERS.values()):
-        return m
-    m["domino_smaller_than_kit"] = vs_kit.summary(vs_kit.compare(out))["count_not_smaller"]
-    r = chain.run(out, os.path.abspath(os.path.join(out, "chain")))
-    rat = chain.ratios(r)
-    m["chain_rise_vs_kit"] = round(max(v[0] for v in rat.values()), 3)
-    m["chain_worst_vs_kit"] = round(max(v[1] for v in rat.values()), 3)
-    return m
+def measure_user_block(out):
+    """Minutes of tests/cases/rf16x8 (100 instances) through `idlekeeper flow`
+    under taskset on two cores, Verilog to signed-off GDS (flow/user.py): the
+    record `make docs/targets.md` wrote, while it was measured on the block, flow
+    sources and LEF here now and the block signed off; else not measured."""
+    from .flow import user
+    return user.timed_minutes(out)
 
 
 TARGETS = [
@@ -129,8 +122,10 @@ TARGETS = [
     Target("six_corners_in_budget", 9, "characterization at six corners: its ngspice time spread over 2 cores "
            f"(its share of the 60 min 2-core CI budget)", CHAR_SHARE_MIN, "min",
            "char/timing.json of the characterize stage: process seconds / 2"),
-    Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores",
-           None, "min", "not measured yet (target 5; no `idlekeeper flow` for a user's design yet)"),
+    Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores, "
+           "zero hand steps after `make lib`", 5.0, "min",
+           "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, "
+           "wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py)"),
     Target("vcd_or64_energy", 12, "VCD OR64 energy per cycle / HS OR64 tree at the same delay", None, "x",
            "not measured yet (target 0.65; no VCD cell yet)"),
     Target("vcd_or64_nm", 12, "VCD OR64 noise margin / HS OR64 tree", None, "x",
@@ -164,6 +159,10 @@ def table(measured):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2:          # writing the list: measure the timed figure again if stale
+        from .flow import user
+        if user.timed_minutes(sys.argv[1]) is None:
+            user.measure_and_record(sys.argv[1])
     text = table(measure(sys.argv[1]))
     if len(sys.argv) > 2:
         with open(sys.argv[2], "w") as f:
