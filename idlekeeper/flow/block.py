@@ -72,6 +72,24 @@ def _kind(lib, kind):
                   key=lambda n: (lib[n][0].name, lib[n][2] or 0, lib[n][1]))
 
 
+def as_follower(fam):
+    """How a static gate passes one signal: ({input: 's' | 0 | 1}, inverting),
+    the most inputs on the signal and the rest tied (cells/logic.py), e.g.
+    NAND2 (A, B on it): inverting; XOR2 (A on it, B low): not; None if none does."""
+    from itertools import product
+
+    from ..cells import logic
+    ins, fn = fam.inputs, fam.function[fam.outputs[0]]
+    best = None
+    for ties in product(("s", 0, 1), repeat=len(ins)):
+        if "s" not in ties:
+            continue
+        vals = [logic.evaluate(fn, {p: (v if t == "s" else t) for p, t in zip(ins, ties)}) for v in (0, 1)]
+        if vals[0] != vals[1] and (best is None or ties.count("s") > best[0].count("s")):
+            best = (ties, vals[0] == 1)
+    return (dict(zip(ins, best[0])), best[1]) if best else None
+
+
 def generate(keys=KEYS, bits=N_BITS, lib=None):
     lib = lib or library()
     ways = len(keys)
@@ -83,36 +101,61 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
     ties_hi = [n for n in lib if fam_of[n].kind == "tie" and "HI" in fam_of[n].outputs]
     ties_lo = [n for n in lib if fam_of[n].kind == "tie" and "LO" in fam_of[n].outputs]
     others = [n for n in lib if fam_of[n].kind in ("tap", "fill")]
+    gates = sorted((n for n in lib if fam_of[n].kind == "logic" and fam_of[n].name not in ("BUF", "INV", "CLKBUF", "DLYCLK")
+                    and not fam_of[n].sequence), key=lambda n: (fam_of[n].name, lib[n][1]))
     domino = _kind(lib, "domino")
-    if not (bufs and invs and clkbufs and dlys and ties_lo and domino):
-        raise ValueError("block: the library needs BUF, INV, CLKBUF, DLYCLK, TIELO and domino cells")
+    footed = [n for n in domino if fam_of[n].name == "D1"]
+    if not (bufs and invs and clkbufs and dlys and ties_lo and ties_hi and domino and footed):
+        raise ValueError("block: the library needs BUF, INV, CLKBUF, DLYCLK, TIEHI, TIELO, D1 and other domino cells")
     tielo = ties_lo[0]
+    b.add(ties_hi[0], "tiehi0", HI="tie_hi")
+    b.add(tielo, "tielo_g", LO="lo_g")
 
-    # clock: a chain of every CLKBUF drive; delayed clocks from every DLYCLK drive
+    # clock: a chain of every CLKBUF drive; delayed clocks from a DLYCLK chain: the
+    # level-2 HS cells take CLKD one DLYCLK behind CLK (or two), the roots two: an
+    # HS cell's X must be at 90% before its CLKD rises (the Liberty's setup_rising)
     net = "clk"
     for k, c in enumerate(clkbufs):
         out = "ck" if k == len(clkbufs) - 1 else f"ck_n{k}"
         b.add(c, f"ck_buf{k}", A=net, X=out)
         net = out
-    ckds = [f"ckd{k}" for k in range(len(dlys))]
-    for c, out in zip(dlys, ckds):
-        b.add(c, f"ck_{out}", A="ck", X=out)
+    chain = dlys[::-1]                             # the largest drive first: it drives the others
+    b.add(chain[0], "ck_ckd1", A="ck", X="ckd1")
+    clkd_l2, clkd_root = ["ckd1"], ["ckd1"]
+    for k, c in enumerate(chain[1:], start=2):
+        b.add(c, f"ck_ckd{k}", A="ckd1", X=f"ckd{k}")
+        (clkd_root if k == 2 else clkd_l2).append(f"ckd{k}")
+    clkd_root = clkd_root[1:] or clkd_root
     hs_count = [0]
 
-    # input rails through the drivers: each BUF, or a pair of each INV
-    drivers = [("buf", c) for c in bufs] + [("inv", c) for c in invs]
+    # input rails through the drivers: each BUF, a pair of each INV, each static gate
+    # tied as a follower (or a pair of it where it inverts)
+    drivers = [("buf", c, {"A": "s"}) for c in bufs] + [("inv", c, {"A": "s"}) for c in invs]
+    for c in gates:
+        f = as_follower(fam_of[c])
+        if f is None:
+            raise ValueError(f"block: {c} cannot pass a signal")
+        drivers.append(("inv" if f[1] else "buf", c, f[0]))
+
+    def drive(c, ties, name, src, dst):
+        pins = {p: src if t == "s" else ("tie_hi" if t else "lo_g") for p, t in ties.items()}
+        pins[fam_of[c].outputs[0]] = dst
+        b.add(c, name, **pins)
+
     rails = {}
     k = 0
     for pol in ("t", "tn"):
         for i in range(bits):
             rails[(pol, i)] = f"{pol}_b{i}"
-            kind, c = drivers[k % len(drivers)]
+            kind, c, ties = drivers[k % len(drivers)]
             if kind == "buf":
-                b.add(c, f"in_{pol}{i}", A=f"{pol}[{i}]", X=f"{pol}_b{i}")
+                drive(c, ties, f"in_{pol}{i}", f"{pol}[{i}]", f"{pol}_b{i}")
             else:
-                b.add(c, f"in_{pol}{i}_n", A=f"{pol}[{i}]", Y=f"{pol}_n{i}")
-                b.add(c, f"in_{pol}{i}", A=f"{pol}_n{i}", Y=f"{pol}_b{i}")
+                drive(c, ties, f"in_{pol}{i}_n", f"{pol}[{i}]", f"{pol}_n{i}")
+                drive(c, ties, f"in_{pol}{i}", f"{pol}_n{i}", f"{pol}_b{i}")
             k += 1
+    if k < len(drivers):
+        raise ValueError(f"block: {len(drivers)} drivers for {k} rails")
     # the mismatch rail of bit i in way w
     sel = [[rails[("tn" if (keys[w] >> i) & 1 else "t", i)] for i in range(bits)] for w in range(ways)]
 
@@ -121,7 +164,8 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
                    key=lambda n: -lib[n][1])[:ways]
     if len(roots) < ways:
         raise ValueError(f"block: need {ways} ik_hsdom_or{bits}_* cells for the roots")
-    rest = [n for n in domino if n not in roots]
+    per_way_d1 = [footed[w::ways] for w in range(ways)]
+    rest = [n for n in domino if n not in roots and n not in footed]
     per_way = [rest[w::ways] for w in range(ways)]
     tie_count = [0]
 
@@ -129,15 +173,14 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
         fam, _, fanin = lib[cell]
         return fam.stacks or tuple((f"A{i}",) for i in range(fanin))
 
-    def domino_inst(cell, name, ins):
+    def domino_inst(cell, name, ins, clkd):
         """ins: list of (net, coverage set), one per pull-down stack (all inputs of
         an AND-OR stack take the same net: the stack then ORs like one input);
         pads with a TIELO; returns coverage."""
         fam, d, _ = lib[cell]
         stacks = terms(cell)
         fanin = len(stacks)
-        if len(ins) > fanin:
-            raise ValueError(f"block: {name} ({cell}) given {len(ins)} inputs > {fanin}")
+        ins = ins[:fanin]
         pins = {}
         if len(ins) < fanin:
             lo = f"lo{tie_count[0]}"
@@ -149,49 +192,36 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
                 pins[p] = n
         pins["CLK"] = "ck"
         if "CLKD" in fam.clocks:
-            pins["CLKD"] = ckds[hs_count[0] % len(ckds)]
+            pins["CLKD"] = clkd[hs_count[0] % len(clkd)]
             hs_count[0] += 1
         pins["X"] = name + "_x"
         b.add(cell, name, **pins)
         return set().union(*(c for _, c in ins))
 
+    # level 1: the footed (D1) cells take the rails (a footless input must not be
+    # high in precharge, and the rails come from outside the block's clock tree:
+    # the Liberty's hold_rising); level 2: the footless cells take level-1 outputs;
+    # the root ORs the level-2 outputs and the level-1 ones
     for w in range(ways):
-        cells = per_way[w]
-        fmax = max((len(terms(c)) for c in cells), default=0)
-        l1 = [c for c in cells if len(terms(c)) < fmax]
-        l2 = [c for c in cells if len(terms(c)) == fmax]
-        off = 0
-        l1_out = []
-        for j, c in enumerate(l1):
+        off, l1 = 0, []
+        for j, c in enumerate(per_way_d1[w]):
             n = len(terms(c))
             idx = [(off + q) % bits for q in range(min(n, bits))]
             off = (off + n) % bits
             name = f"w{w}_l1_{j}"
-            cov = domino_inst(c, name, [(sel[w][i], {i}) for i in idx])
-            l1_out.append((name + "_x", cov))
-        l2_out = []
-        groups = [l1_out[j::len(l2)] for j in range(len(l2))] if l2 else []
-        for j, c in enumerate(l2):
-            n = len(terms(c))
-            ins = list(groups[j])
-            start = (j * 5) % bits
-            ins += [(sel[w][(start + q) % bits], {(start + q) % bits})
-                    for q in range(min(n - len(ins), bits))]
+            l1.append((name + "_x", domino_inst(c, name, [(sel[w][i], {i}) for i in idx], [])))
+        if set().union(*(c for _, c in l1)) != set(range(bits)):
+            raise ValueError(f"block: way {w} level 1 does not cover all {bits} bits")
+        l2 = []
+        for j, c in enumerate(per_way[w]):           # two level-1 outputs each: a level-1 X drives 5 or 6 pins
             name = f"w{w}_l2_{j}"
-            cov = domino_inst(c, name, ins)
-            l2_out.append((name + "_x", cov))
-        ins = l2_out if l2 else l1_out
-        covered = set().union(*(c for _, c in ins)) if ins else set()
-        ins = list(ins) + [(sel[w][i], {i}) for i in range(bits) if i not in covered]
-        cov = domino_inst(roots[w], f"w{w}_root", ins)
+            l2.append((name + "_x", domino_inst(c, name, [l1[j % len(l1)], l1[(j + 1) % len(l1)]], clkd_l2)))
+        cov = domino_inst(roots[w], f"w{w}_root", l2 + l1, clkd_root)
         if cov != set(range(bits)):
             raise ValueError(f"block: way {w} root covers {sorted(cov)}, not all {bits} bits")
         obuf = bufs[w % len(bufs)]
         b.add(obuf, f"out_miss{w}", A=f"w{w}_root_x", X=f"miss{w}")
 
-    for c in ties_hi:
-        b.add(c, "tiehi0", HI="tie_hi")
-        break
     for c in sorted(others):
         b.add(c, f"phys_{c}")
     missing = set(lib) - b.cells()

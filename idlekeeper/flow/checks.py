@@ -134,6 +134,9 @@ puts "IK_END_MAX"
 puts "IK_BEGIN_MIN"
 report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "IK_END_MIN"
+puts "IK_BEGIN_DRV"
+report_check_types -max_slew -max_capacitance -violators -digits 3
+puts "IK_END_DRV"
 puts "IK_WS_MAX [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "IK_WS_MIN [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_tns -digits 3
@@ -144,7 +147,8 @@ def sta(lib, verilog, sdc, top, spef, workdir):
     """OpenSTA on the routed netlist with the design's SDC (clocks propagated
     through the tree CTS built) and the routed SPEF.  Passes only when the
     Liberty reads without a warning, a constrained path exists, and the worst
-    setup (max) and hold (min) slacks are both >= 0."""
+    setup (max) and hold (min) slacks are both >= 0, and no pin exceeds its
+    Liberty max_transition or max_capacitance (domino data pins take 0.1225 ns)."""
     os.makedirs(workdir, exist_ok=True)
     script = os.path.abspath(os.path.join(workdir, "sta.tcl"))
     with open(script, "w") as f:
@@ -173,11 +177,13 @@ def sta(lib, verilog, sdc, top, spef, workdir):
 
     ws_max, ws_min = num("IK_WS_MAX"), num("IK_WS_MIN")
     met = ws_max is not None and ws_min is not None and ws_max >= 0 and ws_min >= 0
+    drv = out.split("IK_BEGIN_DRV", 1)[-1].split("IK_END_DRV", 1)[0] if "IK_BEGIN_DRV" in out else "IK_MISSING VIOLATED"
+    drv_bad = [l.strip() for l in drv.splitlines() if "VIOLATED" in l]
     return {"liberty": lib, "sdc": sdc, "liberty_warnings": warnings, "spef": bool(spef and os.path.exists(spef)),
             "worst_max": dict(ends(maxp), slack_ns=ws_max), "worst_min": dict(ends(minp), slack_ns=ws_min),
-            "slack_met": met, "max_path_report": maxp, "min_path_report": minp, "rc": rc,
-            "log": os.path.join(workdir, "sta.log"),
-            "ok": rc == 0 and not warnings and "Startpoint" in maxp and met}
+            "slack_met": met, "slew_cap_violations": drv_bad, "max_path_report": maxp, "min_path_report": minp,
+            "rc": rc, "log": os.path.join(workdir, "sta.log"),
+            "ok": rc == 0 and not warnings and "Startpoint" in maxp and met and not drv_bad}
 
 
 def sta_corners(libs, verilog, sdc, top, spef, workdir):
