@@ -308,7 +308,11 @@ def cell(b, m, vdd):
     """The Liberty group of one characterized cell."""
     L = loads(b)
     area = b.layout.width / 1000 * b.layout.height / 1000
-    out = [f"  cell ({b.layout.name}) {{", f"    area : {area:.4f};", *leakage(b, m), PG_PINS.rstrip("\n")]
+    out = [f"  cell ({b.layout.name}) {{", f"    area : {area:.4f};"]
+    if b.kind == "domino" or b.family.name == "DLYCLK":
+        # not for synthesis or resizing: X is a clocked function, DLYCLK a delay (docs/characterization.md)
+        out.append("    dont_use : true;")
+    out += [*leakage(b, m), PG_PINS.rstrip("\n")]
     if b.kind == "tie":
         o = b.outputs[0]
         out.append(f"    pin ({o}) {{\n      direction : output;\n      function : \"{b.function[o]}\";\n{SUPPLY}    }}")

@@ -1,0 +1,59 @@
+"""yosys maps a small benchmark (tests/cases/synth/adder4.v) onto our library
+alone with `abc -liberty` (issue 11: glue logic around the domino blocks), and
+the mapped netlist computes what the RTL does (iverilog with our models)."""
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "synth", "adder4.v")
+
+
+def _map(lib, out_v, dont_use=()):
+    script = [f"read_verilog {CASE}", "synth -top adder4 -flatten", f"dfflibmap -liberty {lib}",
+              f"abc -liberty {lib}" + "".join(f" -dont_use {c}" for c in dont_use), "opt_clean",
+              f"stat -liberty {lib}", f"write_verilog -noattr {out_v}"]
+    p = subprocess.run(["yosys", "-q", "-p", "; ".join(script)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return open(out_v).read()
+
+
+def test_abc_maps_a_benchmark_to_our_cells_alone(liberty, tmp_path):
+    text = _map(liberty["tt_025C_1v80"], str(tmp_path / "mapped.v"))
+    cells = re.findall(r"^\s*(\w+)\s+\S+\s*\(", text, re.M)
+    cells = [c for c in cells if c != "module"]
+    assert cells and all(c.startswith("ik_") for c in cells), sorted(set(cells))
+    kinds = {re.sub(r"_\d+$", "", c) for c in cells}
+    assert len(kinds) >= 3, kinds                 # more than inverters: the gates are used
+
+
+def test_mapped_adder_adds(liberty, build_dir, tmp_path):
+    """Every input vector of the mapped netlist against the RTL in iverilog,
+    with the library's behavioural models."""
+    mapped = _map(liberty["tt_025C_1v80"], str(tmp_path / "mapped.v"))
+    (tmp_path / "mapped.v").write_text(mapped.replace("module adder4", "module adder4_mapped"))
+    (tmp_path / "tb.v").write_text("""`timescale 1ns/1ps
+module tb;
+  reg [3:0] a, b; reg ci; integer k, bad;
+  wire [3:0] s0, s1; wire co0, co1, eq0, eq1;
+  adder4 r (.a(a), .b(b), .ci(ci), .s(s0), .co(co0), .eq(eq0));
+  adder4_mapped m (.a(a), .b(b), .ci(ci), .s(s1), .co(co1), .eq(eq1));
+  initial begin
+    bad = 0;
+    for (k = 0; k < 512; k = k + 1) begin
+      {ci, a, b} = k; #1;
+      if ({co0, s0, eq0} !== {co1, s1, eq1}) bad = bad + 1;
+    end
+    $display("IK_BAD %0d", bad); $finish;
+  end
+endmodule
+""")
+    exe = str(tmp_path / "sim.vvp")
+    lib_v = os.path.join(build_dir, "lib", "idlekeeper.v")
+    p = subprocess.run(["iverilog", "-o", exe, lib_v, CASE, str(tmp_path / "mapped.v"), str(tmp_path / "tb.v")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
+    assert "IK_BAD 0" in p.stdout, p.stdout

@@ -102,6 +102,10 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   `rising_edge` (X rises after CLK rises with an input already high: D1's input
   through the precharge; a footless cell's input arriving with CLK).
 - CLK and CLKD are `clock : true` pins.
+- Domino cells and DLYCLK carry `dont_use : true`: X's `function` is what the cell
+  computes in evaluate, not a combinational gate, and DLYCLK is a delay; a designer
+  instantiates them, synthesis (`abc -liberty`, tests/test_synthesis.py) and a
+  resizer must not pick them.
 - Domino data inputs against the clocks (`rise_constraint`, template `ik_constraint`:
   related pin transition (the kit's seven slews) x constrained pin transition (the
   data slews)):
