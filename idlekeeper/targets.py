@@ -84,13 +84,53 @@ def measure_liberty(out):
     m = {}
     if os.path.isfile(os.path.join(out, "lib", "idlekeeper__tt_025C_1v80.lib")):
         m["energy_static_vs_kit"] = round(max(static_energy_ratios(out).values()), 3)
-    timing = os.path.join(out, "char", "timing.json")
-    if os.path.isfile(timing):
-        import json
-        t = json.load(open(timing))
-        if len(t.get("corners", [])) == 6:
-            m["six_corners_in_budget"] = round(t["process_seconds"] / 2 / 60, 1)
+    m["six_corners_in_budget"] = char_minutes(out)
     return m
+
+
+CHAR_RECORD = os.path.join(ROOT, "docs", "characterization_time.json")
+CHAR_SOURCES = ("idlekeeper/characterize/bench.py", "idlekeeper/characterize/liberty.py", "idlekeeper/verify/arc_check.py")
+
+
+def char_inputs(out):
+    """What the characterization time depends on: its sources and the cells."""
+    from . import stages
+    digests = {f: stages.digest_file(os.path.join(ROOT, f)) for f in CHAR_SOURCES}
+    v = stages.read(out, "characterize")
+    digests["cells"] = sorted(map(str, v["checked"]["specs"])) if v else None
+    return digests
+
+
+def record_char_time(out):
+    """Write the committed record of the characterize stage's time in `out`
+    (char/timing.json: ngspice seconds of every process, the tables and the
+    sampled re-simulation, at every corner) when that stage passed."""
+    import json
+    from . import stages
+    v = stages.read(out, "characterize")
+    path = os.path.join(out, "char", "timing.json")
+    if not (v and v["pass"] and os.path.isfile(path)):
+        return None
+    t = json.load(open(path))
+    r = {"corners": t.get("corners"), "processes": t["processes"], "process_seconds": t["process_seconds"],
+         "wall_seconds": t["seconds"], "cpus": os.cpu_count(), "inputs": char_inputs(out)}
+    with open(CHAR_RECORD, "w") as f:
+        json.dump(r, f, indent=1, sort_keys=True)
+        f.write("\n")
+    return r
+
+
+def char_minutes(out):
+    """The characterization's ngspice time at six corners spread over 2 cores
+    (process seconds / 2, a lower bound of its 2-core wall time), from the
+    committed record when it was measured on what is here now; else None."""
+    import json
+    if not os.path.isfile(CHAR_RECORD):
+        return None
+    r = json.load(open(CHAR_RECORD))
+    if len(r.get("corners") or []) != 6 or r.get("inputs") != char_inputs(out):
+        return None
+    return round(r["process_seconds"] / 2 / 60, 1)
 
 
 def measure_user_block(out):
@@ -121,7 +161,7 @@ TARGETS = [
            "targets.static_energy_ratios: tt Liberty, ours interpolated at the kit's (slew, load) index 3"),
     Target("six_corners_in_budget", 9, "characterization at six corners: its ngspice time spread over 2 cores "
            f"(its share of the 60 min 2-core CI budget)", CHAR_SHARE_MIN, "min",
-           "char/timing.json of the characterize stage: process seconds / 2"),
+           "docs/characterization_time.json (the characterize stage's char/timing.json): process seconds / 2"),
     Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores, "
            "zero hand steps after `make lib`", 5.0, "min",
            "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, "
@@ -159,7 +199,9 @@ def table(measured):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2:          # writing the list: measure the timed figure again if stale
+    if len(sys.argv) > 2:          # writing the list: record the timed figures again if stale
+        if char_minutes(sys.argv[1]) is None:
+            record_char_time(sys.argv[1])
         from .flow import user
         if user.timed_minutes(sys.argv[1]) is None:
             user.measure_and_record(sys.argv[1])
