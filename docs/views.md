@@ -52,6 +52,14 @@ drain regions are 0.265 um long where the kit's are 0.26, so an inverter's
 diffusion area is 2-4% larger.  The clock pins of the domino cells are also
 listed in the LEF: HS OR4 x1 has CLK 0.063 and CLKD 0.126, and D1 OR16 x8 has CLK 0.5295.
 
+In the routed block (`make flow`), OpenROAD's `check_antennas` now has areas for every
+pin of ours to work with.  It found 0 net and 0 pin violations.  Over the 144 nets
+its verbose report lists, the highest ratio is 31% of its limit (side area 124 of 400,
+on a CLKD net at an HS OR8 x1).  The library has no diode cell.  Because of that,
+ORFS's post-route `repair_antennas` prints `[WARNING GRT-0246] No diode with LEF
+class CORE ANTENNACELL found`.  `SKIP_ANTENNA_REPAIR` in flow/platform/config.mk skips
+only the repair at global routing.
+
 ## Verilog models
 
 `build/lib/idlekeeper.v`, and per cell `build/cells/<cell>/<cell>.v`.  The
