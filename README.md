@@ -24,8 +24,8 @@ runs, all at once (`JOBS=$(nproc)` by default).
 | `idlekeeper/template/` | the 16-track row: every number of the template ([docs/template.md](docs/template.md)) |
 | `idlekeeper/cells/` | hand-written topologies (the LVS reference), sizing, the catalog of families |
 | `idlekeeper/layout/` | devices, stages and cells drawn into the template |
-| `idlekeeper/views/` | CDL, LEF, Verilog (with specify), datasheet, PNG pictures |
-| `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR and LEF checks; test arrays |
+| `idlekeeper/views/` | CDL, LEF (with antenna areas), Verilog (with specify), datasheet, PNG pictures |
+| `idlekeeper/verify/` | Magic, KLayout, netgen, ngspice, iverilog drivers; XOR, LEF (pins, antenna) and Verilog (yosys, iverilog) checks; test arrays |
 | `idlekeeper/characterize/` | ngspice benches, Liberty writer/reader, clock-cost table, datasheets, OR8 chain |
 | `idlekeeper/flow/`, `flow/` | OpenROAD-flow-scripts platform for our SITE, the block that uses every cell, its checks ([flow/README.md](flow/README.md)) |
 | `idlekeeper/stages.py`, `procs.py` | stage verdicts (build -> signoff -> characterize -> flow -> release), the out-folder lock; tool processes in their own groups, the watchdog, SIGINT/SIGTERM |
