@@ -228,8 +228,8 @@ def domino_point(p):
             tx = ta + rd + w                # X has settled: HS's CLKD may rise
         if clkd:
             clkd.edge(tx, 1)
+        p.settled("x", tx, 1)               # X risen before CLKD rises (its edge kicks X through N1)
         tfa = tx + 0.1
-        p.settled("x", tfa, 1)
         for q in (a, *side):
             p.src[q].edge(tfa, 0)
         tcf = tfa + 0.1
@@ -252,8 +252,8 @@ def domino_point(p):
             p.delay("clkfall_fall" + s, "in_CLK", "FALL", "x", "FALL", tcf)
             p.transition("clkfall_ftran" + s, "x", "FALL", tcf)
             p.energy("clkfall_energy" + s, tcf, settled + 0.15)
+        p.settled("x", settled, 0)          # X fallen before CLKD falls
         tcr = settled + 0.3                 # the node recharged: the next CLK rise
-        p.settled("x", tcr, 0)
     p.t = tcr
 
 

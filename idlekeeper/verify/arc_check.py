@@ -71,24 +71,27 @@ def catch_rate(arc_list, point):
     return 0.0
 
 
-def _settle(b, load_pf):
-    """ns for an output to settle into load_pf (generous: 30 ns/pF per drive unit)."""
-    return 0.5 + 30.0 * load_pf / max(1, b.drive)
+def _settle(b, load_pf, expect=0.0):
+    """ns for an output to settle into load_pf: 30 ns/pF per drive unit, and at
+    least twice the table's delay + transition of the point (`expect`)."""
+    return 0.5 + max(30.0 * load_pf / max(1, b.drive), 2 * expect)
 
 
-def _point(b, pex, corner, arc, slew_ns, load_pf, k, side):
+def _point(b, pex, corner, arc, slew_ns, load_pf, k, side, expect):
     """Netlist lines of one point (nodes suffixed _k), its two measurements and
-    the time it needs (ns).  Static arcs: `side` holds the other inputs."""
+    the time it needs (ns).  Static arcs: `side` holds the other inputs.
+    expect: the table's delay + transition there (ns), to size the waits."""
     _, _, vdd = CORNERS[corner]
     rel, ttype, edge = arc[0], arc[1], arc[2]
     ramp = slew_ns / 0.6
-    w = _settle(b, load_pf)
+    w = _settle(b, load_pf, expect)
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     y = f"y_{k}"
     src, nodes = {}, {p: "0" for p in b.inputs}
     if b.kind == "domino":
         nodes.update({p: f"n_{p}_{k}" for p in b.inputs})
         footless = b.family.name != "D1"
+        clkd_fall = ""
         if rel not in b.clocks:               # data arc: evaluate after a precharge
             src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd})"
             src[rel] = f"PWL(0 0 1.1n 0 {1.1 + ramp:.4f}n {vdd})"
@@ -96,14 +99,17 @@ def _point(b, pex, corner, arc, slew_ns, load_pf, k, side):
                 src[p] = f"{vdd}"
             trig = f"v(n_{rel}_{k}) VAL={h} RISE=1"
             t_x = 1.1 + ramp + w
+            t_end = t_x + 0.5
         elif ttype == "falling_edge":         # precharge arc: X high and settled, then CLK falls
-            t_f = 1.5 + w
+            t_f = 1.5 + 2 * _settle(b, load_pf)
             src["CLK"] = f"PWL(0 0 1n 0 1.03n {vdd} {t_f:.4f}n {vdd} {t_f + ramp:.4f}n 0)"
             for p in (b.data_inputs[0], *b.side_inputs(b.data_inputs[0])):   # low again before CLK falls
                 src[p] = f"PWL(0 0 1.1n 0 1.13n {vdd} {t_f - 0.2:.4f}n {vdd} {t_f - 0.17:.4f}n 0)"
             trig = f"v(n_CLK_{k}) VAL={h} FALL=1"
             t_x = 1.4
-            w = w + ramp
+            t_d = t_f + ramp + w              # CLKD falls once X has fallen
+            clkd_fall = f" {t_d:.4f}n {vdd} {t_d + 0.03:.4f}n 0"
+            t_end = t_d + 0.5
         else:                                 # rising_edge: an input high when CLK rises
             src["CLK"] = f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})"
             t_in = 1 + ramp / 2 - 0.015 if footless else 0.5   # footless: crossing 50% with CLK
@@ -112,31 +118,33 @@ def _point(b, pex, corner, arc, slew_ns, load_pf, k, side):
                 src[p] = f"{vdd}"
             trig = f"v(n_CLK_{k}) VAL={h} RISE=1"
             t_x = 1 + ramp + w
-        if "CLKD" in b.clocks:                # HS: CLKD rises once X has settled (and falls once X has fallen)
-            fall = ""
-            if ttype == "falling_edge":
-                t_d = t_f + ramp + _settle(b, load_pf)
-                fall = f" {t_d:.4f}n {vdd} {t_d + 0.03:.4f}n 0"
-            src["CLKD"] = f"PWL(0 0 {t_x:.4f}n 0 {t_x + 0.03:.4f}n {vdd}{fall})"
+            t_end = t_x + 0.5
+        if "CLKD" in b.clocks:                # HS: CLKD rises once X has settled
+            src["CLKD"] = f"PWL(0 0 {t_x:.4f}n 0 {t_x + 0.03:.4f}n {vdd}{clkd_fall})"
         for p in b.inputs:                    # every other input held low, never left floating
             src.setdefault(p, "0")
-        t_end = t_x + w + 0.5
     else:
+        # as a cell in use: from all inputs low, the side inputs take their values,
+        # the input rises, then falls; the measured edge is one of the two (the
+        # state an internal node keeps between them is the toggling one)
         a = rel
         nodes.update({p: f"n_{p}_{k}" for p in side})
-        src.update({p: f"{vdd if v else 0}" for p, v in side.items()})
+        src.update({p: f"PWL(0 0 0.1n 0 0.13n {vdd})" if v else "0" for p, v in side.items()})
         nodes[a] = f"n_in_{k}"
         in_rises = (edge == "rise") == (arc[7] == "positive_unate")
-        src[a] = (f"PWL(0 0 1n 0 {1 + ramp:.4f}n {vdd})" if in_rises else f"PWL(0 {vdd} 1n {vdd} {1 + ramp:.4f}n 0)")
+        t1 = 0.13 + w
+        t2 = t1 + ramp + w
+        src[a] = f"PWL(0 0 {t1:.4f}n 0 {t1 + ramp:.4f}n {vdd} {t2:.4f}n {vdd} {t2 + ramp:.4f}n 0)"
         trig = f"v(n_in_{k}) VAL={h} {'RISE' if in_rises else 'FALL'}=1"
-        t_end = 1 + ramp + w
+        t_end = t2 + ramp + w
     nodes[b.outputs[0]] = y
     e = "RISE" if edge == "rise" else "FALL"
     a, z = (lo, hi) if edge == "rise" else (hi, lo)
     lines = [simulate._instance(b, pex, f"dut{k}", nodes), f"CY{k} {y} 0 {load_pf}p"]
     lines += [f"V{p}_{k} {nodes[p]} 0 {w_}" for p, w_ in src.items()]
-    meas = [f"meas tran ik_{b.layout.name}__delay__{k} TRIG {trig} TARG v({y}) VAL={h} {e}=1",
-            f"meas tran ik_{b.layout.name}__tran__{k} TRIG v({y}) VAL={a} {e}=1 TARG v({y}) VAL={z} {e}=1"]
+    td = "" if b.kind == "domino" else f" TD={(t1 if in_rises else t2) - 0.01:.4f}n"   # after the side inputs' edges
+    meas = [f"meas tran ik_{b.layout.name}__delay__{k} TRIG {trig}{td} TARG v({y}) VAL={h}{td} {e}=1",
+            f"meas tran ik_{b.layout.name}__tran__{k} TRIG v({y}) VAL={a}{td} {e}=1 TARG v({y}) VAL={z}{td} {e}=1"]
     return lines, meas, t_end
 
 
@@ -149,13 +157,13 @@ def sides(b, arc):
 
 
 def _deck(b, pex, corner, points):
-    """points: [(arc, slew ns, load pF, side)], each on its own copy of the cell."""
+    """points: [(arc, slew ns, load pF, side, expected delay + transition)], each on its own copy of the cell."""
     model, temp, vdd = CORNERS[corner]
     lines = [f"* arc check {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}",
              f"VDD vdd 0 {vdd}", f'.include "{pex}"']
     meas, t_end = [], 0
-    for k, (arc, slew, load, side) in enumerate(points):
-        ln, ms, t = _point(b, pex, corner, arc, slew, load, k, side)
+    for k, (arc, slew, load, side, expect) in enumerate(points):
+        ln, ms, t = _point(b, pex, corner, arc, slew, load, k, side, expect)
         lines += ln
         meas += ms
         t_end = max(t_end, t)
@@ -180,8 +188,10 @@ def check(b, lib_text, pex, corner, workdir, seed, points=None):
     picked = points if points is not None else sample(arc_list, seed, b.layout.name, corner)
     todo, owner = [], []
     for n, (a, i, j) in enumerate(picked):
-        for side in sides(b, arc_list[a]):
-            todo.append((arc_list[a], arc_list[a][3][i], arc_list[a][4][j], side))
+        arc = arc_list[a]
+        expect = arc[5][i][j] + (arc[6][i][j] if arc[6] else 0)
+        for side in sides(b, arc):
+            todo.append((arc, arc[3][i], arc[4][j], side, expect))
             owner.append(n)
     os.makedirs(workdir, exist_ok=True)
     got = simulate.ngspice(_deck(b, pex, corner, todo), os.path.join(workdir, f"arc_{b.layout.name}_{corner}.sp"), workdir)

@@ -78,20 +78,24 @@ def _interp(xs, ys, x):
             return ys[k - 1] + (x - xs[k - 1]) / (xs[k] - xs[k - 1]) * (ys[k] - ys[k - 1])
 
 
-SLEW_RESOLUTION = (0.01, 0.001)   # relative, ns: a 1 ps step simulation moves our 2-10 ps step values this much
+SLEW_DIP = (0.10, 0.001)   # relative, ns: the largest fall with input slew a domino data table may show
 
 
 def monotonic(text):
-    """Every delay and transition table non-decreasing in load.  The data arcs
-    (related pin not a clock): transition tables, and a domino cell's delay
-    tables, non-decreasing in input slew to within SLEW_RESOLUTION (where the
-    output no longer depends on the input slew the table is flat) and
-    positive.  Not held to slew monotonicity: static delay tables (past some
-    input slew the output crosses 50% before the input does, as in the kit's
-    own tables) and the CLK arcs of domino cells (a slower CLK fall makes X
-    fall a little faster: the precharge starts before CLK reaches 50%)
+    """Every delay and transition table non-decreasing in load and every
+    transition positive.  The domino cells' data arcs (related pin not a
+    clock), delay and transition: positive and falling with a slower input by
+    no more than SLEW_DIP (flat tables carry the simulation's noise; an AND-OR
+    input whose stack partner is already on falls 6% at ff_100C_1v95 at the
+    pins' 0.1225 ns limit, where the pull-down starts near its threshold; the
+    old bench's artifacts were 37%).  Not held to slew monotonicity: static
+    cells (past some slew the output crosses 50% before the input does, and an
+    input with two paths (XOR2) or a stack partner shapes the output edge: XOR2
+    x1's rise transition falls 11% from 0.053 to 0.28 ns; the kit's own tables do
+    the same) and the CLK arcs of domino cells (a slower CLK fall makes X fall a
+    little faster: the precharge starts before CLK reaches 50%)
     (docs/characterization.md)."""
-    rel_tol, abs_tol = SLEW_RESOLUTION
+    rel_tol, abs_tol = SLEW_DIP
     bad = []
     for n, c in _cells(parse(text)).items():
         pins = {p.args[0]: p for p in c.find("pin")}
@@ -106,7 +110,9 @@ def monotonic(text):
                     where = f"{n} {t.attrs['related_pin']}->{p.args[0]} {t.attrs['timing_type']} {g.kind}"
                     if any(r[j + 1] < r[j] for r in v for j in range(len(r) - 1)):
                         bad.append(f"{where}: falls with load")
-                    if data and (g.kind in TRANSITION or domino):
+                    if g.kind in TRANSITION and any(x <= 0 for r in v for x in r):
+                        bad.append(f"{where}: not positive")
+                    if data and domino:
                         if any(v[i + 1][j] < v[i][j] * (1 - rel_tol) - abs_tol for i in range(len(v) - 1) for j in range(len(v[0]))):
                             bad.append(f"{where}: falls with input slew")
                         if any(x <= 0 for r in v for x in r):

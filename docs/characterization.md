@@ -140,15 +140,17 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   `max_capacitance` and `max_transition` on outputs.
 - coverage: 7 x 7 tables, index_1 from 0.01 ns to the related pin's
   `max_transition`; `max_capacitance` where the transition reaches 1.5 ns.
-- monotonic: every delay and transition table non-decreasing in load; the data arcs'
-  transition tables and the domino cells' data-arc delay tables non-decreasing in
-  input slew to within 1% + 1 ps (where X no longer depends on the input slew the
-  table is flat, and a 1 ps step simulation moves our values that much) and positive.
-  Static delay tables are not held to slew monotonicity: past some slew the output
-  crosses 50% before the input does, as in the kit's (at ff_n40C_1v95, 457 of the
-  kit's 1343 cell_fall tables have negative values); nor are the CLK arcs of domino
-  cells (a slower CLK fall makes X fall a little faster: the precharge starts before
-  CLK reaches 50%).
+- monotonic: every delay and transition table non-decreasing in load, every
+  transition positive; the domino cells' data arcs positive and falling with a slower
+  input by no more than 10% + 1 ps (flat tables carry the simulation's noise; HS AO21
+  B1, whose stack is one device, falls 6% at ff_100C_1v95 near the 0.1225 ns limit;
+  the old bench's artifacts were 37%).  Static cells are not held to slew
+  monotonicity: past some slew the output crosses 50% before the input does, as in the
+  kit's (at ff_n40C_1v95, 457 of the kit's 1343 cell_fall tables have negative
+  values), and an input with two paths or a stack partner shapes the output edge
+  (XOR2 x1's rise transition falls 11% from 0.053 to 0.28 ns); nor are the CLK arcs of
+  domino cells (a slower CLK fall makes X fall a little faster: the precharge starts
+  before CLK reaches 50%).
 - energy, leakage: above.
 
 ## Re-simulation of sampled points (`verify/arc_check.py`)
@@ -158,8 +160,12 @@ from each third of the tables (index position (i/(n1-1) + j/(n2-1))/2: small sle
 and load, middle, large), drawn with a seed that is printed (`IK_ARC_SEED=<n>`
 repeats a run); each point checks the delay table and the transition table of its
 edge with a bench of its own (literal single-shot stimulus at 1 ps output steps and
-3 ps largest step; a static arc under each of its side assignments, the slowest
-compared) within 10%.  A +30% change at one point is caught by a run with
+3 ps largest step, waits sized from the table's values; a static arc under each of
+its side assignments, the slowest compared, with the input toggled once before the
+measured edge as in use) within 10%.  A static cell's stack node keeps the level its
+last toggle left (a PMOS passes a weak low): after a long idle it has leaked to the
+rail and the first edge is slower (AOI21 x1 A1 -> Y rise at ss: 119 ps against the
+table's 107 ps); the tables are of a toggling cell.  A +30% change at one point is caught by a run with
 probability 1/|its stratum| (`arc_check.catch_rate`; tests check the sampler's rate
 over 4000 seeds and that a sampled point changed by 30% fails at three corners, in a
 delay and in a transition table); a whole table or row changed is caught every run.
