@@ -37,9 +37,17 @@ export MACRO_PLACE_HALO ?= 40 40
 
 # ---- place
 export PLACE_DENSITY ?= 0.60
+# one free site each side of a cell: our cells carry full-height met1 (output and
+# input pin strips, the domino cells' vertical met1), and abutted neighbours left
+# detailed route ~230 met1 spacing/short violations to clear at the start (a
+# 100-instance block: 45 min of DRT once, 76 violations and 9 min with the padding)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
 
-# ---- CTS: our buffers only
+# ---- CTS: our buffers only, and no dummy loads (unconnected INVs whose output
+# pins the router then has to avoid; ORFS's own arguments otherwise)
 export CTS_BUF_LIST ?= ik_clkbuf_2 ik_clkbuf_4 ik_clkbuf_8 ik_clkbuf_16
+export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list {$(CTS_BUF_LIST)}
 
 # ---- route
 export MIN_ROUTING_LAYER ?= met1

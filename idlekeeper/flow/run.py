@@ -149,9 +149,12 @@ def library_record(out, pkg, v):
     """What the run used from the library: the build verdict and file digests."""
     from .. import stages
     f = pkg["files"]
-    used = [f["lef"], f["cdl"], f["verilog"], f["gds"], *pkg["liberty"].values()]
+    used = [f["lef"], f["cdl"], f["verilog"], f["gds"], *pkg["liberty"].values(),
+            *[os.path.join(f["platform"], n) for n in sorted(os.listdir(f["platform"]))]]
+    src = os.path.join(orfs.FLOW_SRC, "design")
     return {"build_verdict": stages.digest_file(stages.path(out, "build")), "cells": v["checked"]["cells"],
-            "liberty_source": pkg["liberty_source"], "digests": stages.digests(out, used)}
+            "liberty_source": pkg["liberty_source"], "digests": stages.digests(out, used),
+            "design_config": {n: stages.digest_file(os.path.join(src, n)) for n in sorted(os.listdir(src))}}
 
 
 def flow(d, out, rundir, nickname=None, lib=None, extra=None):

@@ -67,7 +67,8 @@ def _current(out, rep):
         p = os.path.join(out, rel)
         if not os.path.isfile(p) or stages.digest_file(p) != want:
             return False
-    return True
+    src = os.path.join(REPO, "flow", "design")        # the flow's design config as it is now
+    return lib.get("design_config") == {n: stages.digest_file(os.path.join(src, n)) for n in sorted(os.listdir(src))}
 
 
 def timed_block(out, rerun=False):
@@ -76,7 +77,9 @@ def timed_block(out, rerun=False):
     that way on the library now in `out`."""
     import sys
     from .. import procs
+    from . import library
     path = os.path.join(timed_run_dir(out), "report.json")
+    library.package(out)                       # the platform copy as the repo has it now
     if not rerun and os.path.isfile(path):
         with open(path) as f:
             rep = json.load(f)
