@@ -55,8 +55,9 @@ own characterized Liberty.  It writes `build/flow/report.json` and `build/verdic
   margin of 20 sites and 2 rows to the die;
 - runs ORFS to GDS (`flow/design/config.mk`): the netlist is placed and routed as
   written (dont_touch on every instance and signal net: no resizing, buffering or
-  cloning of the cells under test); CTS builds the clock tree from our CLKBUFs and
-  leaves DLYCLK outputs alone (`release_clock_sinks.tcl`);
+  cloning of the cells under test), with one free site each side of a cell (our
+  cells' full-height met1 pins and obstructions); CTS builds the clock tree from our
+  CLKBUFs, without dummy loads, and leaves DLYCLK outputs alone (`release_clock_sinks.tcl`);
 - runs every check below on the routed block.
 
 ## Checks (report.json)
