@@ -56,6 +56,9 @@ def test_make_lib_leaves_a_library(lib_out):
     assert set(library.HD_COPIES.values()) | set(os.listdir(os.path.join(ROOT, "flow", "platform"))) == set(plat)
     readme = open(f["readme"]).read()
     assert "Liberty:" in readme and all(os.path.basename(p) in readme for p in libs.values())
+    before = {p: os.stat(p).st_mtime_ns for p in (f["gds"], f["readme"], os.path.join(f["platform"], "config.mk"))}
+    library.package(lib_out)                       # again: nothing rewritten, same bytes
+    assert {p: os.stat(p).st_mtime_ns for p in before} == before
 
 
 def test_no_kit_file_in_the_repo():
