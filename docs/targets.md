@@ -17,7 +17,7 @@ Targets set in the issues that the project has not met, with the value measured 
 | 8 | the same, HS evaluate delay / kit composite worst edge | <= 0.3 x | 0.619 x | docs/or8_chain.md, the larger of tt and ss; R+C extraction |
 | 9 | internal energy of INV/BUF/CLKBUF / kit same drive at the kit's mid table point | - | not measured | not measured yet (target 1.5; the Liberty still counts the load energy) |
 | 9 | characterization at six corners within the 60 min 2-core CI budget | - | not measured | not measured yet (three corners characterized) |
-| 11 | a user's 100-instance block from Verilog to signed-off GDS on 2 cores, zero hand steps after `make lib` | <= 5 min | 51.49 min | tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py) |
+| 11 | a user's 100-instance block from Verilog to signed-off GDS on 2 cores, zero hand steps after `make lib` | <= 5 min | 10.37 min | tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py) |
 | 12 | VCD OR64 energy per cycle / HS OR64 tree at the same delay | - | not measured | not measured yet (target 0.65; no VCD cell yet) |
 | 12 | VCD OR64 noise margin / HS OR64 tree | - | not measured | not measured yet (target >= 2; no VCD cell yet) |
 | 12 | CK OR64: NM >= HS OR64's at <= 0.9x its delay | - | not measured | not measured yet (no CK cell yet) |

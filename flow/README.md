@@ -120,32 +120,34 @@ unchanged in kind and stricter than before (every corner, hold too); the damaged
 in the tests (a third of the period, a 0.6 ns clock, a 1.5 ns hold requirement on q)
 fail it.
 
-## Measured (this machine, shared: load average ~25 on 8 cores during the runs)
+## Measured (this machine, shared with three other developers: load average 15-25 on 8 cores)
 
-`ik_rf16x8_read` through `idlekeeper flow` under `taskset -c 0,1` (the issue-11
-figure, `idlekeeper/targets.py`): every check passed (antenna not run: no antenna
-data in the LEF), worst setup slack +0.63 ns (ss 100 C), +1.01 (tt), +1.18 (ff),
-worst hold slack +0.51 ns; **51.5 min** wall (ORFS 49.9 min, of which detailed
-route 45.4 min, checks 1.6 min); DRT's CPU time alone was 23 min, so the 5 min
-target is not met on two cores even without the load: it is on docs/targets.md.
-The figure is kept in `flow/user_block_timing.json` (written by `make docs/targets.md`
-when the block, the flow sources or the LEF changed since; read back by targets.py).
-DRT starts with ~230 met1 spacing/short violations and spends its time on a few
-stubborn ones at our cells' full-height met1 pins and obstructions (output X strips,
-the static cells' input strips, the domino cells' vertical met1), and once at a
-CTS dummy load's unconnected output pin.
+`ik_rf16x8_read` through `idlekeeper flow` under `taskset` on two cores (the issue-11
+figure, `idlekeeper/targets.py`, kept in `flow/user_block_timing.json`, written by
+`make docs/targets.md` when the block, the flow sources or the LEF changed since):
+every check passed (antenna not run: no antenna data in the LEF), worst setup slack
++0.66 ns (ss 100 C), +1.03 (tt), +1.19 (ff), worst hold slack +0.51 ns, CLKD ahead of
+its need by 0.36 ns or more; **10.4 min** wall (ORFS 9.1 min, of which detailed route
+7.9 min; checks 1.3 min).  ORFS used 373 s of CPU, so the 5 min target is not met on
+two cores even on a quiet machine: it is on docs/targets.md.
+
+Detailed route is most of it, on our cells' full-height met1 (output and input pin
+strips, the domino cells' vertical met1).  With abutted cells and CTS dummy loads
+the same block started DRT with ~230 met1 spacing/short violations and once took 45
+min of DRT (51.5 min in all); one free site each side of a cell and no dummy loads
+(platform config) start it at 76 and the figure above is with them.
 
 `ik_tagcmp` through the same flow (the flow stage's design; here on the committed
-Liberty, this build having no sign-off): every check passed, worst setup slack
-+0.63 ns (ss), +1.35 (tt), +1.69 (ff), worst hold slack +1.14 ns; CLKD leads the
-need by at least 0.17 ns at all 18 HS cells; 58 min wall on three cores under the
-same load (detailed route 48 min).
+Liberty, this build having no sign-off), before the padding: every check passed,
+worst setup slack +0.63 ns (ss), +1.35 (tt), +1.69 (ff), worst hold slack +1.14 ns;
+CLKD ahead of its need by 0.17 ns or more at all 18 HS cells; 58 min wall on three
+cores (detailed route 48 min).
 
 With antenna data derived from the CDL (gate area W*L per input, 0.29 um per um of
-drain width per output; `tests/test_user_flow.py`), `check_antennas` flags two
-nets of that block, long met3 wires from input ports `d[84]`, `d[100]` to one x1
-AO22 input (side-area ratio 435 > 400): the library has no antenna diode cell yet
-(`SKIP_ANTENNA_REPAIR=1` in the platform).
+drain width per output; `tests/test_user_flow.py`), `check_antennas` flags three
+nets of the register-file block, long met3 wires from input ports (`d[47]`, `d[63]`,
+`d[99]`) to one x1 AO22 input (side-area ratio above 400): the library has no
+antenna diode cell yet (`SKIP_ANTENNA_REPAIR=1` in the platform).
 
 ## Files
 
