@@ -138,10 +138,12 @@ min of DRT (51.5 min in all); one free site each side of a cell and no dummy loa
 (platform config) start it at 76 and the figure above is with them.
 
 `ik_tagcmp` through the same flow (the flow stage's design; here on the committed
-Liberty, this build having no sign-off), before the padding: every check passed,
-worst setup slack +0.63 ns (ss), +1.35 (tt), +1.69 (ff), worst hold slack +1.14 ns;
-CLKD ahead of its need by 0.17 ns or more at all 18 HS cells; 58 min wall on three
-cores (detailed route 48 min).
+Liberty, this build having no sign-off), with the padding: every check passed,
+worst setup slack +0.58 ns (ss), +1.31 (tt), +1.66 (ff), worst hold slack +1.15 ns;
+CLKD ahead of its need by 0.19 ns or more at all 18 HS cells; 35 min wall on three
+cores (detailed route 31 min, most of it on one stubborn short at the A pin of a CTS
+`ik_clkbuf_16`, a met1 pin between two full-height met1 obstructions; 58 min before
+the padding).
 
 With antenna data derived from the CDL (gate area W*L per input, 0.29 um per um of
 drain width per output; `tests/test_user_flow.py`), `check_antennas` flags three
