@@ -10,8 +10,8 @@ make lib                                                    # cells, views and t
 # results: build/blocks/my_block/report.json ("ok", "failed", "not_run"), 6_final.gds under orfs/results
 ```
 
-Bad input (a missing file, an unknown top, a cell that is not ours, a pin a cell does not
-have, a utilisation outside 0.05..0.80, an aspect outside 0.2..5, an SDC OpenSTA cannot
+Bad input (a missing file, an unknown top, a cell that is not ours or that the Liberty does
+not time, a pin a cell does not have, a utilisation outside 0.05..0.80, an aspect outside 0.2..5, an SDC OpenSTA cannot
 read or without a `create_clock` on a port, a clock port that is not an input or not
 clocked, a missing testbench) is one line `idlekeeper: error: <parameter>: ...`, exit
 2, with nothing written.  Exit 1: the flow or a check failed (see `failed`).
@@ -38,7 +38,8 @@ LEF, CDL, Verilog and cell GDS it uses are the checked ones), and it re-packages
 library folder at start (a file is rewritten only when it changes), taking the
 Liberty the characterize stage wrote only when that verdict passed on it, else the
 committed `lib/*.lib`.  Its report records what it used: the build verdict's digest,
-the digests of the LEF, GDS, CDL, Verilog and every Liberty, and `liberty.source`
+the digests of the LEF, GDS, CDL, Verilog, every Liberty, the platform folder and the
+design config, and `liberty.source`
 (`characterized` or `committed`).  Its verdict (`report.json` `ok`) is about those files.
 
 The **flow stage** (`python -m idlekeeper.flow run --out build`, `make flow`) is the
@@ -48,7 +49,7 @@ own characterized Liberty.  It writes `build/flow/report.json` and `build/verdic
 
 ## What the flow does
 
-- checks every input (`flow/design.py`; OpenSTA reads the netlist and SDC);
+- checks every input (`idlekeeper/flow/design.py`; OpenSTA reads the netlist and SDC);
 - floorplans on our grid: core = the netlist's cell area / utilisation, width
   and height at the aspect, rounded up to whole sites (0.46 um) and rows (5.44 um,
   site `ik16site`), at least 30 um each way (one met4 and one met5 PDN strap), a
