@@ -12,7 +12,7 @@ Modelling (docs/characterization.md):
       rises with an input already high).
     Ai vs CLK: setup_falling (X at 90% VDD before CLK falls below 90% VDD);
       footless cells also hold_rising (the node starts falling only after CLK
-      is above 90% VDD, so the precharge device is off); HS also
+      is above 70% VDD, so the precharge device is off); HS also
       setup_rising against CLKD (X at 90% before CLKD reaches 10%).
   Internal energy: the supply energy of the edge's window minus C_L VDD^2 / 2
     (the energy STA adds as switching power for each edge of the output net):
@@ -27,6 +27,8 @@ from .bench import DATA_MAX_SLEW, DATA_SLEWS, LOADS, SETUP_LOAD, SLEWS, loads
 MAX_TRANSITION = 1.5      # ns, every pin (domino data pins: DATA_MAX_SLEW)
 CAP_LIMIT_SLEW = 0.122474  # ns: the input slew at which max_capacitance is read (an index point of every table)
 CLK_RAMP_90_50 = 0.4 / 0.6   # slew -> time a ramp takes from 90% (10%) to 50%
+CLK_RAMP_50_70 = 0.2 / 0.6   # slew -> time a ramp takes from 50% to 70%: above 70% VDD the hvt
+                             # precharge PMOS is off (threshold, 100 nA W/L, at |Vgs| 0.77 V at tt)
 
 HEADER = """library ({name}) {{
   technology (cmos);
@@ -266,9 +268,9 @@ def domino_cell(b, m, vdd, L):
         dyn90 = [m[f"{src}_dyn90_{i}_{SETUP_LOAD}"] for i in range(len(DATA_SLEWS))]
         checks = [_constraint("CLK", "setup_falling",
                               [[x + CLK_RAMP_90_50 * s * 1e-9 for x in x90] for s in SLEWS])]
-        if footless:
+        if footless and any(st[0] == a for st in b.stacks):   # next to the node: a lower stack input may be high in precharge
             checks.append(_constraint("CLK", "hold_rising",
-                                      [[CLK_RAMP_90_50 * s * 1e-9 - d for d in dyn90] for s in SLEWS]))
+                                      [[CLK_RAMP_50_70 * s * 1e-9 - d for d in dyn90] for s in SLEWS]))
         if "CLKD" in b.clocks:
             checks.append(_constraint("CLKD", "setup_rising",
                                       [[x + CLK_RAMP_90_50 * s * 1e-9 for x in x90] for s in SLEWS]))

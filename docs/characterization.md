@@ -112,15 +112,20 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   - `setup_falling` against CLK: X must reach 90% VDD before CLK falls below 90%
     VDD (the precharge PMOS turns on): A 50% -> X 90% (measured at load index 2,
     about FO4) plus the CLK ramp's 90% -> 50% time (0.4 x slew / 0.6).
-  - `hold_rising` against CLK, footless cells (CD, HS, HS AO): the input may rise
-    only so late that the node starts to fall (A 50% -> node 90%, measured) after
-    CLK is above 90% VDD, when the precharge device is off: the CLK ramp's 50% -> 90%
-    time less that delay.  An input rising in precharge because of clock skew (its
-    driver clocked earlier than this cell) or an early input delay is a hold
+  - `hold_rising` against CLK, footless cells (CD, HS, HS AO: on an AND-OR the
+    input next to the node, A1/B1; a lower stack input may be high in precharge
+    while the one above it is low): the input may rise only so late that the node
+    starts to fall (A 50% -> node 90%, measured) after CLK is above 70% VDD, when
+    the hvt precharge PMOS is off (its threshold, 100 nA x W/L, is at |Vgs| = 0.77 V
+    at tt; at 70% of 1.8 V it sees 0.54 V): the CLK ramp's 50% -> 70% time
+    (0.2 x slew / 0.6) less that delay.  An input rising in precharge because of clock
+    skew (its driver clocked earlier than this cell) or an early input delay is a hold
     violation (a test: 0.2 ns before CLK fails, 0.1 ns after passes).  An input
     launched by CLK's rising edge that arrives in the following precharge is caught
     by `setup_falling` (its capture edge is that CLK fall).  D1 has no hold check: its
-    foot is off in precharge.
+    foot is off in precharge.  A block's inputs from cells on the same clock tree are
+    constrained from a leaf of the tree (`set_input_delay -reference_pin`,
+    tests/cases/rf16x8), not from the clock port.
   - `setup_rising` against CLKD, HS: X must reach 90% VDD before CLKD reaches 10%
     (N1 turns on and the keeper gate follows X): A 50% -> X 90% plus CLKD's 10% ->
     50% ramp time.  A test: CLKD 0.15 ns after the input fails, 0.45 ns passes.
