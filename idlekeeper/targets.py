@@ -134,7 +134,7 @@ def char_minutes(out):
 
 
 def measure_user_block(out):
-    """Minutes of tests/cases/rf16x8 (100 instances) through `idlekeeper flow`
+    """Minutes of tests/cases/rf16x8 (228 instances: 100 plus a BUF on each data input) through `idlekeeper flow`
     under taskset on two cores, Verilog to signed-off GDS (flow/user.py): the
     record `make docs/targets.md` wrote, while it was measured on the block, flow
     sources and LEF here now and the block signed off; else not measured."""
@@ -164,7 +164,7 @@ TARGETS = [
            "docs/characterization_time.json (the characterize stage's char/timing.json): process seconds / 2"),
     Target("user_block_5_min", 11, "a user's 100-instance block from Verilog to signed-off GDS on 2 cores, "
            "zero hand steps after `make lib`", 5.0, "min",
-           "tests/cases/rf16x8 (100 instances) through `idlekeeper flow` under `taskset` on 2 cores, "
+           "tests/cases/rf16x8 (228 instances: 100 plus a BUF on each data input) through `idlekeeper flow` under `taskset` on 2 cores, "
            "wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py)"),
     Target("vcd_or64_energy", 12, "VCD OR64 energy per cycle / HS OR64 tree at the same delay", None, "x",
            "not measured yet (target 0.65; no VCD cell yet)"),

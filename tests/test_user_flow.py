@@ -176,7 +176,7 @@ def test_user_block_signs_off(rf):
     assert rf["flow"]["rc"] == 0 and rf["ok"], rf["failed"]
     for k in ("drt", "rails", "rows", "cells", "gds", "magic_drc", "kit_drc", "lvs", "sta", "clkd_order", "simulation"):
         assert rf[k]["ok"] is True, k
-    assert rf["block"]["instances"]["netlist"] == 100 and rf["cells"]["instances_missing"] == []
+    assert rf["block"]["instances"]["netlist"] == 228 and rf["cells"]["instances_missing"] == []
     assert rf["simulation"]["vectors"] == 200
     assert len(rf["clkd_order"]["instances"]) == 64
     assert rf["flow"]["cores"] == user.TIMED_CORES

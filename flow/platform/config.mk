@@ -54,10 +54,9 @@ export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
-# no antenna diode cell in the library: global routing repairs antenna violations
-# with jumpers (a long wire lifted to a higher layer near the gate) alone
-export SKIP_ANTENNA_REPAIR ?= 0
-export MAX_REPAIR_ANTENNAS_ITER_GRT ?= 5
+# no antenna diode cell in the library (repair_antennas -jumper_only after global
+# routing did not clear a met3 violation: flow/README.md); the check is the sign-off
+export SKIP_ANTENNA_REPAIR ?= 1
 
 # ---- GDS merge (KLayout tech file: run-time copy of the sky130hd one)
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/idlekeeper.lyt

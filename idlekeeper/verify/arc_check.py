@@ -31,13 +31,15 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 def arcs(lib, cell):
     """[(related_pin, timing_type, edge, index_1, index_2, delays, transitions or None, timing_sense)]."""
     c = lib.find("cell", cell)[0]
+    templates = {t.args[0]: t for t in lib.find("lu_table_template")}
     out = []
     for pin in c.find("pin"):
         for t in pin.find("timing"):
             tabs = {g.kind: g for g in t.groups if g.kind in EDGE_TABLES["rise"] + EDGE_TABLES["fall"]}
             for edge, (dk, tk) in EDGE_TABLES.items():
                 if dk in tabs:
-                    i1 = [float(x) for x in tabs[dk].attrs["index_1"][0].split(",")]
+                    idx = tabs[dk].attrs.get("index_1") or templates[tabs[dk].args[0]].attrs["index_1"]
+                    i1 = [float(x) for x in idx[0].split(",")]
                     i2, vals = table(tabs[dk])
                     out.append((t.attrs["related_pin"], t.attrs["timing_type"], edge, i1, i2, vals,
                                 table(tabs[tk])[1] if tk in tabs else None, t.attrs.get("timing_sense")))

@@ -98,9 +98,13 @@ every CLKBUF, CLKD from the DLYCLKs, spare domino inputs go to TIELO, TIEHI driv
 precharge/evaluate cycles, `miss_w == (tag != K_w)`) is generated with it.
 
 **`ik_rf16x8_read`** (`tests/cases/rf16x8/`, written by hand as a user would): the
-read port of a 16 x 8 register file, 100 instances: per bit eight HS AO22 (one-hot
-domino word line on A1/B1, static data on A2/B2) and a D1 OR8, word lines in and q
-out through BUFs, four DLYCLKs (the clock tree is CTS's, from our CLKBUFs).  Its testbench runs 200 cycles.  It is
+read port of a 16 x 8 register file, 228 instances: per bit eight HS AO22 (one-hot
+domino word line on A1/B1, static data on A2/B2) and a D1 OR8, word lines and data
+in and q out through BUFs (a domino input is a 0.15 um2 gate: with the LEF's antenna
+areas, one data port's 30 um of met3 straight onto an AO22 input broke the met3
+side-area ratio, 405 against 400, and the library has no diode cell; jumpers from
+`repair_antennas -jumper_only` did not clear it; a driver's diffusion on the net
+does), four DLYCLKs (the clock tree is CTS's, from our CLKBUFs).  Its testbench runs 200 cycles.  It is
 the issue-11 figure: Verilog to signed-off GDS on two cores (`taskset`), measured by
 `idlekeeper/targets.py` (docs/targets.md lists it while above 5 min).
 
