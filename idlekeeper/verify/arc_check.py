@@ -158,7 +158,7 @@ def sides(b, arc):
     return logic.arcs(b.function[b.outputs[0]], b.inputs, arc[0])[arc[7]]
 
 
-def _deck(b, pex, corner, points):
+def _deck(b, pex, corner, points, tmax_ns):
     """points: [(arc, slew ns, load pF, side, expected delay + transition)], each on its own copy of the cell."""
     model, temp, vdd = CORNERS[corner]
     lines = [f"* arc check {b.layout.name} {corner}", f".lib {SPICE_LIB} {model}", f".temp {temp}",
@@ -169,8 +169,16 @@ def _deck(b, pex, corner, points):
         lines += ln
         meas += ms
         t_end = max(t_end, t)
-    lines += [".control", f"tran 1p {t_end:.4f}n 0 3p", *meas, "quit", ".endc", ".end"]   # 3 ps steps: a third of the characterization's
+    lines += [".control", f"tran 1p {t_end:.4f}n 0 {tmax_ns * 1000:.3g}p", *meas, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tmax(arc, i, j):
+    """Largest time step for re-simulating table point (i, j): a twentieth of
+    the point's output transition (its delay where there is none), 1-20 ps, so
+    a point's edge is resolved at least 3x finer than the characterization's."""
+    edge = arc[6][i][j] if arc[6] else arc[5][i][j]
+    return min(0.02, max(0.001, abs(edge) / 20))
 
 
 def _close(table, sim):
@@ -188,19 +196,18 @@ def check(b, lib_text, pex, corner, workdir, seed, points=None):
     is compared (the table holds the slowest)."""
     arc_list = arcs(parse(lib_text), b.layout.name)
     picked = points if points is not None else sample(arc_list, seed, b.layout.name, corner)
-    todo, owner = [], []
-    for n, (a, i, j) in enumerate(picked):
+    os.makedirs(workdir, exist_ok=True)
+    res = []
+    for n, (a, i, j) in enumerate(picked):        # one ngspice run per point: its own length and step
         arc = arc_list[a]
         expect = arc[5][i][j] + (arc[6][i][j] if arc[6] else 0)
-        for side in sides(b, arc):
-            todo.append((arc, arc[3][i], arc[4][j], side, expect))
-            owner.append(n)
-    os.makedirs(workdir, exist_ok=True)
-    got = simulate.ngspice(_deck(b, pex, corner, todo), os.path.join(workdir, f"arc_{b.layout.name}_{corner}.sp"), workdir)
-    res = []
-    for n, (a, i, j) in enumerate(picked):
-        arc = arc_list[a]
-        ms = [got.get((b.layout.name, k), {}) for k, o in enumerate(owner) if o == n]
+        todo = [(arc, arc[3][i], arc[4][j], side, expect) for side in sides(b, arc)]
+        try:
+            got = simulate.ngspice(_deck(b, pex, corner, todo, tmax(arc, i, j)),
+                                   os.path.join(workdir, f"arc_{b.layout.name}_{corner}_{n}.sp"), workdir)
+        except RuntimeError:                     # nothing measured: the point fails below
+            got = {}
+        ms = [got.get((b.layout.name, k), {}) for k in range(len(todo))]
         d = _slowest([m.get("DELAY") * 1e9 if m.get("DELAY") is not None else None for m in ms])
         t = _slowest([m.get("TRAN") * 1e9 if m.get("TRAN") is not None else None for m in ms])
         want_d, want_t = arc[5][i][j], (arc[6][i][j] if arc[6] else None)

@@ -164,8 +164,9 @@ The characterize stage re-simulates, per cell and corner, three table points, on
 from each third of the tables (index position (i/(n1-1) + j/(n2-1))/2: small slew
 and load, middle, large), drawn with a seed that is printed (`IK_ARC_SEED=<n>`
 repeats a run); each point checks the delay table and the transition table of its
-edge with a bench of its own (literal single-shot stimulus at 1 ps output steps and
-3 ps largest step, waits sized from the table's values; a static arc under each of
+edge with a bench of its own (literal single-shot stimulus, one ngspice run per point
+at 1 ps output steps and a largest step of a twentieth of the point's transition,
+1-20 ps, waits sized from the table's values; a static arc under each of
 its side assignments, the slowest compared, with the input toggled once before the
 measured edge as in use) within 10%.  A static cell's stack node keeps the level its
 last toggle left (a PMOS passes a weak low): after a long idle it has leaked to the
