@@ -120,12 +120,18 @@ period, which the routed block missed by 0.7 ns at tt and 1.4 ns at ss (arrival
 2.27 ns at ss: 1.4 ns of clock insertion, 0.9 ns of logic).  The periods are now
 chosen from those measurements with room for the slower corners being added to the
 Liberty: **ik_tagcmp 6 ns** (3 ns evaluate; 0.6 ns of slack at ss 100 C), **ik_rf16x8_read
-4 ns** (2 ns evaluate; one domino level less and no CLKBUF chain).  The check itself is
+5 ns** (2.5 ns evaluate; one domino level less and no CLKBUF chain; it was 4 ns until its
+word lines were constrained from a leaf of the clock tree, `-reference_pin`, which left
+0.03 ns at ss 100 C).  The check itself is
 unchanged in kind and stricter than before (every corner, hold too); the damaged SDCs
 in the tests (a third of the period, a 0.6 ns clock, a 1.5 ns hold requirement on q)
 fail it.
 
 ## Measured (this machine, shared with three other developers: load average 15-25 on 8 cores)
+
+(Before the data BUFs, the -reference_pin input delays and the six-corner Liberty; the
+record is stale now and the figure reads "not measured" until `make docs/targets.md`
+measures it again.)
 
 `ik_rf16x8_read` through `idlekeeper flow` under `taskset` on two cores (the issue-11
 figure, `idlekeeper/targets.py`, kept in `flow/user_block_timing.json`, written by
