@@ -198,9 +198,13 @@ def check(b, lib_text, pex, corner, workdir, seed, points=None):
     picked = points if points is not None else sample(arc_list, seed, b.layout.name, corner)
     os.makedirs(workdir, exist_ok=True)
     res = []
+    def edge_time(arc, i, j):
+        return arc[5][i][j] + (arc[6][i][j] if arc[6] else 0)
     for n, (a, i, j) in enumerate(picked):        # one ngspice run per point: its own length and step
         arc = arc_list[a]
-        expect = arc[5][i][j] + (arc[6][i][j] if arc[6] else 0)
+        expect = edge_time(arc, i, j)
+        if b.kind != "domino":                    # the toggle before the measured edge must settle too
+            expect = max([expect] + [edge_time(o, i, j) for o in arc_list if o[:2] == arc[:2] and o[7] == arc[7]])
         todo = [(arc, arc[3][i], arc[4][j], side, expect) for side in sides(b, arc)]
         try:
             got = simulate.ngspice(_deck(b, pex, corner, todo, tmax(arc, i, j)),
