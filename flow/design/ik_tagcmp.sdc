@@ -15,3 +15,8 @@ set_input_transition 0.1 [all_inputs]
 set_input_delay 0.1 -clock clk [get_ports {t[*] tn[*]}]
 set_output_delay 0.1 -clock clk -clock_fall [get_ports {miss*}]
 set_load 0.01 [all_outputs]
+# A footed (D1) cell's X rises only after its CLK rises, however early its data
+# input arrives: a hold path through a D1 data pin (A -> X) does not exist; its
+# X's earliest rise is the CLK -> X (rising_edge) arc, which stays timed.  The
+# level-1 D1 cells take the rails, which arrive before CLK.
+set_false_path -hold -through [get_pins w*_l1_*/A*]

@@ -29,12 +29,11 @@ from ..verify.simulate import CORNERS, SPICE_LIB
 
 # index_1, input transition (ns): the kit's
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
-# index_1 of the domino data arcs (ns): the kit's 0.01, 0.023, 0.053 and 0.122 and three
-# between, up to DATA_MAX_SLEW, the max_transition of a domino data pin.  Past it the
-# evaluate delay falls with slower input ramps at ff (the pull-down turns on near its
-# threshold, far below 50% VDD; HS OR4 x1 at ff_100C_1v95: 60 ps at 0.122 ns, 44 ps at
-# 0.282 ns): docs/characterization.md
-DATA_SLEWS = (0.01, 0.0230506, 0.0531329, 0.0655, 0.0807, 0.0994, 0.122474)
+# index_1 of the domino data arcs (ns): the kit's, as every table.  Past about 0.12 ns
+# the evaluate delay falls with slower ramps (the pull-down turns on near its threshold,
+# far below 50% VDD; HS OR4 x1 at ff_100C_1v95: 60 ps at 0.122 ns, 44 ps at 0.282 ns),
+# which the monotonic check allows there (verify/libcheck.py, docs/characterization.md)
+DATA_SLEWS = SLEWS
 DATA_MAX_SLEW = DATA_SLEWS[-1]
 # index_2, output load (pF) per drive unit: the kit's inv_1 index
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284)

@@ -148,7 +148,7 @@ def sta(lib, verilog, sdc, top, spef, workdir):
     through the tree CTS built) and the routed SPEF.  Passes only when the
     Liberty reads without a warning, a constrained path exists, and the worst
     setup (max) and hold (min) slacks are both >= 0, and no pin exceeds its
-    Liberty max_transition or max_capacitance (domino data pins take 0.1225 ns)."""
+    Liberty max_transition or max_capacitance."""
     os.makedirs(workdir, exist_ok=True)
     script = os.path.abspath(os.path.join(workdir, "sta.tcl"))
     with open(script, "w") as f:

@@ -79,15 +79,18 @@ def _interp(xs, ys, x):
 
 
 SLEW_DIP = (0.10, 0.001)   # relative, ns: the largest fall with input slew a domino data table may show
+DIP_SLEW_LIMIT = 0.1225    # ns: up to this input slew; past it a domino input's delay falls physically
 
 
 def monotonic(text):
     """Every delay and transition table non-decreasing in load and every
     transition positive.  The domino cells' data arcs (related pin not a
-    clock), delay and transition: positive and falling with a slower input by
-    no more than SLEW_DIP (flat tables carry the simulation's noise; an AND-OR
+    clock), delay and transition: positive and, up to DIP_SLEW_LIMIT, falling
+    with a slower input by no more than SLEW_DIP (past it the evaluate delay
+    falls physically: the pull-down turns on near its threshold, far below 50%
+    VDD; flat tables carry the simulation's noise; an AND-OR
     input whose stack partner is already on falls 6% at ff_100C_1v95 at the
-    pins' 0.1225 ns limit, where the pull-down starts near its threshold; the
+    check's 0.1225 ns limit, where the pull-down starts near its threshold; the
     old bench's artifacts were 37%).  Not held to slew monotonicity: static
     cells (past some slew the output crosses 50% before the input does, and an
     input with two paths (XOR2) or a stack partner shapes the output edge: XOR2
@@ -113,7 +116,9 @@ def monotonic(text):
                     if g.kind in TRANSITION and any(x <= 0 for r in v for x in r):
                         bad.append(f"{where}: not positive")
                     if data and domino:
-                        if any(v[i + 1][j] < v[i][j] * (1 - rel_tol) - abs_tol for i in range(len(v) - 1) for j in range(len(v[0]))):
+                        i1 = _index(g, 1)
+                        if any(v[i + 1][j] < v[i][j] * (1 - rel_tol) - abs_tol for i in range(len(v) - 1)
+                               if i1[i + 1] <= DIP_SLEW_LIMIT for j in range(len(v[0]))):
                             bad.append(f"{where}: falls with input slew")
                         if any(x <= 0 for r in v for x in r):
                             bad.append(f"{where}: not positive")

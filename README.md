@@ -153,7 +153,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - LEF pins on their labelled shapes, with the antenna areas (gate, diffusion) of the
   shipped GDS's shapes; committed LEF equal to the regenerated LEF.
 - Liberty at six corners from the R+C netlists: 7 x 7 tables over the kit's slews
-  and loads (domino data pins to their 0.1225 ns `max_transition`), internal energy
+  and loads, internal energy
   without the load's switching energy (checked on the kit's own inverter against
   the kit's Liberty), `pg_pin`s and related supplies, rise/fall pin capacitance,
   `max_capacitance` from the 1.5 ns slew limit, leakage per `when` state, and the
@@ -296,12 +296,14 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
-- Timing (`bash .ci/run` on a clean clone, venv included), 64 cells, 580 tests (commit
-  8b40c12): 8 cores 14.9 min wall; 2 cores (`taskset -c 0,1`, so `JOBS=2`) 25.2 min
-  wall.  On 8 cores: sign-off 280 s (Magic abutment DRC 223 s and the KLayout deck
-  121 s are single processes: the critical path), the characterization 132 s wall
-  (1046 s of ngspice over 177 processes), the routed block 194 s.  On 2 cores: sign-off
-  441 s, characterization 558 s, routed block 223 s.
+- Timing, this state (78 cells, six corners, 7 x 7 tables): the whole `bash .ci/run`
+  was not timed end to end.  Its parts, measured on this 8-core machine while other
+  work ran on it: build 6 s; sign-off 7 min; the characterization 22 min wall, 10,656
+  s of ngspice (tables and sampled re-simulation at six corners), so at least 89 min
+  on 2 cores, over the 60-minute 2-core budget (docs/targets.md); the register-file
+  block through `idlekeeper flow` 15 min.  The last timed run (64 cells, 3 corners,
+  5 x 5, commit 8b40c12): 8 cores 14.9 min, 2 cores 25.2 min; CI of the last landing
+  (R+C, 64 cells): 28.5 min on 8 cores.
 - What made it fast: every ngspice run loads a cut-down copy of the kit's model library
   (0.6 s instead of 4.5-9 s, the same results: tests/test_models.py), and runs with
   `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: ngspice starts a second OpenMP thread
