@@ -54,6 +54,20 @@ def measure(out):
     return m
 
 
+def measure_vs_kit(out):
+    """The comparison with the kit's composites (characterize/vs_kit.py, chain.py):
+    needs the build's Liberty (characterize stage) and, for the chain, its
+    extracted netlists and the sign-off (the chain is simulated, or read from
+    <out>/chain/chain.json when that was made from the same decks and netlists)."""
+    from .characterize import chain, vs_kit
+    from .flow.library import characterized
+    m = {}
+    # the Liberty in <out>/lib is the build's own only when the characterize stage passed
+    # on it (`make lib` puts copies of the committed lib/*.lib there before that)
+    if not set(vs_kit.CORNERS.values()) <= set(characterized(out)):
+        return m
+
+
 STATIC_VS_KIT = [("inv", (1, 2, 4, 8)), ("buf", (1, 2, 4, 8)), ("clkbuf", (2, 4, 8, 16))]
 CHAR_SHARE_MIN = 30      # minutes of the 60-minute 2-core CI budget the characterization may take
 
