@@ -66,6 +66,12 @@ def measure_vs_kit(out):
     # on it (`make lib` puts copies of the committed lib/*.lib there before that)
     if not set(vs_kit.CORNERS.values()) <= set(characterized(out)):
         return m
+    m["domino_smaller_than_kit"] = vs_kit.summary(vs_kit.compare(out))["count_not_smaller"]
+    r = chain.run(out, os.path.abspath(os.path.join(out, "chain")))
+    rat = chain.ratios(r)
+    m["chain_rise_vs_kit"] = round(max(v[0] for v in rat.values()), 3)
+    m["chain_worst_vs_kit"] = round(max(v[1] for v in rat.values()), 3)
+    return m
 
 
 STATIC_VS_KIT = [("inv", (1, 2, 4, 8)), ("buf", (1, 2, 4, 8)), ("clkbuf", (2, 4, 8, 16))]
