@@ -93,3 +93,49 @@ def test_probe_node_renamed_away_is_caught(report, build_dir, tmp_path):
     assert rc.label_nodes(_pex(build_dir, CELL), ["dyn", "kg"]) == []
     problems = rc.label_nodes(bad, ["dyn", "kg"])
     assert problems and problems[0].startswith("dyn: no node named dyn"), problems
+
+
+def _shuffled(text, seed):
+    """The extresist netlist as another Magic run may write it: the split nodes
+    renumbered, the cards in another order, a drain and source swapped."""
+    import random
+    rng = random.Random(seed)
+    lines = text.splitlines()
+    split = sorted({n for line in lines if line[:1] and line[:1] in "XRC" for n in line.split()[1:5] if rc.SPLIT.match(n)})
+    by_net = {}
+    for n in split:
+        m = rc.SPLIT.match(n)
+        by_net.setdefault((m[1], m[2]), []).append(n)
+    rename = {}
+    for (base, kind), ns in by_net.items():
+        new = list(range(len(ns)))
+        rng.shuffle(new)
+        rename.update({n: f"{base}.{kind}{k}" for n, k in zip(ns, new)})
+    cards = [k for k, line in enumerate(lines) if line[:1] and line[:1] in "XRC"]
+    body = [lines[k] for k in cards]
+    rng.shuffle(body)
+    out = []
+    for line in body:
+        f = line.split()
+        f[1:5] = [rename.get(n, n) for n in f[1:5]] if f[0][0] == "X" else [rename.get(n, n) for n in f[1:3]] + f[3:5]
+        if f[0][0] == "X" and rng.random() < 0.5:   # drain and source exchanged, with their areas
+            f[1], f[3] = f[3], f[1]
+            sw = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            f[6:] = [sw.get(kv.split("=")[0], kv.split("=")[0]) + "=" + kv.split("=")[1] for kv in f[6:]]
+        out.append(" ".join(f))
+    return "\n".join(lines[:cards[0]] + out + lines[cards[-1] + 1:]) + "\n"
+
+
+@pytest.mark.parametrize("cell", ["ik_hsdom_or16_8", "ik_d1dom_or4_1", "ik_xor2_2"])
+def test_canonical_netlist_does_not_depend_on_magics_numbering(report, build_dir, tmp_path, cell):
+    """Magic numbers extresist's split nodes and orders the cards differently from
+    run to run; the shipped R+C netlist (and so the Liberty) must not follow."""
+    raw, plain = _pex(build_dir, cell, ".pexr.spice"), _pex(build_dir, cell, ".pexc.spice")
+    outs = []
+    for seed in (1, 2):
+        shuffled = tmp_path / f"raw{seed}.spice"
+        shuffled.write_text(_shuffled(open(raw).read(), seed))
+        assert shuffled.read_text() != open(raw).read()
+        rc.correct(str(shuffled), plain, str(tmp_path / f"pex{seed}.spice"))
+        outs.append((tmp_path / f"pex{seed}.spice").read_text())
+    assert outs[0] == outs[1] == open(_pex(build_dir, cell)).read()

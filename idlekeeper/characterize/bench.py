@@ -1,7 +1,8 @@
 """ngspice benches for the Liberty tables.  One ngspice process per cell and
 corner loads the model library once and runs every point of the slew x load
-grid as its own `tran` (the sources' PWL times and the load are `alter`ed
-between runs), then the leakage operating points.
+grid as its own `tran` (a static cell: every sensitized case of every point;
+the sources' PWL times and the load are `alter`ed between runs), then the
+leakage operating points.
 
 Thresholds: delays 50% -> 50%, transitions 20% -> 80%; an input ramp of
 0 -> VDD in slew/0.6 has a 20-80% slew equal to the index value.
@@ -10,8 +11,9 @@ Every point's timeline is built here, in Python, from the point's slew and
 load: each edge waits until the previous one has settled (SETTLE), so a slow
 input ramp or a heavy load never runs into the next edge (docs/characterization.md).
 
-Static cells: one cycle per sensitized case of every input (cells/logic.py:
-the side inputs set, then the input rises and falls).  Domino cells: one
+Static cells: one run per sensitized case of every input (cells/logic.py),
+each from the DC state with every input low, as the arc check's bench and a
+cell after a long idle: the side inputs set, then the input rises and falls.  Domino cells: one
 precharge/evaluate cycle per measured input (the input rises 0.1 ns after
 CLK, HS's CLKD rises only after X has settled, the input falls, then CLK
 falls: the precharge arc), a cycle for the CLK-rise arc (D1: input high
@@ -29,11 +31,15 @@ from ..verify.simulate import CORNERS, SPICE_LIB
 
 # index_1, input transition (ns): the kit's
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
-# index_1 of the domino data arcs (ns): the kit's, as every table.  Past about 0.12 ns
-# the evaluate delay falls with slower ramps (the pull-down turns on near its threshold,
-# far below 50% VDD; HS OR4 x1 at ff_100C_1v95: 60 ps at 0.122 ns, 44 ps at 0.282 ns),
-# which the monotonic check allows there (verify/libcheck.py, docs/characterization.md)
-DATA_SLEWS = SLEWS
+# index_1 of the domino data arcs (ns): the kit's up to its 0.282 ns, with the geometric
+# means between its 0.053, 0.122 and 0.282.  DATA_MAX_SLEW is a domino data pin's
+# max_transition: up to it every input of an OR is within 5% of A0 (an OR's inner inputs
+# carry the nearer measured end's tables) and every delay is positive at every corner;
+# past it the evaluate delay falls steeply and goes negative at ff (the pull-down turns
+# on near its threshold, far below 50% VDD: HS OR16 x1 at ff_100C_1v95 95 ps at 0.28 ns,
+# 48 ps at 0.65 ns, inner inputs 8.5% apart; HS OR4 x1 at 1.5 ns: -0.30 ns):
+# docs/characterization.md
+DATA_SLEWS = (0.01, 0.0230506, 0.0531329, 0.0806686, 0.122474, 0.185946, 0.282311)
 DATA_MAX_SLEW = DATA_SLEWS[-1]
 # index_2, output load (pF) per drive unit: the kit's inv_1 index
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284)
@@ -42,6 +48,9 @@ CLKD_DELAY = 0.25     # ns: in the idle cycle CLKD follows CLK by this (HS)
 IN_AFTER_CLK = 0.1    # ns: a domino input starts rising this long after CLK rises
 TMAX_NS, TMAX_PER_PF = 0.002, 0.35  # largest time step: 2 ps + 0.35 ns/pF x load per drive unit, about a
                                     # tenth of the fastest output edge into it (10 ps steps put 10-15 ps edges 4-10% off)
+SIDE_SETTLE = 0.4     # ns more after a static cell's side inputs change: a floating node of a series
+                      # stack takes that long to settle (XNOR2 x2 at ss_n40C_1v60, B -> Y rise at the
+                      # lightest point: 119 ps after 0.4 ns, 128 ps after 0.8 ns, 128.6 ps after 3.3 ns)
 CAP_POINT = (2, 2)    # grid point of the pin-capacitance measurements (0.053 ns)
 SETUP_LOAD = 2        # load index of the setup/hold measurements (about FO4)
 LIBERTY_CORNERS = {   # Liberty name -> simulate.CORNERS key (the kit's names)
@@ -80,7 +89,8 @@ class Source:
             self.pts += [(t, self.level), (t + dur, v)]
 
     def pwl(self, vdd):
-        return " ".join(f"{t:.5g}n {v * vdd:.4g}" for t, v in self.pts)
+        pts = self.pts if len(self.pts) > 1 else self.pts + [(1.0, self.level)]
+        return " ".join(f"{t:.5g}n {v * vdd:.4g}" for t, v in pts)
 
 
 def measured_inputs(b):
@@ -105,8 +115,8 @@ def static_cases(b):
 class Point:
     """The stimulus and the measurements of one grid point."""
 
-    def __init__(self, b, vdd, i, j, stretch=1):
-        self.b, self.vdd, self.i, self.j = b, vdd, i, j
+    def __init__(self, b, vdd, i, j, stretch=1, tag=""):
+        self.b, self.vdd, self.i, self.j, self.tag = b, vdd, i, j, tag
         self.r = ramp(SLEWS[i])                 # static inputs, clock edges
         self.rd = ramp(DATA_SLEWS[i])           # domino data inputs
         self.w = settle(LOADS[j]) * stretch
@@ -137,7 +147,7 @@ class Point:
         """Guard: `node` must be past (1 - SETTLED) VDD (level 1) or below
         SETTLED VDD (level 0) at t, else the point is run again with longer
         settle times (run)."""
-        key = f"settled{len(self.guards)}{self.suffix()}"
+        key = f"settled{self.tag}{len(self.guards)}{self.suffix()}"
         self.guards[key] = level
         self.meas.append(f"meas tran ik_{key} FIND v({node}) AT={t:.5g}n")
 
@@ -149,35 +159,34 @@ class Point:
         return (self.i, self.j) == CAP_POINT
 
 
-def static_point(p):
-    """One cycle per sensitized case: side inputs set, W, the input rises,
-    W, the input falls, W."""
+def static_case(p, k, case):
+    """Case k, a run of its own from the DC state with every input low (as the
+    arc check and a cell after a long idle): the side inputs take their values,
+    W + SIDE_SETTLE, the input rises, W, the input falls, W."""
     b, r, w, s = p.b, p.r, p.w, p.suffix()
+    pin, o, sense, side = case
     o_node = "x"
-    capped = set()
-    for k, (pin, o, sense, side) in enumerate(static_cases(b)):
-        t0 = p.t
-        for q, v in side.items():
-            p.src[q].edge(t0, v)
-        p.src[pin].edge(t0, 0)
-        tr, tf = t0 + w, t0 + w + r + w
-        p.src[pin].edge(tr, 1, r)
-        p.src[pin].edge(tf, 0, r)
-        p.t = tf + r + w
-        out_on_rise = "RISE" if sense == "positive_unate" else "FALL"
-        out_on_fall = "FALL" if out_on_rise == "RISE" else "RISE"
-        p.settled(o_node, tf, int(out_on_rise == "RISE"))
-        p.settled(o_node, p.t, int(out_on_fall == "RISE"))
-        for key, td, in_edge, out_edge in ((f"c{k}_inrise", tr, "RISE", out_on_rise),
-                                           (f"c{k}_infall", tf, "FALL", out_on_fall)):
-            p.delay(key + "_delay" + s, f"in_{pin}", in_edge, o_node, out_edge, td)
-            p.transition(key + "_tran" + s, o_node, out_edge, td)
-        p.energy(f"c{k}_inrise_energy" + s, tr, tf)
-        p.energy(f"c{k}_infall_energy" + s, tf, p.t)
-        if p.cap_point and pin not in capped:
-            capped.add(pin)
-            p.charge(f"q_rise_{pin}", pin, tr, tr + r + 0.05)
-            p.charge(f"q_fall_{pin}", pin, tf, tf + r + 0.05)
+    t0 = 0.1
+    for q, v in side.items():
+        p.src[q].edge(t0, v)
+    tr = t0 + FAST + w + SIDE_SETTLE
+    tf = tr + r + w
+    p.src[pin].edge(tr, 1, r)
+    p.src[pin].edge(tf, 0, r)
+    p.t = tf + r + w
+    out_on_rise = "RISE" if sense == "positive_unate" else "FALL"
+    out_on_fall = "FALL" if out_on_rise == "RISE" else "RISE"
+    p.settled(o_node, tf, int(out_on_rise == "RISE"))
+    p.settled(o_node, p.t, int(out_on_fall == "RISE"))
+    for key, td, in_edge, out_edge in ((f"c{k}_inrise", tr, "RISE", out_on_rise),
+                                       (f"c{k}_infall", tf, "FALL", out_on_fall)):
+        p.delay(key + "_delay" + s, f"in_{pin}", in_edge, o_node, out_edge, td)
+        p.transition(key + "_tran" + s, o_node, out_edge, td)
+    p.energy(f"c{k}_inrise_energy" + s, tr, tf)
+    p.energy(f"c{k}_infall_energy" + s, tf, p.t)
+    if p.cap_point and k == next(n for n, c in enumerate(static_cases(b)) if c[0] == pin):
+        p.charge(f"q_rise_{pin}", pin, tr, tr + r + 0.05)
+        p.charge(f"q_fall_{pin}", pin, tf, tf + r + 0.05)
 
 
 def domino_point(p):
@@ -257,9 +266,18 @@ def domino_point(p):
 
 
 def grid_point(b, vdd, i, j, stretch=1):
-    p = Point(b, vdd, i, j, stretch)
-    (domino_point if b.kind == "domino" else static_point)(p)
-    return p
+    """[Point]: the runs (one `tran` each) of grid point (i, j): a domino cell's
+    cycles in one run, a static cell's sensitized cases one run each."""
+    if b.kind == "domino":
+        p = Point(b, vdd, i, j, stretch)
+        domino_point(p)
+        return [p]
+    runs = []
+    for k, case in enumerate(static_cases(b)):
+        p = Point(b, vdd, i, j, stretch, tag=f"c{k}_")
+        static_case(p, k, case)
+        runs.append(p)
+    return runs
 
 
 def leakage_states(b):
@@ -298,10 +316,13 @@ def deck(b, pex, corner, points=None, stretch=1):
     expected = {}
     grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))] if b.kind != "tie" else []
     for i, j in (grid if points is None else points):
-        p = grid_point(b, vdd, i, j, stretch)
-        lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
-        lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t + 0.02:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
-        expected[(i, j)] = ([re.match(r"meas tran ik_(\S+)", m)[1].lower() for m in p.meas], p.guards)
+        keys, guards = [], {}
+        for p in grid_point(b, vdd, i, j, stretch):
+            lines += [f"alter @V{n}[pwl] = [ {s.pwl(vdd)} ]" for n, s in p.src.items()]
+            lines += [f"alter CL = {ld[j]}p", f"tran 1p {p.t + 0.02:.5g}n 0 {TMAX_NS + TMAX_PER_PF * LOADS[j]:.4g}n", *p.meas]
+            keys += [re.match(r"meas tran ik_(\S+)", m)[1].lower() for m in p.meas]
+            guards.update(p.guards)
+        expected[(i, j)] = (keys, guards)
     if points is None:
         for state, vals in leakage_states(b).items():
             lines += [f"alter @V{q}[pwl] = [ 0 {v * vdd:.4g} 1n {v * vdd:.4g} ]" for q, v in vals.items()]

@@ -7,6 +7,7 @@ x<cell>.kg, so `label_nodes` checks, per domino cell, that the nodes `dyn`
 (and `kg` for HS) exist and that the resistor network hanging from each is
 its whole net: every pull-down drain (for dyn) and every device terminal of
 that net is reached from the label through R cards of that net alone."""
+import hashlib
 import heapq
 import os
 import re
@@ -164,32 +165,89 @@ def net_caps(path):
     return tot
 
 
+SPLIT = re.compile(r"^(.*)\.([tn])\d+$")   # extresist's split nodes: <net>.t<k> (a terminal), <net>.n<k> (inner)
+
+
+def _h(*parts):
+    return hashlib.sha1(repr(parts).encode()).hexdigest()[:16]
+
+
 def _canonical(lines):
-    """R and C cards sorted by their nodes and renumbered: Magic writes them in
-    an order that changes from run to run, and ngspice's last digits (the
-    leakage operating points) follow the order; sorted, the netlist and the
-    Liberty made from it are byte-identical between builds."""
-    cards = {"R": [], "C": []}
-    keep = []
+    """The netlist with extresist's split nodes renamed and every card sorted
+    by the circuit's structure alone.  Magic numbers the split nodes (dyn.t26)
+    and writes the cards in an order that changes from run to run; ngspice's
+    matrix follows the order and its last digits with it.  Each split node is
+    named by colour refinement: start from its net and kind (t/n), then
+    repeatedly add the sorted colours of what it touches (R and C cards with
+    their values, device terminals with the device's model and sizes); nodes of
+    one net are then numbered in colour order.  A device's drain and source are
+    put in colour order (with ad/as, pd/ps).  Two builds give byte-identical
+    netlists and so byte-identical Liberty (tests/test_rc.py)."""
+    head, cards, tail = [], [], []
     for line in lines:
         f = line.split()
-        kind = f[0][:1].upper() if f else ""
-        if kind in cards and len(f) >= 4 and not line.startswith("*"):
-            a, b = sorted(f[1:3])
-            cards[kind].append((a, b, f[3], f[4:]))
-            keep.append(kind)
+        if f and f[0][:1].upper() in "XRC" and not line.startswith("*") and len(f) >= 4:
+            cards.append(f)
+        elif cards:
+            tail.append(line)
         else:
-            keep.append(line)
-    out, it = [], {k: iter(sorted(v)) for k, v in cards.items()}
-    num = {"R": 0, "C": 0}
-    for item in keep:
-        if item in ("R", "C"):
-            a, b, val, rest = next(it[item])
-            out.append(" ".join([f"{item}{num[item]}", a, b, val] + rest))
-            num[item] += 1
+            head.append(line)
+    devs, twos = [], []
+    for f in cards:
+        if f[0][:1].upper() == "X":
+            params = dict(kv.split("=", 1) for kv in f[6:])
+            devs.append([f[1], f[2], f[3], f[4], f[5], params])
         else:
-            out.append(item)
-    return out
+            twos.append((f[0][:1].upper(), f[1], f[2], f[3], f[4:]))
+    nodes = {n for d in devs for n in d[:4]} | {n for t in twos for n in t[1:3]}
+    color = {}
+    for n in nodes:
+        m = SPLIT.match(n)
+        color[n] = _h(m[1], m[2]) if m else _h(n, "fixed")
+    def dev_terms(d):
+        side = lambda t, a, p: (color[t], d[5].get(a, ""), d[5].get(p, ""))
+        ds = sorted([side(d[0], "ad", "pd"), side(d[2], "as", "ps")])
+        return _h(d[4], sorted((k, v) for k, v in d[5].items() if k not in ("ad", "as", "pd", "ps")), ds,
+                  color[d[1]], color[d[3]])
+    for _ in range(len(nodes)):
+        touch = {n: [] for n in nodes}
+        for kind, a, b, val, rest in twos:
+            touch[a].append((kind, val, color[b]))
+            touch[b].append((kind, val, color[a]))
+        for d in devs:
+            sig = dev_terms(d)
+            for role, t in (("ds", d[0]), ("g", d[1]), ("ds", d[2]), ("b", d[3])):
+                touch[t].append(("X", role, sig))
+        new = {n: _h(color[n], sorted(touch[n])) for n in nodes}
+        if len(set(new.values())) == len(set(color.values())):
+            color = new
+            break
+        color = new
+    names = {}
+    groups = {}
+    for n in nodes:
+        m = SPLIT.match(n)
+        if m:
+            groups.setdefault((m[1], m[2]), []).append(n)
+        else:
+            names[n] = n
+    for (base, kind), ns in groups.items():
+        for k, n in enumerate(sorted(ns, key=lambda n: color[n])):
+            names[n] = f"{base}.{kind}{k}"
+    out_devs = []
+    for d in devs:
+        dn, g, sn, b, model, params = d
+        if (color[sn], params.get("as", ""), params.get("ps", "")) < (color[dn], params.get("ad", ""), params.get("pd", "")):
+            dn, sn = sn, dn
+            params = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(k, k): v for k, v in params.items()}
+        keys = [k for k in ("ad", "pd", "as", "ps") if k in params] + [k for k in params if k not in ("ad", "pd", "as", "ps")]
+        text = " ".join([names[dn], names[g], names[sn], names[b], model] + [f"{k}={params[k]}" for k in keys])
+        out_devs.append((color[dn], color[g], color[sn], color[b], text))
+    out = head + [f"X{k} {t[-1]}" for k, t in enumerate(sorted(out_devs))]
+    for kind in ("R", "C"):
+        cards = sorted((tuple(sorted((names[a], names[b]))), val, rest) for k, a, b, val, rest in twos if k == kind)
+        out += [" ".join([f"{kind}{k}", a, b, val] + rest) for k, ((a, b), val, rest) in enumerate(cards)]
+    return out + tail
 
 
 def correct(raw, plain, dst, sub="VNB"):

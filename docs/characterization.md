@@ -30,10 +30,12 @@ settled (`settle`: 0.4 ns + 24 ns/pF of load per drive unit; HS x1 makes 12 ns/p
 old 5x5 HS tables fall with slower inputs (CLKD rose 0.25 ns after CLK, inside slow
 input ramps) and go negative at ff.
 
-- Grid: index_1 the kit's input transitions 0.01 ... 1.5 ns (7 points), for every
-  arc, domino data inputs included.  index_2 the kit's inv_1 loads 0.0005 ... 0.1813 pF times the
-  drive.  Delays 50%-50%, transitions 20%-80%; an input ramp of 0 to VDD over
-  slew/0.6 has the index slew.
+- Grid: index_1 the kit's input transitions 0.01 ... 1.5 ns (7 points) for every
+  arc but the domino data inputs, whose index_1 is the kit's 0.01 ... 0.282 ns with
+  the geometric means between 0.053, 0.122 and 0.282 ns (0.0807, 0.186): 0.282 ns is
+  their `max_transition` (Pins, below).  index_2 the kit's inv_1 loads 0.0005 ...
+  0.1813 pF times the drive.  Delays 50%-50%, transitions 20%-80%; an input ramp of 0
+  to VDD over slew/0.6 has the index slew.
 - Time step at most 2 ps + 0.35 ns/pF times the load per drive unit (about a tenth
   of the fastest output edge into that load); 10 ps steps had put 10-15 ps edges
   4-10% off against 1 ps steps; 2 ps + 0.5 ns/pF was within 1.2% of 1 ps steps on
@@ -128,13 +130,23 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   - `setup_rising` against CLKD, HS: X must reach 90% VDD before CLKD reaches 10%
     (N1 turns on and the keeper gate follows X): A 50% -> X 90% plus CLKD's 10% ->
     50% ramp time.  A test: CLKD 0.15 ns after the input fails, 0.45 ns passes.
-- Pins: `max_transition` 1.5 ns (the kit's) on every input.  Past about 0.12 ns a
-  domino input's evaluate delay falls with slower ramps (HS OR4 x1 at ff_100C_1v95:
-  60 ps at 0.122 ns, 55 ps at 0.186 ns, 44 ps at 0.282 ns; HS OR8 x1 at tt: 114 ps at
-  0.28 ns, 109 at 0.65 ns, 30 at 1.5 ns: the pull-down turns on near its threshold,
-  far below 50% VDD); the tables say so.  A first version limited domino data pins
-  to 0.1225 ns; both routed blocks then had domino inputs at 0.19-0.53 ns from their
-  BUFs and D1 outputs, so the limit was a block-level burden, not a timing fact.
+- Pins: `max_transition` 1.5 ns (the kit's) on every input but the domino data
+  inputs, whose limit is 0.282 ns (the kit's fifth index point).  Past about 0.12 ns
+  a domino input's evaluate delay falls with slower ramps, and past 0.28 ns steeply:
+  the pull-down turns on near its threshold, far below 50% VDD, and X crosses 50%
+  before the input does (HS OR4 x1 at ff_100C_1v95: 60 ps at 0.122 ns, 44 ps at
+  0.282 ns, -0.30 ns at 1.5 ns; HS OR16 x1 at the same corner: 94 ps at 0.282 ns,
+  48 ps at 0.65 ns).  Two facts set the limit, both measured on the extracted
+  netlists with the arc check's bench: up to 0.282 ns every delay is positive at
+  every corner, and every input of an OR is within 5% of A0 (D1 OR16 x1 at ff: 4.9%;
+  CD OR16 x2: 2.8%; HS OR16 x1 at ff_100C_1v95: 2.5%), so an OR's inner inputs may
+  carry the nearer measured end's tables; at 0.65 ns the inner inputs are up to
+  8.5% apart and at 1.5 ns 12% (D1 OR16 x1, A7: 145 ps against A0's 129 ps), beyond
+  the arc check's 10%.  A version of the tables to 1.5 ns failed both (negative
+  delays in 12 to 123 tables per corner; two sampled inner-input points off by 11%
+  and 12% in CI).  A first version limited the pins to 0.1225 ns, which was a
+  block-level burden (the routed blocks' domino inputs were at 0.19-0.53 ns); the
+  blocks now drive their domino inputs within 0.282 ns (flow/README.md).
   Outputs: `max_capacitance` is the load at which the slower output transition
   reaches 1.5 ns with a 0.122 ns input (linear in load between table points), or the
   last load index.
@@ -151,8 +163,8 @@ Checks (`verify/libcheck.py:energy` and tests/test_liberty_content.py):
   transition positive; the domino cells' data arcs positive and, up to 0.1225 ns input
   slew, falling with a slower input by no more than 10% + 1 ps (flat tables carry the
   simulation's noise; HS AO21 B1, whose stack is one device, falls 6% at ff_100C_1v95
-  near 0.12 ns; the old bench's artifacts were 37%); past 0.1225 ns a domino data
-  delay may fall (the pull-down's threshold, above).  Static cells are not held to slew
+  near 0.12 ns; the old bench's artifacts were 37%); from 0.1225 to 0.282 ns a domino
+  data delay may fall (the pull-down's threshold, above).  Static cells are not held to slew
   monotonicity: past some slew the output crosses 50% before the input does, as in the
   kit's (at ff_n40C_1v95, 457 of the kit's 1343 cell_fall tables have negative
   values), and an input with two paths or a stack partner shapes the output edge
