@@ -44,8 +44,9 @@ def test_rc_netlist_has_the_plain_extraction_capacitance_per_net(report, build_d
     issue #550): it carries more than the plain extraction on the domino node;
     the netlist the simulations use carries the plain extraction's total on
     every net (the substrate net excepted: it takes the grounded share of the
-    coupling capacitors extresist dropped)."""
-    plain, used = rc.net_caps(_pex(build_dir, cell, ".pexc.spice")), rc.net_caps(_pex(build_dir, cell))
+    coupling capacitors extresist dropped).  The plain extraction's values are
+    taken at rc.C_DIGITS significant digits, as the correction takes them."""
+    plain, used = rc.net_caps(_pex(build_dir, cell, ".pexc.spice"), True), rc.net_caps(_pex(build_dir, cell))
     assert set(plain) == set(used)
     off = {n: (plain[n], used[n]) for n in plain if n != "VNB" and abs(used[n] - plain[n]) > 1e-3 * plain[n] + 1e-20}
     assert off == {}

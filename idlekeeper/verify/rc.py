@@ -127,14 +127,20 @@ def summary(path, name="dyn"):
 # capacitance over the net's nodes are kept.  tests/test_rc.py checks the
 # totals on every cell.
 
-def _caps(path):
+C_DIGITS = 3   # significant digits kept of Magic's capacitances (it writes 5): the same layout
+               # extracted twice gave 2 of 12,652 values a last digit apart (0.12139f / 0.1214f)
+
+
+def _caps(path, quantize=False):
     """[(line index, a, b, farad)] of the C cards, in node order (so sums over
-    them do not depend on the order Magic wrote them in)."""
+    them do not depend on the order Magic wrote them in); quantize: each value
+    to C_DIGITS significant digits."""
     out = []
     for k, line in enumerate(open(path).read().splitlines()):
         f = line.split()
         if f and f[0][:1] in "Cc" and len(f) >= 4:
-            out.append((k, f[1], f[2], _farad(f[3])))
+            c = _farad(f[3])
+            out.append((k, f[1], f[2], float(f"{c:.{C_DIGITS}g}") if quantize else c))
     return sorted(out, key=lambda c: (min(c[1], c[2]), max(c[1], c[2]), c[3]))
 
 
@@ -144,10 +150,10 @@ def _farad(s):
     return float(m[1]) * scale
 
 
-def substrate_caps(path, sub="VNB"):
+def substrate_caps(path, sub="VNB", quantize=False):
     """{net: capacitance to the substrate net (F)}."""
     tot = {}
-    for _, a, b, c in _caps(path):
+    for _, a, b, c in _caps(path, quantize):
         na, nb = net(a), net(b)
         if nb == sub and na != sub:
             tot[na] = tot.get(na, 0.0) + c
@@ -156,10 +162,10 @@ def substrate_caps(path, sub="VNB"):
     return tot
 
 
-def net_caps(path):
+def net_caps(path, quantize=False):
     """{net: total capacitance on it (F), coupling and substrate}."""
     tot = {}
-    for _, a, b, c in _caps(path):
+    for _, a, b, c in _caps(path, quantize):
         for n in {net(a), net(b)}:
             tot[n] = tot.get(n, 0.0) + c
     return tot
@@ -254,19 +260,18 @@ def correct(raw, plain, dst, sub="VNB"):
     """Write `dst`: the extresist netlist `raw` with each net's capacitance to
     `sub` scaled so that the net's total is the plain extraction's (`plain`).
     Returns {net: factor}."""
-    total, have, rc_total = net_caps(plain), substrate_caps(raw, sub), net_caps(raw)
+    total, have, rc_total = net_caps(plain, True), substrate_caps(raw, sub, True), net_caps(raw, True)
     factor = {}
     for n, c in have.items():
         coupling = rc_total[n] - c                       # what the R+C netlist still has as coupling
         want = max(0.0, total.get(n, 0.0) - coupling)
         factor[n] = want / c if c > 0 else 1.0
     lines = open(raw).read().splitlines()
-    for k, a, b, c in _caps(raw):
+    for k, a, b, c in _caps(raw, True):
         na, nb = net(a), net(b)
         n = na if nb == sub and na != sub else nb if na == sub and nb != sub else None
-        if n is not None:
-            f = lines[k].split()
-            lines[k] = " ".join([f[0], a, b, f"{c * factor[n] * 1e15:.6g}f"] + f[4:])
+        f = lines[k].split()
+        lines[k] = " ".join([f[0], a, b, f"{c * (factor[n] if n is not None else 1) * 1e15:.6g}f"] + f[4:])
     lines = _canonical(lines)
     lines.insert(1, f"* R+C: Magic extresist; capacitance to {sub} per net rescaled to the plain extraction's total "
                     "(extresist counts coupling twice, magic issue #550; idlekeeper/verify/rc.py)")

@@ -211,6 +211,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | HS keeper-gate link cut | netgen LVS and the logic simulation | `test_domino::test_cut_keeper_gate_is_caught_by_lvs_and_simulation` |
 | the domino node's resistors in the shipped HS OR8 R+C netlist made 1 Mohm | logic simulation after extraction (X) | `test_rc::test_domino_node_resistor_of_1_megohm_fails_the_logic_check` |
 | the domino node's label node renamed in the R+C netlist | probe-node check of the R+C netlist (sign-off) | `test_rc::test_probe_node_renamed_away_is_caught` |
+| the extresist netlist renumbered and reordered as another Magic run writes it (split nodes, card order, drain and source) | canonical R+C netlist: the shipped .pex.spice comes out byte-identical | `test_rc::test_canonical_netlist_does_not_depend_on_magics_numbering` |
 | model library copy missing a device | ngspice refuses the deck | `test_models::test_a_device_left_out_is_refused` |
 | a DLYCLK of two stages | CLKD-after-X cover check | `test_clkd::test_a_short_dlyclk_is_caught` |
 | a table row with a value missing | OpenSTA read_liberty warning | `test_liberty::test_opensta_flags_a_broken_table` |
