@@ -48,9 +48,11 @@ CLKD_DELAY = 0.25     # ns: in the idle cycle CLKD follows CLK by this (HS)
 IN_AFTER_CLK = 0.1    # ns: a domino input starts rising this long after CLK rises
 TMAX_NS, TMAX_PER_PF = 0.002, 0.35  # largest time step: 2 ps + 0.35 ns/pF x load per drive unit, about a
                                     # tenth of the fastest output edge into it (10 ps steps put 10-15 ps edges 4-10% off)
-SIDE_SETTLE = 0.4     # ns more after a static cell's side inputs change: a floating node of a series
-                      # stack takes that long to settle (XNOR2 x2 at ss_n40C_1v60, B -> Y rise at the
-                      # lightest point: 119 ps after 0.4 ns, 128 ps after 0.8 ns, 128.6 ps after 3.3 ns)
+SIDE_SETTLE = 0.4     # ns more before each measured edge of a static cell: an inner node (a floating
+                      # node of a series stack, a complex gate's first stage) takes that long to settle
+                      # after the output has (XNOR2 x2 at ss_n40C_1v60, B -> Y rise at the lightest point:
+                      # 119 ps after 0.4 ns, 128 ps after 0.8 ns, 128.6 ps after 3.3 ns; MUX2 x2 S -> X
+                      # rise after S rose 0.4 ns before: 293 ps, more than at the next load)
 CAP_POINT = (2, 2)    # grid point of the pin-capacitance measurements (0.053 ns)
 SETUP_LOAD = 2        # load index of the setup/hold measurements (about FO4)
 LIBERTY_CORNERS = {   # Liberty name -> simulate.CORNERS key (the kit's names)
@@ -162,7 +164,7 @@ class Point:
 def static_case(p, k, case):
     """Case k, a run of its own from the DC state with every input low (as the
     arc check and a cell after a long idle): the side inputs take their values,
-    W + SIDE_SETTLE, the input rises, W, the input falls, W."""
+    W + SIDE_SETTLE, the input rises, W + SIDE_SETTLE, the input falls, W."""
     b, r, w, s = p.b, p.r, p.w, p.suffix()
     pin, o, sense, side = case
     o_node = "x"
@@ -170,7 +172,7 @@ def static_case(p, k, case):
     for q, v in side.items():
         p.src[q].edge(t0, v)
     tr = t0 + FAST + w + SIDE_SETTLE
-    tf = tr + r + w
+    tf = tr + r + w + SIDE_SETTLE
     p.src[pin].edge(tr, 1, r)
     p.src[pin].edge(tf, 0, r)
     p.t = tf + r + w
