@@ -36,31 +36,54 @@ def test_block_instantiates_every_cell():
     assert roots and all(i.cell.startswith("ik_hsdom_or16_") for i in roots)
 
 
+def _precharge_levels(b, lib):
+    """{net: 0/1} of the block in precharge: every tag rail port low, every domino
+    X low, the ties at their levels, the static cells evaluated from those."""
+    from idlekeeper.cells import logic
+    level = {n: 0 for i in b.insts for n in i.pins.values() if re.match(r"tn?\[\d+\]$", n)}
+    todo = list(b.insts)
+    while todo:
+        rest = []
+        for i in todo:
+            fam = lib[i.cell][0]
+            if fam.kind == "domino":
+                level[i.pins["X"]] = 0
+            elif fam.kind == "tie":
+                level.update({i.pins[o]: int("HI" in o) for o in fam.outputs})
+            elif fam.kind == "logic" and all(i.pins.get(p) in level for p in fam.inputs):
+                for o in fam.outputs:
+                    level[i.pins[o]] = logic.evaluate(fam.function[o], {p: level[i.pins[p]] for p in fam.inputs})
+            elif fam.kind == "logic":
+                rest.append(i)
+        if len(rest) == len(todo):
+            break
+        todo = rest
+    return level
+
+
 def test_block_domino_inputs_are_domino_signals():
-    """Every domino data input is a rail buffer output, a domino output or a TIELO:
-    all low during precharge."""
+    """Every domino data input is low during precharge (the tag rails low, every
+    domino output low): a footless input high in precharge fights the precharge."""
     b = block.generate()
     lib = block.library()
-    kinds = {i.name: lib[i.cell][0] for i in b.insts}
-    driver = {}
-    for i in b.insts:
-        for p, n in i.pins.items():
-            if p in lib[i.cell][0].outputs or p == "X" or p == "Y":
-                driver[n] = i
-    for i in b.insts:
-        fam = kinds[i.name]
-        if fam.kind != "domino":
-            continue
-        for p, n in i.pins.items():
-            if not re.match(r"[AB]\d+$", p):
-                continue
-            d = driver[n]
-            dfam = kinds[d.name]
-            ok = (dfam.kind == "domino" or (dfam.kind == "tie" and "LO" in dfam.outputs)
-                  or (dfam.name == "BUF" and re.match(r"tn?\[\d+\]$", d.pins["A"]))
-                  or (dfam.name == "INV" and kinds[driver[d.pins["A"]].name].name == "INV"
-                      and re.match(r"tn?\[\d+\]$", driver[d.pins["A"]].pins["A"])))
-            assert ok, f"{i.name}.{p} driven by {d.name} ({d.cell})"
+    level = _precharge_levels(b, lib)
+    bad = [f"{i.name}.{p} ({n}: {level.get(n)})" for i in b.insts if lib[i.cell][0].kind == "domino"
+           for p, n in i.pins.items() if re.match(r"[AB]\d+$", p) and level.get(n) != 0]
+    assert bad == []
+
+
+def test_a_domino_input_high_in_precharge_is_caught():
+    """The same check on the block with one rail driver's output inverted (its INV
+    pair cut to one INV): that rail is high in precharge."""
+    b = block.generate()
+    lib = block.library()
+    first = next(i for i in b.insts if re.match(r"in_tn?\d+_n$", i.name))
+    second = next(i for i in b.insts if i.pins.get("A") == first.pins["Y"])
+    second.pins["A"] = first.pins["A"]                  # the second INV now inverts the port: high in precharge
+    level = _precharge_levels(b, lib)
+    bad = [i.name for i in b.insts if lib[i.cell][0].kind == "domino"
+           for p, n in i.pins.items() if re.match(r"[AB]\d+$", p) and level.get(n) != 0]
+    assert bad
 
 
 def test_block_without_a_cell_is_refused():

@@ -90,6 +90,20 @@ def as_follower(fam):
     return (dict(zip(ins, best[0])), best[1]) if best else None
 
 
+def _by_drive(drives, n):
+    """n picks of indices into `drives`, each index about in proportion to its
+    drive (smooth weighted round robin), no index twice in a row where avoidable."""
+    credit, out = [0.0] * len(drives), []
+    for _ in range(n):
+        for q, d in enumerate(drives):
+            credit[q] += d
+        order = sorted(range(len(drives)), key=lambda q: (-credit[q], q))
+        q = order[1] if out and order[0] == out[-1] and len(order) > 1 and len(out) % 2 else order[0]
+        credit[q] -= sum(drives)
+        out.append(q)
+    return out
+
+
 def generate(keys=KEYS, bits=N_BITS, lib=None):
     lib = lib or library()
     ways = len(keys)
@@ -142,17 +156,25 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
         pins[fam_of[c].outputs[0]] = dst
         b.add(c, name, **pins)
 
+    # a rail crosses the block to four domino inputs: an x1 driver's output reaches
+    # 0.38 ns at ss_n40C_1v60, over a domino data pin's 0.282 ns max_transition, so an x1
+    # driver hands the rail to a BUF of the middle drive
+    strong = bufs[len(bufs) // 2]
     rails = {}
     k = 0
     for pol in ("t", "tn"):
         for i in range(bits):
             rails[(pol, i)] = f"{pol}_b{i}"
             kind, c, ties = drivers[k % len(drivers)]
+            weak = lib[c][1] < 2
+            out = f"{pol}_w{i}" if weak else f"{pol}_b{i}"
             if kind == "buf":
-                drive(c, ties, f"in_{pol}{i}", f"{pol}[{i}]", f"{pol}_b{i}")
+                drive(c, ties, f"in_{pol}{i}", f"{pol}[{i}]", out)
             else:
                 drive(c, ties, f"in_{pol}{i}_n", f"{pol}[{i}]", f"{pol}_n{i}")
-                drive(c, ties, f"in_{pol}{i}", f"{pol}_n{i}", f"{pol}_b{i}")
+                drive(c, ties, f"in_{pol}{i}", f"{pol}_n{i}", out)
+            if weak:
+                b.add(strong, f"in_{pol}{i}_s", A=out, X=f"{pol}_b{i}")
             k += 1
     if k < len(drivers):
         raise ValueError(f"block: {len(drivers)} drivers for {k} rails")
@@ -212,10 +234,13 @@ def generate(keys=KEYS, bits=N_BITS, lib=None):
             l1.append((name + "_x", domino_inst(c, name, [(sel[w][i], {i}) for i in idx], [])))
         if set().union(*(c for _, c in l1)) != set(range(bits)):
             raise ValueError(f"block: way {w} level 1 does not cover all {bits} bits")
+        # two level-1 outputs each, taken in proportion to the level-1 cell's drive
+        # (an x1 D1 output on six or seven domino pins reached 0.37 ns at ss_n40C_1v60)
+        picks = _by_drive([lib[per_way_d1[w][q]][1] for q in range(len(l1))], 2 * len(per_way[w]))
         l2 = []
-        for j, c in enumerate(per_way[w]):           # two level-1 outputs each: a level-1 X drives 5 or 6 pins
+        for j, c in enumerate(per_way[w]):
             name = f"w{w}_l2_{j}"
-            l2.append((name + "_x", domino_inst(c, name, [l1[j % len(l1)], l1[(j + 1) % len(l1)]], clkd_l2)))
+            l2.append((name + "_x", domino_inst(c, name, [l1[picks[2 * j]], l1[picks[2 * j + 1]]], clkd_l2)))
         cov = domino_inst(roots[w], f"w{w}_root", l2 + l1, clkd_root)
         if cov != set(range(bits)):
             raise ValueError(f"block: way {w} root covers {sorted(cov)}, not all {bits} bits")

@@ -96,6 +96,8 @@ ROWS = [
     ("a matched kit composite's X fall not measured in the OR8 chain", "the chain's ratios refuse to be computed",
      "test_vs_kit::test_chain_refuses_an_unmeasured_kit_edge"),
     # routed block
+    ("one rail's INV pair in the test block cut to one inverter (the rail high in precharge)",
+     "precharge levels of every domino input of the block", "test_flow::test_a_domino_input_high_in_precharge_is_caught"),
     ("a domino cell flipped onto the wrong rails", "rail check", "test_flow::test_damaged_vgnd_on_vdd_rail"),
     ("rows not alternating", "row check", "test_flow::test_damaged_rows_not_alternating"),
     ("a supply pin unconnected", "rail check", "test_flow::test_damaged_supply_pin_unconnected"),

@@ -153,7 +153,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - LEF pins on their labelled shapes, with the antenna areas (gate, diffusion) of the
   shipped GDS's shapes; committed LEF equal to the regenerated LEF.
 - Liberty at six corners from the R+C netlists: 7 x 7 tables over the kit's slews
-  and loads, internal energy
+  and loads (domino data inputs to 0.282 ns, their `max_transition`), internal energy
   without the load's switching energy (checked on the kit's own inverter against
   the kit's Liberty), `pg_pin`s and related supplies, rise/fall pin capacitance,
   `max_capacitance` from the 1.5 ns slew limit, leakage per `when` state, and the
@@ -167,7 +167,10 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
   (`verify/arc_check.py`, tested); committed Liberty equal to the regenerated one.
   [docs/characterization.md](docs/characterization.md).
 - Two builds give byte-identical GDS, `.mag`, LEF, CDL, Verilog and Liberty (test), also
-  in folders whose names have spaces.
+  in folders whose names have spaces.  Magic numbers and orders extresist's output
+  differently from run to run (and a capacitance's last digit with it): the shipped R+C
+  netlist is renamed and sorted by the circuit's structure, its capacitances at three
+  significant digits, so two extractions give the same netlist (`verify/rc.py`, tested).
 - Clock cells: CLKD from each DLYCLK rises after every HS OR16's X at tt, ss and ff
   (extracted netlists); in the routed block CLKD leads CLK by at least the cell's
   evaluate time at every HS cell (OpenSTA with SPEF).
@@ -228,6 +231,7 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 | CLKD rising 0.15 ns after an HS input | OpenSTA setup_rising of the input against CLKD | `test_liberty_content::test_hs_input_after_clkd_fails_setup` |
 | the kit's Liberty with the worst-edge tables of a kit composite's last cell removed | docs/vs_kit.md: the composite is flagged (edge missing) and no longer chosen; the chosen worst edge or ratio moves | `test_vs_kit::test_missing_worst_edge_of_a_kit_composite_is_flagged_and_changes_the_choice` |
 | a matched kit composite's X fall not measured in the OR8 chain | the chain's ratios refuse to be computed | `test_vs_kit::test_chain_refuses_an_unmeasured_kit_edge` |
+| one rail's INV pair in the test block cut to one inverter (the rail high in precharge) | precharge levels of every domino input of the block | `test_flow::test_a_domino_input_high_in_precharge_is_caught` |
 | a domino cell flipped onto the wrong rails | rail check | `test_flow::test_damaged_vgnd_on_vdd_rail` |
 | rows not alternating | row check | `test_flow::test_damaged_rows_not_alternating` |
 | a supply pin unconnected | rail check | `test_flow::test_damaged_supply_pin_unconnected` |
