@@ -268,8 +268,9 @@ def test_damaged_netlist_with_swapped_data_fails_the_testbench(rf, tmp_path):
 
 
 def _lef_with_antenna(lef_text, cdl_text, gate_scale=1.0, diff=True):
-    """The LEF with ANTENNAGATEAREA on each input (the gate area W*L it drives,
-    from the CDL) and ANTENNADIFFAREA on each output (0.29 um per um of drain width)."""
+    """The LEF with its antenna data replaced: ANTENNAGATEAREA on each input (the
+    gate area W*L it drives, from the CDL) and ANTENNADIFFAREA on each output
+    (0.29 um per um of drain width)."""
     gate, drain = {}, {}
     for m in re.finditer(r"^\.subckt (\S+) (.*?)\n(.*?)^\.ends", cdl_text, re.S | re.M):
         for dev in re.finditer(r"^X\S+ (\S+) (\S+) (\S+) \S+ \S+ w=(\S+) l=(\S+)", m[3], re.M):
@@ -291,6 +292,7 @@ def _lef_with_antenna(lef_text, cdl_text, gate_scale=1.0, diff=True):
                 extra = f"    ANTENNADIFFAREA {drain[key]:.6f} ;\n"
             return mm[0].replace("    USE SIGNAL ;\n", "    USE SIGNAL ;\n" + extra, 1)
         return re.sub(r"(?ms)^  PIN (\S+)\n(.*?)^  END \1\n", pin, part) if c else part
+    lef_text = re.sub(r"(?m)^\s+ANTENNA(GATE|DIFF)AREA .*\n", "", lef_text)   # the LEF's own antenna data
     return "".join(macro(p) for p in re.split(r"(?m)^(?=MACRO )", lef_text))
 
 

@@ -4,7 +4,8 @@
 // wl[] is a one-hot domino word line: low in precharge (clk = 0), at most one rises
 // in evaluate.  d[] is the stored data, static, settled during precharge.  Per bit,
 // eight HS AO22 cells (word line on A1/B1, next to the domino node; data on A2/B2)
-// and a footed D1 OR8; word lines and data enter through BUFs (a domino input is a
+// and a footed D1 OR8; word lines (BUF x8: a word line reaches eight AO22 inputs across
+// the block, and a domino data pin takes at most 0.282 ns) and data enter through BUFs (a domino input is a
 // small gate: a port's long wire straight onto it breaks the antenna rule, while a
 // driver's diffusion on the net protects it), q leaves through BUFs; the
 // clock tree left to CTS (our CLKBUFs), CLKD from one DLYCLK per two bits.
@@ -157,22 +158,22 @@ module ik_rf16x8_read (clk, wl, d, q);
   ik_buf_1 d_buf125 (.A(d[125]), .X(db[125]));
   ik_buf_1 d_buf126 (.A(d[126]), .X(db[126]));
   ik_buf_1 d_buf127 (.A(d[127]), .X(db[127]));
-  ik_buf_2 wl_buf0 (.A(wl[0]), .X(wlb[0]));
-  ik_buf_2 wl_buf1 (.A(wl[1]), .X(wlb[1]));
-  ik_buf_2 wl_buf2 (.A(wl[2]), .X(wlb[2]));
-  ik_buf_2 wl_buf3 (.A(wl[3]), .X(wlb[3]));
-  ik_buf_2 wl_buf4 (.A(wl[4]), .X(wlb[4]));
-  ik_buf_2 wl_buf5 (.A(wl[5]), .X(wlb[5]));
-  ik_buf_2 wl_buf6 (.A(wl[6]), .X(wlb[6]));
-  ik_buf_2 wl_buf7 (.A(wl[7]), .X(wlb[7]));
-  ik_buf_2 wl_buf8 (.A(wl[8]), .X(wlb[8]));
-  ik_buf_2 wl_buf9 (.A(wl[9]), .X(wlb[9]));
-  ik_buf_2 wl_buf10 (.A(wl[10]), .X(wlb[10]));
-  ik_buf_2 wl_buf11 (.A(wl[11]), .X(wlb[11]));
-  ik_buf_2 wl_buf12 (.A(wl[12]), .X(wlb[12]));
-  ik_buf_2 wl_buf13 (.A(wl[13]), .X(wlb[13]));
-  ik_buf_2 wl_buf14 (.A(wl[14]), .X(wlb[14]));
-  ik_buf_2 wl_buf15 (.A(wl[15]), .X(wlb[15]));
+  ik_buf_8 wl_buf0 (.A(wl[0]), .X(wlb[0]));
+  ik_buf_8 wl_buf1 (.A(wl[1]), .X(wlb[1]));
+  ik_buf_8 wl_buf2 (.A(wl[2]), .X(wlb[2]));
+  ik_buf_8 wl_buf3 (.A(wl[3]), .X(wlb[3]));
+  ik_buf_8 wl_buf4 (.A(wl[4]), .X(wlb[4]));
+  ik_buf_8 wl_buf5 (.A(wl[5]), .X(wlb[5]));
+  ik_buf_8 wl_buf6 (.A(wl[6]), .X(wlb[6]));
+  ik_buf_8 wl_buf7 (.A(wl[7]), .X(wlb[7]));
+  ik_buf_8 wl_buf8 (.A(wl[8]), .X(wlb[8]));
+  ik_buf_8 wl_buf9 (.A(wl[9]), .X(wlb[9]));
+  ik_buf_8 wl_buf10 (.A(wl[10]), .X(wlb[10]));
+  ik_buf_8 wl_buf11 (.A(wl[11]), .X(wlb[11]));
+  ik_buf_8 wl_buf12 (.A(wl[12]), .X(wlb[12]));
+  ik_buf_8 wl_buf13 (.A(wl[13]), .X(wlb[13]));
+  ik_buf_8 wl_buf14 (.A(wl[14]), .X(wlb[14]));
+  ik_buf_8 wl_buf15 (.A(wl[15]), .X(wlb[15]));
   ik_hsdom_ao22_1 rd0_0 (.A1(wlb[0]), .A2(db[0]), .B1(wlb[1]), .B2(db[8]), .CLK(clk), .CLKD(ckd[0]), .X(p0[0]));
   ik_hsdom_ao22_1 rd0_1 (.A1(wlb[2]), .A2(db[16]), .B1(wlb[3]), .B2(db[24]), .CLK(clk), .CLKD(ckd[0]), .X(p0[1]));
   ik_hsdom_ao22_1 rd0_2 (.A1(wlb[4]), .A2(db[32]), .B1(wlb[5]), .B2(db[40]), .CLK(clk), .CLKD(ckd[0]), .X(p0[2]));

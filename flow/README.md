@@ -99,7 +99,9 @@ precharge/evaluate cycles, `miss_w == (tag != K_w)`) is generated with it.
 
 **`ik_rf16x8_read`** (`tests/cases/rf16x8/`, written by hand as a user would): the
 read port of a 16 x 8 register file, 228 instances: per bit eight HS AO22 (one-hot
-domino word line on A1/B1, static data on A2/B2) and a D1 OR8, word lines and data
+domino word line on A1/B1, static data on A2/B2) and a D1 OR8, word lines (BUF x8: a
+word line reaches eight AO22 inputs across the block, and BUF x2 gave them 0.48 ns at
+ss_n40C_1v60 against a domino data pin's 0.282 ns `max_transition`) and data
 in and q out through BUFs (a domino input is a 0.15 um2 gate: with the LEF's antenna
 areas, one data port's 30 um of met3 straight onto an AO22 input broke the met3
 side-area ratio, 405 against 400, and the library has no diode cell; jumpers from
