@@ -48,7 +48,15 @@ input ramps) and go negative at ff.
   other inputs that makes it switch the output (`cells/logic.py`), grouped by sense;
   a timing group per input and sense (XOR and MUX select inputs have a
   positive_unate and a negative_unate group, as the kit's), each table the slowest
-  of its assignments, the energy their mean.
+  of its assignments, the energy their mean.  Each assignment is a `tran` of its own
+  from the DC state with every input low (a cell after a long idle, and the arc
+  check's start): the side inputs take their values, then the input rises and falls,
+  with 0.4 ns more than the output's settle time before each measured edge (an inner
+  node, a floating stack node or a complex gate's first stage, settles after the
+  output: XNOR2 x2 B -> Y rise at ss_n40C_1v60, lightest point, 119 ps after 0.4 ns,
+  128 ps after 0.8 ns, 128.6 ps after 3.3 ns).  Run one after another in one `tran`,
+  an assignment started from the state the previous one left, and XNOR2 x1/x2 were
+  11-12% faster than the re-simulation at ss_n40C_1v60.
 - Domino cells: one precharge/evaluate cycle per measured input (every input of an
   AND-OR cell, with its stack partners high; A0 and A(n-1) of an OR, whose other
   inputs carry the nearer end's tables): CLK rises, the input rises 0.1 ns later, HS's
@@ -182,11 +190,10 @@ repeats a run); each point checks the delay table and the transition table of it
 edge with a bench of its own (literal single-shot stimulus, one ngspice run per point
 at 1 ps output steps and a largest step of a twentieth of the point's transition,
 1-20 ps, waits sized from the table's values; a static arc under each of
-its side assignments, the slowest compared, with the input toggled once before the
-measured edge as in use) within 10%.  A static cell's stack node keeps the level its
-last toggle left (a PMOS passes a weak low): after a long idle it has leaked to the
-rail and the first edge is slower (AOI21 x1 A1 -> Y rise at ss: 119 ps against the
-table's 107 ps); the tables are of a toggling cell.  A +30% change at one point is caught by a run with
+its side assignments, the slowest compared, from all inputs low: the side inputs
+set, the input rises, then falls, the measured edge one of the two) within 10%.  The
+tables start from the same DC state (Benches, above): a stack node's level after a
+long idle is what the first edge sees.  A +30% change at one point is caught by a run with
 probability 1/|its stratum| (`arc_check.catch_rate`; tests check the sampler's rate
 over 4000 seeds and that a sampled point changed by 30% fails at three corners, in a
 delay and in a transition table); a whole table or row changed is caught every run.
