@@ -113,10 +113,12 @@ def _bad_cases(tmp):
     nosclk.write_text("set_input_delay 0.1 [all_inputs]\n")
     badsdc = tmp / "bad.sdc"
     badsdc.write_text("create_clock -period 2 [get_ports nosuch]\n")
+    src = open(RF + ".v").read()
     foreign = tmp / "foreign.v"
-    foreign.write_text(open(RF + ".v").read().replace("ik_buf_2 wl_buf3", "sky130_fd_sc_hd__buf_2 wl_buf3"))
+    foreign.write_text(re.sub(r"\bik_buf_\d+ wl_buf3\b", "sky130_fd_sc_hd__buf_2 wl_buf3", src))
     nopin = tmp / "nopin.v"
-    nopin.write_text(open(RF + ".v").read().replace(".A(wl[3])", ".Z(wl[3])"))
+    nopin.write_text(src.replace(".A(wl[3])", ".Z(wl[3])"))
+    assert src != foreign.read_text() and src != nopin.read_text()   # each damage applied
     swap = lambda k, v: [v if a == k else a for a in GOOD]
     return [
         (swap(RF + ".v", str(tmp / "missing.v")), "verilog"),
