@@ -302,13 +302,13 @@ The sign-off checks the cells the build verdict names, so `idlekeeper signoff --
 - Python packages (pinned in requirements.txt): klayout 0.30.12 (its `klayout.db` is
   our GDS byte writer and region engine), pytest 8.3.4.
 - Timing, this state (78 cells, six corners, 7 x 7 tables), `bash .ci/run` on a clean
-  clone on this 8-core machine with nothing else running: 51.4 min of pytest (build and
+  clone on this 8-core machine with nothing else running: 45.4 min of pytest (build and
   sign-off about 6 min; the characterization 21.8 min wall, 10,398 s of ngspice for the
   tables and the sampled re-simulation at six corners, so at least 87 min on 2 cores;
   the test block and rf16x8 through ORFS about 12-15 min each).  On 2 cores the whole
   run is over the 60-minute budget: the characterization alone is listed in
   docs/targets.md against its 30-minute share.  rf16x8 through `idlekeeper flow` under
-  `taskset` on 2 cores: 14.5 min (detailed routing 736 s).  The last 2-core timing of
+  `taskset` on 2 cores: 8.3 min (detailed routing 412 s).  The last 2-core timing of
   the whole run (64 cells, 3 corners, 5 x 5, commit 8b40c12): 25.2 min.
 - What made it fast: every ngspice run loads a cut-down copy of the kit's model library
   (0.6 s instead of 4.5-9 s, the same results: tests/test_models.py), and runs with

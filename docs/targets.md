@@ -17,7 +17,7 @@ Targets set in the issues that the project has not met, with the value measured 
 | 8 | the same, HS evaluate delay / kit composite worst edge | <= 0.3 x | 0.619 x | docs/or8_chain.md, the larger of tt and ss; R+C extraction |
 | 9 | internal energy per output cycle of INV/BUF/CLKBUF / the kit's same cell and drive at the kit's mid table point, the largest | <= 1.5 x | 1.526 x | targets.static_energy_ratios: tt Liberty, ours interpolated at the kit's (slew, load) index 3 |
 | 9 | characterization at six corners: its ngspice time spread over 2 cores (its share of the 60 min 2-core CI budget) | <= 30 min | 86.6 min | docs/characterization_time.json (the characterize stage's char/timing.json): process seconds / 2 |
-| 11 | a user's 100-instance block from Verilog to signed-off GDS on 2 cores, zero hand steps after `make lib` | <= 5 min | 14.5 min | tests/cases/rf16x8 (228 instances: 100 plus a BUF on each data input) through `idlekeeper flow` under `taskset` on 2 cores, wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py) |
+| 11 | a user's 100-instance block from Verilog to signed-off GDS on 2 cores, zero hand steps after `make lib` | <= 5 min | 8.3 min | tests/cases/rf16x8 (228 instances: 100 plus a BUF on each data input) through `idlekeeper flow` under `taskset` on 2 cores, wall time: flow/user_block_timing.json (written by `make docs/targets.md`, flow/user.py) |
 | 12 | VCD OR64 energy per cycle / HS OR64 tree at the same delay | - | not measured | not measured yet (target 0.65; no VCD cell yet) |
 | 12 | VCD OR64 noise margin / HS OR64 tree | - | not measured | not measured yet (target >= 2; no VCD cell yet) |
 | 12 | CK OR64: NM >= HS OR64's at <= 0.9x its delay | - | not measured | not measured yet (no CK cell yet) |

@@ -138,10 +138,10 @@ measures it again.)
 `ik_rf16x8_read` through `idlekeeper flow` under `taskset` on two cores (the issue-11
 figure, `idlekeeper/targets.py`, kept in `flow/user_block_timing.json`, written by
 `make docs/targets.md` when the block, the flow sources or the LEF changed since):
-every check passed (antenna not run: no antenna data in the LEF), worst setup slack
-+0.66 ns (ss 100 C), +1.03 (tt), +1.19 (ff), worst hold slack +0.51 ns, CLKD ahead of
-its need by 0.36 ns or more; **10.4 min** wall (ORFS 9.1 min, of which detailed route
-7.9 min; checks 1.3 min).  ORFS used 373 s of CPU, so the 5 min target is not met on
+every check passed at all six corners, antenna included (0 violations), worst setup
+slack +0.53 ns (ss_n40C_1v60), worst hold slack +0.15 ns; **8.3 min** wall with nothing
+else on the machine (ORFS 7.5 min, of which detailed route 6.9 min; checks 0.8 min;
+14.5 min while another run shared the cores).  ORFS used 455 s of CPU, so the 5 min target is not met on
 two cores even on a quiet machine: it is on docs/targets.md.
 
 Detailed route is most of it, on our cells' full-height met1 (output and input pin
